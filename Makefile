@@ -1,0 +1,44 @@
+# riosize: the flow for the default spec (architecture, section 1). `make` builds what is built
+# so far end to end; `make test` installs, builds from source, runs the tests and signs off.
+NAME    ?= buffer_2stage
+CELL    ?= opamp_2stage
+DESIGN  := design/$(NAME).sized.toml
+BUILD   := build/$(NAME)
+PYTHON  ?= python3
+RIOSIZE := $(PYTHON) -m riosize.cli
+
+.PHONY: all install cells benches layout signoff test pytest lock clean
+
+all: cells benches layout signoff
+
+install:
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+
+# Always rendered (it takes well under a second), so a fault's patched design always reaches it.
+cells:
+	$(RIOSIZE) cells $(DESIGN) --out $(BUILD)/cells/$(CELL).spice
+
+benches:
+	$(RIOSIZE) benches loop dc --cell $(CELL) --out $(BUILD)/benches
+
+layout:
+	$(RIOSIZE) layout $(DESIGN) --out $(BUILD)/layout
+
+signoff: cells benches layout
+	signoff run signoff/$(NAME).toml
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# The README's test command: set-up, every netlist and layout from source, tests, sign-off.
+test: install
+	$(MAKE) cells benches layout
+	$(MAKE) pytest
+	signoff run signoff/$(NAME).toml
+
+# Copies the locked specification into the project; never run in CI.
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

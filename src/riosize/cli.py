@@ -1,0 +1,83 @@
+"""The riosize command: one sub-command a step of the flow (architecture, sections 1 and 10).
+
+Exit 0 on success, 1 on a design need that cannot be met, 2 on bad input. A step that is not
+built yet says so and exits 2; each has its riosize:... row in signoff/pending.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from .errors import InputError, NeedError
+
+NOT_BUILT = {
+    "hand": "the hand flow (riosize:hand)",
+    "lut": "the lookup tables (riosize:lut)",
+    "size": "automatic sizing (riosize:size)",
+    "sim": "the 15-condition simulation (riosize:sim)",
+    "mc": "the Monte Carlo runs (riosize:mc)",
+    "pz": "the .pz study of the zero side (riosize:pz)",
+    "views": "the views (riosize:views)",
+}
+
+
+def _cells(args) -> int:
+    from .render import render_cell
+    out = render_cell(Path(args.design), Path(args.out))
+    print(f"cells: wrote {out}")
+    return 0
+
+
+def _benches(args) -> int:
+    from .render import render_bench
+    for bench in args.bench:
+        out = render_bench(bench, Path(args.out) / f"{bench}.sp", cell=args.cell)
+        print(f"benches: wrote {out}")
+    return 0
+
+
+def _layout(args) -> int:
+    from .layout.generate import build
+    for path in build(Path(args.design), Path(args.out), run_magic=not args.script_only):
+        print(f"layout: wrote {path}")
+    return 0
+
+
+def main(argv=None) -> int:
+    p = argparse.ArgumentParser(prog="riosize", description=__doc__.splitlines()[0])
+    sub = p.add_subparsers(dest="cmd", required=True)
+    c = sub.add_parser("cells", help="render the cell netlist from a sized design file")
+    c.add_argument("design", help="design/NAME.sized.toml")
+    c.add_argument("--out", required=True, help="the SPICE file to write")
+    c.set_defaults(func=_cells)
+    b = sub.add_parser("benches", help="render the bench decks")
+    b.add_argument("bench", nargs="+", help="bench names (templates/benches/NAME.sp.j2)")
+    b.add_argument("--cell", default="opamp_2stage", help="the cell the benches instantiate")
+    b.add_argument("--out", required=True, help="folder for the decks")
+    b.set_defaults(func=_benches)
+    lay = sub.add_parser("layout", help="write the Magic script and run Magic: CELL.mag, CELL.gds")
+    lay.add_argument("design", help="design/NAME.sized.toml")
+    lay.add_argument("--out", required=True, help="folder for CELL.tcl, CELL.mag and CELL.gds")
+    lay.add_argument("--script-only", action="store_true", help="write the Tcl script only")
+    lay.set_defaults(func=_layout)
+    for name, what in NOT_BUILT.items():
+        s = sub.add_parser(name, help=f"not built yet: {what}")
+        s.add_argument("rest", nargs="*")
+        s.set_defaults(func=None, what=what)
+    args = p.parse_args(argv)
+    if args.func is None:
+        print(f"riosize {args.cmd}: not built yet: {args.what}", file=sys.stderr)
+        return 2
+    try:
+        return args.func(args)
+    except InputError as e:
+        print(f"riosize {args.cmd}: error: {e}", file=sys.stderr)
+        return 2
+    except NeedError as e:
+        print(f"riosize {args.cmd}: need not met: {e}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
