@@ -1,0 +1,78 @@
+"""riosize.design.load on bad input, and `riosize cells` leaving good output alone on bad input.
+
+The case files in tests/cases/design/ are the design as committed at 0199e12 with one change each,
+named in each file's first line.
+"""
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from riosize import design
+from riosize.errors import InputError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "design"
+COMMITTED = ROOT / "design" / "buffer_2stage.sized.toml"
+
+
+@pytest.mark.parametrize("case,key", [
+    ("missing_table", "CC"),
+    ("missing_key", "M3.l"),
+    ("unknown_key", "M5.wdth"),
+    ("unknown_table", "M9"),
+    ("w_below", "M6.w"),
+    ("l_below", "M6.l"),
+    ("units_above", "CC.units"),
+    ("off_grid", "M4.w"),
+    ("wrong_type", "M7.fingers"),
+    ("fractional_fingers", "M8.fingers"),
+    ("pair_unequal", "M2"),
+    ("pair_fingers", "M1.fingers"),
+])
+def test_bad_key_names_file_and_key(case, key):
+    path = CASES / f"{case}.toml"
+    with pytest.raises(InputError, match=re.escape(f"{path}: key {key}:")):
+        design.load(path)
+
+
+def test_missing_file_names_file():
+    path = CASES / "nothere.toml"
+    with pytest.raises(InputError, match=re.escape(f"{path}: cannot read")):
+        design.load(path)
+
+
+def test_garbled_toml_names_file_and_line():
+    # the unclosed header [M3 is on line 16 of garbled.toml
+    path = CASES / "garbled.toml"
+    with pytest.raises(InputError, match=re.escape(f"{path}: garbled TOML") + ".*line 16"):
+        design.load(path)
+
+
+def test_at_limits_loads():
+    d = design.load(CASES / "at_limits.toml")
+    assert (d["M6"]["w"], d["M6"]["l"], d["CC"]["units"]) == (0.42, 0.15, 40)
+
+
+def test_committed_design_loads():
+    assert design.load(COMMITTED)["cell"] == "opamp_2stage"
+
+
+def riosize_cells(design_path, out):
+    return subprocess.run([sys.executable, "-m", "riosize.cli", "cells", str(design_path),
+                           "--out", str(out)], capture_output=True, text=True)
+
+
+def test_cells_keeps_good_output_on_bad_design(tmp_path):
+    out = tmp_path / "opamp_2stage.spice"
+    assert riosize_cells(COMMITTED, out).returncode == 0
+    good = out.read_bytes()
+    assert b".subckt opamp_2stage" in good
+    bad = CASES / "off_grid.toml"
+    p = riosize_cells(bad, out)
+    assert p.returncode == 2, p.stderr
+    assert f"{bad}: key M4.w" in p.stderr
+    assert out.read_bytes() == good
+    assert sorted(x.name for x in tmp_path.iterdir()) == [out.name]
