@@ -9,7 +9,7 @@ RIOSIZE := $(PYTHON) -m riosize.cli
 
 .PHONY: all install cells benches layout signoff test pytest lock clean
 
-all: cells benches layout signoff
+all: install cells benches layout signoff
 
 install:
 	$(PYTHON) -m pip install --quiet -e ".[test]"

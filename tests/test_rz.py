@@ -1,0 +1,68 @@
+"""DR-6: Rz's value from the model's head plus body resistance, against an ngspice op point.
+
+The sized design draws Rz as one res_high_po_0p35 of body length L and quotes
+R(L) = 0.963 kOhm (the two heads) + 0.995 kOhm/um x L at the nominal corner. A sizing from the
+sheet resistance alone (319.8 Ohm/sq over 0.35 um, 0.91 kOhm/um, no heads) would be 2.6 x off at short
+L (DR-6): the 3% bound catches that and a factor of 2. The res corners follow the kit's
+parameter files, as signoff builds its corners: high and low are read too, and must bracket
+the nominal value in the right order (high above nominal above low).
+"""
+import os
+from pathlib import Path
+
+import pytest
+
+from riosize import design, ngspice
+
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+CONT = PDK / "libs.tech/combined/continuous"
+RES_MODELS = PDK / "libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice"
+
+
+def hand_r(l_um: float) -> float:
+    """The design file's R(L) at the nominal corner, Ohm."""
+    return 963.0 + 995.0 * l_um
+
+
+def sim_r(tmp_path: Path, l_um: float, res: str) -> float:
+    deck = tmp_path / f"rz_{res}.sp"
+    deck.write_text(f"""* rz: one res_high_po_0p35 of body length {l_um} um, res corner {res}
+.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
+.include {CONT}/parameters_fet_tt.spice
+.include {CONT}/parameters_res_{res}.spice
+.include {CONT}/parameters_cap_nom.spice
+.include {CONT}/models_global.spice
+.include {CONT}/models_resistors.spice
+.include {CONT}/models_capacitors.spice
+.include {RES_MODELS}
+XRZ a 0 0 sky130_fd_pr__res_high_po_0p35 L={l_um} mult=1
+VA a 0 0.1
+.control
+op
+let rz_ohm = 0.1 / -i(va)
+print rz_ohm
+.endc
+.end
+""")
+    return ngspice.run(deck, want=["rz_ohm"], folder=tmp_path / res)["rz_ohm"]
+
+
+def test_sized_rz_against_op_point(tmp_path):
+    d = design.load(Path(__file__).resolve().parents[1] / "design/buffer_2stage.sized.toml")
+    l_um = d["RZ"]["l"]
+    r_nom = sim_r(tmp_path, l_um, "nom")
+    assert r_nom == pytest.approx(hand_r(l_um), rel=0.03)
+    r_high, r_low = sim_r(tmp_path, l_um, "high"), sim_r(tmp_path, l_um, "low")
+    assert r_low < r_nom < r_high
+
+
+@pytest.mark.parametrize("l_um", [0.5, 4.0])
+def test_r_of_l_at_both_ends_of_the_fit(tmp_path, l_um):
+    """The fit holds at the kit's minimum length and well past the drawn one."""
+    assert sim_r(tmp_path, l_um, "nom") == pytest.approx(hand_r(l_um), rel=0.03)
+
+
+def test_sheet_resistance_alone_is_caught(tmp_path):
+    """The pitfall of DR-6: body only, no heads. At L = 0.5 um it is far outside 3%."""
+    body_only = 319.8 / 0.35 * 0.5
+    assert abs(sim_r(tmp_path, 0.5, "nom") / body_only - 1) > 0.03
