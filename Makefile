@@ -5,7 +5,9 @@ CELL    ?= opamp_2stage
 DESIGN  := design/$(NAME).sized.toml
 BUILD   := build/$(NAME)
 PYTHON  ?= python3
-RIOSIZE := $(PYTHON) -m riosize.cli
+# The copy's own source first: signoff plants faults in a copy of the project, and an editable
+# install would otherwise run the original tree's code.
+RIOSIZE := PYTHONPATH=src $(PYTHON) -m riosize.cli
 
 .PHONY: all install cells benches layout signoff test pytest lock clean
 
