@@ -3,26 +3,26 @@
 Summary. One row for each finding DR-1 to DR-12 of the plan's design review (the "Design review
 of the plan" beside the architecture), naming the test or run that shows it handled, or 'open'
 with the step that will handle it; then the cases of the second review of the plan (issue 7).
-"Run 1" below is the whole `signoff run signoff/buffer_2stage.toml` of the first pass through
-the flow (issue 2), on the extracted netlist (parasitics "c") of the first layout; its figures
-are quoted in docs/performance.md.
+"Run B" below is the whole `taskset -c 0,1 signoff run signoff/buffer_2stage.toml` at commit
+7f6bcac, on the extracted netlist (parasitics "c"), that docs/performance.md names and quotes;
+it ended SIGNOFF PASS.
 
 ## 1. The first review, DR-1 to DR-12
 
 | finding | status | shown by |
 |---|---|---|
-| DR-1 phase-margin faults may not fail | handled in the design; the prediction part open | the compensation of section 2.1 in design/buffer_2stage.sized.toml (step 3 there: Rz from the zero-on-p2 value upward, p2 at 1.9 GBW); the [[fault]] entries cc_halved, m7_third and rz_short_pm of `signoff run` (results in docs/performance.md). The predicted fault PM held against a simulation of the same fault is open: riosize:fault-pm-prediction, with `riosize hand` and `size` |
+| DR-1 phase-margin faults may not fail | handled in the design; the prediction part open | the compensation of section 2.1 in design/buffer_2stage.sized.toml (step 3 there: Rz from the zero-on-p2 value upward, p2 at 1.9 GBW); the [[fault]] entries cc_halved, m7_third and rz_short_pm of `signoff run` (run B: all caught, PM at ff 31.6, 43.3 and 37.9 deg; docs/performance.md, part 4). The predicted fault PM held against a simulation of the same fault is open: riosize:fault-pm-prediction, with `riosize hand` and `size` |
 | DR-2 the finger fault may not move the offset rows | open | riosize:finger-fault (the layout fault and its lvs and offset_3sigma entries); `size` predicts the shift |
 | DR-3 characterisation corners differed from sign-off's | open for riosize's own runs | riosize:sim. Run 1 uses signoff's own corners; tests/test_rz.py reads the kit's res parameter files (nominal, high, low) as signoff's corners do |
 | DR-4 stepping the supply inside one deck | open | riosize:sim and riosize:mc (the v(inp) = vdd/2 test and the same-seed test) |
 | DR-5 the .pz study near Rz = 1/gm2 | open | riosize:pz; its rule is changed by the second review's case 1 (part 2 below) |
 | DR-6 Rz cannot be drawn near 1/gm2; value 2.6 x off | handled for the hand sizing | tests/test_rz.py: the drawn Rz (L = 2.4 um) against an ngspice op point within 3% of R(L) = 0.963 kOhm + 0.995 kOhm/um, high above nominal above low, and the sheet-resistance-only value caught. The sizer's use of R(L) comes with riosize:size |
-| DR-7 the wrong MIM stack | handled | Cc is cap_mim_m3_2 (met4, capm2, met5), top plate first on NZ; lvs passes in run 1. The test that the extracted device name equals the schematic's is tests/test_extracted.py (after `signoff extract` of the built layout) |
+| DR-7 the wrong MIM stack | handled | Cc is cap_mim_m3_2 (met4, capm2, met5), top plate first on NZ; lvs passes in run B. The test that the extracted device name equals the schematic's is tests/test_extracted.py (after `signoff extract` of the built layout) |
 | DR-8 CI did not fit 60 minutes on 2 cores | handled | docs/performance.md: one whole `signoff run` timed on two cores (taskset -c 0,1) and on all eight, with its count of simulations |
 | DR-9 mc-long ran out of memory | open | riosize:mc-long |
 | DR-10 the LUT with noise at every point | open | riosize:lut |
-| DR-11 design-file faults never reached the extracted netlist | handled | the fault builds are `make cells layout` (never the sizing, which is not built); tests/test_layout.py patches Cc and M7 in a copy of the design file and finds the change in both the cell netlist and the GDS; cc_halved and m7_third are caught in run 1 |
-| DR-12 a wildcard pending row hides regressions | handled | signoff/pending names explicit rows only (buffer_2stage has none open after run 1); read at each review |
+| DR-11 design-file faults never reached the extracted netlist | handled | the fault builds are `make cells layout` (never the sizing, which is not built); tests/test_layout.py patches Cc and M7 in a copy of the design file and finds the change in both the cell netlist and the GDS; cc_halved and m7_third are caught in run B; the Makefile runs the copy's own source (PYTHONPATH=src), so a fault that patches the generator reaches the copy's GDS (rz_short_lvs caught in run B) |
+| DR-12 a wildcard pending row hides regressions | handled | signoff/pending names explicit rows only (buffer_2stage has none open after run B); read at each review |
 
 ## 2. The second review of the plan (issue 7)
 
@@ -48,5 +48,5 @@ the two exchange roles near Rz = 1/gm2) stands in the riosize:pz row, and the ca
 riosize:pz:review-case-1.
 
 ## 3. Key points
-- Every binding row is met on the extracted netlist at the five corners in run 1.
+- Every binding row is met on the extracted netlist at the five corners in run B.
 - The open findings are those of steps not built yet; each has its riosize row.
