@@ -51,6 +51,13 @@ def test_garbled_toml_names_file_and_line():
         design.load(path)
 
 
+def test_non_utf8_file_names_file(tmp_path):
+    bad = tmp_path / "latin1.sized.toml"
+    bad.write_bytes(b'cell = "opamp_2stage"\n# \xe9\n')
+    with pytest.raises(InputError, match=re.escape(f"{bad}: garbled TOML (not UTF-8")):
+        design.load(bad)
+
+
 def test_at_limits_loads():
     d = design.load(CASES / "at_limits.toml")
     assert (d["M6"]["w"], d["M6"]["l"], d["CC"]["units"]) == (0.42, 0.15, 40)

@@ -12,7 +12,6 @@ from pathlib import Path
 from .errors import InputError, NeedError
 
 NOT_BUILT = {
-    "hand": "the hand flow (riosize:hand)",
     "lut": "the lookup tables (riosize:lut)",
     "size": "automatic sizing (riosize:size)",
     "sim": "the 15-condition simulation (riosize:sim)",
@@ -20,6 +19,25 @@ NOT_BUILT = {
     "pz": "the .pz study of the zero side (riosize:pz)",
     "views": "the views (riosize:views)",
 }
+
+
+def _hand(args) -> int:
+    from . import hand, spec
+    if args.doc_example:
+        if args.spec or args.out:
+            raise InputError("--doc-example takes no spec file and no --out")
+        print(hand.doc_example()[1])
+        return 0
+    if not args.spec:
+        raise InputError("give a spec file (spec/NAME.toml) or --doc-example")
+    s = spec.load(args.spec)
+    result = hand.flow(s)
+    print(hand.report(result, s))
+    hand.check(result)
+    out = Path(args.out) if args.out else Path("build") / s["name"] / "hand.json"
+    hand.write(result, out)
+    print(f"hand: wrote {out}")
+    return 0
 
 
 def _cells(args) -> int:
@@ -47,6 +65,14 @@ def _layout(args) -> int:
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="riosize", description=__doc__.splitlines()[0])
     sub = p.add_subparsers(dest="cmd", required=True)
+    h = sub.add_parser("hand", help="the five-step hand flow of the two-stage op-amp "
+                       "(architecture section 3): prints each step, writes hand.json")
+    h.add_argument("spec", nargs="?", help="spec/NAME.toml")
+    h.add_argument("--out", help="the JSON file to write (default build/NAME/hand.json)")
+    h.add_argument("--doc-example", action="store_true",
+                   help="recompute the reference's worked case (GBW 100 MHz, Cc 2 pF, CL 5 pF); "
+                        "writes nothing")
+    h.set_defaults(func=_hand)
     c = sub.add_parser("cells", help="render the cell netlist from a sized design file")
     c.add_argument("design", help="design/NAME.sized.toml")
     c.add_argument("--out", required=True, help="the SPICE file to write")

@@ -7,9 +7,9 @@ is an InputError that names the file and the key.
 """
 from __future__ import annotations
 
-import tomllib
 from pathlib import Path
 
+from . import tomlfile
 from .errors import InputError
 
 MOS = {"M1": "nfet", "M2": "nfet", "M3": "pfet", "M4": "pfet", "M5": "nfet",
@@ -43,14 +43,7 @@ def _num(path: Path, key: str, value, lo, hi, integer=False):
 def load(path: str | Path) -> dict:
     """Returns the design as a plain dict; raises InputError on any bad key or value."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as e:
-        raise InputError(f"{path}: cannot read the design file ({e.strerror})") from None
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as e:
-        raise InputError(f"{path}: garbled TOML ({e})") from None
+    data = tomlfile.read(path, "the design file")
     unknown = set(data) - TOP_KEYS
     if unknown:
         raise InputError(f"{path}: key {sorted(unknown)[0]}: unknown key")

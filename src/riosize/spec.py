@@ -8,9 +8,9 @@ from __future__ import annotations
 
 import math
 import re
-import tomllib
 from pathlib import Path
 
+from . import tomlfile
 from .errors import InputError
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -44,16 +44,7 @@ def _number(path, key, value, low, high, unit):
 
 def load(path: str | Path) -> dict:
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except OSError as e:
-        raise InputError(f"{path}: cannot read the spec file ({e.strerror})") from None
-    except UnicodeDecodeError as e:
-        raise InputError(f"{path}: garbled TOML (not UTF-8: byte {e.start})") from None
-    try:
-        raw = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as e:
-        raise InputError(f"{path}: garbled TOML ({e})") from None
+    raw = tomlfile.read(path, "the spec file")
     for key in raw:
         if key not in REQUIRED and key not in OPTIONAL:
             raise InputError(f"{path}: key {key}: unknown key")

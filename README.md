@@ -28,6 +28,7 @@ Both need these tools on the PATH (the machine has them; no registry does):
 | cell netlist | `make cells` (`riosize cells DESIGN --out FILE`) | build/buffer_2stage/cells/opamp_2stage.spice from design/buffer_2stage.sized.toml through templates/cells/opamp_2stage.spice.j2 |
 | benches | `make benches` (`riosize benches loop dc --out DIR`) | build/buffer_2stage/benches/loop.sp and dc.sp from templates/benches/ |
 | layout | `make layout` (`riosize layout DESIGN --out DIR`) | build/buffer_2stage/layout/opamp_2stage.tcl, .mag and .gds (Magic, the kit's device generators) |
+| hand flow | `riosize hand SPEC` | build/NAME/hand.json: the five steps' figures, the predicted PM of the design and of each fault |
 | sign-off | `make signoff` | build/signoff/buffer_2stage/report.json and the verdict line |
 
 design/buffer_2stage.sized.toml is the sized design: each device's finger width, length and
@@ -39,8 +40,68 @@ dc_gain_db, gbw_hz, pm_deg and pass (the loop gain of the unity-gain buffer by t
 at one break point), `dc` prints idd_ua and offset_mv. `signoff sim signoff/buffer_2stage.toml
 loop --corner ss --schematic` runs one while designing.
 
-Not built yet (each has its row in signoff/pending): `riosize hand`, `lut`, `size`, `sim`, `mc`,
-`pz` and `views` exit 2 and say so.
+`riosize hand spec/buffer_2stage.toml` works the reference's five hand steps and writes
+build/buffer_2stage/hand.json; `riosize hand --doc-example` recomputes the reference's worked
+case (see "The spec file" below). Not built yet (each has its row in signoff/pending):
+`riosize lut`, `size`, `sim`, `mc`, `pz` and `views` exit 2 and say so.
+
+## The spec file
+
+A spec file (spec/NAME.toml, TOML, SI units) states what the design must do; `riosize hand`
+reads it (and `riosize size` will). Every key is checked: a missing, unknown, out-of-range or
+wrongly typed key, a garbled file or a missing file stops with one line naming the file and the
+key, exit 2, and nothing earlier is overwritten.
+
+| key | unit | meaning |
+|---|---|---|
+| `name` | | the design's name; it names the folder build/NAME (letters, digits, `_ . -`) |
+| `topology` | | `"two_stage_miller"` (the only one built) |
+| `cell` | | the cell that realises it (`"opamp_2stage"`) |
+| `gbw_hz` | Hz | the GBW target, met at every corner (1 kHz to 1 GHz) |
+| `cload_f` | F | the load CL (1 fF to 1 nF) |
+| `cc_f` | F | the Miller capacitor Cc, given; or |
+| `cc_over_cl` | ratio | Cc as a share of CL (0.01 to 10); exactly one of `cc_f` and `cc_over_cl` |
+| `p2_over_gbw` | ratio | where the second pole goes, as a multiple of GBW (0.5 to 20); below 2.5 only with `rz_rule = "on_p2"` |
+| `c1_f` | F | the first-stage output node (gate of M6), counted in p2 and in the Rz on p2; below `cload_f` |
+| `rz_rule` | | `"infinite"` (Rz = 1/gm2), `"lhp"` (Rz = rz_gm2/gm2) or `"on_p2"` (the left-half-plane zero on p2; the default) |
+| `rz_gm2` | ratio | Rz times gm2, above 1 (up to 100); with `rz_rule = "lhp"` and only then |
+| `vdd_v` | V | the supplies, a list, the sizing supply first (1.0 to 1.95 V each) |
+| `ibias_a` | A | the reference current into IBIAS (0.1 uA to 1 mA) |
+| `[cap_scale]` `tt ss ff sf fs` | ratio | Cc at each corner over its nominal value (0.5 to 2), every corner given |
+
+The example, spec/buffer_2stage.toml (its comments left out here):
+
+    name = "buffer_2stage"
+    topology = "two_stage_miller"
+    cell = "opamp_2stage"
+    gbw_hz = 26e6
+    cload_f = 5e-12
+    cc_over_cl = 0.3
+    p2_over_gbw = 2.0
+    c1_f = 0.45e-12
+    rz_rule = "on_p2"
+    vdd_v = [1.5, 1.8, 1.95]
+    ibias_a = 10e-6
+
+    [cap_scale]
+    tt = 1.0
+    ss = 1.123
+    ff = 0.884
+    sf = 1.0
+    fs = 1.0
+
+The hand flow on it, the five steps of "Two-stage op-amp and folded cascode: pole positions
+before and after compensation", section 4.2, part 2 (architecture section 3):
+
+    riosize hand spec/buffer_2stage.toml              # prints each step, writes build/buffer_2stage/hand.json
+    riosize hand spec/buffer_2stage.toml --out FILE   # the same, written to FILE
+    riosize hand --doc-example                        # the reference's worked case; writes nothing
+
+It exits 0 when every need is met, 1 when a design need fails (Cc below 0.3 CL, or p2 below
+2.5 GBW with a rule other than `on_p2`; the need and its figures are named and nothing is
+written), 2 on bad input. hand.json is written under a temporary name and then renamed; its
+first key names the command and the spec that made it. docs/study/zero-side.md holds the
+erratum to the reference's step 3 (the side of the zero against Rz) that the printout repeats.
 
 ## Open items and faults
 
