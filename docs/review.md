@@ -4,14 +4,14 @@ Summary. One row for each finding DR-1 to DR-12 of the plan's design review (the
 of the plan" beside the architecture), naming the test or run that shows it handled, or 'open'
 with the step that will handle it; then the cases of the second review of the plan (issue 7).
 "Run B" below is the whole `taskset -c 0,1 signoff run signoff/buffer_2stage.toml` at commit
-7f6bcac, on the extracted netlist (parasitics "c"), that docs/performance.md names and quotes;
+9d2e69b, on the extracted netlist (parasitics "c"), that docs/performance.md names and quotes;
 it ended SIGNOFF PASS.
 
 ## 1. The first review, DR-1 to DR-12
 
 | finding | status | shown by |
 |---|---|---|
-| DR-1 phase-margin faults may not fail | handled in the design; the prediction part open | the compensation of section 2.1 in design/buffer_2stage.sized.toml (step 3 there: Rz from the zero-on-p2 value upward, p2 at 1.9 GBW); the [[fault]] entries cc_halved, m7_third and rz_short_pm of `signoff run` (run B: all caught, PM at ff 31.6, 43.3 and 37.9 deg; docs/performance.md, part 4). The hand part: `riosize hand` prints the predicted PM of the design and of each fault (Cc halved, M7 cut to a third, Rz shorted) at every corner and the worst one, shown by tests/test_hand.py::test_faults_of_the_request and ::test_pm_against_hand_calculation (a hand calculation in the test's comment, 0.5 deg). Open: the prediction held against a simulation of the same faults (riosize:fault-pm-prediction): the two-pole-and-zero model with p3 reads 5 to 18 deg above the schematic, and predicts M7 cut to a third at 58.9 deg at ff where the schematic gives 46 deg |
+| DR-1 phase-margin faults may not fail | handled in the design; the prediction part open | the compensation of section 2.1 in design/buffer_2stage.sized.toml (step 3 there: Rz from the zero-on-p2 value upward, p2 at 1.9 GBW); the [[fault]] entries cc_halved, m7_third and rz_short_pm of `signoff run` (run B: all caught, PM at ff 32.5, 44.1 and 38.4 deg; docs/performance.md, part 4). The hand part: `riosize hand` prints the predicted PM of the design and of each fault (Cc halved, M7 cut to a third, Rz shorted) at every corner and the worst one, shown by tests/test_hand.py::test_faults_of_the_request and ::test_pm_against_hand_calculation (a hand calculation in the test's comment, 0.5 deg). Open: the prediction held against a simulation of the same faults (riosize:fault-pm-prediction): the two-pole-and-zero model with p3 reads 5 to 18 deg above the schematic, and predicts M7 cut to a third at 58.9 deg at ff where the schematic gives 46 deg |
 | DR-2 the finger fault may not move the offset rows | open | riosize:finger-fault (the layout fault and its lvs and offset_3sigma entries); `size` predicts the shift |
 | DR-3 characterisation corners differed from sign-off's | open for riosize's own runs | riosize:sim. Run B uses signoff's own corners; tests/test_rz.py reads the kit's res parameter files (nominal, high, low) as signoff's corners do |
 | DR-4 stepping the supply inside one deck | open | riosize:sim and riosize:mc (the v(inp) = vdd/2 test and the same-seed test) |
