@@ -9,9 +9,9 @@ PYTHON  ?= python3
 # install would otherwise run the original tree's code.
 RIOSIZE := PYTHONPATH=src $(PYTHON) -m riosize.cli
 
-.PHONY: all install cells benches layout signoff test pytest lock clean
+.PHONY: all install cells benches layout lut signoff test pytest lock clean
 
-all: install cells benches layout signoff
+all: install cells benches layout lut signoff
 
 install:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
@@ -26,15 +26,22 @@ benches:
 layout:
 	$(RIOSIZE) layout $(DESIGN) --out $(BUILD)/layout
 
+# The 30 lookup tables (architecture section 4): 2 devices x 5 corners x 3 temperatures, one
+# ngspice run each on every core; a table whose header matches is kept (docs/performance.md, part 6).
+lut:
+	$(RIOSIZE) lut --devices nfet_01v8,pfet_01v8 --out build/lut
+
 signoff: cells benches layout
 	signoff run signoff/$(NAME).toml
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The README's test command: set-up, every netlist and layout from source, tests, sign-off.
+# The README's test command: set-up, every netlist, layout and lookup table from source, tests,
+# sign-off.
 test: install
 	$(MAKE) cells benches layout
+	$(MAKE) lut
 	$(MAKE) pytest
 	signoff run signoff/$(NAME).toml
 

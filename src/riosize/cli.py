@@ -1,6 +1,7 @@
 """The riosize command: one sub-command a step of the flow (architecture, sections 1 and 10).
 
-Exit 0 on success, 1 on a design need that cannot be met, 2 on bad input. A step that is not
+Exit 0 on success, 1 on a design need that cannot be met (and, for `riosize lut`, on a
+failed ngspice run, its run folder named), 2 on bad input. A step that is not
 built yet says so and exits 2; each has its riosize:... row in signoff/pending.
 """
 from __future__ import annotations
@@ -12,7 +13,6 @@ from pathlib import Path
 from .errors import InputError, NeedError
 
 NOT_BUILT = {
-    "lut": "the lookup tables (riosize:lut)",
     "size": "automatic sizing (riosize:size)",
     "sim": "the 15-condition simulation (riosize:sim)",
     "mc": "the Monte Carlo runs (riosize:mc)",
@@ -62,6 +62,15 @@ def _layout(args) -> int:
     return 0
 
 
+def _lut(args) -> int:
+    from . import lutbuild
+    try:
+        return lutbuild.main(args)
+    except RuntimeError as e:  # a failed ngspice run: names its run folder
+        print(f"riosize lut: failed: {e}", file=sys.stderr)
+        return 1
+
+
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="riosize", description=__doc__.splitlines()[0])
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -87,6 +96,24 @@ def main(argv=None) -> int:
     lay.add_argument("--out", required=True, help="folder for CELL.tcl, CELL.mag and CELL.gds")
     lay.add_argument("--script-only", action="store_true", help="write the Tcl script only")
     lay.set_defaults(func=_layout)
+    lu = sub.add_parser("lut", help="build the lookup tables (architecture section 4): one "
+                        "ngspice run per device, corner and temperature",
+                        description="Builds OUT/DEVICE/CORNER_T.npz for each device, corner and "
+                        "temperature (format: src/riosize/lut.py). A table whose header matches "
+                        "the request is not rebuilt. Exit 0 when all are built or up to date, "
+                        "1 when an ngspice run fails (its run folder named), 2 on bad input.")
+    lu.add_argument("--devices", required=True, help="comma list: nfet_01v8,pfet_01v8")
+    lu.add_argument("--corners", default="tt,ss,ff,sf,fs",
+                    help="comma list of names of the locked [[corner]] table (default: all five)")
+    lu.add_argument("--temps", default="-40,27,125", help="comma list, deg C (default -40,27,125)")
+    lu.add_argument("--widths", help="finger width per device, um, in the order of --devices "
+                    "(default: the layout's, nfet 4.0, pfet 5.0)")
+    lu.add_argument("--jobs", type=int, help="ngspice processes at once (default: the cores)")
+    lu.add_argument("--out", default="build/lut", help="folder of the tables (default build/lut)")
+    lu.add_argument("--limits", default=str(Path(__file__).resolve().parents[2] / "signoff"
+                                            / "buffer_2stage.limits.toml"),
+                    help="the locked limits file whose [[corner]] table gives the corners")
+    lu.set_defaults(func=_lut)
     for name, what in NOT_BUILT.items():
         s = sub.add_parser(name, help=f"not built yet: {what}")
         s.add_argument("rest", nargs="*")

@@ -1,0 +1,88 @@
+"""The corner header of a deck, from the locked [[corner]] table (architecture 6.2, DR-3).
+
+A corner is built as signoff builds it: the switches of the kit's combined library, then the fet
+parameter file of the corner's process, the res and cap parameter files that the corner names
+(nom when it names none: the locked ss has res and cap high, ff low, the others nominal), the
+global models and the continuous fet models. The plain `.lib ss` section of sky130.lib.spice is
+not used: its resistors and capacitors stay nominal. Only the fet models are included: a LUT
+deck holds one MOSFET and nothing else (models=("fet",)); add "resistors" or "capacitors" for
+decks that hold those.
+
+header(name) -> (text, files): the lines to put at the top of a deck (no .temp; the caller sets
+the temperature) and the model files read, in order, for the model hash. A corner name not in
+the table, a table that is missing or garbled, a kit other than sky130, a missing $PDK_ROOT or a
+missing model file is one InputError naming the file and key.
+"""
+from __future__ import annotations
+
+import os
+from pathlib import Path
+
+from . import tomlfile
+from .errors import InputError
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "buffer_2stage.limits.toml"
+KIT = "sky130"
+LIBDIR = Path("sky130A/libs.tech/combined/continuous")  # relative to $PDK_ROOT
+SWITCHES = ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+LEVELS = {"nom", "high", "low"}
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise InputError("PDK_ROOT is not set: the corner header needs the sky130A kit")
+    return Path(root)
+
+
+def table(limits: str | Path = LIMITS) -> dict[str, dict]:
+    """The [[corner]] entries of the locked limits file, by name, each checked."""
+    path = Path(limits)
+    doc = tomlfile.read(path, "the locked limits file")
+    kit = doc.get("kit")
+    if kit != KIT:
+        raise InputError(f"{path}: key kit: {kit!r} is not a kit riosize characterises ({KIT!r})")
+    rows = doc.get("corner")
+    if not isinstance(rows, list) or not rows:
+        raise InputError(f"{path}: key corner: no [[corner]] table")
+    out: dict[str, dict] = {}
+    for i, row in enumerate(rows):
+        where = f"{path}: key corner[{i}]"
+        if not isinstance(row, dict) or not isinstance(row.get("name"), str):
+            raise InputError(f"{where}.name: missing or not a string")
+        if row.get("process") not in PROCESSES:
+            raise InputError(f"{where}.process: {row.get('process')!r} is not one of {', '.join(PROCESSES)}")
+        for key in ("res", "cap"):
+            if row.get(key, "nom") not in LEVELS:
+                raise InputError(f"{where}.{key}: {row.get(key)!r} is not one of nom, high, low")
+        out[row["name"]] = row
+    return out
+
+
+def corner(name: str, limits: str | Path = LIMITS) -> dict:
+    """The [[corner]] entry NAME, with res and cap filled in ('nom' where the entry names none)."""
+    rows = table(limits)
+    if name not in rows:
+        raise InputError(f"{Path(limits)}: key corner.name: no corner named {name!r} "
+                         f"(the table has {', '.join(rows)})")
+    row = rows[name]
+    return dict(row, res=row.get("res", "nom"), cap=row.get("cap", "nom"))
+
+
+def header(name: str, limits: str | Path = LIMITS, models=("fet",)) -> tuple[str, list[Path]]:
+    """The corner header of deck lines for corner NAME, and the files it includes, in order."""
+    c = corner(name, limits)
+    lib = pdk_root() / LIBDIR
+    names = [f"parameters_fet_{c['process']}.spice", f"parameters_res_{c['res']}.spice",
+             f"parameters_cap_{c['cap']}.spice", "models_global.spice"]
+    names += [f"models_{m}.spice" for m in models]
+    files = [lib / n for n in names]
+    for f in files:
+        if not f.is_file():
+            raise InputError(f"{f}: model file missing (PDK_ROOT={pdk_root()}, corner {name})")
+    lines = [f"* corner {name}: process {c['process']}, res {c['res']}, cap {c['cap']} "
+             f"(locked [[corner]] table, {Path(limits).name})", SWITCHES]
+    lines += [f".include {f}" for f in files]
+    return "\n".join(lines) + "\n", files

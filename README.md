@@ -11,8 +11,8 @@ locked specification is signoff/buffer_2stage.limits.toml (an equal copy of ../s
                   # installs the package, renders the cell netlist and the benches, draws the
                   # layout with Magic, and runs `signoff run signoff/buffer_2stage.toml`
     make test     # what CI runs (.ci/run calls it): installs the package with its test extra,
-                  # builds every netlist and layout from source, runs the tests, then
-                  # `signoff run signoff/buffer_2stage.toml` whole
+                  # builds every netlist and layout from source and the 30 lookup tables,
+                  # runs the tests, then `signoff run signoff/buffer_2stage.toml` whole
 
 Both need these tools on the PATH (the machine has them; no registry does):
 - `signoff`, the project's sign-off command (`signoff help`). It judges; riosize builds. Its last
@@ -29,6 +29,7 @@ Both need these tools on the PATH (the machine has them; no registry does):
 | benches | `make benches` (`riosize benches loop dc --out DIR`) | build/buffer_2stage/benches/loop.sp and dc.sp from templates/benches/ |
 | layout | `make layout` (`riosize layout DESIGN --out DIR`) | build/buffer_2stage/layout/opamp_2stage.tcl, .mag and .gds (Magic, the kit's device generators) |
 | hand flow | `riosize hand SPEC` | build/NAME/hand.json: the five steps' figures, the predicted PM of the design and of each fault |
+| lookup tables | `make lut` (`riosize lut --devices nfet_01v8,pfet_01v8 [--corners ...] [--temps ...] [--jobs N]`) | build/lut/DEVICE/CORNER_T.npz: 30 tables (2 devices x 5 corners x -40, 27, 125 C), about 17 s on eight cores and 52 s on two, 240 MB; a table whose header matches the request is not rebuilt. The format heads src/riosize/lut.py; its reader is `riosize.lut` |
 | sign-off | `make signoff` | build/signoff/buffer_2stage/report.json and the verdict line |
 
 design/buffer_2stage.sized.toml is the sized design: each device's finger width, length and
@@ -43,7 +44,7 @@ loop --corner ss --schematic` runs one while designing.
 `riosize hand spec/buffer_2stage.toml` works the reference's five hand steps and writes
 build/buffer_2stage/hand.json; `riosize hand --doc-example` recomputes the reference's worked
 case (see "The spec file" below). Not built yet (each has its row in signoff/pending):
-`riosize lut`, `size`, `sim`, `mc`, `pz` and `views` exit 2 and say so.
+`riosize size`, `sim`, `mc`, `pz` and `views` exit 2 and say so.
 
 ## The spec file
 

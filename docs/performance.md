@@ -72,7 +72,91 @@ gbw_supply 30.34 MHz (fs, 1.8 V); phase_margin_supply 65.67 deg (ff, 1.8 V); dc_
 PM 66.9 deg at ff on the schematic (the sized design's notes, faults line); run B reads 65.2 deg
 after extraction: the wiring (488 fF in all, signoff's pex figure) costs about 2 deg.
 
-## 6. Key points
-- CI's sign-off fits 60 minutes on two cores by a factor of about 20 (under 3 minutes).
+## 6. The lookup tables (DR-10)
+
+Summary. `riosize lut --devices nfet_01v8,pfet_01v8` builds the 30 tables (2 devices x 5
+corners x 3 temperatures) in 17 s on eight cores and 52 s on two, 119 and 102 CPU-seconds; they
+take 240 MB on disk, 8.0 MB a table. One table costs 2.1 times the bare ngspice run of its sweeps.
+
+Runs (all by `benchmarks/lut.sh`, 2026-12-25 10:45 UTC, on the 8-core, 24 GiB machine, load
+average 0.8 at the start; working tree on top of 1fe49ed; ngspice-45, one thread a run):
+
+| run | command | cores |
+|---|---|---|
+| L1 | `riosize lut --devices nfet_01v8,pfet_01v8 --jobs 8 --out build/bench-lut/all8`, from nothing, under `/usr/bin/time -v` | 8 |
+| L2 | `taskset -c 0,1 riosize lut --devices nfet_01v8,pfet_01v8 --jobs 2 --out build/bench-lut/two2`, from nothing | 2 |
+| L3 | `riosize lut --devices nfet_01v8 --corners tt --temps 27 --jobs 1` (one table) | 1 |
+| L4 | `ngspice -b lut.sp` on L3's deck whole, and bare: the same analyses without its `save` and `write` lines | 1 |
+| L5 | `python3 benchmarks/lut_check.py`: builds the tt and ss tables of both devices at 27 C into a temporary folder (4 jobs) and prints tests/test_lut_sim.py's comparison for every case | 8 |
+
+| figure | L1 (8 cores) | L2 (2 cores) |
+|---|---|---|
+| wall time, 30 tables | 17.3 s | 51.8 s |
+| CPU time (user + system) | 118.8 s | 101.6 s |
+| largest single process (time -v) | 463 MB (riosize, holding 8 tables' arrays at once) | 136 MB |
+| peak of all processes at once (the process tree's RSS summed, sampled every 0.2 s) | 1.09 GB | 0.34 GB |
+| size on disk: tables / run folders (deck and log kept, raw files removed once read) | 240.2 MB / 1.4 MB | the same |
+
+The floor (L3, L4, nfet_01v8 at tt, 27 C): the bare deck runs in 1.82 s; the whole deck in
+3.86 s (ratio 2.12: saving 400 op-point vectors at each of the 6241 points, and writing them,
+doubles ngspice's time); `riosize lut` for that table, reading and saving included, 3.82 s wall
+(ratio 2.09; 4.6 CPU-seconds in all, the table's reading and writing included).
+
+Size, by the formula: 10 L x 4 VSB x 79 VGS x 79 VDS = 249,640 points; x 8 quantities x 4 bytes
+(float32) = 7.99 MB; the noise lines add 2 x 10 x 79 x 4 bytes. 8.0 MB a table, 240 MB for 30
+(the architecture's estimate was about 10 MB a table).
+
+The deck. One ngspice run holds the whole table: 40 instances (10 L x 4 VSB) of one finger on
+shared gate and drain sources and a body source per VSB, so one nested `dc VD ... VG ...` sweeps
+every point at once (no `alterparam` and `reset` per L); then, at VDS = 0.75 V and each VGS of
+the grid, a `.noise` whose per-device contributions ('id' and '1overf' at 1 Hz) give each L's
+drain current noise. Pitfall: a `save` list, left in place, hides the noise vectors from the
+later `write` ("no writable vector found"); the deck clears it with `delete all` after the sweep.
+
+Against a second simulation (tests/test_lut_sim.py holds the bounds; the figures below are run
+L5, `python3 benchmarks/lut_check.py`, which prints that test's comparison for every case,
+2026-12-25, working tree on top of 1fe49ed): the reader's lookup against a direct op point and AC run of the same finger,
+same corner header. fT is held to gm / (2 pi Cgg), gm from the op point and Cgg from the AC gate
+current at 100 kHz; Cgg in the tables is ngspice's BSIM4 cgg plus the overlap caps cgso + cgdo +
+cgbo (cgg alone is the intrinsic part), and it meets the AC figure within 0.03% on the grid. The
+frequency where the current gain falls to 1 reads 4 to 6% higher than gm / (2 pi Cgg) even on the
+grid (tt, nfet L = 0.5 at VGS 0.6, VDS 0.4 V: 5.9%; pfet at VSG 0.85 V: 3.7%), since the drain
+also takes the transcapacitance Cdg's current.
+
+The reader's first interpolation (linear in each voltage and in 1/L) read, at issue 4's example
+point near threshold (L = 0.6, VGS 0.6125 (pfet 0.8625), VDS 0.4125, VSB 0.1, tt), ID +13.7%
+(nfet) and +24.6% (pfet) off, gm +12.8% and +25.6%, gds +25.5% and +16.2% (ID is exponential in
+VGS there, about a factor 2 a 25 mV step, and VSB steps by 0.2 V); with L off the grid the
+pfet's gds 2.6 to 4.5% off between L = 1 and 1.5, and Cgg/W 4.2 to 4.6% high at L = 1.2 and 11%
+at L = 3 (Cgg grows as L). The reader now interpolates every positive quantity as its logarithm,
+linear in log L. With it:
+
+| point (L um, VGS, VDS, VSB, V; pfet magnitudes) | corner | ID | gm | gds | fT (bound 5%) |
+|---|---|---|---|---|---|
+| nfet strong inversion 1.2, 1.0125, 0.6125, 0.1 | tt | -0.68% | -0.41% | +0.13% | -0.91% |
+| nfet | ss | -0.75% | -0.42% | +0.40% | -0.87% |
+| pfet strong inversion 1.2, 1.3625, 0.8125, 0.1 | tt | -0.57% | -0.96% | -1.50% | -1.32% |
+| pfet | ss | -0.54% | -0.91% | -1.67% | -1.22% |
+| nfet near threshold 0.6, 0.6125, 0.4125, 0.1 | tt | -1.41% | -2.20% | +10.43% | -2.17% |
+| nfet | ss | -2.10% | -2.70% | +8.32% | -2.51% |
+| pfet near threshold 0.6, 0.8625, 0.4125, 0.1 | tt | +4.55% | +5.15% | +7.19% | +4.33% |
+| pfet | ss | +4.74% | +5.32% | +5.88% | +4.68% |
+
+The strong-inversion points meet the 2% bound on every axis off the grid. Near threshold the
+2% bound is still missed (gds most): a listed miss, riosize:lut-threshold; its four test cases
+stay in, marked as expected to fail (strict).
+
+gm/ID against VGS (`tests/test_lutbuild.py`, the 30 tables of L1's kind in build/lut): at VDS =
+0.75 V, VSB = 0, it never rises for nfet_01v8; for pfet_01v8 it rises on every table, a model
+feature (the finite difference of ln ID shows the same rise): at -40 C at every L, by 0.5 to 2.1
+1/V over about 0.1 V just below |VTH| (tt, L = 0.5: 20.78 at VSG 0.95 V to 21.65 at 1.05 V); at
+27 C at L = 0.15 and 0.18 (tt: +1.16 over VSG 0.425 to 0.65 V, +0.64 over 0.6 to 0.75 V) and by
+up to 0.08 at L = 2 and 4; at 125 C at L = 0.15 (+0.08 to +0.42; at ff also +0.01 at 0.18).
+
+## 7. Key points
+- CI's sign-off fits 60 minutes on two cores by a factor of about 20 (under 3 minutes); the 30
+  tables add under a minute on two cores (run L2).
 - Time is the specification's 330 simulations; drc, lvs and extraction take under 10 s.
-- Not measured yet: parasitics "rc" (wire resistance), the LUT build (riosize:lut), mc-long.
+- Near threshold the tables' interpolation misses 2% (riosize:lut-threshold); the kit's pfet
+  gm/ID rises a little just below threshold (riosize:lut-pfet-gm-id).
+- Not measured yet: parasitics "rc" (wire resistance), mc-long.
