@@ -9,7 +9,7 @@ PYTHON  ?= python3
 # install would otherwise run the original tree's code.
 RIOSIZE := PYTHONPATH=src $(PYTHON) -m riosize.cli
 
-.PHONY: all install cells benches layout lut signoff test pytest lock clean
+.PHONY: all install cells benches layout lut size signoff test pytest lock clean
 
 all: install cells benches layout lut signoff
 
@@ -25,6 +25,12 @@ benches:
 
 layout:
 	$(RIOSIZE) layout $(DESIGN) --out $(BUILD)/layout
+
+# The sizing, from the hand flow and the tables: rewrites the committed design file (CI never
+# runs it; a test holds a fresh run equal to the committed file).
+size: lut
+	$(RIOSIZE) hand spec/$(NAME).toml
+	$(RIOSIZE) size spec/$(NAME).toml --vdd 1.5
 
 # The 30 lookup tables (architecture section 4): 2 devices x 5 corners x 3 temperatures, one
 # ngspice run each on every core; a table whose header matches is kept (docs/performance.md, part 6).

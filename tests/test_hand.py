@@ -177,7 +177,22 @@ def test_rz_values_of_step_3():
     assert r["rz_on_p2_ohm"] == pytest.approx((1 + cl / cc + c1 / cc + c1 * cl / cc ** 2) / g,
                                               rel=1e-12)
     assert r["zero_rhp_hz"] == pytest.approx(g / (2 * math.pi * cc), rel=1e-12)
-    # on p2: the zero 1/(Cc (Rz - 1/gm2)) equals p2 at the design point, left of the axis
+    # the committed spec puts the zero at zero_over_p2 = 0.62 of p2: Rz - 1/gm2 grows by 1/0.62
+    assert r["zero_over_p2"] == 0.62
+    assert r["rz_ohm"] == pytest.approx(1 / g + (r["rz_on_p2_ohm"] - 1 / g) / 0.62, rel=1e-12)
+    d = r["design_point"]
+    assert d["zero_side"] == "left"
+    assert d["zero_hz"] == pytest.approx(0.62 * d["p2_hz"], rel=1e-9)
+    assert d["pm_deg"] > 90.0          # a zero below p2 leads more than p2 lags, in this model
+
+
+def test_zero_on_p2_by_default(tmp_path):
+    # the committed spec without zero_over_p2: the zero 1/(Cc (Rz - 1/gm2)) on p2, left of the axis
+    text = COMMITTED.read_text()
+    path = tmp_path / "on_p2.toml"
+    path.write_text("\n".join(ln for ln in text.splitlines() if not ln.startswith("zero_over_p2")) + "\n")
+    r = hand.flow(spec.load(path))
+    assert r["zero_over_p2"] == 1.0 and r["rz_ohm"] == pytest.approx(r["rz_on_p2_ohm"], rel=1e-12)
     d = r["design_point"]
     assert d["zero_side"] == "left"
     assert d["zero_hz"] == pytest.approx(d["p2_hz"], rel=1e-9)

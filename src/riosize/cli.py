@@ -13,7 +13,6 @@ from pathlib import Path
 from .errors import InputError, NeedError
 
 NOT_BUILT = {
-    "size": "automatic sizing (riosize:size)",
     "sim": "the 15-condition simulation (riosize:sim)",
     "mc": "the Monte Carlo runs (riosize:mc)",
     "pz": "the .pz study of the zero side (riosize:pz)",
@@ -71,6 +70,15 @@ def _lut(args) -> int:
         return 1
 
 
+def _size(args) -> int:
+    from . import size
+    try:
+        return size.main(args)
+    except RuntimeError as e:  # a failed ngspice run: names its run folder
+        print(f"riosize size: failed: {e}", file=sys.stderr)
+        return 1
+
+
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="riosize", description=__doc__.splitlines()[0])
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -96,6 +104,16 @@ def main(argv=None) -> int:
     lay.add_argument("--out", required=True, help="folder for CELL.tcl, CELL.mag and CELL.gds")
     lay.add_argument("--script-only", action="store_true", help="write the Tcl script only")
     lay.set_defaults(func=_layout)
+    sz = sub.add_parser("size", help="size the cell from hand.json and the tables (architecture "
+                        "section 5): writes design/NAME.sized.toml and the cell netlist")
+    sz.add_argument("spec", help="spec/NAME.toml")
+    sz.add_argument("--vdd", type=float, default=None,
+                    help="the supply the needs are taken at, V (default: the spec's first, the sagging one)")
+    sz.add_argument("--hand", default=None, help="hand.json (default build/NAME/hand.json)")
+    sz.add_argument("--lut-root", default=".", help="the folder holding build/lut (default: here)")
+    sz.add_argument("--out", default=None, help="the design file (default design/NAME.sized.toml)")
+    sz.add_argument("--no-cells", action="store_true", help="do not render the cell netlist")
+    sz.set_defaults(func=_size)
     lu = sub.add_parser("lut", help="build the lookup tables (architecture section 4): one "
                         "ngspice run per device, corner and temperature",
                         description="Builds OUT/DEVICE/CORNER_T.npz for each device, corner and "

@@ -74,6 +74,12 @@ def rz_on_p2(gm2: float, cc: float, c1: float, cl: float) -> float:
     return (1 + cl / cc + c1 / cc + c1 * cl / cc ** 2) / gm2
 
 
+def rz_below_p2(gm2: float, cc: float, c1: float, cl: float, zero_over_p2: float) -> float:
+    """Rz that puts the left-half-plane zero at zero_over_p2 x p2 (1: on p2):
+    1/(Cc (Rz - 1/gm2)) = zero_over_p2 p2, so Rz = 1/gm2 + (Rz_on_p2 - 1/gm2) / zero_over_p2."""
+    return 1.0 / gm2 + (rz_on_p2(gm2, cc, c1, cl) - 1.0 / gm2) / zero_over_p2
+
+
 def zero_side(rz: float, gm2: float, cc: float) -> tuple[str, float]:
     """Side and frequency of the zero of Rz in series with Cc across a second stage of gm2.
 
@@ -255,7 +261,11 @@ def flow(spec: dict) -> dict:
     r["rz_lhp_ohm"] = spec["rz_gm2"] / gm2 if rule == "lhp" else None
     r["rz_on_p2_ohm"] = rz_on_p2(gm2, cc, c1, cl)
     r["rz_rule"] = rule
-    rz = {"infinite": r["rz_inf_ohm"], "lhp": r["rz_lhp_ohm"], "on_p2": r["rz_on_p2_ohm"]}[rule]
+    # on_p2 with zero_over_p2 < 1 puts the zero that far below p2: Rz - 1/gm2 grows by its inverse
+    r["zero_over_p2"] = spec["zero_over_p2"]
+    r["rz_on_p2_chosen_ohm"] = rz_below_p2(gm2, cc, c1, cl, spec["zero_over_p2"])
+    rz = {"infinite": r["rz_inf_ohm"], "lhp": r["rz_lhp_ohm"],
+          "on_p2": r["rz_on_p2_chosen_ohm"]}[rule]
     r["rz_ohm"] = rz
     r["zero_side"], r["zero_hz"] = zero_side(rz, gm2, cc)
     r["sense_by_rz_gm2"] = {k: dict(zip(("side", "zero_hz"), zero_side(k / gm2, gm2, cc)))
@@ -387,7 +397,10 @@ def report(r: dict, spec: dict) -> str:
                  "(the left-half-plane value)" + mark["lhp"])
     L += [f"  Rz = (1 + CL/Cc + C1/Cc + C1 CL / Cc^2) / gm2 = {n_on:.4g} / gm2 = "
           f"{eng(r['rz_on_p2_ohm'], 'Ohm')} (the value on p2: the zero 1/(Cc (Rz - 1/gm2)) on p2)"
-          + mark["on_p2"],
+          + ("" if r["zero_over_p2"] != 1.0 else mark["on_p2"]),
+          *([f"  Rz = 1/gm2 + (Rz on p2 - 1/gm2) / zero_over_p2 = {eng(r['rz_on_p2_chosen_ohm'], 'Ohm')}"
+             f" (the zero at {r['zero_over_p2']:g} x p2, below it)" + mark["on_p2"]]
+            if r["zero_over_p2"] != 1.0 else []),
           f"  the zero with the chosen Rz = {eng(r['rz_ohm'], 'Ohm')}: "
           + _zero_text(r["zero_side"], r["zero_hz"])
           + f" (p2 at {NOMINAL}: {eng(r['design_point']['p2_hz'], 'Hz')})",

@@ -25,13 +25,14 @@ NUMBERS = {
     "p2_over_gbw": (0.5, 20.0, "(a ratio)"),
     "c1_f": (0.0, 1e-9, "F"),
     "rz_gm2": (1.0, 100.0, "(Rz times gm2)"),
+    "zero_over_p2": (0.3, 1.0, "(a ratio)"),
     "ibias_a": (1e-7, 1e-3, "A"),
 }
 VDD = (1.0, 1.95)
 CAP_SCALE = (0.5, 2.0)
 REQUIRED = ("name", "topology", "cell", "gbw_hz", "cload_f", "p2_over_gbw", "c1_f", "vdd_v",
             "ibias_a", "cap_scale")
-OPTIONAL = ("cc_f", "cc_over_cl", "rz_rule", "rz_gm2")
+OPTIONAL = ("cc_f", "cc_over_cl", "rz_rule", "rz_gm2", "zero_over_p2")
 
 
 def _number(path, key, value, low, high, unit):
@@ -75,6 +76,9 @@ def load(path: str | Path) -> dict:
     if rule not in RZ_RULES:
         raise InputError(f"{path}: key rz_rule: {rule!r} is none of {', '.join(RZ_RULES)}")
     spec["rz_rule"] = rule
+    if "zero_over_p2" in raw and rule != "on_p2":
+        raise InputError(f"{path}: key zero_over_p2: goes with rz_rule = \"on_p2\" only")
+    spec["zero_over_p2"] = spec.get("zero_over_p2", 1.0)
     if (rule == "lhp") != ("rz_gm2" in raw):
         raise InputError(f"{path}: key rz_gm2: needed with rz_rule = \"lhp\" and only then")
     if rule == "lhp" and spec["rz_gm2"] <= 1.0:
