@@ -35,6 +35,7 @@ from __future__ import annotations
 import json
 import math
 import os
+import tempfile
 from pathlib import Path
 
 from . import corners as corners_mod
@@ -56,6 +57,7 @@ GAIN_NEED_DB = 66.0       # the locked row asks 60 dB; 6 dB for mismatch and ext
 RZ_MIN_L = 0.55           # the layout's shortest Rz body (src/riosize/layout/generate.py)
 ITER = 8                  # fixed-point passes for the op point's node voltages (a count, not a time)
 GRID = 0.01               # lengths and widths drawn on 10 nm (the layout's MOS grid)
+MAX_EXTRA = 200           # steps of the least-finger searches of the tail and M7 (a count, not a time)
 
 
 def _tables(lut_root: Path) -> dict:
@@ -77,13 +79,30 @@ def _hand(path: Path) -> dict:
         raise InputError(f"{path}: garbled hand.json ({e})") from None
     need = ("gm1_by_corner_s", "gm2_by_corner_s", "gm2_s", "cc_f", "cload_f", "c1_f", "rz_rule",
             "zero_over_p2", "rz_lhp_ohm")
+    if not isinstance(h, dict):
+        raise InputError(f"{path}: garbled hand.json (expected a table of figures)")
     for key in need:
         if key not in h:
             raise InputError(f"{path}: key {key}: missing (rerun `riosize hand`)")
     for key in ("gm1_by_corner_s", "gm2_by_corner_s"):
         if not isinstance(h[key], dict) or set(h[key]) != set(CORNERS):
             raise InputError(f"{path}: key {key}: expected a value at each of {', '.join(CORNERS)}")
+        for c in CORNERS:
+            _positive(path, f"{key}.{c}", h[key][c])
+    for key in ("gm2_s", "cc_f", "cload_f", "zero_over_p2"):
+        _positive(path, key, h[key])
+    _positive(path, "c1_f", h["c1_f"], zero_ok=True)
+    if h["rz_rule"] not in ("infinite", "lhp", "on_p2"):
+        raise InputError(f"{path}: key rz_rule: {h['rz_rule']!r} is no rule of the hand flow")
+    if h["rz_rule"] == "lhp":
+        _positive(path, "rz_lhp_ohm", h["rz_lhp_ohm"])
     return h
+
+
+def _positive(path, key, value, zero_ok=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or value < 0 or (value == 0 and not zero_ok):
+        raise InputError(f"{path}: key {key}: expected a positive number, got {value!r}")
 
 
 def _grid(x: float) -> float:
@@ -121,6 +140,45 @@ class Dev:
         for _ in range(ITER):
             v = self.t[c].vgs_for_gm_id(gm_id, self.l, v, 0.0)
         return v
+
+
+def _first_stage(pair, tail, f5, w1, vgb, vds1, vsb1, vcm) -> dict:
+    """The first stage's op point at each corner with F5 tail fingers: the tail current from the
+    bias line, the pair's VGS at half of it, VTAIL = VCM - VGS1 (held at 0 or above for the
+    table: below 0 the pair cannot carry the current, which the headroom need then shows)."""
+    op = {}
+    for c in CORNERS:
+        vtail = vsb1
+        v1c = vcm
+        for _ in range(ITER):
+            i5 = f5 * tail.w * tail.q(c, "id_w", vgb[c], vtail)
+            if i5 <= 0:        # no tail voltage, no tail current: the pair is starved
+                break
+            v1c = pair.vgs_at_density(c, i5 / 2 / w1, vds1, vtail)
+            vtail = max(vcm - v1c, 0.0)
+        op[c] = {"i5_a": i5, "id1_a": i5 / 2, "vgs1_v": v1c, "vtail_v": vtail,
+                 "vcm_less_vgs1_v": vcm - v1c,
+                 "vdsat5_v": tail.q(c, "vdsat", vgb[c], vtail),
+                 "gm1_s": i5 / 2 * pair.q(c, "gm_id", v1c, vds1, vtail)}
+    return op
+
+
+def _least(start: int, met) -> int:
+    """The least finger count k >= 1 with met(k), searched from START: down while met(k - 1),
+    else up until met(k). At most MAX_EXTRA steps; past them the count reached is returned and
+    the need it serves is checked again (and named) afterwards."""
+    k = max(1, start)
+    if met(k):
+        for _ in range(MAX_EXTRA):
+            if k == 1 or not met(k - 1):
+                break
+            k -= 1
+        return k
+    for _ in range(MAX_EXTRA):
+        k += 1
+        if met(k):
+            break
+    return k
 
 
 def _fingers(width_um: float, finger_w: float, multiple: int = 1) -> int:
@@ -192,33 +250,39 @@ def size(spec: dict, hand: dict, tables: dict, vdd: float, rc: dict) -> dict:
         vds1, vsb1 = 0.25, 0.13
         for _ in range(ITER):
             v1 = pair.t["tt"].vgs_for_gm_id(g1, l1, vds1, vsb1)
-            vsb1 = vcm - v1
+            vsb1 = max(vcm - v1, 0.0)
         rho1 = pair.q("tt", "id_w", v1, vds1, vsb1)
         gmid1 = {}
         for c in CORNERS:
             vsb = vsb1
             for _ in range(ITER):
                 v = pair.vgs_at_density(c, rho1, vds1, vsb)
-                vsb = vcm - v
+                vsb = max(vcm - v, 0.0)
             gmid1[c] = pair.q(c, "gm_id", v, vds1, vsb)
         id1 = max(hand["gm1_by_corner_s"][c] / gmid1[c] for c in CORNERS)
         f1 = _fingers(id1 / rho1, pair.w, multiple=4)
         w1 = f1 * pair.w
         # the tail: M5 at the bias line, VDS = VTAIL
         tail = bias
-        f5 = _fingers(2 * id1 / tail.q("tt", "id_w", vgb["tt"], vsb1), tail.w)
-        # the op point of the first stage at each corner, at the tail current the bias gives
-        op = {}
-        for c in CORNERS:
-            vtail = vsb1
-            for _ in range(ITER):
-                i5 = f5 * tail.w * tail.q(c, "id_w", vgb[c], vtail)
-                v1c = pair.vgs_at_density(c, i5 / 2 / w1, vds1, vtail)
-                vtail = vcm - v1c
-            op[c] = {"i5_a": i5, "id1_a": i5 / 2, "vgs1_v": v1c, "vtail_v": vtail,
-                     "vdsat5_v": tail.q(c, "vdsat", vgb[c], vtail),
-                     "gm1_s": i5 / 2 * pair.q(c, "gm_id", v1c, vds1, vtail)}
-        head = {c: op[c]["vtail_v"] - op[c]["vdsat5_v"] for c in CORNERS}
+        if vcm - v1 <= 0:   # the pair's VGS alone takes all of VCM: the tail has no voltage
+            op = {c: {"vcm_less_vgs1_v": vcm - v1, "vdsat5_v": 0.0} for c in CORNERS}
+            head = {c: vcm - v1 for c in CORNERS}
+            continue
+        # the least tail that meets every corner: from the per-corner estimate (each corner's
+        # need over its own current per finger), down while the needs still hold, up until they do
+        f5 = max(_fingers(2 * hand["gm1_by_corner_s"][c] / gmid1[c]
+                          / tail.q(c, "id_w", vgb[c], vsb1), tail.w) for c in CORNERS)
+        # the op point of the first stage at each corner, at the tail current the bias gives;
+        # the tail grows a finger at a time until gm1 meets its need at every corner (the
+        # finger count came from tt's current per finger)
+        def stage(k):
+            return _first_stage(pair, tail, k, w1, vgb, vds1, vsb1, vcm)
+
+        def gm1_met(o):
+            return all(o[c]["i5_a"] > 0 and o[c]["gm1_s"] >= hand["gm1_by_corner_s"][c] for c in CORNERS)
+        f5 = _least(f5, lambda k: gm1_met(stage(k)))
+        op = stage(f5)
+        head = {c: op[c]["vcm_less_vgs1_v"] - op[c]["vdsat5_v"] for c in CORNERS}
         if min(head.values()) >= MARGIN_V:
             chosen = (l1, g1, pair, f1, f5, op, head)
             break
@@ -226,7 +290,7 @@ def size(spec: dict, hand: dict, tables: dict, vdd: float, rc: dict) -> dict:
         c = min(head, key=head.get)
         raise NeedError(f"tail headroom at {vdd:g} V: VCM - VGS1 - VDSsat5 = {1e3 * head[c]:.1f} mV at "
                         f"{c} with the pair at L = {l1:g} um and gm/ID = {g1:g}, below the {1e3 * MARGIN_V:.0f} mV "
-                        f"margin (VTAIL {op[c]['vtail_v']:.3f} V, VDSsat5 {op[c]['vdsat5_v']:.3f} V)")
+                        f"margin (VCM - VGS1 {op[c]['vcm_less_vgs1_v']:.3f} V, VDSsat5 {op[c]['vdsat5_v']:.3f} V)")
     l1, g1, pair, f1, f5, op, head = chosen
     r["pair_gm_id"] = g1
     w1 = f1 * pair.w
@@ -264,13 +328,21 @@ def size(spec: dict, hand: dict, tables: dict, vdd: float, rc: dict) -> dict:
     m6 = Dev(tables, p, L_CHOICES["m6"][0])
     rho6 = {c: m6.q(c, "id_w", op[c]["vsg3_v"], vdd - vout) for c in CORNERS}
     gmid6 = {c: m6.q(c, "gm_id", op[c]["vsg3_v"], vdd - vout) for c in CORNERS}
-    i6 = max(hand["gm2_by_corner_s"][c] / gmid6[c] for c in CORNERS)
-    f7 = _fingers(i6 / bias.q("tt", "id_w", vgb["tt"], vout), bias.w)
+    # the least sink (M6 with it, at tt's density) whose gm6 meets the need at every corner:
+    # from the per-corner estimate, down while the needs still hold, up until they do
+    def second(k):
+        i6c = {c: k * bias.w * bias.q(c, "id_w", vgb[c], vout) for c in CORNERS}
+        f6 = _fingers(i6c["tt"] / rho6["tt"], m6.w)
+        w6 = f6 * m6.w
+        gm6c = {c: i6c[c] * m6.q(c, "gm_id", m6.vgs_at_density(c, i6c[c] / w6, vdd - vout),
+                                 vdd - vout) for c in CORNERS}
+        return i6c, f6, w6, gm6c
+    f7 = max(_fingers(hand["gm2_by_corner_s"][c] / gmid6[c] / bias.q(c, "id_w", vgb[c], vout),
+                      bias.w) for c in CORNERS)
+    f7 = _least(f7, lambda k: all(v >= hand["gm2_by_corner_s"][c] for c, v in second(k)[3].items()))
+    i6c, f6, w6, gm6c = second(f7)
     for c in CORNERS:
-        op[c]["i6_a"] = f7 * bias.w * bias.q(c, "id_w", vgb[c], vout)
-    f6 = _fingers(op["tt"]["i6_a"] / rho6["tt"], m6.w)
-    w6 = f6 * m6.w
-    for c in CORNERS:
+        op[c]["i6_a"] = i6c[c]
         vsg6 = m6.vgs_at_density(c, op[c]["i6_a"] / w6, vdd - vout)
         op[c].update(vsg6_v=vsg6, gm6_s=op[c]["i6_a"] * m6.q(c, "gm_id", vsg6, vdd - vout),
                      gds6_s=0.0, vdsat7_v=bias.q(c, "vdsat", vgb[c], vout))
@@ -362,7 +434,7 @@ def render(r: dict, cmd: str, spec_path: str, hand_path: str) -> str:
     op = r["op"]
     tt = op["tt"]
     L = [f"# generated by `{cmd}`; do not edit: `make size` rewrites it.",
-         f"# Read: {spec_path}, {hand_path} and the tables in build/lut (27 C). Every later step",
+         f"# Read: {spec_path}, {hand_path} and the tables in {r['lut_dir']} (27 C). Every later step",
          "# (cells, layout, faults) starts from this committed file and never re-sizes (DR-11).",
          "#",
          "# Rules (src/riosize/size.py): bias M8 M5 M7 at gm/ID 18, L 1; pair at gm/ID 20 to 24, L 2",
@@ -413,14 +485,16 @@ def main(args) -> int:
         raise InputError(f"--vdd {vdd:g}: outside 1.0..1.95 V")
     hand_path = Path(args.hand) if args.hand else Path("build") / spec["name"] / "hand.json"
     hand = _hand(hand_path)
-    tables = _tables(Path(args.lut_root))
-    run = Path("build") / spec["name"] / "size"
-    run.mkdir(parents=True, exist_ok=True)
-    rc = measure_rc(run)
+    lut_root = Path(args.lut_root)
+    tables = _tables(lut_root)
+    with tempfile.TemporaryDirectory(prefix="riosize-size-") as run:   # R(L), C(s): leaves nothing
+        rc = measure_rc(Path(run))
     r = size(spec, hand, tables, vdd, rc)
     cmd = f"riosize size {args.spec} --vdd {vdd:g}"
+    r["lut_dir"] = os.path.normpath(lut_root / "build" / "lut")
     text = render(r, cmd, str(args.spec), str(hand_path))
     out = Path(args.out) if args.out else Path("design") / f"{spec['name']}.sized.toml"
+    out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_name(out.name + ".check")
     tmp.write_text(text)
     try:

@@ -30,11 +30,14 @@ Both need these tools on the PATH (the machine has them; no registry does):
 | layout | `make layout` (`riosize layout DESIGN --out DIR`) | build/buffer_2stage/layout/opamp_2stage.tcl, .mag and .gds (Magic, the kit's device generators) |
 | hand flow | `riosize hand SPEC` | build/NAME/hand.json: the five steps' figures, the predicted PM of the design and of each fault |
 | lookup tables | `make lut` (`riosize lut --devices nfet_01v8,pfet_01v8 [--corners ...] [--temps ...] [--jobs N]`) | build/lut/DEVICE/CORNER_T.npz: 30 tables (2 devices x 5 corners x -40, 27, 125 C), about 17 s on eight cores and 52 s on two, 240 MB; a table whose header matches the request is not rebuilt. The format heads src/riosize/lut.py; its reader is `riosize.lut` |
+| sizing | `make size` (`riosize hand SPEC` then `riosize size SPEC --vdd 1.5`) | design/buffer_2stage.sized.toml, generated: each device's finger width, length and fingers picked from the tables at the worst corner of each need, Rz and Cc from ngspice, and the figures it expects; then the cell netlist. A need it cannot meet stops it (exit 1) and it writes nothing. CI never runs it: a test holds a fresh run equal to the committed file |
 | sign-off | `make signoff` | build/signoff/buffer_2stage/report.json and the verdict line |
 
 design/buffer_2stage.sized.toml is the sized design: each device's finger width, length and
-finger count, Rz's body length and Cc's size, with the hand arithmetic that chose them. It is a
-committed source; every later step starts from it.
+finger count, Rz's body length and Cc's size, with the figures the sizer expects. `make size`
+writes it; it is committed, and every later step (cells, layout, faults) starts from it and
+never re-sizes. After a re-sizing, `python3 tests/faults/make_design_faults.py` rewrites the two
+design-file faults. docs/study/first-sizing.md keeps the hand-worked first sizing.
 
 The benches are plain ngspice decks that signoff runs at each corner: `loop` prints
 dc_gain_db, gbw_hz, pm_deg and pass (the loop gain of the unity-gain buffer by two injections
@@ -44,7 +47,7 @@ loop --corner ss --schematic` runs one while designing.
 `riosize hand spec/buffer_2stage.toml` works the reference's five hand steps and writes
 build/buffer_2stage/hand.json; `riosize hand --doc-example` recomputes the reference's worked
 case (see "The spec file" below). Not built yet (each has its row in signoff/pending):
-`riosize size`, `sim`, `mc`, `pz` and `views` exit 2 and say so.
+`riosize sim`, `mc`, `pz` and `views` exit 2 and say so.
 
 ## The spec file
 
@@ -66,6 +69,7 @@ key, exit 2, and nothing earlier is overwritten.
 | `c1_f` | F | the first-stage output node (gate of M6), counted in p2 and in the Rz on p2; below `cload_f` |
 | `rz_rule` | | `"infinite"` (Rz = 1/gm2), `"lhp"` (Rz = rz_gm2/gm2) or `"on_p2"` (the left-half-plane zero on p2; the default) |
 | `rz_gm2` | ratio | Rz times gm2, above 1 (up to 100); with `rz_rule = "lhp"` and only then |
+| `zero_over_p2` | ratio | with `rz_rule = "on_p2"` only: the zero at this share of p2 (0.3 to 1; default 1, on p2); below 1 it sits that far below p2, Rz = 1/gm2 + (Rz on p2 - 1/gm2) / zero_over_p2 |
 | `vdd_v` | V | the supplies, a list, the sizing supply first (1.0 to 1.95 V each) |
 | `ibias_a` | A | the reference current into IBIAS (0.1 uA to 1 mA) |
 | `[cap_scale]` `tt ss ff sf fs` | ratio | Cc at each corner over its nominal value (0.5 to 2), every corner given |
@@ -81,6 +85,7 @@ The example, spec/buffer_2stage.toml (its comments left out here):
     p2_over_gbw = 2.0
     c1_f = 0.45e-12
     rz_rule = "on_p2"
+    zero_over_p2 = 0.62
     vdd_v = [1.5, 1.8, 1.95]
     ibias_a = 10e-6
 
