@@ -1,10 +1,16 @@
 # Performance and sign-off figures of riosize
 
-Summary. One whole `signoff run signoff/buffer_2stage.toml` of the first pass through the flow
-(issue 2) takes 2.8 minutes on two cores and 0.86 minutes on eight, for 330 simulations of the
-specification's rows plus the planted faults' copies; it ends SIGNOFF PASS. The budget of
-architecture section 12 (CI within 60 minutes on 2 cores) holds with a wide margin. Every figure
-below names the run that made it.
+Summary. The committed design, sized by `riosize size` (issue 5), signs off: one whole
+`signoff run signoff/buffer_2stage.toml` takes 2.7 minutes on two cores and 53 s on eight, for
+330 simulations of the specification's rows plus the planted faults' copies, and ends SIGNOFF
+PASS with every binding row met at the five corners after extraction (part 8, runs E and F).
+The first, hand-worked design of issue 2 signed off the same way (parts 1 to 5, runs A and B).
+The budget of architecture section 12 (CI within 60 minutes on 2 cores) holds with a wide
+margin. The 30 lookup tables take under a minute on two cores (part 6). Every figure below
+names the run that made it.
+
+Parts 1 to 5 are the first pass (issue 2), on the hand-worked design that docs/study/first-sizing.md
+keeps.
 
 ## 1. The runs
 
@@ -153,10 +159,65 @@ feature (the finite difference of ln ID shows the same rise): at -40 C at every 
 27 C at L = 0.15 and 0.18 (tt: +1.16 over VSG 0.425 to 0.65 V, +0.64 over 0.6 to 0.75 V) and by
 up to 0.08 at L = 2 and 4; at 125 C at L = 0.15 (+0.08 to +0.42; at ff also +0.01 at 0.18).
 
-## 7. Key points
+## 8. The re-sized buffer (issue 5)
+
+Runs E and F, at commit 2fed7f1 (the design file written by `make size`: pair 20 fingers at
+gm/ID 21, M6 21, M7 91, Rz 2.71 um, Cc 27.24 um), on the 8-core machine, 2026-12-25:
+
+| run | command | cores | wall | CPU (user + system) | peak memory |
+|---|---|---|---|---|---|
+| E | `signoff run signoff/buffer_2stage.toml`, under `/usr/bin/time -v` | 8 | 53 s | 349 s | 0.41 GB |
+| F | `taskset -c 0,1 signoff run signoff/buffer_2stage.toml`, after E | 2 | 164 s | 306 s | 0.42 GB |
+
+During run F, `python3 benchmarks/size_check.py` (run S below) also ran for about half a minute,
+so F's wall time may read a little high. Run F's checks: lock, drc (5.0 s), lvs (1.6 s), pex
+(1.5 s, 503 fF of wiring), spec (142 s) and faults (21 s) passed; lef, rebuilt and goals N/A.
+
+The specification's rows on the extracted netlist (run F):
+
+| row | limit | worst corner | figure there | range over the five corners |
+|---|---|---|---|---|
+| dc_gain | >= 60 dB | sf | 68.14 dB | 68.14 to 74.57 |
+| gbw | >= 20 MHz | sf | 29.11 MHz | 29.11 to 30.12 |
+| phase_margin | >= 55 deg | ff | 61.54 deg | 61.54 to 72.87 |
+| idd (1.95 V) | <= 400 uA | sf | 276.3 uA | 274.2 to 276.3 |
+| offset_sigma (30 samples) | <= 2 mV | fs | 0.993 mV | 0.984 to 0.993 |
+| offset_3sigma (30 samples) | within +-6 mV | sf | -3.10 mV | -3.10 to +3.02 |
+| mc_yield (30 samples) | >= 0.95 | all | 1 | 1 at every corner |
+
+Stretch rows, run F: dc_gain_supply 75.75 dB worst; gbw_supply 32.42 MHz; phase_margin_supply
+62.10 deg; dc_gain_temp 61.00 dB (the closest to its bound); gbw_temp 22.72 MHz;
+phase_margin_temp 60.49 deg; area 5059 um2.
+
+The planted faults (run F): cc_halved caught, PM 28.4 deg at ff, all five corners below 55;
+m7_third caught, 41.2 deg at ff, all five below; rz_short_lvs caught (res_high_po: 0 in the
+layout, 1 in the schematic); rz_short_pm caught, 33.8 deg at ff, all five below.
+
+Against the sizer's own figures. The sizer's predictions at tt (tables and the hand flow's
+model with p3 and the mirror doublet) against ngspice on the committed design at tt, 1.5 V
+(run S: `python3 benchmarks/size_check.py`, 2026-12-25, commit 2fed7f1; tests/test_size_sim.py
+holds the bounds):
+
+| figure | predicted | ngspice | error | bound |
+|---|---|---|---|---|
+| gm of M2 | 284.61 uS | 288.48 uS | -1.34% | 5% |
+| gm of M6 | 2.3169 mS | 2.3191 mS | -0.10% | 5% |
+| ID1 (M1) | 13.498 uA | 13.520 uA | -0.16% | 5% |
+| I5 (tail) | 26.996 uA | 27.039 uA | -0.16% | 5% |
+| I6 (M6) | 230.78 uA | 230.78 uA | -0.00% | 5% |
+| the loop's 0 dB crossing (loop bench gbw_hz) | 34.57 MHz | 32.81 MHz | +5.37% | 10% |
+| PM (loop bench pm_deg) | 69.57 deg | 70.26 deg | -0.99% | 10% |
+
+Run S compares the schematic at tt only. The extracted PM at its worst corner, ff, is 61.5 deg
+in run F, 3.6 deg below the hand-worked design's 65.2 deg there (run B): the sizer's M6 and M7
+are the least that meet the gm2 need at every corner, where the hand design took 1.5 times a
+first pass.
+
+## 9. Key points
 - CI's sign-off fits 60 minutes on two cores by a factor of about 20 (under 3 minutes); the 30
   tables add under a minute on two cores (run L2).
 - Time is the specification's 330 simulations; drc, lvs and extraction take under 10 s.
+- The sizer's op-point predictions meet ngspice within 1.4% and its PM within 1% at tt (run S).
 - Near threshold the tables' interpolation misses 2% (riosize:lut-threshold); the kit's pfet
   gm/ID rises a little just below threshold (riosize:lut-pfet-gm-id).
 - Not measured yet: parasitics "rc" (wire resistance), mc-long.

@@ -4,24 +4,25 @@ Summary. One row for each finding DR-1 to DR-12 of the plan's design review (the
 of the plan" beside the architecture), naming the test or run that shows it handled, or 'open'
 with the step that will handle it; then the cases of the second review of the plan (issue 7).
 "Run B" below is the whole `taskset -c 0,1 signoff run signoff/buffer_2stage.toml` at commit
-9d2e69b, on the extracted netlist (parasitics "c"), that docs/performance.md names and quotes;
-it ended SIGNOFF PASS.
+9d2e69b (the hand-worked design), and "run F" the same at commit 2fed7f1 (the design `riosize
+size` wrote), both on the extracted netlist (parasitics "c"); docs/performance.md names and
+quotes them; both ended SIGNOFF PASS.
 
 ## 1. The first review, DR-1 to DR-12
 
 | finding | status | shown by |
 |---|---|---|
-| DR-1 phase-margin faults may not fail | handled in the design; the prediction part open | the compensation of section 2.1 in design/buffer_2stage.sized.toml (step 3 there: Rz from the zero-on-p2 value upward, p2 at 1.9 GBW); the [[fault]] entries cc_halved, m7_third and rz_short_pm of `signoff run` (run B: all caught, PM at ff 32.5, 44.1 and 38.4 deg; docs/performance.md, part 4). The hand part: `riosize hand` prints the predicted PM of the design and of each fault (Cc halved, M7 cut to a third, Rz shorted) at every corner and the worst one, shown by tests/test_hand.py::test_faults_of_the_request and ::test_pm_against_hand_calculation (a hand calculation in the test's comment, 0.5 deg). Open: the prediction held against a simulation of the same faults (riosize:fault-pm-prediction): the two-pole-and-zero model with p3 reads 5 to 18 deg above the schematic, and predicts M7 cut to a third at 58.9 deg at ff where the schematic gives 46 deg |
-| DR-2 the finger fault may not move the offset rows | open | riosize:finger-fault (the layout fault and its lvs and offset_3sigma entries); `size` predicts the shift |
+| DR-1 phase-margin faults may not fail | handled in the design and the flow; the test against simulated faults open | the compensation of section 2.1 (spec: zero on p2 or, with zero_over_p2 = 0.62, below it); the [[fault]] entries cc_halved, m7_third and rz_short_pm are caught in run F at all five corners (28.4, 41.2 and 33.8 deg at ff). `riosize hand` prints each fault's predicted PM at every corner (tests/test_hand.py::test_faults_of_the_request, ::test_pm_against_hand_calculation); `riosize size` predicts them at tt with the mirror doublet (36.4, 57.6 and 44.9 deg in the design file). Open: a test holding the predictions to a simulation of the same faults (riosize:fault-pm-prediction) |
+| DR-2 the finger fault may not move the offset rows | open for the fault; the prediction built | `riosize size` predicts the finger fault's systematic offset, about 2.37 mV for the 20-finger pair (design file). The layout fault and its lvs and offset_3sigma entries: riosize:finger-fault |
 | DR-3 characterisation corners differed from sign-off's | handled for the tables; open for riosize sim | src/riosize/corners.py builds each deck's header from the locked [[corner]] table (the fet, res and cap parameter files and the continuous models, never the plain `.lib ss`), used by the tables (tests/test_lut_sim.py compares them with a direct run on the same header); tests/test_rz.py reads the kit's res parameter files the same way. The test of one riosize sim figure within 1% of `signoff sim --corner ss` comes with riosize:sim |
 | DR-4 stepping the supply inside one deck | open | riosize:sim and riosize:mc (the v(inp) = vdd/2 test and the same-seed test) |
 | DR-5 the .pz study near Rz = 1/gm2 | open | riosize:pz; its rule is changed by the second review's case 1 (part 2 below). docs/study/zero-side.md starts the erratum with the algebra; tests/test_hand.py holds the sense of Rz at 0.9, 1 and 1.1 / gm2 |
-| DR-6 Rz cannot be drawn near 1/gm2; value 2.6 x off | handled for the hand sizing | tests/test_rz.py: the drawn Rz (L = 2.4 um) against an ngspice op point within 3% of R(L) = 0.963 kOhm + 0.995 kOhm/um, high above nominal above low, and the sheet-resistance-only value caught. The sizer's use of R(L) comes with riosize:size |
+| DR-6 Rz cannot be drawn near 1/gm2; value 2.6 x off | handled | `riosize size` reads R(L) = R0 + R1 L of res_high_po_0p35 from two ngspice op points at the nominal res corner (963 Ohm + 994.9 Ohm/um) and draws Rz from it (src/riosize/size.py, measure_rc); tests/test_rz.py holds the drawn Rz (L = 2.71 um) to an ngspice op point within 3%, high above nominal above low, and catches the sheet-resistance-only value |
 | DR-7 the wrong MIM stack | handled | Cc is cap_mim_m3_2 (met4, capm2, met5), top plate first on NZ; lvs passes in run B. The test that the extracted device name equals the schematic's is tests/test_extracted.py (after `signoff extract` of the built layout) |
 | DR-8 CI did not fit 60 minutes on 2 cores | handled | docs/performance.md: one whole `signoff run` timed on two cores (taskset -c 0,1) and on all eight, with its count of simulations |
 | DR-9 mc-long ran out of memory | open | riosize:mc-long |
 | DR-10 the LUT with noise at every point | handled | docs/performance.md part 6: 30 tables in 52 s on two cores (run L2) and 17 s on eight (L1), 8.0 MB a table (float32, noise on one line per L), 2.1 times the bare ngspice run of the same sweeps; CI builds them (`make lut` in `make test`). Open beside it: riosize:lut-threshold and riosize:lut-pfet-gm-id |
-| DR-11 design-file faults never reached the extracted netlist | handled | the fault builds are `make cells layout` (never the sizing, which is not built); tests/test_layout.py patches Cc and M7 in a copy of the design file and finds the change in both the cell netlist and the GDS; cc_halved and m7_third are caught in run B; the Makefile runs the copy's own source (PYTHONPATH=src), so a fault that patches the generator reaches the copy's GDS (rz_short_lvs caught in run B) |
+| DR-11 design-file faults never reached the extracted netlist | handled | the sized design is a committed source that only `make size` rewrites; tests/test_size.py::test_fresh_run_equals_committed_design holds a fresh `riosize size` byte-for-byte equal to it, and tests/test_faults.py the two design-file patches equal to their generator's output; the fault builds are `make cells layout` (never the sizing); tests/test_layout.py patches Cc and M7 in a copy of the design file and finds the change in both the cell netlist and the GDS; the Makefile runs the copy's own source (PYTHONPATH=src), so a fault that patches the generator reaches the copy's GDS; all four faults are caught in run F |
 | DR-12 a wildcard pending row hides regressions | handled | signoff/pending names explicit rows only (buffer_2stage has none open after run B); read at each review |
 
 ## 2. The second review of the plan (issue 7)
@@ -48,5 +49,6 @@ the two exchange roles near Rz = 1/gm2) stands in the riosize:pz row, and the ca
 riosize:pz:review-case-1.
 
 ## 3. Key points
-- Every binding row is met on the extracted netlist at the five corners in run B.
+- Every binding row is met on the extracted netlist at the five corners in run B (the hand-worked
+  design) and in run F (the sized design).
 - The open findings are those of steps not built yet; each has its riosize row.

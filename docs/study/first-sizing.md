@@ -90,8 +90,10 @@ Offset by hand: sigma(dVTH) = A / sqrt(W L mult) with A = 3.36 mV um (nfet) and 
 ```
 
 ## Against the sizer's design
-The sizer (design/buffer_2stage.sized.toml, `make size`) chose the same lengths and roles; it
-differs in the pair (20 fingers at gm/ID 21, against 16 at 20.7: its tail-headroom need of 30 mV
-at the worst corner, fs, where the hand design left 19 mV by the tables), M6 (22 fingers
-against 24), M7 (94 against 96), Rz (L 2.57 um against 2.4: the zero at 0.62 x p2 of the sized
-gm6) and Cc (27.24 um against 27.25). docs/performance.md, part 8, gives its sign-off.
+The sizer (design/buffer_2stage.sized.toml, `make size` at commit 2fed7f1) chose the same lengths
+and roles; it differs in the pair (20 fingers at gm/ID 21, against 16 at 20.7: its tail-headroom
+need of 30 mV at the worst corner, fs, where the hand design left 19 mV by the tables), M6 (21
+fingers against 24) and M7 (91 against 96): the least sink whose gm6 meets the gm2 need at every
+corner (p2 at 2 GBW at the smallest Cc), where the hand design took 1.5 times a first pass; Rz
+(L 2.71 um, 3.66 kOhm, against 2.4 um: the zero at 0.62 x p2 of the sized gm6) and Cc (27.24 um
+against 27.25). docs/performance.md, part 8, gives its sign-off (runs E and F).
