@@ -1,7 +1,7 @@
 """The riosize command: one sub-command a step of the flow (architecture, sections 1 and 10).
 
-Exit 0 on success, 1 on a design need that cannot be met (and, for `riosize lut`, on a
-failed ngspice run, its run folder named), 2 on bad input. A step that is not
+Exit 0 on success, 1 on a design need that cannot be met or a failed run of ngspice or Magic
+(its run folder named), 2 on bad input. A step that is not
 built yet says so and exits 2; each has its riosize:... row in signoff/pending.
 """
 from __future__ import annotations
@@ -63,20 +63,12 @@ def _layout(args) -> int:
 
 def _lut(args) -> int:
     from . import lutbuild
-    try:
-        return lutbuild.main(args)
-    except RuntimeError as e:  # a failed ngspice run: names its run folder
-        print(f"riosize lut: failed: {e}", file=sys.stderr)
-        return 1
+    return lutbuild.main(args)
 
 
 def _size(args) -> int:
     from . import size
-    try:
-        return size.main(args)
-    except RuntimeError as e:  # a failed ngspice run: names its run folder
-        print(f"riosize size: failed: {e}", file=sys.stderr)
-        return 1
+    return size.main(args)
 
 
 def main(argv=None) -> int:
@@ -147,6 +139,9 @@ def main(argv=None) -> int:
         return 2
     except NeedError as e:
         print(f"riosize {args.cmd}: need not met: {e}", file=sys.stderr)
+        return 1
+    except RuntimeError as e:  # a failed run of ngspice or Magic: the message names its run folder
+        print(f"riosize {args.cmd}: failed: {e}", file=sys.stderr)
         return 1
 
 

@@ -242,11 +242,12 @@ def size(spec: dict, hand: dict, tables: dict, vdd: float, rc: dict) -> dict:
     vgb = {c: bias.diode_vgs(c, rho8) for c in CORNERS}  # the bias line at each corner
 
     needs_failed = []
-    # input pair and mirror: try the L choices in order
+    # the input pair: its (L, gm/ID) choices in order, the first whose tail keeps its headroom
     chosen = None
     for l1, g1 in PAIR_CHOICES:
         pair = Dev(tables, n, l1)
-        # density at gm/ID = 20 at tt, at a first guess of the pair's VDS and VSB
+        # the density that gives gm/ID = g1 at tt, at VDS1 = 0.25 V (a first guess: the mirror
+        # sets X1 and so the real VDS1, which the saturation need below checks) and VSB = VTAIL
         vds1, vsb1 = 0.25, 0.13
         for _ in range(ITER):
             v1 = pair.t["tt"].vgs_for_gm_id(g1, l1, vds1, vsb1)
@@ -272,9 +273,7 @@ def size(spec: dict, hand: dict, tables: dict, vdd: float, rc: dict) -> dict:
         # need over its own current per finger), down while the needs still hold, up until they do
         f5 = max(_fingers(2 * hand["gm1_by_corner_s"][c] / gmid1[c]
                           / tail.q(c, "id_w", vgb[c], vsb1), tail.w) for c in CORNERS)
-        # the op point of the first stage at each corner, at the tail current the bias gives;
-        # the tail grows a finger at a time until gm1 meets its need at every corner (the
-        # finger count came from tt's current per finger)
+        # the op point of the first stage at each corner, at the tail current the bias gives
         def stage(k):
             return _first_stage(pair, tail, k, w1, vgb, vds1, vsb1, vcm)
 
