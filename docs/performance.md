@@ -152,6 +152,15 @@ The strong-inversion points meet the 2% bound on every axis off the grid. Near t
 2% bound is still missed (gds most): a listed miss, riosize:lut-threshold; its four test cases
 stay in, marked as expected to fail (strict).
 
+The noise lines against a second simulation (tests/test_lut_noise.py, run of 2026-12-25 on the
+tables of `make lut` at commit 4a5ae19's tree): one finger alone at tt, its drain current noise
+through 1 V/A, the total read at 1 GHz (thermal) and at 1 Hz less that (flicker at 1 Hz):
+nfet_01v8 at L = 1 um, VGS 0.8 V, VDS 0.75 V: thermal 7.296e-24 A^2/Hz in the table against
+7.393e-24 direct (-1.32%), flicker 3.474e-18 against 3.474e-18 (0.00%); pfet_01v8 at VSG 1.2 V:
+thermal 1.213e-24 against 1.214e-24 (-0.05%), flicker 1.759e-19 against 1.759e-19 (0.00%). The
+kit's flicker noise falls as about f^-0.84, not 1/f: at 100 MHz it is still 9% of the thermal
+part, so the thermal part is read at 1 GHz.
+
 gm/ID against VGS (`tests/test_lutbuild.py`, the 30 tables of L1's kind in build/lut): at VDS =
 0.75 V, VSB = 0, it never rises for nfet_01v8; for pfet_01v8 it rises on every table, a model
 feature (the finite difference of ln ID shows the same rise): at -40 C at every L, by 0.5 to 2.1
