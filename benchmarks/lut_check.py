@@ -8,6 +8,7 @@ prints the figures, the misses included. Run from the project root: python3 benc
 import importlib.util, math, sys, tempfile
 from pathlib import Path
 sys.path.insert(0, "src")
+sys.path.insert(0, "tests")   # the test module imports tests/relbound.py
 spec = importlib.util.spec_from_file_location("tls", "tests/test_lut_sim.py"); m = importlib.util.module_from_spec(spec); spec.loader.exec_module(m)
 from riosize import lut, lutbuild, corners
 out = Path(tempfile.mkdtemp())

@@ -14,6 +14,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
+sys.path.insert(0, str(ROOT / "tests"))   # the test module imports tests/relbound.py
 spec = importlib.util.spec_from_file_location("tss", ROOT / "tests" / "test_size_sim.py")
 m = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(m)

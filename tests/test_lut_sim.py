@@ -24,6 +24,7 @@ import math
 from pathlib import Path
 
 import pytest
+from relbound import misses, off
 
 from riosize import corners, lut, lutbuild, ngspice
 
@@ -85,12 +86,6 @@ print cgg_ac_f
     return ngspice.run(deck, ("id_a", "gm_s", "gds_s", "cgg_ac_f", "ft_h21_hz"), folder=folder)
 
 
-def off(x, ref) -> float:
-    return x / ref - 1
-
-
-def misses(errors: dict) -> list[str]:
-    return [k for k, e in errors.items() if not abs(e) <= BOUND[k]]
 
 
 @pytest.mark.parametrize("device, point, corner", CASES)
@@ -111,18 +106,12 @@ def test_lookup_agrees_with_a_direct_run(tables, tmp_path, device, point, corner
     figures = (f"{device} {corner} at L={l_um} VGS={vgs} VDS={vds} VSB={vsb}: "
                + ", ".join(f"{k} {100 * e:+.2f}%" for k, e in errors.items())
                + f"; fT from the current gain {f['ft_h21_hz']:.4g} Hz, table {look['ft_hz']:.4g} Hz")
-    assert not misses(errors), figures
+    assert not misses(errors, BOUND), figures
 
 
-def test_bounds_just_past_each_limit():
-    # 2% for id, gm, gds and 5% for ft: just inside passes, just past fails, on both sides.
-    for k, b in BOUND.items():
-        assert misses({k: off(1 + b - 1e-4, 1)}) == []
-        assert misses({k: off(1 - b + 1e-4, 1)}) == []
-        assert misses({k: off(1 + b + 1e-4, 1)}) == [k]
-        assert misses({k: off(1 - b - 1e-4, 1)}) == [k]
-    assert misses({"id": 0.0, "gds": -0.021}) == ["gds"] and misses({"id": 0.021, "gds": 0.0}) == ["id"]
-    assert misses({"gm": math.nan}) == ["gm"]                     # a NaN never passes
+def test_each_figure_its_own_bound_both_orders():
+    assert misses({"id": 0.0, "gds": -0.021}, BOUND) == ["gds"] and misses({"id": 0.021, "gds": 0.0}, BOUND) == ["id"]
+    assert misses({"gm": math.nan}, BOUND) == ["gm"]                     # a NaN never passes
 
 
 def test_direct_run_without_its_figure_fails(tmp_path):

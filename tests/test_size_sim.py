@@ -20,6 +20,7 @@ import math
 from pathlib import Path
 
 import pytest
+from relbound import misses, off
 
 from riosize import corners, design, hand, ngspice, size
 from riosize import spec as spec_mod
@@ -93,12 +94,6 @@ def loop_deck(folder: Path, cell: Path) -> dict:
     return ngspice.run(deck, ("dc_gain_db", "gbw_hz", "pm_deg", "pass"), folder=folder)
 
 
-def off(x, ref) -> float:
-    return x / ref - 1
-
-
-def misses(errors: dict) -> list[str]:
-    return [k for k, e in errors.items() if not abs(e) <= BOUND[k]]
 
 
 def table(sim, pred, errors) -> str:
@@ -118,27 +113,21 @@ def test_op_point_agrees_with_ngspice(predicted, cell, tmp_path):
     sim = op_deck(tmp_path, cell)
     pred = {k: predicted["op"]["tt"][name] for k, (_, name) in OP.items()}
     errors = {k: off(pred[k], sim[k]) for k in OP}
-    assert not misses(errors), table(sim, pred, errors)
+    assert not misses(errors, BOUND), table(sim, pred, errors)
 
 
 def test_loop_agrees_with_the_loop_bench(predicted, cell, tmp_path):
     sim = loop_deck(tmp_path, cell)
     pred = {k: predicted["loop"][name] for k, name in LOOP.items()}
     errors = {k: off(pred[k], sim[k]) for k in LOOP}
-    assert not misses(errors), table(sim, pred, errors)
+    assert not misses(errors, BOUND), table(sim, pred, errors)
 
 
-def test_bounds_just_past_each_limit():
-    # 5% for the op figures, 10% for the loop's: just inside passes, just past fails, both sides.
-    for k, b in BOUND.items():
-        assert misses({k: off(1 + b - 1e-4, 1)}) == []
-        assert misses({k: off(1 - b + 1e-4, 1)}) == []
-        assert misses({k: off(1 + b + 1e-4, 1)}) == [k]
-        assert misses({k: off(1 - b - 1e-4, 1)}) == [k]
-    assert misses({"gm2_s": 0.0, "pm_deg": -0.101}) == ["pm_deg"]
-    assert misses({"gm2_s": 0.051, "pm_deg": 0.0}) == ["gm2_s"]
-    assert misses({"gbw_hz": 0.06, "i6_a": 0.06}) == ["i6_a"]      # each figure its own bound
-    assert misses({"i5_a": math.nan}) == ["i5_a"]                   # a NaN never passes
+def test_each_figure_its_own_bound_both_orders():
+    assert misses({"gm2_s": 0.0, "pm_deg": -0.101}, BOUND) == ["pm_deg"]
+    assert misses({"gm2_s": 0.051, "pm_deg": 0.0}, BOUND) == ["gm2_s"]
+    assert misses({"gbw_hz": 0.06, "i6_a": 0.06}, BOUND) == ["i6_a"]      # each figure its own bound
+    assert misses({"i5_a": math.nan}, BOUND) == ["i5_a"]                   # a NaN never passes
 
 
 def test_op_deck_without_a_figure_fails(cell, tmp_path):

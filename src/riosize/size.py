@@ -343,10 +343,9 @@ def size(spec: dict, hand: dict, tables: dict, vdd: float, rc: dict) -> dict:
     for c in CORNERS:
         op[c]["i6_a"] = i6c[c]
         vsg6 = m6.vgs_at_density(c, op[c]["i6_a"] / w6, vdd - vout)
-        op[c].update(vsg6_v=vsg6, gm6_s=op[c]["i6_a"] * m6.q(c, "gm_id", vsg6, vdd - vout),
-                     gds6_s=0.0, vdsat7_v=bias.q(c, "vdsat", vgb[c], vout))
-        gm6 = op[c]["gm6_s"]
-        op[c]["gds6_s"] = gm6 / m6.q(c, "gm_gds", vsg6, vdd - vout)
+        gm6 = gm6c[c]
+        op[c].update(vsg6_v=vsg6, gm6_s=gm6, gds6_s=gm6 / m6.q(c, "gm_gds", vsg6, vdd - vout),
+                     vdsat7_v=bias.q(c, "vdsat", vgb[c], vout))
         gm7 = op[c]["i6_a"] * bias.q(c, "gm_id", vgb[c], vout)
         op[c]["gds7_s"] = gm7 / bias.q(c, "gm_gds", vgb[c], vout)
         gm1 = op[c]["gm1_s"]
