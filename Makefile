@@ -9,7 +9,7 @@ PYTHON  ?= python3
 # install would otherwise run the original tree's code.
 RIOSIZE := PYTHONPATH=src $(PYTHON) -m riosize.cli
 
-.PHONY: all install cells benches layout lut size signoff test pytest lock clean
+.PHONY: all install cells benches layout lut size sigma signoff test pytest lock clean
 
 all: install cells benches layout lut signoff
 
@@ -36,6 +36,14 @@ size: lut
 # ngspice run each on every core; a table whose header matches is kept (docs/performance.md, part 6).
 lut:
 	$(RIOSIZE) lut --devices nfet_01v8,pfet_01v8 --out build/lut
+
+# The mismatch sigmas of gain, GBW and PM at each corner that `make size` holds its margins by:
+# 30 samples of the loop bench on the committed design's schematic. Rerun after a re-sizing and
+# size again until the design file no longer changes (CI never runs it).
+sigma: cells benches
+	mkdir -p $(BUILD)/sigma
+	signoff sim signoff/$(NAME).toml loop --schematic > $(BUILD)/sigma/loop.log
+	$(RIOSIZE) sigma $(BUILD)/sigma/loop.log --design $(DESIGN) --out design/$(NAME).mismatch.toml
 
 signoff: cells benches layout
 	signoff run signoff/$(NAME).toml

@@ -23,7 +23,7 @@ LOOSE = dict(yield_gain_min_db=0, yield_gbw_min_hz=1, yield_pm_min_deg=0)
 def run_bench(tmp_path, bench, dut, want, **params):
     body = render_bench(bench, tmp_path / f"{bench}.body.sp", cell=dut).read_text()
     title, rest = body.split("\n", 1)
-    p = " ".join(f"{k}={v}" for k, v in dict(vdd=1.5, cload="5p", **params).items())
+    p = " ".join(f"{k}={v}" for k, v in dict(vdd=1.5, cload="5p", iref="10u", **params).items())
     deck = tmp_path / f"{bench}.sp"
     deck.write_text(f"{title}\n.param {p}\n.include {CASES / dut}.sp\n{rest}")
     return ngspice.run(deck, want, folder=tmp_path)

@@ -142,7 +142,7 @@ def test_needs_follow_cc_ff_larger_than_ss():
 
 def test_nominal_gm1_is_printed_beside_the_need():
     r = flow("committed")
-    assert r["gm1_nominal_s"] == pytest.approx(2 * math.pi * 26e6 * 1.5e-12, rel=1e-12)
+    assert r["gm1_nominal_s"] == pytest.approx(2 * math.pi * 22e6 * 1.5e-12, rel=1e-12)
     assert r["gm1_s"] == pytest.approx(r["gm1_nominal_s"] * 1.123, rel=1e-12)
 
 
@@ -177,12 +177,12 @@ def test_rz_values_of_step_3():
     assert r["rz_on_p2_ohm"] == pytest.approx((1 + cl / cc + c1 / cc + c1 * cl / cc ** 2) / g,
                                               rel=1e-12)
     assert r["zero_rhp_hz"] == pytest.approx(g / (2 * math.pi * cc), rel=1e-12)
-    # the committed spec puts the zero at zero_over_p2 = 0.62 of p2: Rz - 1/gm2 grows by 1/0.62
-    assert r["zero_over_p2"] == 0.62
-    assert r["rz_ohm"] == pytest.approx(1 / g + (r["rz_on_p2_ohm"] - 1 / g) / 0.62, rel=1e-12)
+    # the committed spec puts the zero at zero_over_p2 = 0.5 of p2: Rz - 1/gm2 doubles
+    assert r["zero_over_p2"] == 0.5
+    assert r["rz_ohm"] == pytest.approx(1 / g + (r["rz_on_p2_ohm"] - 1 / g) / 0.5, rel=1e-12)
     d = r["design_point"]
     assert d["zero_side"] == "left"
-    assert d["zero_hz"] == pytest.approx(0.62 * d["p2_hz"], rel=1e-9)
+    assert d["zero_hz"] == pytest.approx(0.5 * d["p2_hz"], rel=1e-9)
     assert d["pm_deg"] > 90.0          # a zero below p2 leads more than p2 lags, in this model
 
 

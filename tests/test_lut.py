@@ -42,6 +42,7 @@ FUNCS = {
     "vth": lambda l, vsb, vgs, vds: 0.4 + 0.1 * vsb - 0.02 * vds + 0.01 * np.log(l),
     "cgg_w": lambda l, vsb, vgs, vds: 1e-15 * l * np.exp(0.1 * vgs),
     "cgd_w": lambda l, vsb, vgs, vds: 1e-16 * np.exp(-0.3 * vds) + 0 * l,
+    "cdg_w": lambda l, vsb, vgs, vds: -3e-16 * l * np.exp(0.2 * vgs),
 }
 NOISE_FUNCS = {
     "noise_th_w": lambda l, vgs: 1e-24 * np.exp(vgs) / l,
@@ -57,7 +58,7 @@ def header(**over):
         "model_hash": "a" * 64, "model_files": ["synthetic/model.spice"],
         "ngspice_version": "synthetic ngspice line",
         "quantities": {"id_w": "A/um", "gm_id": "1/V", "gm_gds": "1", "ft_hz": "Hz", "vdsat": "V",
-                       "vth": "V", "cgg_w": "F/um", "cgd_w": "F/um", "noise_th_w": "A^2/Hz/um",
+                       "vth": "V", "cgg_w": "F/um", "cgd_w": "F/um", "cdg_w": "F/um", "noise_th_w": "A^2/Hz/um",
                        "noise_fl_w": "A^2/Hz/um"},
         "noise": {"vds": 0.75, "vsb": 0, "thermal_hz": 1e8, "flicker_hz": 1e3},
     }

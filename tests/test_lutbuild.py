@@ -195,7 +195,8 @@ def rewrite_header(path, **change):
 
 
 @pytest.mark.parametrize("change", [{"model_hash": "0" * 64}, {"ngspice_version": "ngspice-44"},
-                                    {"finger_w_asked": [5.0, 4.0, 3.0, 2.0, 1.0]}])
+                                    {"finger_w_asked": [5.0, 4.0, 3.0, 2.0, 1.0]},
+                                    {"quantities": {"id_w": "A/um"}}])
 def test_table_whose_header_differs_is_rebuilt(built, tmp_path, capsys, change):
     out, path = copy_of(built, tmp_path)
     rewrite_header(path, **change)

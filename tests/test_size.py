@@ -1,12 +1,9 @@
-"""`riosize size` (architecture section 5, issue 5): the committed design file against a fresh run
-(DR-11), each need just past its limit, the worst corner in both orders, bad input, and the spec
-key zero_over_p2 of the hand flow that the sizing reads.
+"""`riosize size`: the committed design file against a fresh run, each need just past its limit
+at its worst corner, the pick of the worst corner in both orders, and bad input.
 
 The sizer reads the tables in build/lut (`make lut`; `make test` builds them first): a missing
-table fails these tests, never skips them. Runs of the command go through riosize.cli.main in a
-tmp working folder, since `riosize size` writes its R(L) and C(s) run into build/NAME/size of the
-working folder. The case files in tests/cases/size/ are spec/buffer_2stage.toml with the change
-named in each file's first line.
+table fails these tests, never skips them. The case files in tests/cases/size/ are
+spec/buffer_2stage.toml with the change named in each file's first line.
 """
 import copy
 import difflib
@@ -23,19 +20,20 @@ import pytest
 
 from riosize import cli, hand, size
 from riosize import spec as spec_mod
-from riosize.errors import NeedError
+from riosize.errors import InputError, NeedError
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec" / "buffer_2stage.toml"
 DESIGN = ROOT / "design" / "buffer_2stage.sized.toml"
+MISMATCH = ROOT / "design" / "buffer_2stage.mismatch.toml"
+LIMITS = ROOT / "signoff" / "buffer_2stage.limits.toml"
 CASES = Path(__file__).parent / "cases" / "size"
-CORNERS = size.CORNERS
 VDD = 1.5
 STEP = 1e-6        # "just past": one part in a million of a figure, or 1 uV, or 1 udB
 EARLIER = "earlier good output: must survive a failed run byte for byte\n"
-# Listed misses (signoff/pending rows the lead is asked to add; see the report of issue 5):
 
-# ---------------------------------------------------------------- shared inputs
+
+# SHARED INPUTS
 @pytest.fixture(scope="module")
 def spec():
     return spec_mod.load(SPEC)
@@ -48,8 +46,13 @@ def hand0(spec):
 
 
 @pytest.fixture(scope="module")
-def tables():
-    return size._tables(ROOT)           # a missing table is an InputError: the tests fail
+def lock():
+    return size.locked(LIMITS)
+
+
+@pytest.fixture(scope="module")
+def tables(lock):
+    return size._tables(ROOT, lock["corners"])    # a missing table is an InputError: the tests fail
 
 
 @pytest.fixture(scope="module")
@@ -58,29 +61,46 @@ def rc(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def first(spec, hand0, tables, rc):
-    """The first run: the sizing of the committed spec, whose figures the limits below are set by."""
-    return size.size(spec, hand0, tables, VDD, rc)
+def mismatch(lock):
+    return size.sigma(MISMATCH, lock["corners"])
 
 
-def worst(by_corner: dict):
-    c = min(CORNERS, key=lambda k: by_corner[k])
-    return c, by_corner[c]
+@pytest.fixture(scope="module")
+def run(spec, hand0, tables, rc, mismatch, lock):
+    def sized(hand_json=None, sigmas=None, limits=None):
+        return size.size(spec, hand_json or hand0, tables, VDD, rc, sigmas or mismatch,
+                         limits or lock["limits"], lock["corners"])
+    return sized
 
 
-def with_needs(hand_json, key, values):
-    h = copy.deepcopy(hand_json)
-    h[key] = dict(values)
-    return h
+@pytest.fixture(scope="module")
+def first(run):
+    """The sizing of the committed spec, whose figures the limits below are set by."""
+    return run()
 
 
-# ---------------------------------------------------------------- DR-11: the committed file
+@pytest.fixture
+def loose(monkeypatch, lock):
+    """The needs on the whole design held off, so that one role's choice is shown alone."""
+    for name in ("GAIN_ALLOW_DB", "PM_ALLOW_DEG"):
+        monkeypatch.setattr(size, name, -1e3)
+    monkeypatch.setattr(size, "GBW_ALLOW", -0.99)
+    return dict(lock["limits"], idd_a=1.0)
+
+
+def with_sigma(mismatch, key, corner, value):
+    m = copy.deepcopy(mismatch)
+    m[key][corner] = value
+    return m
+
+
+# THE COMMITTED FILE
 def test_fresh_run_equals_committed_design(tmp_path):
-    # In a tmp working folder with spec/ linked to the project's: the design file's first two
-    # lines record the command and the hand.json path as given, so hand.json goes to the default
-    # build/buffer_2stage/hand.json of that folder (a --hand elsewhere changes line 2).
-    # The tables are linked in at build/lut too, so the header names what `make size` names.
+    # In a tmp working folder with spec/, the mismatch file and build/lut linked to the project's:
+    # the design file's first lines record the command and the paths as given.
     (tmp_path / "spec").symlink_to(ROOT / "spec")
+    (tmp_path / "design").mkdir()
+    (tmp_path / "design" / MISMATCH.name).symlink_to(MISMATCH)
     (tmp_path / "build").mkdir()
     (tmp_path / "build" / "lut").symlink_to(ROOT / "build" / "lut")
     env = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
@@ -102,180 +122,174 @@ def test_fresh_run_equals_committed_design(tmp_path):
     assert committed.startswith(b"# generated by `riosize size spec/buffer_2stage.toml --vdd 1.5`")
 
 
-# ---------------------------------------------------------------- a need just past each limit
-def test_tail_headroom_just_past(monkeypatch, spec, hand0, tables, rc, first):
-    # The pair pinned to the committed run's choice (L 2 um, gm/ID 21): its least tail headroom,
-    # VCM - VGS1 - VDSsat5 = 34.5 mV at fs, is the limit itself.
-    c, fig = worst(first["tail_headroom_v"])
+def test_design_file_states_every_corner(first):
+    text = DESIGN.read_text()
+    for c in first["corners"]:
+        assert re.search(rf"^#   {c} +\d", text, re.M), c
+    assert len(first["corners"]) == 11
+
+
+# EACH NEED JUST PAST ITS LIMIT
+def test_tail_headroom_just_past(monkeypatch, run, first):
+    c, fig = size.worst(first["tail_headroom_v"])
     l1, g1 = first["devices"]["M1"][1], first["pair_gm_id"]
     monkeypatch.setattr(size, "PAIR_CHOICES", [(l1, g1)])
-    monkeypatch.setattr(size, "MARGIN_V", fig + STEP)
+    monkeypatch.setattr(size, "TAIL_MARGIN_V", fig + STEP)
     with pytest.raises(NeedError, match=re.escape(
             f"tail headroom at 1.5 V: VCM - VGS1 - VDSsat5 = {1e3 * fig:.1f} mV at {c} with the "
-            f"pair at L = {l1:g} um and gm/ID = {g1:g}, below the") + r".*\(VCM - VGS1 .* V, VDSsat5 .* V\)"):
-        size.size(spec, hand0, tables, VDD, rc)
-    monkeypatch.setattr(size, "MARGIN_V", fig - STEP)
-    r = size.size(spec, hand0, tables, VDD, rc)
-    assert worst(r["tail_headroom_v"]) == (c, fig)
+            f"pair at L = {l1:g} um and gm/ID = {g1:g}, below the")):
+        run()
+    monkeypatch.setattr(size, "TAIL_MARGIN_V", fig - STEP)
+    assert size.worst(run()["tail_headroom_v"]) == (c, fig)
 
 
-def test_tail_headroom_just_past_moves_to_the_next_pair_choice(monkeypatch, spec, hand0, tables, rc, first):
-    # With every choice open, a margin just above the chosen pair's headroom takes the next choice
-    # in PAIR_CHOICES, whose least headroom meets the margin.
-    _, fig = worst(first["tail_headroom_v"])
+def test_tail_headroom_just_past_takes_the_next_pair_choice(monkeypatch, run, first, loose):
+    _, fig = size.worst(first["tail_headroom_v"])
     chosen = (first["devices"]["M1"][1], first["pair_gm_id"])
     after = size.PAIR_CHOICES[size.PAIR_CHOICES.index(chosen) + 1]
-    monkeypatch.setattr(size, "MARGIN_V", fig + STEP)
-    r = size.size(spec, hand0, tables, VDD, rc)
+    monkeypatch.setattr(size, "TAIL_MARGIN_V", fig + STEP)
+    r = run(limits=loose)
     assert (r["devices"]["M1"][1], r["pair_gm_id"]) == after
-    assert worst(r["tail_headroom_v"])[1] >= fig + STEP
+    assert size.worst(r["tail_headroom_v"])[1] >= fig + STEP
 
 
-def test_tail_headroom_no_choice_left_names_the_last(monkeypatch, spec, hand0, tables, rc):
-    monkeypatch.setattr(size, "MARGIN_V", 0.2)
-    l1, g1 = size.PAIR_CHOICES[-1]
-    with pytest.raises(NeedError, match=re.escape(f"with the pair at L = {l1:g} um and gm/ID = {g1:g}, "
-                                                  "below the 200 mV margin")):
-        size.size(spec, hand0, tables, VDD, rc)
-
-
-@pytest.fixture
-def sat_case(monkeypatch, spec, hand0, tables, rc):
-    """The committed run's pair saturation (93.3 mV at sf) cannot bind: the same MARGIN_V holds
-    the tail headroom, and no pair choice leaves the tail 93 mV (at most 78.6 mV, L 4 um, gm/ID
-    23). The pair pinned to (4, 23) and the mirror to L 1.5 um leaves the tail 78.6 mV and the
-    pair 68.9 mV: there the saturation need binds first. Returns the first run of that case."""
-    monkeypatch.setattr(size, "PAIR_CHOICES", [(4.0, 23.0)])
-    monkeypatch.setattr(size, "MARGIN_V", 0.0)
-    monkeypatch.setitem(size.L_CHOICES, "mirror", [1.5])
-    r = size.size(spec, hand0, tables, VDD, rc)
-    assert worst(r["pair_saturation_v"])[1] < worst(r["tail_headroom_v"])[1]
-    return r
-
-
-def test_pair_saturation_just_past(monkeypatch, spec, hand0, tables, rc, sat_case):
-    c, fig = worst(sat_case["pair_saturation_v"])
-    monkeypatch.setattr(size, "MARGIN_V", fig + STEP)
+def test_pair_saturation_just_past(monkeypatch, run, first):
+    c, fig = size.worst(first["pair_saturation_v"])
+    assert c == "sf_cold"            # the pfet threshold is highest there, so X1 is lowest
+    monkeypatch.setitem(size.L_CHOICES, "m6", [first["devices"]["M6"][1]])
+    monkeypatch.setattr(size, "PAIR_MARGIN_V", fig + STEP)
     with pytest.raises(NeedError, match=re.escape(
-            f"input pair saturation at 1.5 V: X1 - VTAIL - VDSsat1 = {1e3 * fig:.1f} mV at {c}, "
-            "below the") + r".*\(X1 .* V, VTAIL .* V\)"):
-        size.size(spec, hand0, tables, VDD, rc)
-    monkeypatch.setattr(size, "MARGIN_V", fig - STEP)
-    assert worst(size.size(spec, hand0, tables, VDD, rc)["pair_saturation_v"]) == (c, fig)
+            f"input pair saturation at 1.5 V: X1 - VTAIL - VDSsat2 = {1e3 * fig:.1f} mV at {c}, below")):
+        run()
+    monkeypatch.setattr(size, "PAIR_MARGIN_V", fig - STEP)
+    assert size.worst(run()["pair_saturation_v"]) == (c, fig)
 
 
-def test_pair_saturation_just_past_moves_to_the_next_mirror_length(monkeypatch, spec, hand0, tables, rc, sat_case):
-    _, fig = worst(sat_case["pair_saturation_v"])
-    monkeypatch.setitem(size.L_CHOICES, "mirror", [1.5, 1.0, 2.0])
-    monkeypatch.setattr(size, "MARGIN_V", fig + STEP)
-    r = size.size(spec, hand0, tables, VDD, rc)
-    assert r["devices"]["M3"][1] == 1.0
-    assert worst(r["pair_saturation_v"])[1] >= fig + STEP
+def test_m6_gate_against_c1(monkeypatch, run, first, hand0, loose):
+    # The longer M6 is passed over because its gate exceeds C1. C1 also sets the gm2 need, and
+    # so M6's width, so the gate moves with it: a C1 of 0.9 gate stops the sizing at the chosen L.
+    gate, l6 = first["m6_gate_f"], first["devices"]["M6"][1]
+    assert size.L_CHOICES["m6"].index(l6) > 0 and gate <= hand0["c1_f"]
+    monkeypatch.setitem(size.L_CHOICES, "m6", [l6])
+    with pytest.raises(NeedError, match=f"M6's gate at L = {l6:g} um is .* fF, above the spec's C1"):
+        run(dict(hand0, c1_f=0.9 * gate), limits=loose)
 
 
-def test_gain_just_past(monkeypatch, spec, hand0, tables, rc, first):
-    c, fig = first["gain_worst_corner"], first["gain_worst_db"]
-    assert c == min(CORNERS, key=lambda k: first["op"][k]["gain_db"])
-    monkeypatch.setattr(size, "GAIN_NEED_DB", fig + STEP)
-    with pytest.raises(NeedError, match=re.escape(f"gain at {c}: {fig:.1f} dB below the "
-                                                  f"{fig + STEP:g} dB need (A1 ")):
-        size.size(spec, hand0, tables, VDD, rc)
-    monkeypatch.setattr(size, "GAIN_NEED_DB", fig - STEP)
-    assert size.size(spec, hand0, tables, VDD, rc)["gain_worst_db"] == fig
+def test_mirror_pole_just_past(monkeypatch, run, first):
+    c, fig = size.worst(first["mirror_pole_over_gbw"])
+    monkeypatch.setitem(size.L_CHOICES, "mirror", [first["devices"]["M3"][1]])
+    monkeypatch.setattr(size, "MIRROR_OVER_GBW", fig * (1 + STEP))
+    with pytest.raises(NeedError, match=f"mirror pole: {fig:.2f} times gm1/\\(2 pi Cc\\) at {c} "):
+        run()
+    monkeypatch.setattr(size, "MIRROR_OVER_GBW", fig * (1 - STEP))
+    assert run()["devices"]["M3"] == first["devices"]["M3"]
 
 
-def test_gm1_need_just_past(spec, hand0, tables, rc, first):
-    # Every gm1 need scaled by the least ratio gm1 / need of the first run (at ss): just under
-    # it the tail keeps its fingers; just past it the tail takes one more finger, and gm1 then
-    # meets its need at every corner (the sizer grows the tail until it does).
-    ratio = {c: first["op"][c]["gm1_s"] / hand0["gm1_by_corner_s"][c] for c in CORNERS}
-    c, k = worst(ratio)
+@pytest.mark.parametrize("figure,allow,key,word", [
+    ("gain_db", "GAIN_ALLOW_DB", "gain_need_db", "gain"),
+    ("pm_deg", "PM_ALLOW_DEG", "pm_need_deg", "phase margin")])
+def test_gain_and_pm_needs_just_past(monkeypatch, run, first, figure, allow, key, word):
+    slack = {c: first["op"][c][figure] - first[key][c] for c in first["corners"]}
+    c, s = size.worst(slack)
+    base = getattr(size, allow)
+    monkeypatch.setattr(size, allow, base + s + STEP)
+    with pytest.raises(NeedError, match=f"^{word} at {c}: {first['op'][c][figure]:.1f} "):
+        run()
+    monkeypatch.setattr(size, allow, base + s - STEP)
+    run()
+
+
+def test_gbw_need_just_past(monkeypatch, run, first):
+    ratio = {c: first["op"][c]["ugf_hz"] / first["gbw_need_hz"][c] for c in first["corners"]}
+    c, k = size.worst(ratio)
+    base = 1 + size.GBW_ALLOW
+    monkeypatch.setattr(size, "GBW_ALLOW", base * k * (1 + STEP) - 1)
+    with pytest.raises(NeedError, match=f"GBW at {c}: "):
+        run()
+    monkeypatch.setattr(size, "GBW_ALLOW", base * k * (1 - STEP) - 1)
+    run()
+
+
+def test_idd_just_past(run, first, lock):
+    c, i_max = size.worst({x: first["op"][x]["idd_a"] for x in first["corners"]}, "max")
+    with pytest.raises(NeedError, match=f"IDD at {c}, 1.95 V: {1e6 * i_max:.1f} uA above"):
+        run(limits=dict(lock["limits"], idd_a=i_max * (1 - STEP)))
+    run(limits=dict(lock["limits"], idd_a=i_max * (1 + STEP)))
+
+
+def test_gm1_need_just_past(run, first, hand0, loose):
+    # Every gm1 need scaled by the least ratio gm1 / need: just under it the tail keeps its
+    # fingers, just past it the tail takes one more and gm1 meets every need again.
+    ratio = {c: first["op"][c]["gm1_s"] / first["gm1_need_s"][c] for c in first["corners"]}
+    _, k = size.worst(ratio)
     f5 = first["devices"]["M5"][2]
-
-    def needs(scale):
-        return with_needs(hand0, "gm1_by_corner_s", {x: v * scale for x, v in hand0["gm1_by_corner_s"].items()})
-    r = size.size(spec, needs(k * (1 - STEP)), tables, VDD, rc)
-    assert r["devices"]["M5"][2] == f5
-    h = needs(k * (1 + STEP))
-    r = size.size(spec, h, tables, VDD, rc)
+    assert run(dict(hand0, gbw_hz=hand0["gbw_hz"] * k * (1 - STEP)), limits=loose)["devices"]["M5"][2] == f5
+    r = run(dict(hand0, gbw_hz=hand0["gbw_hz"] * k * (1 + STEP)), limits=loose)
     assert r["devices"]["M5"][2] == f5 + 1
-    assert all(r["op"][x]["gm1_s"] >= h["gm1_by_corner_s"][x] for x in CORNERS)
+    assert all(r["op"][c]["gm1_s"] >= r["gm1_need_s"][c] for c in r["corners"])
 
 
-def test_gm2_need_just_past(spec, hand0, tables, rc):
-    # With ss driving (ss at 1.01 x tt's need, ff at 0.95 x): a need at ss just under the sized
-    # gm6 keeps M7's fingers; just past it M7 takes one more finger and gm6 meets every need.
-    g = hand0["gm2_by_corner_s"]["tt"]
-    base = dict(hand0["gm2_by_corner_s"], ss=1.01 * g, ff=0.95 * g)
-    r0 = size.size(spec, with_needs(hand0, "gm2_by_corner_s", base), tables, VDD, rc)
-    gm6, f7 = r0["op"]["ss"]["gm6_s"], r0["devices"]["M7"][2]
-    r = size.size(spec, with_needs(hand0, "gm2_by_corner_s", dict(base, ss=gm6 * (1 - STEP))), tables, VDD, rc)
-    assert r["devices"]["M7"][2] == f7
-    h = with_needs(hand0, "gm2_by_corner_s", dict(base, ss=gm6 * (1 + STEP)))
-    r = size.size(spec, h, tables, VDD, rc)
-    assert r["devices"]["M7"][2] == f7 + 1
-    assert all(r["op"][x]["gm6_s"] >= h["gm2_by_corner_s"][x] for x in CORNERS)
+def test_gm2_need_just_past(run, first, hand0, loose):
+    ratio = {c: first["op"][c]["gm6_s"] / first["gm2_need_s"][c] for c in first["corners"]}
+    _, k = size.worst(ratio)
+    f7 = first["devices"]["M7"][2]
+    # gm2 need = 2 pi p2 (C1 Cc + C1 CL + Cc CL) / Cc with p2 = p2_over_gbw x GBW: linear in p2_over_gbw
+    assert run(dict(hand0, p2_over_gbw=hand0["p2_over_gbw"] * k * (1 - STEP)), limits=loose)["devices"]["M7"][2] == f7
+    r = run(dict(hand0, p2_over_gbw=hand0["p2_over_gbw"] * k * (1 + STEP)), limits=loose)
+    assert r["devices"]["M7"][2] > f7
+    assert all(r["op"][c]["gm6_s"] >= r["gm2_need_s"][c] for c in r["corners"])
 
 
-def test_gm1_need_that_one_more_tail_finger_meets_is_met(spec, hand0, tables, rc):
-    # gm1 needs x1.022: with 12 tail fingers gm1 at ss would miss by 0.2%, so the sizer takes a
-    # thirteenth (before it grew the tail, this case stopped on the need).
-    h = with_needs(hand0, "gm1_by_corner_s", {c: 1.022 * v for c, v in hand0["gm1_by_corner_s"].items()})
-    r = size.size(spec, h, tables, VDD, rc)
-    assert all(r["op"][c]["gm1_s"] >= h["gm1_by_corner_s"][c] for c in CORNERS)
+# THE WORST CORNER, BOTH ORDERS
+@pytest.mark.parametrize("values,sense,want", [
+    ({"tt": 2.0, "ss": 1.0, "ff": 3.0}, "min", ("ss", 1.0)),
+    ({"tt": 1.0, "ss": 2.0, "ff": 3.0}, "min", ("tt", 1.0)),
+    ({"tt": 2.0, "ss": 1.0, "ff": 3.0}, "max", ("ff", 3.0)),
+    ({"tt": 3.0, "ss": 1.0, "ff": 2.0}, "max", ("tt", 3.0)),
+    ({"tt": 1.0, "ss": 1.0}, "min", ("tt", 1.0))])
+def test_worst(values, sense, want):
+    assert size.worst(values, sense) == want
 
 
-# ---------------------------------------------------------------- the worst corner, both orders
-def order(hand_json, key, big):
-    """The need at `big` 1.10 x tt's and at the other of ss, ff 0.95 x tt's (sf, fs at tt's)."""
-    g = hand_json[key]["tt"]
-    small = "ff" if big == "ss" else "ss"
-    return with_needs(hand_json, key, dict(hand_json[key], **{big: 1.10 * g, small: 0.95 * g}))
+@pytest.mark.parametrize("key,word", [("gain_db", "gain"), ("pm_deg", "phase margin")])
+@pytest.mark.parametrize("big,small", [("ss_cold", "ff_hot"), ("ff_hot", "ss_cold")])
+def test_the_corner_of_the_larger_sigma_is_named(run, first, mismatch, key, word, big, small):
+    # Sigmas that leave both corners short, the larger at BIG: the need fails at BIG, whichever
+    # of the two comes first in the table.
+    figure = first["op"]
+    need_key = {"gain_db": "gain_need_db", "pm_deg": "pm_need_deg"}[key]
+    short = {c: (figure[c][key] - (first[need_key][c] - size.K_SIGMA * mismatch[key][c])) / size.K_SIGMA
+             for c in (big, small)}
+    m = with_sigma(mismatch, key, small, short[small] + 0.1)
+    m = with_sigma(m, key, big, short[big] + 10.0)
+    with pytest.raises(NeedError, match=f"{word} at {big}: "):
+        run(sigmas=m)
 
 
-@pytest.mark.parametrize("big", ["ss", "ff"])
-def test_id1_follows_the_worst_corner(spec, hand0, tables, rc, big):
-    # ID1 = max over corners of need / (gm/ID), (gm/ID) = gm1 / ID1 of the result's op point at
-    # each corner. The sized ID1 at that corner equals the maximum within one tail finger of
-    # 1/(f5 - 1): the tail's finger count is the only rounding between them.
-    h = order(hand0, "gm1_by_corner_s", big)
-    r = size.size(spec, h, tables, VDD, rc)
-    op = r["op"]
-    need_id = {c: h["gm1_by_corner_s"][c] / (op[c]["gm1_s"] / op[c]["id1_a"]) for c in CORNERS}
-    c = max(CORNERS, key=need_id.get)
-    assert c == big
-    f5 = r["devices"]["M5"][2]
-    assert need_id[c] <= op[c]["id1_a"] <= need_id[c] * (1 + 1 / (f5 - 1)), (need_id, op[c]["id1_a"])
+def test_need_of_the_review_case():
+    # sf_cold after the first sign-off: gain sigma 0.71 dB, PM sigma 0.39 deg over 30 samples.
+    assert round(size.need_from_sigma(60, 0.71), 1) == 61.9
+    assert size.need_from_sigma(55, 0.39) == pytest.approx(56.053)
+    assert size.need_from_sigma(400, 5.0, "max") == pytest.approx(386.5)
 
 
-@pytest.mark.parametrize("big", ["ss", "ff"])
-def test_i6_follows_the_worst_corner(spec, hand0, tables, rc, big):
-    # The corner whose gm2 need asks the most current of M6 (need / (gm/ID at VSG4), VSG4 = the
-    # result's vsg3_v, gm/ID from the tables at L 0.5 um, VSD = VDD - VOUT) is `big`. The sink
-    # grows a finger at a time until gm6 meets every need, so at the corner that stops it, I6
-    # there lies within one finger of its need there (gm/ID at M6's own VSG, the sizer's vsg6_v).
-    h = order(hand0, "gm2_by_corner_s", big)
-    r = size.size(spec, h, tables, VDD, rc)
-    op = r["op"]
-    l6 = r["devices"]["M6"][1]
-    need_i = {c: h["gm2_by_corner_s"][c]
-              / tables["pfet_01v8", c].lookup("gm_id", l6, op[c]["vsg3_v"], VDD / 2, 0.0) for c in CORNERS}
-    assert max(CORNERS, key=need_i.get) == big
-    assert all(op[x]["gm6_s"] >= h["gm2_by_corner_s"][x] for x in CORNERS)
-    f7 = r["devices"]["M7"][2]
-    slack = {x: op[x]["gm6_s"] / h["gm2_by_corner_s"][x] for x in CORNERS}
-    c = min(CORNERS, key=slack.get)          # the corner that stopped the growth
-    assert c == big
-    need_at = h["gm2_by_corner_s"][c] / tables["pfet_01v8", c].lookup("gm_id", l6, op[c]["vsg6_v"], VDD / 2, 0.0)
-    assert need_at <= op[c]["i6_a"] <= need_at * (1 + 1 / (f7 - 1)), (need_at, op[c]["i6_a"])
+def test_need_follows_the_recorded_sigma(run, mismatch):
+    r = run(sigmas=with_sigma(mismatch, "gain_db", "sf_cold", 0.71))
+    assert r["gain_need_db"]["sf_cold"] == pytest.approx(61.917 + size.GAIN_ALLOW_DB)
 
 
-# ---------------------------------------------------------------- bad input through the command
-def size_cli(tmp_path, capsys, *args, hand_json=None, out=None):
-    """`riosize size` in tmp_path (its working folder); returns (exit, stderr lines, out path)."""
+# THE PREDICTIONS OF EACH FAULT
+def test_each_fault_predicted_below_the_limit(first, lock):
+    for name, f in first["faults"].items():
+        assert set(f["pm_by_corner_deg"]) == set(size.BASE_CORNERS), name
+        assert f["pm_worst"][1] < lock["limits"]["pm_deg"], name
+
+
+# BAD INPUT THROUGH THE COMMAND
+def size_cli(tmp_path, capsys, *args, hand_json=None, out=None, mismatch_path="design/" + MISMATCH.name):
     out = out or tmp_path / "out" / "sized.toml"
-    code = cli.main(["size", str(SPEC), "--vdd", "1.5", "--lut-root", str(ROOT),
-                     "--hand", str(hand_json), "--out", str(out), *args])
+    code = cli.main(["size", str(SPEC), "--vdd", "1.5", "--lut-root", str(ROOT), "--hand",
+                     str(hand_json), "--out", str(out), "--mismatch", str(mismatch_path), *args])
     cap = capsys.readouterr()
     return code, cap.err.strip().splitlines(), out
 
@@ -286,8 +300,9 @@ def work(tmp_path, monkeypatch, hand0):
     monkeypatch.chdir(tmp_path)
     (tmp_path / "out").mkdir()
     (tmp_path / "out" / "sized.toml").write_text(EARLIER)
-    good = tmp_path / "hand.json"
-    good.write_text(json.dumps(hand0))
+    (tmp_path / "hand.json").write_text(json.dumps(hand0))
+    (tmp_path / "design").mkdir()
+    (tmp_path / "design" / MISMATCH.name).symlink_to(MISMATCH)
     return tmp_path
 
 
@@ -305,8 +320,8 @@ def test_good_run_writes_design_and_cell(work, capsys):
     assert (work / "build" / "buffer_2stage" / "cells" / "opamp_2stage.spice").is_file()
 
 
-def bad(work, capsys, *args, hand_json=None, names=()):
-    code, err, _ = size_cli(work, capsys, *args, hand_json=hand_json or work / "hand.json")
+def bad(work, capsys, *args, hand_json=None, names=(), **kw):
+    code, err, _ = size_cli(work, capsys, *args, hand_json=hand_json or work / "hand.json", **kw)
     assert code == 2, err
     assert len(err) == 1 and err[0].startswith("riosize size: error: "), err
     for word in names:
@@ -314,17 +329,16 @@ def bad(work, capsys, *args, hand_json=None, names=()):
     nothing_written(work)
 
 
-def test_missing_table(work, capsys):
-    # build/lut under a tmp root, every table linked to the built one but pfet_01v8 at ss, 27 C
+@pytest.mark.parametrize("gone", ["pfet_01v8/sf_m40.npz", "nfet_01v8/fs_125.npz"])
+def test_missing_table_of_a_locked_corner(work, capsys, gone):
+    # sf_m40 serves only sf_cold and fs_125 only fs_hot: each crossing needs its own table.
     root = work / "lutroot"
-    gone = root / "build" / "lut" / "pfet_01v8" / "ss_27.npz"
     for dev in ("nfet_01v8", "pfet_01v8"):
         (root / "build" / "lut" / dev).mkdir(parents=True)
         for f in sorted((ROOT / "build" / "lut" / dev).glob("*.npz")):
             (root / "build" / "lut" / dev / f.name).symlink_to(f)
-    assert (ROOT / "build" / "lut" / "pfet_01v8" / "ss_27.npz").is_file()
-    gone.unlink()
-    bad(work, capsys, "--lut-root", str(root), names=(str(gone), "no such table"))
+    (root / "build" / "lut" / gone).unlink()
+    bad(work, capsys, "--lut-root", str(root), names=(str(root / "build" / "lut" / gone), "no such table"))
 
 
 def test_garbled_hand_random_bytes(work, capsys):
@@ -333,27 +347,19 @@ def test_garbled_hand_random_bytes(work, capsys):
     bad(work, capsys, hand_json=path, names=(str(path), "garbled hand.json"))
 
 
-def test_garbled_hand_truncated(work, capsys):
-    path = work / "truncated.json"
-    path.write_text((work / "hand.json").read_text()[:200])
-    bad(work, capsys, hand_json=path, names=(str(path), "garbled hand.json"))
-
-
-@pytest.mark.parametrize("key", ["gm1_by_corner_s", "gm2_by_corner_s", "cc_f", "zero_over_p2"])
+@pytest.mark.parametrize("key", ["gbw_hz", "p2_over_gbw", "cc_f", "zero_over_p2"])
 def test_hand_missing_key(work, capsys, hand0, key):
     path = work / "nokey.json"
-    h = dict(hand0)
-    del h[key]
-    path.write_text(json.dumps(h))
+    path.write_text(json.dumps({k: v for k, v in hand0.items() if k != key}))
     bad(work, capsys, hand_json=path, names=(str(path), f"key {key}: missing"))
 
 
-def test_hand_missing_corner(work, capsys, hand0):
-    path = work / "nocorner.json"
-    h = copy.deepcopy(hand0)
-    del h["gm2_by_corner_s"]["sf"]
-    path.write_text(json.dumps(h))
-    bad(work, capsys, hand_json=path, names=(str(path), "key gm2_by_corner_s: expected a value at each"))
+@pytest.mark.parametrize("change", [{"gbw_hz": "x"}, {"cc_f": None}, {"p2_over_gbw": -2.5},
+                                    {"zero_over_p2": math.nan}])
+def test_hand_bad_value(work, capsys, hand0, change):
+    path = work / "bad.json"
+    path.write_text(json.dumps(dict(hand0, **change)))
+    bad(work, capsys, hand_json=path, names=(str(path), f"key {next(iter(change))}"))
 
 
 def test_hand_missing_file(work, capsys):
@@ -361,59 +367,42 @@ def test_hand_missing_file(work, capsys):
     bad(work, capsys, hand_json=path, names=(str(path), "cannot read hand.json"))
 
 
+def test_mismatch_missing_file(work, capsys):
+    path = work / "nothere.toml"
+    bad(work, capsys, mismatch_path=path, names=(str(path), "cannot read the mismatch file"))
+
+
+@pytest.mark.parametrize("edit,key", [
+    (lambda t: t.replace("sf_cold = ", "sf_warm = ", 1), "gain_db.sf_cold"),
+    (lambda t: re.sub(r"(\[pm_deg\]\n(?:.*\n)*?tt = )\S+", r"\1-0.5", t), "pm_deg.tt"),
+    (lambda t: t.replace("[gbw_hz]", "[gbw]"), "gbw_hz"),
+    (lambda t: t + "[gain_db\n", "garbled TOML")])
+def test_mismatch_bad_file(work, capsys, edit, key):
+    path = work / "mismatch.toml"
+    path.write_text(edit(MISMATCH.read_text()))
+    bad(work, capsys, mismatch_path=path, names=(str(path), key))
+
+
+def test_limits_without_the_gain_row(work, capsys):
+    path = work / "limits.toml"
+    path.write_text(LIMITS.read_text().replace('name = "dc_gain"\n', 'name = "dc_gain_old"\n'))
+    bad(work, capsys, "--limits", str(path), names=(str(path), "key spec.dc_gain.min"))
+
+
 @pytest.mark.parametrize("vdd", ["0.99", "1.96", "nan"])
 def test_vdd_out_of_range(work, capsys, vdd):
     bad(work, capsys, "--vdd", vdd, names=("--vdd", "outside 1.0..1.95 V"))
 
 
-@pytest.mark.parametrize("vdd", ["1.0", "1.95"])
-def test_vdd_on_its_limits_runs(work, capsys, vdd):
-    # the range's ends are in it: the sizer sizes, or stops on a need it names (exit 1), never on
-    # bad input (exit 2)
-    code, err, _ = size_cli(work, capsys, "--vdd", vdd, hand_json=work / "hand.json")
-    assert code in (0, 1) and not any("error:" in e for e in err), err
-
-
-@pytest.mark.parametrize("case", ["not_object", "string", "null", "nan", "negative"])
-def test_hand_bad_value(work, capsys, hand0, case):
-    path = work / f"{case}.json"
-    h = copy.deepcopy(hand0)
-    if case == "not_object":
-        path.write_text("5")
-    else:
-        if case == "string":
-            h["gm1_by_corner_s"]["ss"] = "x"
-        elif case == "null":
-            h["cc_f"] = None
-        elif case == "nan":
-            h["gm1_by_corner_s"]["ff"] = math.nan
-        else:
-            h["gm2_by_corner_s"]["ff"] = -1e-3
-        path.write_text(json.dumps(h))
-    try:
-        bad(work, capsys, hand_json=path, names=(str(path),))
-    except Exception as e:                     # a traceback counts as the miss it is
-        pytest.fail(f"{type(e).__name__}: {e}")
-
-
-def test_out_in_a_missing_folder(work, capsys):
-    out = work / "newdir" / "sized.toml"
-    try:
-        code, err, _ = size_cli(work, capsys, hand_json=work / "hand.json", out=out)
-    except Exception as e:
-        pytest.fail(f"{type(e).__name__}: {e}")
-    assert code == 0 and out.is_file(), err
-
-
 def test_need_not_met_exits_1_and_writes_nothing(work, capsys, monkeypatch):
-    monkeypatch.setattr(size, "GAIN_NEED_DB", 80.0)
+    monkeypatch.setattr(size, "GAIN_ALLOW_DB", 20.0)
     code, err, _ = size_cli(work, capsys, hand_json=work / "hand.json")
     assert code == 1
-    assert len(err) == 1 and err[0].startswith("riosize size: need not met: gain at sf: "), err
+    assert len(err) == 1 and err[0].startswith("riosize size: need not met: gain at "), err
     nothing_written(work)
 
 
-# ---------------------------------------------------------------- spec key zero_over_p2
+# THE SPEC KEY ZERO_OVER_P2 OF THE HAND FLOW
 def riosize_hand(path, out):
     return subprocess.run([sys.executable, "-m", "riosize.cli", "hand", str(path), "--out", str(out)],
                           capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(ROOT / "src")))

@@ -1,19 +1,20 @@
-"""The sizer's predictions against a second simulation (issue 5, item 5), on the committed design.
+"""The sizer's predictions against a second simulation, on the committed design, at tt and at the
+corners the prediction names as the worst.
 
-The committed design file's cell netlist (riosize.render.render_cell) in two ngspice decks at tt,
-27 C, VDD 1.5 V, with the corner header of the locked table (fet, resistors, capacitors) and the
-res_high_po_0p35 model file that the sizer's R(L) run includes:
+The committed design's cell netlist (riosize.render.render_cell) in ngspice decks with the corner
+header of the locked table (fet, resistors, capacitors), the res_high_po_0p35 model file and the
+corner's temperature, at VDD 1.5 V:
 - op: the unity-gain buffer of templates/benches/dc.sp.j2 (IREF 10 uA from VDD, INP at VDD/2,
-  OUT on INN, CL 5 pF); gm of M2 and M6 and the currents of M1, M5 (the tail) and M6 (I6), each
-  within 5% of size.size(...)'s op["tt"]: gm1_s, gm6_s, id1_a, i5_a, i6_a. With m = fingers
-  ngspice reports the whole device.
-- loop: templates/benches/loop.sp.j2 with the cell, wrapped as signoff would (.param vdd cload
-  yield_*); its gbw_hz and pm_deg within 10% of the sizer's loop figures. The bench's gbw_hz is
-  where |T| crosses 0 dB, so it is held to the sizer's crossing with p2, the zero and p3,
-  loop["ugf_p3_hz"], not to gm1/(2 pi Cc) (loop["gbw_hz"], the integrator's asymptote); the PM is
-  held to loop["pm_mirror_deg"], taken at that same crossing with the mirror's doublet.
-The sizer's figures come from a fresh size.size(...) of the committed spec and hand flow; its
-devices are first held equal to the committed design's, so both describe the simulated netlist.
+  OUT on INN, CL 5 pF); gm of M2 and M6 and the currents of M1, M5 and M6 within 5% of the
+  sizer's op point (with m = fingers ngspice reports the whole device);
+- dc: templates/benches/dc.sp.j2 at 1.95 V for IDD (within 3%), and at 1.5 V for the systematic
+  offset where it is largest (same sign, within 40%: a factor of 2 or a swapped sense fails);
+- loop: templates/benches/loop.sp.j2, wrapped as signoff would (.param vdd cload iref yield_*):
+  gain within 1 dB, the crossing within the sizer's own GBW_ALLOW (the nodal model reads it high)
+  and PM within 10%.
+The sizer's figures come from a fresh size.size(...) of the committed spec, its devices first held
+equal to the committed design's. The last test holds Rz x gm6 (Rz from an op point of the drawn
+resistor, gm6 from the op point of the cell) within 10% of the spec's rule.
 """
 import json
 import math
@@ -31,22 +32,25 @@ SPEC = ROOT / "spec" / "buffer_2stage.toml"
 DESIGN = ROOT / "design" / "buffer_2stage.sized.toml"
 VDD = 1.5
 N, P = "msky130_fd_pr__nfet_01v8", "msky130_fd_pr__pfet_01v8"
-# figure: (the op deck's let expression, the sizer's name in op["tt"])
+# figure: (the op deck's let expression, the sizer's name in op[corner])
 OP = {"gm2_s": (f"@m.xdut.xm2.{N}[gm]", "gm1_s"),
       "gm6_s": (f"@m.xdut.xm6.{P}[gm]", "gm6_s"),
       "id1_a": (f"abs(@m.xdut.xm1.{N}[id])", "id1_a"),
       "i5_a": (f"abs(@m.xdut.xm5.{N}[id])", "i5_a"),
       "i6_a": (f"abs(@m.xdut.xm6.{P}[id])", "i6_a")}
-LOOP = {"gbw_hz": "ugf_p3_hz", "pm_deg": "pm_mirror_deg"}
-BOUND = dict({k: 0.05 for k in OP}, **{k: 0.10 for k in LOOP})
+LOOP = {"gbw_hz": "ugf_hz", "pm_deg": "pm_deg"}
+BOUND = dict({k: 0.05 for k in OP}, gbw_hz=size.GBW_ALLOW, pm_deg=0.10, idd_ua=0.03)
 
 
 @pytest.fixture(scope="module")
 def predicted(tmp_path_factory):
     s = spec_mod.load(SPEC)
     h = json.loads(hand.to_json(hand.flow(s)))
+    lock = size.locked()
     rc = size.measure_rc(tmp_path_factory.mktemp("rc"))
-    return size.size(s, h, size._tables(ROOT), VDD, rc)
+    mismatch = size.sigma(ROOT / "design" / "buffer_2stage.mismatch.toml", lock["corners"])
+    return size.size(s, h, size._tables(ROOT, lock["corners"]), VDD, rc, mismatch, lock["limits"],
+                     lock["corners"])
 
 
 @pytest.fixture(scope="module")
@@ -54,21 +58,28 @@ def cell(tmp_path_factory):
     return render_cell(DESIGN, tmp_path_factory.mktemp("cell") / "opamp_2stage.spice")
 
 
-def head() -> str:
-    text, _ = corners.header("tt", models=("fet", "resistors", "capacitors"))
+def where(predicted, which):
+    """tt, or the corner of the least predicted PM (gain) or GBW."""
+    if which == "least_pm":
+        return predicted["pm_worst_corner"]
+    if which == "least_gbw":
+        return size.worst({c: o["ugf_hz"] for c, o in predicted["op"].items()})[0]
+    return which
+
+
+def head(corner) -> str:
+    text, _ = corners.header(corner, models=("fet", "resistors", "capacitors"))
     res = corners.pdk_root() / "sky130A/libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice"
     assert res.is_file(), res
-    return f"{text}.include {res}\n.temp 27\n"
+    return f"{text}.include {res}\n.temp {corners.corner(corner)['temp']}\n"
 
 
-def op_deck(folder: Path, cell: Path, figures=OP) -> dict:
-    """The op point of the unity-gain buffer at tt; prints each figure of FIGURES (all of OP
-    are asked for, so a figure left out of the deck fails the run)."""
+def op_deck(folder: Path, cell: Path, corner: str, figures=OP) -> dict:
     lets = "\n".join(f"let {k} = {expr}\nprint {k}" for k, (expr, _) in figures.items())
     deck = folder / "op.sp"
-    deck.write_text(f"""* op: op point of the unity-gain buffer opamp_2stage at tt, 27 C, VDD 1.5 V, VCM 0.75 V
+    deck.write_text(f"""* op: op point of the unity-gain buffer opamp_2stage at {corner}, VDD 1.5 V, VCM 0.75 V
 * What it measures: gm of M2 and M6 (S), the currents of M1, M5 and M6 (A), whole devices (m = fingers).
-{head()}.include {cell}
+{head(corner)}.include {cell}
 VDD vdd 0 1.5
 VSS vss 0 0
 IREF vdd ibias 10u
@@ -85,15 +96,14 @@ op
     return ngspice.run(deck, tuple(OP), folder=folder)
 
 
-def loop_deck(folder: Path, cell: Path) -> dict:
-    body = render_bench("loop", folder / "loop.body.sp", cell="opamp_2stage").read_text()
+def bench(folder: Path, cell: Path, name: str, corner: str, vdd: float, want, iref=10e-6) -> dict:
+    folder.mkdir(parents=True, exist_ok=True)
+    body = render_bench(name, folder / f"{name}.body.sp", cell="opamp_2stage").read_text()
     title, rest = body.split("\n", 1)
-    deck = folder / "loop.sp"
-    deck.write_text(f"{title}\n.param vdd=1.5 cload=5e-12 yield_gain_min_db=60 yield_gbw_min_hz=20e6 "
-                    f"yield_pm_min_deg=55\n{head()}.include {cell}\n{rest}")
-    return ngspice.run(deck, ("dc_gain_db", "gbw_hz", "pm_deg", "pass"), folder=folder)
-
-
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"{title}\n.param vdd={vdd} cload=5e-12 iref={iref} yield_gain_min_db=60 "
+                    f"yield_gbw_min_hz=20e6 yield_pm_min_deg=55\n{head(corner)}.include {cell}\n{rest}")
+    return ngspice.run(deck, want, folder=folder)
 
 
 def table(sim, pred, errors) -> str:
@@ -109,18 +119,74 @@ def test_predictions_are_of_the_committed_design(predicted):
     assert (d["CC"]["w"], d["CC"]["l"], d["CC"]["units"]) == predicted["CC"]
 
 
-def test_op_point_agrees_with_ngspice(predicted, cell, tmp_path):
-    sim = op_deck(tmp_path, cell)
-    pred = {k: predicted["op"]["tt"][name] for k, (_, name) in OP.items()}
+@pytest.mark.parametrize("which", ["tt", "least_pm", "least_gbw"])
+def test_op_point_agrees_with_ngspice(predicted, cell, tmp_path, which):
+    c = where(predicted, which)
+    sim = op_deck(tmp_path, cell, c)
+    pred = {k: predicted["op"][c][name] for k, (_, name) in OP.items()}
     errors = {k: off(pred[k], sim[k]) for k in OP}
-    assert not misses(errors, BOUND), table(sim, pred, errors)
+    assert not misses(errors, BOUND), f"{c}: " + table(sim, pred, errors)
 
 
-def test_loop_agrees_with_the_loop_bench(predicted, cell, tmp_path):
-    sim = loop_deck(tmp_path, cell)
-    pred = {k: predicted["loop"][name] for k, name in LOOP.items()}
+@pytest.mark.parametrize("which", ["tt", "least_pm", "least_gbw"])
+def test_loop_agrees_with_the_loop_bench(predicted, cell, tmp_path, which):
+    c = where(predicted, which)
+    sim = bench(tmp_path, cell, "loop", c, VDD, ("dc_gain_db", "gbw_hz", "pm_deg", "pass"))
+    pred = {k: predicted["op"][c][name] for k, name in LOOP.items()}
     errors = {k: off(pred[k], sim[k]) for k in LOOP}
-    assert not misses(errors, BOUND), table(sim, pred, errors)
+    assert not misses(errors, BOUND), f"{c}: " + table(sim, pred, errors)
+    assert abs(predicted["op"][c]["gain_db"] - sim["dc_gain_db"]) <= 1.0, (c, predicted["op"][c]["gain_db"], sim)
+
+
+def test_idd_agrees_with_the_dc_bench(predicted, cell, tmp_path):
+    c, i_max = size.worst({x: o["idd_a"] for x, o in predicted["op"].items()}, "max")
+    sim = bench(tmp_path, cell, "dc", c, 1.95, ("idd_ua", "offset_mv"))
+    assert not misses({"idd_ua": off(1e6 * i_max, sim["idd_ua"])}, BOUND), (c, 1e6 * i_max, sim)
+
+
+def test_systematic_offset_agrees_with_the_dc_bench(predicted, cell, tmp_path):
+    c, _ = size.worst({x: abs(o["offset_sys_mv"]) for x, o in predicted["op"].items()}, "max")
+    pred = predicted["op"][c]["offset_sys_mv"]
+    sim = bench(tmp_path, cell, "dc", c, VDD, ("idd_ua", "offset_mv"))["offset_mv"]
+    assert pred * sim > 0 and abs(off(pred, sim)) <= 0.4, (c, pred, sim)
+
+
+def test_rz_gm6_against_the_rule(predicted, cell, tmp_path):
+    # The rule: Rz = 1/gm2 + (Rz on p2 - 1/gm2) / zero_over_p2, Rz on p2 = (1 + CL/Cc + C1/Cc +
+    # C1 CL/Cc^2)/gm2, so Rz gm2 = 1 + (1 + CL/Cc + C1/Cc + C1 CL/Cc^2 - 1) / zero_over_p2.
+    s = spec_mod.load(SPEC)
+    h = hand.flow(s)
+    cc, cl, c1, z = h["cc_f"], h["cload_f"], h["c1_f"], h["zero_over_p2"]
+    want = 1 + (cl / cc + c1 / cc + c1 * cl / cc ** 2) / z
+    (tmp_path / "op").mkdir()
+    gm6 = op_deck(tmp_path / "op", cell, "tt")["gm6_s"]
+    d = design.load(DESIGN)
+    deck = tmp_path / "rz.sp"
+    deck.write_text(f"""* rz: the drawn Rz alone at tt, {d['RZ']['segments']} segment(s) of L = {d['RZ']['l']} um
+{head('tt')}XRZ a 0 0 sky130_fd_pr__res_high_po_0p35 L={d['RZ']['l']} mult={d['RZ']['segments']} m={d['RZ']['segments']}
+VA a 0 0.1
+.control
+op
+let rz_ohm = 0.1 / -i(va)
+print rz_ohm
+.endc
+.end
+""")
+    rz = ngspice.run(deck, ("rz_ohm",), folder=tmp_path / "rz")["rz_ohm"]
+    assert abs(off(rz * gm6, want)) <= 0.10, (rz, gm6, rz * gm6, want)
+
+
+def test_benches_take_the_bias_from_iref(cell, tmp_path):
+    # The bench feeds IBIAS from the corner's iref: at 9 uA the tail and the sink carry 10% less,
+    # so gm1, and with it the crossing, falls by several percent (a fixed 10 uA source would
+    # give the same crossing twice). IDD falls by about 10% too.
+    want = ("dc_gain_db", "gbw_hz", "pm_deg", "pass")
+    f10 = bench(tmp_path / "10", cell, "loop", "fs_hot", VDD, want, iref=10e-6)
+    f9 = bench(tmp_path / "9", cell, "loop", "fs_hot", VDD, want, iref=9e-6)
+    assert f9["gbw_hz"] < 0.97 * f10["gbw_hz"], (f9, f10)
+    i10 = bench(tmp_path / "d10", cell, "dc", "tt", VDD, ("idd_ua",), iref=10e-6)["idd_ua"]
+    i9 = bench(tmp_path / "d9", cell, "dc", "tt", VDD, ("idd_ua",), iref=9e-6)["idd_ua"]
+    assert i9 == pytest.approx(0.9 * i10, rel=0.03), (i9, i10)
 
 
 def test_each_figure_its_own_bound_both_orders():
@@ -133,4 +199,4 @@ def test_each_figure_its_own_bound_both_orders():
 def test_op_deck_without_a_figure_fails(cell, tmp_path):
     left_out = {k: v for k, v in OP.items() if k != "i5_a"}
     with pytest.raises(RuntimeError, match="i5_a missing from the output"):
-        op_deck(tmp_path, cell, figures=left_out)
+        op_deck(tmp_path, cell, "tt", figures=left_out)

@@ -12,6 +12,8 @@ from pathlib import Path
 
 from .errors import InputError, NeedError
 
+LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "buffer_2stage.limits.toml"
+
 NOT_BUILT = {
     "sim": "the 15-condition simulation (riosize:sim)",
     "mc": "the Monte Carlo runs (riosize:mc)",
@@ -71,6 +73,11 @@ def _size(args) -> int:
     return size.main(args)
 
 
+def _sigma(args) -> int:
+    from . import sigma
+    return sigma.main(args)
+
+
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="riosize", description=__doc__.splitlines()[0])
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -105,7 +112,17 @@ def main(argv=None) -> int:
     sz.add_argument("--lut-root", default=".", help="the folder holding build/lut (default: here)")
     sz.add_argument("--out", default=None, help="the design file (default design/NAME.sized.toml)")
     sz.add_argument("--no-cells", action="store_true", help="do not render the cell netlist")
+    sz.add_argument("--mismatch", default=None,
+                    help="the mismatch sigmas by corner (default design/NAME.mismatch.toml, `riosize sigma`)")
+    sz.add_argument("--limits", default=str(LIMITS), help="the locked limits file: corners and limits")
     sz.set_defaults(func=_size)
+    sg = sub.add_parser("sigma", help="the gain and PM sigmas by corner from the printout of "
+                        "`signoff sim CONFIG loop --schematic`: writes design/NAME.mismatch.toml")
+    sg.add_argument("log", help="the saved printout of signoff sim")
+    sg.add_argument("--design", required=True, help="the design file that was simulated")
+    sg.add_argument("--out", required=True, help="the mismatch file to write")
+    sg.add_argument("--limits", default=str(LIMITS), help="the locked limits file: its corners")
+    sg.set_defaults(func=_sigma)
     lu = sub.add_parser("lut", help="build the lookup tables (architecture section 4): one "
                         "ngspice run per device, corner and temperature",
                         description="Builds OUT/DEVICE/CORNER_T.npz for each device, corner and "
@@ -120,8 +137,7 @@ def main(argv=None) -> int:
                     "(default: the layout's, nfet 4.0, pfet 5.0)")
     lu.add_argument("--jobs", type=int, help="ngspice processes at once (default: the cores)")
     lu.add_argument("--out", default="build/lut", help="folder of the tables (default build/lut)")
-    lu.add_argument("--limits", default=str(Path(__file__).resolve().parents[2] / "signoff"
-                                            / "buffer_2stage.limits.toml"),
+    lu.add_argument("--limits", default=str(LIMITS),
                     help="the locked limits file whose [[corner]] table gives the corners")
     lu.set_defaults(func=_lut)
     for name, what in NOT_BUILT.items():

@@ -74,15 +74,24 @@ def corner(name: str, limits: str | Path = LIMITS) -> dict:
 def header(name: str, limits: str | Path = LIMITS, models=("fet",)) -> tuple[str, list[Path]]:
     """The corner header of deck lines for corner NAME, and the files it includes, in order."""
     c = corner(name, limits)
+    return header_for(c["process"], c["res"], c["cap"], models,
+                      title=f"corner {name}: process {c['process']}, res {c['res']}, cap {c['cap']} "
+                            f"(locked [[corner]] table, {Path(limits).name})")
+
+
+def header_for(process: str, res: str = "nom", cap: str = "nom", models=("fet",),
+               title: str | None = None) -> tuple[str, list[Path]]:
+    """The header for a process and res and cap levels given directly (R(L) and C(s) at each level)."""
+    if process not in PROCESSES or res not in LEVELS or cap not in LEVELS:
+        raise InputError(f"corner header: process {process!r}, res {res!r}, cap {cap!r}: not a sky130 corner")
     lib = pdk_root() / LIBDIR
-    names = [f"parameters_fet_{c['process']}.spice", f"parameters_res_{c['res']}.spice",
-             f"parameters_cap_{c['cap']}.spice", "models_global.spice"]
+    names = [f"parameters_fet_{process}.spice", f"parameters_res_{res}.spice",
+             f"parameters_cap_{cap}.spice", "models_global.spice"]
     names += [f"models_{m}.spice" for m in models]
     files = [lib / n for n in names]
     for f in files:
         if not f.is_file():
-            raise InputError(f"{f}: model file missing (PDK_ROOT={pdk_root()}, corner {name})")
-    lines = [f"* corner {name}: process {c['process']}, res {c['res']}, cap {c['cap']} "
-             f"(locked [[corner]] table, {Path(limits).name})", SWITCHES]
+            raise InputError(f"{f}: model file missing (PDK_ROOT={pdk_root()}, process {process})")
+    lines = [f"* {title or f'process {process}, res {res}, cap {cap}'}", SWITCHES]
     lines += [f".include {f}" for f in files]
     return "\n".join(lines) + "\n", files

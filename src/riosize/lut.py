@@ -17,7 +17,8 @@ Arrays on the grid, float32, shape (len(l_um), len(vsb), len(vgs), len(vds)), pe
   vdsat  V
   vth    V
   cgg_w  F/um       Cgg per um
-  cgd_w  F/um       Cgd per um
+  cgd_w  F/um       Cgd per um (the gate's charge against the drain, -dQg/dVd, overlap included)
+  cdg_w  F/um       dQd/dVg per um, overlap included: the drain's transcapacitance, negative
   NaN marks a point with no value: not simulated (an L whose finger widths the models all refuse),
   or not defined there (gm_id and gm_gds where ID = 0, the VDS = 0 row); never zero. Grids are
   stored as float32 and read rounded to 1e-6, so a request of L = 0.15 meets the stored 0.15.
@@ -35,7 +36,7 @@ header: a 0-d numpy string array holding JSON with keys:
   model_files (their paths relative to $PDK_ROOT), ngspice_version (the first line of `ngspice -v`),
   quantities {name: unit}, noise {vds: 0.75, vsb: 0, thermal_hz, flicker_hz}.
 A table is reused only if its header's device, corner, process, res, cap, temp_c, grid, finger widths asked,
-model_hash and ngspice_version all equal the request; otherwise it is rebuilt (builder) or refused (reader).
+model_hash, ngspice_version and quantities all equal the request; otherwise it is rebuilt (builder) or refused (reader).
 
 The reader: load() reads every array at once and checks the keys, shapes and header; the grids are
 taken as float64 rounded to 1e-6 (the float32 grids hold 0.15 as 0.15000000596). Lookups are
@@ -70,7 +71,7 @@ from .errors import InputError
 DEVICES = ("nfet_01v8", "pfet_01v8")
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 AXES = ("l_um", "vsb", "vgs", "vds")  # the order of the axes of every quantity array
-QUANTITIES = ("id_w", "gm_id", "gm_gds", "ft_hz", "vdsat", "vth", "cgg_w", "cgd_w")
+QUANTITIES = ("id_w", "gm_id", "gm_gds", "ft_hz", "vdsat", "vth", "cgg_w", "cgd_w", "cdg_w")
 NOISE = ("noise_th_w", "noise_fl_w")  # axes (l_um, vgs), at the header's noise vds and vsb
 HEADER_KEYS = ("generated_by", "device", "model", "corner", "process", "res", "cap", "temp_c",
                "grid", "finger_w_um", "refused", "model_hash", "model_files", "ngspice_version",

@@ -11,7 +11,7 @@ The deck (a lab notebook page, written into the run folder as lut.sp):
   each VSB group's body on its own source. The sources hold every device, so the instances do
   not load each other and one nested sweep covers the whole grid;
 - `dc VD 0 1.95 0.025 VG 0 1.95 0.025`, saving the op quantities of every instance (id, gm, gds,
-  vdsat, vth, cgg, cgd and the overlap caps cgso, cgdo, cgbo) and writing them to sweep.raw;
+  vdsat, vth, cgg, cgd, cdg and the overlap caps cgso, cgdo, cgbo) and writing them to sweep.raw;
 - then VD at 0.75 V and, at each VGS of the grid, `.noise` of v(nz), where HN turns the current
   of VD into a voltage (1 V/A): ngspice's per-device contributions of the VSB = 0 instances give
   each one's drain current noise, its channel thermal part ('id') and its flicker part
@@ -22,6 +22,8 @@ magnitude (VSG, VSD, VBS) as the format asks.
 Quantities (per um of W = finger width): ID/W; gm/ID (NaN where ID = 0, i.e. VDS = 0); gm/gds;
 Cgg = cgg + cgso + cgdo + cgbo (ngspice's BSIM4 cgg holds the intrinsic part only; the overlap
 caps are separate); Cgd = cgdo - cgd (cgd is dQg/dVd, so the intrinsic Cgd is its negative);
+Cdg = cdg - cgdo, the drain charge's whole dQd/dVg (negative; in saturation far larger than -Cgd,
+and the source of a right-half-plane zero near fT in a slow input pair);
 fT = gm / (2 pi Cgg); VDSsat and VTH as magnitudes. gm and gds are BSIM4's own (at the internal
 nodes, behind the small source and drain series resistance, about 16 Ohm for a 4 um finger).
 
@@ -62,13 +64,13 @@ FALLBACK_W = (5.0, 4.0, 3.0, 2.0, 1.0)
 NOISE_VDS = 0.75                          # VDD/2 at the 1.5 V sizing supply
 NOISE_HZ = 1.0
 QUANTITIES = {"id_w": "A/um", "gm_id": "1/V", "gm_gds": "1", "ft_hz": "Hz", "vdsat": "V",
-              "vth": "V", "cgg_w": "F/um", "cgd_w": "F/um"}
+              "vth": "V", "cgg_w": "F/um", "cgd_w": "F/um", "cdg_w": "F/um"}
 NOISE_Q = {"noise_th_w": "A^2/Hz/um", "noise_fl_w": "A^2/Hz/um"}
-OP = ("id", "gm", "gds", "vdsat", "vth", "cgg", "cgd", "cgso", "cgdo", "cgbo")
+OP = ("id", "gm", "gds", "vdsat", "vth", "cgg", "cgd", "cdg", "cgso", "cgdo", "cgbo")
 REFUSAL = re.compile(r"^\s*Fatal:.*|.*could not find a valid modelname.*", re.I | re.M)
 # Keys of the header that must equal the request for a table to be reused (format, lut.py).
 MATCH = ("device", "corner", "process", "res", "cap", "temp_c", "grid", "finger_w_asked",
-         "model_hash", "ngspice_version")
+         "model_hash", "ngspice_version", "quantities")
 
 
 def temp_tag(t: int) -> str:
@@ -336,6 +338,7 @@ def _arrays(req: Request, folder: Path, widths: dict[int, float]) -> dict[str, n
             a["vth"][i, j] = np.abs(q["vth"])
             a["cgg_w"][i, j] = cgg / w
             a["cgd_w"][i, j] = (q["cgdo"] - q["cgd"]) / w
+            a["cdg_w"][i, j] = (q["cdg"] - q["cgdo"]) / w
     out = {k: v.astype(np.float32) for k, v in a.items()}
     nraw = folder / "noise.raw"
     plots = read_raw(nraw)

@@ -1,37 +1,6 @@
-"""Automatic sizing, `riosize size SPEC --vdd V` (architecture, section 5; issue 5).
-
-From hand.json (the hand flow's needs) and our own tables (build/lut, riosize.lut), it picks
-gm/ID and L per role, turns them into finger counts at the finger width each table used, and
-checks every need at its worst corner, at the supply given (the sagging 1.5 V):
-
-  role            devices    gm/ID   L (um), first that meets the role's need
-  bias            M8 M5 M7   18      1.0          (one L, so the mirrors copy)
-  input pair      M1 M2      20..24  2.0 4.0      tail headroom: VCM - VGS1 - VDSsat5 >= 30 mV
-  mirror load     M3 M4      11      1.5 1.0 2.0  M2 saturated: X1 - VTAIL - VDSsat2 >= 30 mV
-  second stage    M6         (VSG4)  0.5          VSG6 = VSG4, the balanced mirror
-  sink            M7         (bias)  1.0          its current I6 from the gm2 need
-
-Why these (the hand-worked first sizing had the arithmetic): the pair sits in weak inversion,
-gm/ID from 20 up, for the least VGS at 1.5 V and the least current for its gm (the first value,
-shortest L first, that leaves the tail its headroom at the worst corner), long for a low VTH and
-its matching; the mirror at gm/ID = 11 keeps gm3/gm1 and so its share of
-the offset small; M6 is short for a small first-stage output node C1; the bias devices at
-gm/ID = 18 keep VDSsat near 80 mV for the tail.
-
-Currents follow the needs at every corner at fixed geometry: the pair's current density is the
-one gm/ID = 20 gives at tt, and ID1 = max over corners of gm1_need(c) / (gm/ID)(c) at that
-density ("gm at the slowest"); likewise I6 from gm2_need(c) with M6 at VSG4 of each corner. The
-headroom needs are taken at the given supply (the lowest), the gain need at the corner with the
-least gain. A need not met stops with NeedError naming it and its figures; nothing is written.
-
-Rz follows hand.json's rule with the sized gm6 at tt (zero on p2, or zero_over_p2 below it),
-drawn as res_high_po_0p35 of body length L from R(L) = R0 + R1 L, the model's heads plus body
-read from two ngspice op points at the nominal res corner (DR-6), with parallel segments when one
-segment would be shorter than the layout draws. Cc is one cap_mim_m3_2 square of side s with
-C = ca (s + dw)^2, ca and dw from two ngspice AC runs at the nominal cap corner.
-"""
 from __future__ import annotations
 
+import hashlib
 import json
 import math
 import os
@@ -40,33 +9,88 @@ from pathlib import Path
 
 from . import corners as corners_mod
 from . import hand as hand_mod
-from . import lut, ngspice
+from . import lut, ngspice, smallsignal, tomlfile
 from . import spec as spec_mod
 from .errors import InputError, NeedError
 from .render import write_atomic
 
+# Sizing rules, `riosize size SPEC --vdd V`. Every need is held at every corner of the locked
+# [[corner]] table (process, temperature, res and cap), at the supply given:
+#
+#   role            devices    gm/ID   L (um), first that meets the role's need
+#   bias            M8 M5 M7   18      1.0             one L, so the mirrors copy
+#   input pair      M1 M2      20..24  2.0 4.0         tail headroom VCM - VGS1 - VDSsat5
+#   second stage    M6         12.5    0.5 0.35 0.25   its gate within C1 and the pair saturated
+#   sink            M7         (bias)  1.0             I6 from the gm2 need
+#   mirror load     M3 M4      (VSG6)  1.0 0.75 0.5    its pole above the crossing
+#
+# The pair sits in weak inversion for the least VGS at 1.5 V and the least current for its gm.
+# M6 is as short as its gate capacitance needs, since X1 = VDD - VSG6 decides whether M2 stays in
+# saturation when the pfet threshold is high (sf at -40 C). The mirror copies VSG6 at tt so that
+# the first stage is balanced, and is as long as its pole allows for matching.
+
 ROOT = Path(__file__).resolve().parents[2]
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
-TEMP_C = 27
-GM_ID = {"bias": 18.0, "mirror": 11.0}
-# the pair's (L, gm/ID) in the order tried: the least current density that buys the headroom
+NOMINAL = "tt"
+GM_ID = {"bias": 18.0, "m6": 12.5}
 PAIR_CHOICES = [(l, g) for l in (2.0, 4.0) for g in (20.0, 21.0, 22.0, 23.0, 24.0)]
-L_CHOICES = {"bias": [1.0], "mirror": [1.5, 1.0, 2.0], "m6": [0.5]}
-MARGIN_V = 0.030          # headroom margin of the two saturation needs, V
-GAIN_NEED_DB = 66.0       # the locked row asks 60 dB; 6 dB for mismatch and extraction
+L_CHOICES = {"bias": [1.0], "m6": [0.5, 0.35, 0.25], "mirror": [1.0, 0.75, 0.5]}
+TAIL_MARGIN_V = 0.030     # M5's VDS over its VDSsat, V
+PAIR_MARGIN_V = 0.030     # M2's VDS over its VDSsat, V
+MIRROR_OVER_GBW = 3.0     # the mirror's pole gm3 / C_N1 over gm1 / Cc, at every corner
+K_SIGMA = 2.7             # nominal gain and PM clear their limits by this many mismatch sigmas
+PM_ALLOW_DEG = 2.0        # extraction's cost in PM on top (1 to 2 deg in the first sign-off)
+GAIN_ALLOW_DB = 1.0       # the tables' gain against the simulated one, on top
+GBW_ALLOW = 0.15          # the model's crossing reads 13 to 33% above the extracted one
 RZ_MIN_L = 0.55           # the layout's shortest Rz body (src/riosize/layout/generate.py)
 ITER = 8                  # fixed-point passes for the op point's node voltages (a count, not a time)
 GRID = 0.01               # lengths and widths drawn on 10 nm (the layout's MOS grid)
 MAX_EXTRA = 200           # steps of the least-finger searches of the tail and M7 (a count, not a time)
+LEVELS = ("nom", "low", "high")
+FAULTS = ("cc_halved", "m7_third", "rz_short")
+BASE_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
 
-def _tables(lut_root: Path) -> dict:
-    """{(device, corner): Table} at 27 C; a missing or stale table is an InputError."""
+# ------------------------------------------------------------------ inputs
+def locked(path: Path = corners_mod.LIMITS) -> dict:
+    """The corners and the limits that the sizer holds, from the locked limits file."""
+    rows = corners_mod.table(path)
     out = {}
+    for name in rows:
+        c = corners_mod.corner(name, path)
+        temp = c.get("temp")
+        if isinstance(temp, bool) or not isinstance(temp, (int, float)):
+            raise InputError(f"{path}: key corner.{name}.temp: expected a number, got {temp!r}")
+        out[name] = {"process": c["process"], "temp_c": temp, "res": c["res"], "cap": c["cap"]}
+    if NOMINAL not in out:
+        raise InputError(f"{path}: key corner: no corner named {NOMINAL!r}")
+    doc = tomlfile.read(Path(path), "the locked limits file")
+    spec_rows = {r.get("name"): r for r in doc.get("spec", []) if isinstance(r, dict)}
+    limits = {}
+    for key, row, bound, scale in (("gain_db", "dc_gain", "min", 1.0), ("gbw_hz", "gbw", "min", 1.0),
+                                   ("pm_deg", "phase_margin", "min", 1.0), ("idd_a", "idd", "max", 1e-6)):
+        value = spec_rows.get(row, {}).get(bound)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise InputError(f"{path}: key spec.{row}.{bound}: missing or not a number")
+        limits[key] = value * scale
+    vdd = spec_rows["idd"].get("at", {}).get("vdd")
+    if isinstance(vdd, bool) or not isinstance(vdd, (int, float)):
+        raise InputError(f"{path}: key spec.idd.at.vdd: missing or not a number")
+    limits["idd_vdd"] = float(vdd)
+    return {"corners": out, "limits": limits, "path": str(path)}
+
+
+def _tables(lut_root: Path, corners: dict) -> dict:
+    """{(device, corner): Table} for each locked corner's process and temperature; a missing or
+    stale table is an InputError."""
+    out, cache = {}, {}
     for dev in ("nfet_01v8", "pfet_01v8"):
-        for c in CORNERS:
-            path = lut.path_for(lut_root, dev, c, TEMP_C)
-            out[dev, c] = lut.load(path, expect={"device": dev, "corner": c, "temp_c": TEMP_C})
+        for name, c in corners.items():
+            key = (dev, c["process"], c["temp_c"])
+            if key not in cache:
+                path = lut.path_for(lut_root, dev, c["process"], c["temp_c"])
+                cache[key] = lut.load(path, expect={"device": dev, "corner": c["process"],
+                                                    "temp_c": c["temp_c"]})
+            out[dev, name] = cache[key]
     return out
 
 
@@ -77,19 +101,13 @@ def _hand(path: Path) -> dict:
         raise InputError(f"{path}: cannot read hand.json ({e.strerror}); run `riosize hand` first") from None
     except (UnicodeDecodeError, json.JSONDecodeError) as e:
         raise InputError(f"{path}: garbled hand.json ({e})") from None
-    need = ("gm1_by_corner_s", "gm2_by_corner_s", "gm2_s", "cc_f", "cload_f", "c1_f", "rz_rule",
-            "zero_over_p2", "rz_lhp_ohm")
+    need = ("gbw_hz", "p2_over_gbw", "gm2_s", "cc_f", "cload_f", "c1_f", "rz_rule", "zero_over_p2", "rz_lhp_ohm")
     if not isinstance(h, dict):
         raise InputError(f"{path}: garbled hand.json (expected a table of figures)")
     for key in need:
         if key not in h:
             raise InputError(f"{path}: key {key}: missing (rerun `riosize hand`)")
-    for key in ("gm1_by_corner_s", "gm2_by_corner_s"):
-        if not isinstance(h[key], dict) or set(h[key]) != set(CORNERS):
-            raise InputError(f"{path}: key {key}: expected a value at each of {', '.join(CORNERS)}")
-        for c in CORNERS:
-            _positive(path, f"{key}.{c}", h[key][c])
-    for key in ("gm2_s", "cc_f", "cload_f", "zero_over_p2"):
+    for key in ("gbw_hz", "p2_over_gbw", "gm2_s", "cc_f", "cload_f", "zero_over_p2"):
         _positive(path, key, h[key])
     _positive(path, "c1_f", h["c1_f"], zero_ok=True)
     if h["rz_rule"] not in ("infinite", "lhp", "on_p2"):
@@ -97,6 +115,23 @@ def _hand(path: Path) -> dict:
     if h["rz_rule"] == "lhp":
         _positive(path, "rz_lhp_ohm", h["rz_lhp_ohm"])
     return h
+
+
+def sigma(path: Path, corners) -> dict:
+    """{"gain_db": {corner: sigma}, "gbw_hz": {...}, "pm_deg": {...}} from a mismatch file (riosize sigma)."""
+    doc = tomlfile.read(Path(path), "the mismatch file")
+    out = {}
+    for key in ("gain_db", "gbw_hz", "pm_deg"):
+        table = doc.get(key)
+        if not isinstance(table, dict):
+            raise InputError(f"{path}: key {key}: missing table of sigmas by corner")
+        for c in corners:
+            _positive(path, f"{key}.{c}", table.get(c), zero_ok=True)
+        out[key] = {c: float(table[c]) for c in corners}
+    out["samples"] = doc.get("samples")
+    out["devices_sha256"] = doc.get("devices_sha256")
+    out["path"] = str(path)
+    return out
 
 
 def _positive(path, key, value, zero_ok=False):
@@ -109,17 +144,22 @@ def _grid(x: float) -> float:
     return round(round(x / GRID) * GRID, 6)
 
 
+def need_from_sigma(limit: float, sigma_value: float, sense: str = "min") -> float:
+    """The nominal figure that leaves K_SIGMA sigmas of mismatch to the limit."""
+    return limit + K_SIGMA * sigma_value if sense == "min" else limit - K_SIGMA * sigma_value
+
+
 # ------------------------------------------------------------------ device figures from the tables
 class Dev:
-    """One device kind's tables at the five corners, at one L."""
+    """One device kind's tables at every corner, at one L."""
 
-    def __init__(self, tables, dev, l_um):
-        self.t = {c: tables[dev, c] for c in CORNERS}
+    def __init__(self, tables, dev, l_um, corners):
+        self.t = {c: tables[dev, c] for c in corners}
         self.l = l_um
-        fw = self.t["tt"].header["finger_w_um"]
+        fw = self.t[NOMINAL].header["finger_w_um"]
         key = f"{l_um:g}"
         if key not in fw:
-            raise InputError(f"{self.t['tt'].path}: key finger_w_um.{key}: no finger width at L = {key} um")
+            raise InputError(f"{self.t[NOMINAL].path}: key finger_w_um.{key}: no finger width at L = {key} um")
         self.w = float(fw[key])      # the finger width the tables (and so the layout) use
 
     def q(self, c, name, vgs, vds, vsb=0.0):
@@ -141,13 +181,20 @@ class Dev:
             v = self.t[c].vgs_for_gm_id(gm_id, self.l, v, 0.0)
         return v
 
+    def caps(self, c, w, vgs, vds, vsb=0.0):
+        """(Cgs, Cgd, Cm) of W um at the op point: Cgs taken as Cgg less Cgd, and Cm the drain's
+        transcapacitance beyond Cgd (dQd/dVg + Cgd)."""
+        cgg = w * self.q(c, "cgg_w", vgs, vds, vsb)
+        cgd = w * self.q(c, "cgd_w", vgs, vds, vsb)
+        return cgg - cgd, cgd, w * self.q(c, "cdg_w", vgs, vds, vsb) + cgd
 
-def _first_stage(pair, tail, f5, w1, vgb, vds1, vsb1, vcm) -> dict:
+
+def _first_stage(pair, tail, f5, w1, vgb, vds1, vsb1, vcm, corners) -> dict:
     """The first stage's op point at each corner with F5 tail fingers: the tail current from the
     bias line, the pair's VGS at half of it, VTAIL = VCM - VGS1 (held at 0 or above for the
     table: below 0 the pair cannot carry the current, which the headroom need then shows)."""
     op = {}
-    for c in CORNERS:
+    for c in corners:
         vtail = vsb1
         v1c = vcm
         for _ in range(ITER):
@@ -186,16 +233,25 @@ def _fingers(width_um: float, finger_w: float, multiple: int = 1) -> int:
     return int(math.ceil(n / multiple) * multiple)
 
 
+def worst(values: dict, sense: str = "min"):
+    """(corner, value) of the least value (sense 'min') or the greatest ('max'); the first corner
+    in the dict's order wins a tie."""
+    c = (min if sense == "min" else max)(values, key=values.get)
+    return c, values[c]
+
+
 # ------------------------------------------------------------------ R(L) and C(s) from ngspice
 def measure_rc(folder: Path) -> dict:
-    """R(L) = r0 + r1 L of res_high_po_0p35 and C(s) = ca (s + dw)^2 of cap_mim_m3_2, at the
-    nominal res and cap corner, from two op points and two AC runs (one ngspice deck)."""
-    head, _ = corners_mod.header("tt", models=("fet", "resistors", "capacitors"))
+    """R(L) = r0 + r1 L of res_high_po_0p35 and C(s) = ca (s + dw)^2 of cap_mim_m3_2 at the res
+    and cap levels nom, low and high, from two op points and two AC runs a level."""
     res_models = corners_mod.pdk_root() / "sky130A/libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice"
     if not res_models.is_file():
         raise InputError(f"{res_models}: model file missing")
-    deck = folder / "rc.sp"
-    deck.write_text(f"""* rc: res_high_po_0p35 at L = 1 and 4 um, cap_mim_m3_2 at 20 and 30 um squares, nominal corner
+    out = {}
+    for level in LEVELS:
+        head, _ = corners_mod.header_for("tt", level, level, models=("fet", "resistors", "capacitors"))
+        deck = folder / f"rc_{level}.sp"
+        deck.write_text(f"""* rc: res_high_po_0p35 at L = 1 and 4 um, cap_mim_m3_2 at 20 and 30 um squares, res and cap {level}
 {head}.include {res_models}
 XR1 a 0 0 sky130_fd_pr__res_high_po_0p35 L=1 mult=1
 XR4 b 0 0 sky130_fd_pr__res_high_po_0p35 L=4 mult=1
@@ -219,203 +275,366 @@ print c30_f
 .endc
 .end
 """)
-    f = ngspice.run(deck, want=["r1l_ohm", "r4l_ohm", "c20_f", "c30_f"], folder=folder)
-    r1 = (f["r4l_ohm"] - f["r1l_ohm"]) / 3.0
-    a = (math.sqrt(f["c30_f"]) - math.sqrt(f["c20_f"])) / 10.0       # sqrt(ca), per um
-    return {"r0_ohm": f["r1l_ohm"] - r1, "r1_ohm_um": r1, "ca_f_um2": a * a,
-            "dw_um": math.sqrt(f["c20_f"]) / a - 20.0}
+        f = ngspice.run(deck, want=["r1l_ohm", "r4l_ohm", "c20_f", "c30_f"], folder=folder / level)
+        r1 = (f["r4l_ohm"] - f["r1l_ohm"]) / 3.0
+        a = (math.sqrt(f["c30_f"]) - math.sqrt(f["c20_f"])) / 10.0       # sqrt(ca), per um
+        out[level] = {"r0_ohm": f["r1l_ohm"] - r1, "r1_ohm_um": r1, "ca_f_um2": a * a,
+                      "dw_um": math.sqrt(f["c20_f"]) / a - 20.0}
+    return out
+
+
+def rz_of(rc: dict, level: str, l_um: float, segments: int) -> float:
+    return (rc[level]["r0_ohm"] + rc[level]["r1_ohm_um"] * l_um) / segments
+
+
+def cc_of(rc: dict, level: str, side_um: float) -> float:
+    return rc[level]["ca_f_um2"] * (side_um + rc[level]["dw_um"]) ** 2
+
+
+# ------------------------------------------------------------------ the second stage and the loop
+def _second_stage(m6, bias, f6, f7, vgb, vdd, vout, corners) -> dict:
+    """M6 and M7 at each corner: I6 from the sink, VSG6 at M6's density, X1 = VDD - VSG6."""
+    op = {}
+    for c in corners:
+        i6 = f7 * bias.w * bias.q(c, "id_w", vgb[c], vout)
+        w6 = f6 * m6.w
+        vsg6 = m6.vgs_at_density(c, i6 / w6, vdd - vout)
+        gm6 = i6 * m6.q(c, "gm_id", vsg6, vdd - vout)
+        gm7 = i6 * bias.q(c, "gm_id", vgb[c], vout)
+        op[c] = {"i6_a": i6, "vsg6_v": vsg6, "x1_v": vdd - vsg6, "gm6_s": gm6,
+                 "gds6_s": gm6 / m6.q(c, "gm_gds", vsg6, vdd - vout),
+                 "gds7_s": gm7 / bias.q(c, "gm_gds", vgb[c], vout),
+                 "vdsat7_v": bias.q(c, "vdsat", vgb[c], vout)}
+    return op
+
+
+def _small_signal(c, d, st1, st2, mir, cc, rz, c1, cl) -> dict:
+    """The nodal model's parameters at corner c (riosize.smallsignal) from the op point."""
+    pair, tail, m6, m3 = d["pair"], d["tail"], d["m6"], d["mirror"]
+    w1, w3, w5, w6 = d["w1"], d["w3"], d["w5"], d["w6"]
+    vdd, vout = d["vdd"], d["vout"]
+    vt, v1 = st1["vtail_v"], st1["vgs1_v"]
+    vds1, vds2 = mir["n1_v"] - vt, st2["x1_v"] - vt
+    gm1 = st1["gm1_s"]
+    gds1 = gm1 / pair.q(c, "gm_gds", v1, max(vds1, 0.0), vt)
+    gds2 = gm1 / pair.q(c, "gm_gds", v1, max(vds2, 0.0), vt)
+    cgs1, cgd1, cm1 = pair.caps(c, w1, v1, max(vds1, 0.0), vt)
+    cgs2, cgd2, cm2 = pair.caps(c, w1, v1, max(vds2, 0.0), vt)
+    vsg3 = mir["vsg3_v"]
+    gm3 = mir["gm3_s"]
+    gds3 = gm3 / m3.q(c, "gm_gds", vsg3, vsg3)
+    gds4 = gm3 / m3.q(c, "gm_gds", vsg3, st2["vsg6_v"])
+    cgs3, _, cm3 = m3.caps(c, w3, vsg3, vsg3)
+    cgs4, cgd4, cm4 = m3.caps(c, w3, vsg3, st2["vsg6_v"])
+    cgs6, cgd6, cm6 = m6.caps(c, w6, st2["vsg6_v"], vdd - vout)
+    i5 = st1["i5_a"]
+    vgb = d["vgb"][c]
+    gds5 = i5 * tail.q(c, "gm_id", vgb, vt) / tail.q(c, "gm_gds", vgb, vt)
+    _, cgd5, _ = tail.caps(c, w5, vgb, vt)
+    c_x1_devices = cgs6 + cgd2 + cgd4
+    return {"gm1": gm1, "gds1": gds1, "gm2": gm1, "gds2": gds2, "gm3": gm3, "gds3": gds3,
+            "gm4": gm3, "gds4": gds4, "gm6": st2["gm6_s"], "gds6": st2["gds6_s"], "gds5": gds5,
+            "gds7": st2["gds7_s"], "cgs1": cgs1, "cgd1": cgd1, "cgs2": cgs2, "cgd2": cgd2,
+            "cgs3": cgs3, "cgs4": cgs4, "cgd4": cgd4, "cgs6": cgs6, "cgd6": cgd6, "c_tail": cgd5,
+            "cm1": cm1, "cm2": cm2, "cm3": cm3, "cm4": cm4, "cm6": cm6,
+            "cc": cc, "rz": rz, "cl": cl, "c_x1": max(c1 - c_x1_devices, 0.0),
+            "c_x1_devices": c_x1_devices}
+
+
+def _mirror(m3, w3, st1, corners) -> dict:
+    op = {}
+    for c in corners:
+        vsg3 = m3.diode_vgs(c, st1[c]["id1_a"] / w3)
+        c_n1 = 2 * w3 * m3.q(c, "cgg_w", vsg3, vsg3)      # the gates of M3 and M4
+        gm3 = st1[c]["id1_a"] * m3.q(c, "gm_id", vsg3, vsg3)
+        op[c] = {"vsg3_v": vsg3, "gm3_s": gm3, "c_n1_f": c_n1, "mirror_pole_hz": gm3 / (2 * math.pi * c_n1)}
+    return op
+
+
+def _loop(p: dict) -> dict:
+    f = smallsignal.figures({k: v for k, v in p.items() if k != "c_x1_devices"})
+    return {"gain_db": f["dc_gain_db"], "ugf_hz": f["ugf_hz"], "pm_deg": f["pm_deg"]}
+
+
+# ------------------------------------------------------------------ a drawn design at every corner
+def analyse(devices: dict, rz_drawn: tuple, side: float, ctx: dict) -> dict:
+    """The op point, the nodal model's parameters and the loop figures of DEVICES ({name: (w, l,
+    fingers)}), Rz (l, segments) and a Cc square of SIDE um at every corner of ctx["corners"]."""
+    tables, rc, vdd, corners = ctx["tables"], ctx["rc"], ctx["vdd"], ctx["corners"]
+    names = list(corners)
+    vcm = vout = vdd / 2
+    n, p = "nfet_01v8", "pfet_01v8"
+    pair = Dev(tables, n, devices["M1"][1], names)
+    bias = Dev(tables, n, devices["M8"][1], names)
+    m3 = Dev(tables, p, devices["M3"][1], names)
+    m6 = Dev(tables, p, devices["M6"][1], names)
+    f1, f3, f5, f6, f7, f8 = (devices[k][2] for k in ("M1", "M3", "M5", "M6", "M7", "M8"))
+    w1, w3 = f1 * pair.w, f3 * m3.w
+    rho8 = ctx["ibias"] / (f8 * bias.w)
+    vgb = {c: bias.diode_vgs(c, rho8) for c in names}
+    op1 = _first_stage(pair, bias, f5, w1, vgb, 0.25, 0.13, vcm, names)
+    op2 = _second_stage(m6, bias, f6, f7, vgb, vdd, vout, names)
+    opm = _mirror(m3, w3, op1, names)
+    d = {"pair": pair, "tail": bias, "m6": m6, "mirror": m3, "w1": w1, "w3": w3, "w5": f5 * bias.w,
+         "w6": f6 * m6.w, "vdd": vdd, "vout": vout, "vgb": vgb}
+    op, ss = {}, {}
+    v2 = ctx["idd_vdd"]
+    for c in names:
+        cc = cc_of(rc, corners[c]["cap"], side)
+        rz = rz_of(rc, corners[c]["res"], *rz_drawn)
+        opm[c]["n1_v"] = vdd - opm[c]["vsg3_v"]
+        vds2 = op2[c]["x1_v"] - op1[c]["vtail_v"]
+        op2[c].update(vds2_v=vds2, vdsat2_v=pair.q(c, "vdsat", op1[c]["vgs1_v"], max(vds2, 0.0), op1[c]["vtail_v"]))
+        op[c] = dict(op1[c], **op2[c], **opm[c])
+        ss[c] = _small_signal(c, d, op1[c], op2[c], opm[c], cc, rz, ctx["c1"], ctx["cl"])
+        a1 = ss[c]["gm1"] / (ss[c]["gds2"] + ss[c]["gds4"])
+        a2 = ss[c]["gm6"] / (ss[c]["gds6"] + ss[c]["gds7"])
+        vtail2 = max(v2 / 2 - op[c]["vgs1_v"], 0.0)
+        op[c].update(_loop(ss[c]), a1=a1, a2=a2, gds2_s=ss[c]["gds2"], gds4_s=ss[c]["gds4"], rz_ohm=rz,
+                     cc_f=cc, c_x1_devices_f=ss[c]["c_x1_devices"],
+                     tail_headroom_v=op1[c]["vcm_less_vgs1_v"] - op1[c]["vdsat5_v"],
+                     pair_saturation_v=vds2 - op2[c]["vdsat2_v"],
+                     # v(out) - v(inp): M4 sees VSD = VSG6 where M3 sees VSG3
+                     offset_sys_mv=1e3 * (opm[c]["vsg3_v"] - op2[c]["vsg6_v"]) / a1,
+                     # IDD at the idd row's supply: the reference, the tail and the sink there
+                     idd_a=ctx["ibias"] + f5 * bias.w * bias.q(c, "id_w", vgb[c], vtail2)
+                     + f7 * bias.w * bias.q(c, "id_w", vgb[c], v2 / 2))
+    return {"op": op, "small_signal": ss}
 
 
 # ------------------------------------------------------------------ the sizing
-def size(spec: dict, hand: dict, tables: dict, vdd: float, rc: dict) -> dict:
+def size(spec: dict, hand: dict, tables: dict, vdd: float, rc: dict, mismatch: dict, limits: dict,
+         corners: dict) -> dict:
+    names = list(corners)
     vcm = vout = vdd / 2
     ibias = spec["ibias_a"]
     n, p = "nfet_01v8", "pfet_01v8"
-    r: dict = {"vdd_v": vdd, "vcm_v": vcm}
+    cc_nom, cl, c1 = hand["cc_f"], hand["cload_f"], hand["c1_f"]
+    r: dict = {"vdd_v": vdd, "vcm_v": vcm, "corners": names}
+
+    # Cc: one MIM square at the nominal cap level; its value at each corner's level
+    side = _grid(math.sqrt(cc_nom / rc["nom"]["ca_f_um2"]) - rc["nom"]["dw_um"] + GRID / 2)
+    if not 2.0 <= side <= 30.0:
+        raise NeedError(f"Cc = {cc_nom:.3g} F needs a MIM side of {side:g} um, outside the 2..30 um of one unit")
+    ccs = {c: cc_of(rc, corners[c]["cap"], side) for c in names}
+
+    # gm1 for the GBW with each corner's Cc
+    gm1_need = {c: 2 * math.pi * hand["gbw_hz"] * ccs[c] for c in names}
 
     # bias: M8 diode at gm/ID = 18 at tt; M5 and M7 copy its VGS
-    bias = Dev(tables, n, L_CHOICES["bias"][0])
-    vg_tt = bias.diode_vgs_at_gm_id("tt", GM_ID["bias"])
-    rho_b = bias.q("tt", "id_w", vg_tt, vg_tt)
+    bias = Dev(tables, n, L_CHOICES["bias"][0], names)
+    vg_tt = bias.diode_vgs_at_gm_id(NOMINAL, GM_ID["bias"])
+    rho_b = bias.q(NOMINAL, "id_w", vg_tt, vg_tt)
     f8 = _fingers(ibias / rho_b, bias.w)
-    rho8 = ibias / (f8 * bias.w)                          # A/um as drawn
-    vgb = {c: bias.diode_vgs(c, rho8) for c in CORNERS}  # the bias line at each corner
+    rho8 = ibias / (f8 * bias.w)                        # A/um as drawn
+    vgb = {c: bias.diode_vgs(c, rho8) for c in names}   # the bias line at each corner
 
-    needs_failed = []
     # the input pair: its (L, gm/ID) choices in order, the first whose tail keeps its headroom
     chosen = None
     for l1, g1 in PAIR_CHOICES:
-        pair = Dev(tables, n, l1)
-        # the density that gives gm/ID = g1 at tt, at VDS1 = 0.25 V (a first guess: the mirror
-        # sets X1 and so the real VDS1, which the saturation need below checks) and VSB = VTAIL
+        pair = Dev(tables, n, l1, names)
+        # the density that gives gm/ID = g1 at tt, at VDS1 = 0.25 V (a first guess: X1 sets the
+        # real VDS1, which the saturation need below checks) and VSB = VTAIL
         vds1, vsb1 = 0.25, 0.13
         for _ in range(ITER):
-            v1 = pair.t["tt"].vgs_for_gm_id(g1, l1, vds1, vsb1)
+            v1 = pair.t[NOMINAL].vgs_for_gm_id(g1, l1, vds1, vsb1)
             vsb1 = max(vcm - v1, 0.0)
-        rho1 = pair.q("tt", "id_w", v1, vds1, vsb1)
+        rho1 = pair.q(NOMINAL, "id_w", v1, vds1, vsb1)
         gmid1 = {}
-        for c in CORNERS:
+        for c in names:
             vsb = vsb1
             for _ in range(ITER):
                 v = pair.vgs_at_density(c, rho1, vds1, vsb)
                 vsb = max(vcm - v, 0.0)
             gmid1[c] = pair.q(c, "gm_id", v, vds1, vsb)
-        id1 = max(hand["gm1_by_corner_s"][c] / gmid1[c] for c in CORNERS)
+        id1 = max(gm1_need[c] / gmid1[c] for c in names)
         f1 = _fingers(id1 / rho1, pair.w, multiple=4)
         w1 = f1 * pair.w
-        # the tail: M5 at the bias line, VDS = VTAIL
         tail = bias
         if vcm - v1 <= 0:   # the pair's VGS alone takes all of VCM: the tail has no voltage
-            op = {c: {"vcm_less_vgs1_v": vcm - v1, "vdsat5_v": 0.0} for c in CORNERS}
-            head = {c: vcm - v1 for c in CORNERS}
+            op = {c: {"vcm_less_vgs1_v": vcm - v1, "vdsat5_v": 0.0} for c in names}
+            head = {c: vcm - v1 for c in names}
             continue
-        # the least tail that meets every corner: from the per-corner estimate (each corner's
-        # need over its own current per finger), down while the needs still hold, up until they do
-        f5 = max(_fingers(2 * hand["gm1_by_corner_s"][c] / gmid1[c]
-                          / tail.q(c, "id_w", vgb[c], vsb1), tail.w) for c in CORNERS)
-        # the op point of the first stage at each corner, at the tail current the bias gives
+        # the least tail that meets every corner: from the per-corner estimate, down while the
+        # needs still hold, up until they do
+        f5 = max(_fingers(2 * gm1_need[c] / gmid1[c] / tail.q(c, "id_w", vgb[c], vsb1), tail.w)
+                 for c in names)
+
         def stage(k):
-            return _first_stage(pair, tail, k, w1, vgb, vds1, vsb1, vcm)
+            return _first_stage(pair, tail, k, w1, vgb, vds1, vsb1, vcm, names)
 
         def gm1_met(o):
-            return all(o[c]["i5_a"] > 0 and o[c]["gm1_s"] >= hand["gm1_by_corner_s"][c] for c in CORNERS)
+            return all(o[c]["i5_a"] > 0 and o[c]["gm1_s"] >= gm1_need[c] for c in names)
         f5 = _least(f5, lambda k: gm1_met(stage(k)))
         op = stage(f5)
-        head = {c: op[c]["vcm_less_vgs1_v"] - op[c]["vdsat5_v"] for c in CORNERS}
-        if min(head.values()) >= MARGIN_V:
+        head = {c: op[c]["vcm_less_vgs1_v"] - op[c]["vdsat5_v"] for c in names}
+        if min(head.values()) >= TAIL_MARGIN_V:
             chosen = (l1, g1, pair, f1, f5, op, head)
             break
     if chosen is None:
-        c = min(head, key=head.get)
+        c, _ = worst(head)
         raise NeedError(f"tail headroom at {vdd:g} V: VCM - VGS1 - VDSsat5 = {1e3 * head[c]:.1f} mV at "
-                        f"{c} with the pair at L = {l1:g} um and gm/ID = {g1:g}, below the {1e3 * MARGIN_V:.0f} mV "
+                        f"{c} with the pair at L = {l1:g} um and gm/ID = {g1:g}, below the {1e3 * TAIL_MARGIN_V:.0f} mV "
                         f"margin (VCM - VGS1 {op[c]['vcm_less_vgs1_v']:.3f} V, VDSsat5 {op[c]['vdsat5_v']:.3f} V)")
-    l1, g1, pair, f1, f5, op, head = chosen
-    r["pair_gm_id"] = g1
+    l1, g1, pair, f1, f5, op1, head = chosen
     w1 = f1 * pair.w
-    r["tail_headroom_v"] = {c: head[c] for c in CORNERS}
+    r["pair_gm_id"] = g1
+    r["tail_headroom_v"] = head
 
+    # gm2 for p2 at p2_over_gbw times each corner's own GBW, gm1 / (2 pi Cc): a pair in weak
+    # inversion has half as much gm again at -40 C as at 125 C
+    gm2_need = {c: hand_mod.gm2_for_p2(hand["p2_over_gbw"] * op1[c]["gm1_s"] / (2 * math.pi * ccs[c]),
+                                       ccs[c], c1, cl) for c in names}
+    r.update(gm1_need_s=gm1_need, gm2_need_s=gm2_need, cc_by_corner_f=ccs)
+
+    # second stage: M6 at gm/ID 12.5 at tt, its L the first whose gate fits in C1 and whose VSG
+    # leaves the pair saturated; the least sink whose gm6 meets the gm2 need at every corner
     chosen = None
-    for l3 in L_CHOICES["mirror"]:
-        mir = Dev(tables, p, l3)
-        vsg_tt = mir.diode_vgs_at_gm_id("tt", GM_ID["mirror"])
-        rho3 = mir.q("tt", "id_w", vsg_tt, vsg_tt)
-        f3 = _fingers(op["tt"]["id1_a"] / rho3, mir.w, multiple=2)
-        w3 = f3 * mir.w
+    for l6 in L_CHOICES["m6"]:
+        m6 = Dev(tables, p, l6, names)
+        vsg6_tt = m6.t[NOMINAL].vgs_for_gm_id(GM_ID["m6"], l6, vdd - vout, 0.0)
+        rho6 = m6.q(NOMINAL, "id_w", vsg6_tt, vdd - vout)
+
+        def second(k):
+            i6_tt = k * bias.w * bias.q(NOMINAL, "id_w", vgb[NOMINAL], vout)
+            return _second_stage(m6, bias, _fingers(i6_tt / rho6, m6.w), k, vgb, vdd, vout, names)
+
+        gmid6 = {c: m6.q(c, "gm_id", m6.vgs_at_density(c, rho6, vdd - vout), vdd - vout) for c in names}
+        f7 = max(_fingers(gm2_need[c] / gmid6[c] / bias.q(c, "id_w", vgb[c], vout), bias.w) for c in names)
+        f7 = _least(f7, lambda k: all(second(k)[c]["gm6_s"] >= gm2_need[c] for c in names))
+        op2 = second(f7)
+        i6_tt = op2[NOMINAL]["i6_a"]
+        f6 = _fingers(i6_tt / rho6, m6.w)
+        w6 = f6 * m6.w
+        c_gate = w6 * m6.q(NOMINAL, "cgg_w", op2[NOMINAL]["vsg6_v"], vdd - vout)
         sat = {}
-        for c in CORNERS:
-            vsg3 = mir.diode_vgs(c, op[c]["id1_a"] / w3)
-            x1 = vdd - vsg3
-            vds1 = x1 - op[c]["vtail_v"]
-            vdsat1 = pair.q(c, "vdsat", op[c]["vgs1_v"], max(vds1, 0.0), op[c]["vtail_v"])
-            op[c].update(vsg3_v=vsg3, x1_v=x1, vds1_v=vds1, vdsat1_v=vdsat1,
-                         gm3_s=op[c]["id1_a"] * mir.q(c, "gm_id", vsg3, vsg3))
-            sat[c] = vds1 - vdsat1
-        if min(sat.values()) >= MARGIN_V:
-            chosen = (l3, mir, f3, sat)
+        for c in names:
+            vds2 = op2[c]["x1_v"] - op1[c]["vtail_v"]
+            vdsat2 = pair.q(c, "vdsat", op1[c]["vgs1_v"], max(vds2, 0.0), op1[c]["vtail_v"])
+            op2[c].update(vds2_v=vds2, vdsat2_v=vdsat2)
+            sat[c] = vds2 - vdsat2
+        if c_gate <= c1 and min(sat.values()) >= PAIR_MARGIN_V:
+            chosen = (l6, m6, f6, f7, op2, sat, c_gate)
             break
     if chosen is None:
-        c = min(sat, key=sat.get)
-        raise NeedError(f"input pair saturation at {vdd:g} V: X1 - VTAIL - VDSsat1 = {1e3 * sat[c]:.1f} mV "
-                        f"at {c}, below the {1e3 * MARGIN_V:.0f} mV margin (X1 {op[c]['x1_v']:.3f} V, "
-                        f"VTAIL {op[c]['vtail_v']:.3f} V)")
-    l3, mir, f3, sat = chosen
-    w3 = f3 * mir.w
-    r["pair_saturation_v"] = sat
+        c, _ = worst(sat)
+        if c_gate > c1:
+            raise NeedError(f"second stage: M6's gate at L = {l6:g} um is {1e15 * c_gate:.0f} fF, above the "
+                            f"spec's C1 of {1e15 * c1:.0f} fF, at every L tried")
+        raise NeedError(f"input pair saturation at {vdd:g} V: X1 - VTAIL - VDSsat2 = {1e3 * sat[c]:.1f} mV "
+                        f"at {c}, below the {1e3 * PAIR_MARGIN_V:.0f} mV margin (X1 {op2[c]['x1_v']:.3f} V, "
+                        f"VTAIL {op1[c]['vtail_v']:.3f} V)")
+    l6, m6, f6, f7, op2, sat, c_gate = chosen
+    w6 = f6 * m6.w
+    r.update(pair_saturation_v=sat, m6_gate_f=c_gate)
 
-    # second stage: M6 at VSG4 = VSG3 (balanced), I6 from the gm2 need at every corner
-    m6 = Dev(tables, p, L_CHOICES["m6"][0])
-    rho6 = {c: m6.q(c, "id_w", op[c]["vsg3_v"], vdd - vout) for c in CORNERS}
-    gmid6 = {c: m6.q(c, "gm_id", op[c]["vsg3_v"], vdd - vout) for c in CORNERS}
-    # the least sink (M6 with it, at tt's density) whose gm6 meets the need at every corner:
-    # from the per-corner estimate, down while the needs still hold, up until they do
-    def second(k):
-        i6c = {c: k * bias.w * bias.q(c, "id_w", vgb[c], vout) for c in CORNERS}
-        f6 = _fingers(i6c["tt"] / rho6["tt"], m6.w)
-        w6 = f6 * m6.w
-        gm6c = {c: i6c[c] * m6.q(c, "gm_id", m6.vgs_at_density(c, i6c[c] / w6, vdd - vout),
-                                 vdd - vout) for c in CORNERS}
-        return i6c, f6, w6, gm6c
-    f7 = max(_fingers(hand["gm2_by_corner_s"][c] / gmid6[c] / bias.q(c, "id_w", vgb[c], vout),
-                      bias.w) for c in CORNERS)
-    f7 = _least(f7, lambda k: all(v >= hand["gm2_by_corner_s"][c] for c, v in second(k)[3].items()))
-    i6c, f6, w6, gm6c = second(f7)
-    for c in CORNERS:
-        op[c]["i6_a"] = i6c[c]
-        vsg6 = m6.vgs_at_density(c, op[c]["i6_a"] / w6, vdd - vout)
-        gm6 = gm6c[c]
-        op[c].update(vsg6_v=vsg6, gm6_s=gm6, gds6_s=gm6 / m6.q(c, "gm_gds", vsg6, vdd - vout),
-                     vdsat7_v=bias.q(c, "vdsat", vgb[c], vout))
-        gm7 = op[c]["i6_a"] * bias.q(c, "gm_id", vgb[c], vout)
-        op[c]["gds7_s"] = gm7 / bias.q(c, "gm_gds", vgb[c], vout)
-        gm1 = op[c]["gm1_s"]
-        gds1 = gm1 / pair.q(c, "gm_gds", op[c]["vgs1_v"], op[c]["vds1_v"], op[c]["vtail_v"])
-        gm4 = op[c]["gm3_s"]
-        gds4 = gm4 / mir.q(c, "gm_gds", op[c]["vsg3_v"], op[c]["vsg3_v"])
-        a1, a2 = gm1 / (gds1 + gds4), gm6 / (op[c]["gds6_s"] + op[c]["gds7_s"])
-        op[c].update(gds1_s=gds1, gds4_s=gds4, a1=a1, a2=a2, gain_db=20 * math.log10(a1 * a2),
-                     # systematic offset: the VSG that M6 needs for I6 against VSG4, over A1
-                     offset_sys_mv=1e3 * (vsg6 - op[c]["vsg3_v"]) / a1)
-        if gm1 < hand["gm1_by_corner_s"][c] * (1 - 1e-9):
-            needs_failed.append(f"gm1 at {c}: {1e6 * gm1:.1f} uS below the need "
-                                f"{1e6 * hand['gm1_by_corner_s'][c]:.1f} uS")
-        if gm6 < hand["gm2_by_corner_s"][c] * (1 - 1e-9):
-            needs_failed.append(f"gm2 at {c}: {1e3 * gm6:.3f} mS below the need "
-                                f"{1e3 * hand['gm2_by_corner_s'][c]:.3f} mS")
-    cg = min(CORNERS, key=lambda c: op[c]["gain_db"])
-    if op[cg]["gain_db"] < GAIN_NEED_DB:
-        needs_failed.append(f"gain at {cg}: {op[cg]['gain_db']:.1f} dB below the {GAIN_NEED_DB:g} dB need "
-                            f"(A1 {op[cg]['a1']:.1f}, A2 {op[cg]['a2']:.1f})")
-    if needs_failed:
-        raise NeedError("; ".join(needs_failed))
+    # the mirror: VSG3 = VSG6 at tt (a balanced first stage), as long as its pole allows
+    chosen = None
+    for l3 in L_CHOICES["mirror"]:
+        m3 = Dev(tables, p, l3, names)
+        rho3 = m3.q(NOMINAL, "id_w", op2[NOMINAL]["vsg6_v"], op2[NOMINAL]["vsg6_v"])
+        f3 = _fingers(op1[NOMINAL]["id1_a"] / rho3, m3.w, multiple=2)
+        w3 = f3 * m3.w
+        opm = _mirror(m3, w3, op1, names)
+        ratio = {c: opm[c]["mirror_pole_hz"] / (op1[c]["gm1_s"] / (2 * math.pi * ccs[c])) for c in names}
+        if min(ratio.values()) >= MIRROR_OVER_GBW:
+            chosen = (l3, m3, f3, opm, ratio)
+            break
+    if chosen is None:
+        c, v = worst(ratio)
+        raise NeedError(f"mirror pole: {v:.2f} times gm1/(2 pi Cc) at {c} with the mirror at L = {l3:g} um, "
+                        f"below {MIRROR_OVER_GBW:g}")
+    l3, m3, f3, opm, ratio = chosen
+    w3 = f3 * m3.w
+    r["mirror_pole_over_gbw"] = ratio
 
-    # compensation at tt with the sized gm6: Cc as the spec gives it, Rz by hand.json's rule
-    cc, cl, c1 = hand["cc_f"], hand["cload_f"], hand["c1_f"]
-    gm2 = op["tt"]["gm6_s"]
+    # Rz by hand.json's rule at the sized gm6 at tt, drawn at the nominal res level
+    gm2 = op2[NOMINAL]["gm6_s"]
     rule = hand["rz_rule"]
     if rule == "on_p2":
-        rz = hand_mod.rz_below_p2(gm2, cc, c1, cl, hand["zero_over_p2"])
+        rz = hand_mod.rz_below_p2(gm2, cc_nom, c1, cl, hand["zero_over_p2"])
     elif rule == "lhp":
         rz = hand["rz_lhp_ohm"] * hand["gm2_s"] / gm2      # the spec's rz_gm2, at the sized gm2
     else:
         rz = 1.0 / gm2
     segments = 1
-    while (segments * rz - rc["r0_ohm"]) / rc["r1_ohm_um"] < RZ_MIN_L:
+    while (segments * rz - rc["nom"]["r0_ohm"]) / rc["nom"]["r1_ohm_um"] < RZ_MIN_L:
         segments += 1
         if segments > 20:
             raise NeedError(f"Rz = {rz:.0f} Ohm needs more than 20 parallel res_high_po_0p35 segments")
-    rz_l = _grid((segments * rz - rc["r0_ohm"]) / rc["r1_ohm_um"])
-    side = _grid(math.sqrt(cc / rc["ca_f_um2"]) - rc["dw_um"] + GRID / 2)
-    if not 2.0 <= side <= 30.0:
-        raise NeedError(f"Cc = {cc:.3g} F needs a MIM side of {side:g} um, outside the 2..30 um of one unit")
+    rz_l = _grid((segments * rz - rc["nom"]["r0_ohm"]) / rc["nom"]["r1_ohm_um"])
 
-    r.update(op=op, cc_f=rc["ca_f_um2"] * (side + rc["dw_um"]) ** 2,
-             rz_ohm=(rc["r0_ohm"] + rc["r1_ohm_um"] * rz_l) / segments, rz_target_ohm=rz,
-             rc=rc, gain_worst_db=op[cg]["gain_db"], gain_worst_corner=cg)
-    r["devices"] = {
-        "M1": (pair.w, l1, f1), "M2": (pair.w, l1, f1), "M3": (mir.w, l3, f3), "M4": (mir.w, l3, f3),
-        "M5": (bias.w, bias.l, f5), "M6": (m6.w, m6.l, f6), "M7": (bias.w, bias.l, f7),
-        "M8": (bias.w, bias.l, f8)}
+    # the whole op point and the loop at each corner
+    devices = {"M1": (pair.w, l1, f1), "M2": (pair.w, l1, f1), "M3": (m3.w, l3, f3), "M4": (m3.w, l3, f3),
+               "M5": (bias.w, bias.l, f5), "M6": (m6.w, m6.l, f6), "M7": (bias.w, bias.l, f7),
+               "M8": (bias.w, bias.l, f8)}
+    ctx = {"tables": tables, "rc": rc, "vdd": vdd, "corners": corners, "c1": c1, "cl": cl,
+           "ibias": ibias, "idd_vdd": limits["idd_vdd"]}
+    a = analyse(devices, (rz_l, segments), side, ctx)
+    op, ss = a["op"], a["small_signal"]
+    v2 = limits["idd_vdd"]
+
+    # the needs at every corner: gm, gain and PM above the limits by K_SIGMA mismatch sigmas
+    # plus the model's allowance, IDD under its limit
+    failed = []
+    gain_need = {c: need_from_sigma(limits["gain_db"], mismatch["gain_db"][c]) + GAIN_ALLOW_DB for c in names}
+    pm_need = {c: need_from_sigma(limits["pm_deg"], mismatch["pm_deg"][c]) + PM_ALLOW_DEG for c in names}
+    gbw_need = {c: need_from_sigma(limits["gbw_hz"], mismatch["gbw_hz"][c]) * (1 + GBW_ALLOW) for c in names}
+    r.update(gain_need_db=gain_need, pm_need_deg=pm_need, gbw_need_hz=gbw_need)
+    for c in names:
+        o = op[c]
+        if o["gm1_s"] < gm1_need[c] * (1 - 1e-9):
+            failed.append(f"gm1 at {c}: {1e6 * o['gm1_s']:.1f} uS below the need {1e6 * gm1_need[c]:.1f} uS")
+        if o["gm6_s"] < gm2_need[c] * (1 - 1e-9):
+            failed.append(f"gm2 at {c}: {1e3 * o['gm6_s']:.3f} mS below the need {1e3 * gm2_need[c]:.3f} mS")
+    slack = {c: op[c]["gain_db"] - gain_need[c] for c in names}
+    cg, s = worst(slack)
+    if s < 0:
+        failed.append(f"gain at {cg}: {op[cg]['gain_db']:.1f} dB below the {gain_need[cg]:.2f} dB need "
+                      f"(A1 {op[cg]['a1']:.1f}, A2 {op[cg]['a2']:.1f})")
+    slack = {c: op[c]["ugf_hz"] / gbw_need[c] - 1 for c in names}
+    cb, s = worst(slack)
+    if s < 0:
+        failed.append(f"GBW at {cb}: {op[cb]['ugf_hz'] / 1e6:.2f} MHz below the {gbw_need[cb] / 1e6:.2f} MHz need")
+    slack = {c: op[c]["pm_deg"] - pm_need[c] for c in names}
+    cp, s = worst(slack)
+    if s < 0:
+        failed.append(f"phase margin at {cp}: {op[cp]['pm_deg']:.1f} deg below the {pm_need[cp]:.2f} deg need")
+    ci, i_max = worst({c: op[c]["idd_a"] for c in names}, "max")
+    if i_max > limits["idd_a"]:
+        failed.append(f"IDD at {ci}, {v2:g} V: {1e6 * i_max:.1f} uA above the {1e6 * limits['idd_a']:.0f} uA limit")
+    if failed:
+        raise NeedError("; ".join(failed))
+
+    r.update(op=op, cc_f=cc_of(rc, "nom", side), rz_ohm=rz_of(rc, "nom", rz_l, segments), rz_target_ohm=rz,
+             rc=rc, mismatch=mismatch, limits=limits, small_signal=ss)
+    r["gain_worst_corner"], r["gain_worst_db"] = worst({c: op[c]["gain_db"] for c in names})
+    r["pm_worst_corner"], r["pm_worst_deg"] = worst({c: op[c]["pm_deg"] for c in names})
+    r["devices"] = devices
     r["RZ"] = (rz_l, segments)
     r["CC"] = (side, side, 1)
-    # the loop figures and the faults at tt, by the hand flow's model (two poles, the zero, p3),
-    # and then less the mirror's pole-zero doublet: the pole gm3 / (2 pi C_N1) with C_N1 the gates
-    # of M3 and M4 (the tables' Cgg), its zero at twice that (the mirror's second path)
-    tt = op["tt"]
-    c_n1 = 2 * w3 * mir.q("tt", "cgg_w", tt["vsg3_v"], tt["vsg3_v"])
-    f_m = tt["gm3_s"] / (2 * math.pi * c_n1)
-    r.update(mirror_pole_hz=f_m, c_n1_f=c_n1)
 
-    def with_mirror(point):
-        fc = point["ugf_p3_hz"]
-        point["pm_mirror_deg"] = point["pm_p3_deg"] - math.degrees(
-            math.atan(fc / f_m) - math.atan(fc / (2 * f_m)))
-        return point
-    r["loop"] = with_mirror(hand_mod.loop(tt["gm1_s"], gm2, r["cc_f"], r["rz_ohm"], c1, cl))
-    r["faults"] = {name: with_mirror(hand_mod.loop(*hand_mod._fault_point(
-        name, tt["gm1_s"], gm2, r["cc_f"], r["rz_ohm"]), c1, cl)) for name in hand_mod.FAULTS}
-    # DR-2: one input-pair finger of f1 removed: W2 falls by 1/f1 at the same current
-    r["offset_finger_fault_mv"] = 1e3 * (1.0 / f1) / (op["tt"]["gm1_s"] / op["tt"]["id1_a"])
+    # the faults at the five process corners, by the same model: Cc halved, M7 cut to a third,
+    # Rz shorted
+    base = [x for x in BASE_CORNERS if x in names]
+    faults = {}
+    for name in FAULTS:
+        if name == "m7_third":
+            fd = dict(devices, M7=(bias.w, bias.l, f7 // 3))
+            fa = analyse(fd, (rz_l, segments), side, dict(ctx, corners={x: corners[x] for x in base}))
+            pm = {x: fa["op"][x]["pm_deg"] for x in base}
+        else:
+            change = {"cc": 0.5} if name == "cc_halved" else {"rz": 0.0}
+            pm = {}
+            for x in base:
+                q = dict(ss[x])
+                for key, scale in change.items():
+                    q[key] = q[key] * scale
+                pm[x] = _loop(q)["pm_deg"]
+        faults[name] = {"pm_by_corner_deg": pm, "pm_worst": worst(pm)}
+    r["faults"] = faults
+    # one input-pair finger of f1 removed: W2 falls by 1/f1 at the same current
+    r["offset_finger_fault_mv"] = 1e3 * (1.0 / f1) / (op[NOMINAL]["gm1_s"] / op[NOMINAL]["id1_a"])
     return r
 
 
@@ -427,42 +646,56 @@ ROLES = {"M1": "NMOS input pair, gate INN, diode side of the mirror",
          "M8": "NMOS bias diode, takes IBIAS"}
 
 
+def devices_sha256(devices: dict, rz: tuple, cc: tuple) -> str:
+    """The hash of what is drawn: every device's w, l and fingers, Rz and Cc (not the notes); lengths
+    as floats and counts as whole numbers, so 4 and 4.0 hash alike."""
+    text = json.dumps({"devices": {k: [float(w), float(l), int(f)] for k, (w, l, f) in devices.items()},
+                       "RZ": [float(rz[0]), int(rz[1])], "CC": [float(cc[0]), float(cc[1]), int(cc[2])]},
+                      sort_keys=True)
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
 def render(r: dict, cmd: str, spec_path: str, hand_path: str) -> str:
     """The design file's text: first line says its generator; every figure it expects follows."""
     op = r["op"]
-    tt = op["tt"]
+    names = r["corners"]
+    mm = r["mismatch"]
     L = [f"# generated by `{cmd}`; do not edit: `make size` rewrites it.",
-         f"# Read: {spec_path}, {hand_path} and the tables in {r['lut_dir']} (27 C). Every later step",
-         "# (cells, layout, faults) starts from this committed file and never re-sizes (DR-11).",
+         f"# Read: {spec_path}, {hand_path}, {mm['path']} and the tables in {r['lut_dir']}. Every later",
+         "# step (cells, layout, faults) starts from this committed file and never re-sizes.",
          "#",
-         "# Rules (src/riosize/size.py): bias M8 M5 M7 at gm/ID 18, L 1; pair at gm/ID 20 to 24, L 2",
-         f"# or 4 (tail headroom): here gm/ID {r['pair_gm_id']:g}; mirror at gm/ID 11, L from 1.5, 1, 2 (pair saturated); M6 at",
-         "# L 0.5 and VSG4 (balanced); currents from the gm needs of hand.json at every corner.",
-         "#",
-         f"# Expected at {r['vdd_v']:g} V, 27 C (tables; op point of the unity-gain buffer at VCM = "
-         f"{r['vcm_v']:g} V):",
-         "#   corner  ID1 uA  gm1 uS  I6 uA  gm6 mS  VTAIL-VDSsat5 mV  X1-VTAIL-VDSsat1 mV  gain dB  offset_sys mV"]
-    for c in CORNERS:
+         f"# Pair at gm/ID {r['pair_gm_id']:g} (tt), L {r['devices']['M1'][1]:g}; M6 at gm/ID {GM_ID['m6']:g} (tt), "
+         f"L {r['devices']['M6'][1]:g}, gate {1e15 * r['m6_gate_f']:.0f} fF; mirror at VSG6, L "
+         f"{r['devices']['M3'][1]:g}; bias at gm/ID {GM_ID['bias']:g}, L 1.",
+         f"# Expected at {r['vdd_v']:g} V (tables; op point of the unity-gain buffer at VCM = {r['vcm_v']:g} V; "
+         f"loop by the nodal model; IDD at {r['limits']['idd_vdd']:g} V):",
+         "#   corner     ID1 uA  gm1 uS  I6 uA  gm6 mS  tail mV  pair mV  gain dB  GBW MHz  PM deg  "
+         "IDD uA  offset mV  Rz Ohm  Cc pF"]
+    for c in names:
         o = op[c]
-        L.append(f"#   {c:6s}  {1e6 * o['id1_a']:6.2f}  {1e6 * o['gm1_s']:6.1f}  {1e6 * o['i6_a']:5.1f}  "
-                 f"{1e3 * o['gm6_s']:6.3f}  {1e3 * r['tail_headroom_v'][c]:16.1f}  "
-                 f"{1e3 * r['pair_saturation_v'][c]:19.1f}  {o['gain_db']:7.1f}  {o['offset_sys_mv']:+13.3f}")
-    lp = r["loop"]
-    L += [f"#   gain at its worst corner ({r['gain_worst_corner']}): {r['gain_worst_db']:.1f} dB; "
-          f"gds1 {1e6 * tt['gds1_s']:.3f} uS, gds4 {1e6 * tt['gds4_s']:.3f} uS, "
-          f"gds6 {1e6 * tt['gds6_s']:.2f} uS, gds7 {1e6 * tt['gds7_s']:.2f} uS at tt",
-          f"#   at tt: GBW {lp['gbw_hz'] / 1e6:.2f} MHz, p2 {lp['p2_hz'] / 1e6:.2f} MHz, zero "
-          f"{lp['zero_side']} at {lp['zero_hz'] / 1e6:.2f} MHz, p3 {lp['p3_hz'] / 1e6:.1f} MHz; "
-          f"predicted PM {lp['pm_deg']:.1f} deg (with p3: {lp['pm_p3_deg']:.1f}; with p3 and the mirror",
-          f"#   doublet at {r['mirror_pole_hz'] / 1e6:.1f} and {2 * r['mirror_pole_hz'] / 1e6:.1f} MHz, C_N1 "
-          f"{1e15 * r['c_n1_f']:.0f} fF: {lp['pm_mirror_deg']:.1f})",
-          "#   faults, predicted PM with p3 and the mirror doublet at tt: "
-          + ", ".join(f"{k} {v['pm_mirror_deg']:.1f} deg" for k, v in r["faults"].items()),
-          f"#   finger fault (one pair finger removed, DR-2): systematic offset about "
-          f"{r['offset_finger_fault_mv']:.2f} mV",
+        L.append(f"#   {c:9s}  {1e6 * o['id1_a']:6.2f}  {1e6 * o['gm1_s']:6.1f}  {1e6 * o['i6_a']:5.1f}  "
+                 f"{1e3 * o['gm6_s']:6.3f}  {1e3 * r['tail_headroom_v'][c]:7.1f}  "
+                 f"{1e3 * r['pair_saturation_v'][c]:7.1f}  {o['gain_db']:7.1f}  {o['ugf_hz'] / 1e6:7.2f}  "
+                 f"{o['pm_deg']:6.1f}  {1e6 * o['idd_a']:6.1f}  {o['offset_sys_mv']:+9.3f}  "
+                 f"{o['rz_ohm']:6.0f}  {1e12 * o['cc_f']:5.3f}")
+    L += [f"# Needs at each corner: tail and pair margins {1e3 * TAIL_MARGIN_V:.0f} and {1e3 * PAIR_MARGIN_V:.0f} mV; gain, GBW and PM above their limits",
+          f"# ({r['limits']['gain_db']:g} dB, {r['limits']['gbw_hz'] / 1e6:g} MHz, {r['limits']['pm_deg']:g} deg) by "
+          f"{K_SIGMA:g} mismatch sigmas ({mm['samples']} samples, {mm['path']}),",
+          f"# then {GAIN_ALLOW_DB:g} dB, {100 * GBW_ALLOW:g}% and {PM_ALLOW_DEG:g} deg more for the model and extraction; "
+          f"IDD under {1e6 * r['limits']['idd_a']:.0f} uA;",
+          f"# the mirror's pole over {MIRROR_OVER_GBW:g} GBW; p2 at p2_over_gbw times each corner's GBW.",
+          "#   corner     sigma gain dB  need dB  sigma GBW MHz  need MHz  sigma PM deg  need deg"]
+    for c in names:
+        L.append(f"#   {c:9s}  {mm['gain_db'][c]:13.3f}  {r['gain_need_db'][c]:7.2f}  {mm['gbw_hz'][c] / 1e6:13.3f}  "
+                 f"{r['gbw_need_hz'][c] / 1e6:8.2f}  {mm['pm_deg'][c]:12.3f}  {r['pm_need_deg'][c]:8.2f}")
+    L += [f"#   least gain {r['gain_worst_db']:.1f} dB at {r['gain_worst_corner']}; least PM "
+          f"{r['pm_worst_deg']:.1f} deg at {r['pm_worst_corner']}",
+          "#   faults, least predicted PM over the five process corners: "
+          + ", ".join(f"{k} {v['pm_worst'][1]:.1f} deg at {v['pm_worst'][0]}" for k, v in r["faults"].items()),
+          f"#   finger fault (one pair finger removed): systematic offset about {r['offset_finger_fault_mv']:.2f} mV",
           f"#   Rz {r['rz_ohm']:.0f} Ohm at nominal res (target {r['rz_target_ohm']:.0f}; R(L) = "
-          f"{r['rc']['r0_ohm']:.0f} + {r['rc']['r1_ohm_um']:.1f} L Ohm); Cc {1e12 * r['cc_f']:.4f} pF "
-          f"(C = {1e15 * r['rc']['ca_f_um2']:.4f} fF/um2 (s + {r['rc']['dw_um']:.4f})^2)",
+          f"{r['rc']['nom']['r0_ohm']:.0f} + {r['rc']['nom']['r1_ohm_um']:.1f} L Ohm); Cc {1e12 * r['cc_f']:.4f} pF "
+          f"(C = {1e15 * r['rc']['nom']['ca_f_um2']:.4f} fF/um2 (s + {r['rc']['nom']['dw_um']:.4f})^2)",
           'cell = "opamp_2stage"', ""]
     for name, (w, l, f) in r["devices"].items():
         L += [f"[{name}]", f'role = "{ROLES[name]}"', f"w = {w:g}", f"l = {l:g}", f"fingers = {f}", ""]
@@ -483,11 +716,14 @@ def main(args) -> int:
         raise InputError(f"--vdd {vdd:g}: outside 1.0..1.95 V")
     hand_path = Path(args.hand) if args.hand else Path("build") / spec["name"] / "hand.json"
     hand = _hand(hand_path)
+    lock = locked(Path(args.limits))
+    mismatch_path = Path(args.mismatch) if args.mismatch else Path("design") / f"{spec['name']}.mismatch.toml"
+    mismatch = sigma(mismatch_path, lock["corners"])
     lut_root = Path(args.lut_root)
-    tables = _tables(lut_root)
+    tables = _tables(lut_root, lock["corners"])
     with tempfile.TemporaryDirectory(prefix="riosize-size-") as run:   # R(L), C(s): leaves nothing
         rc = measure_rc(Path(run))
-    r = size(spec, hand, tables, vdd, rc)
+    r = size(spec, hand, tables, vdd, rc, mismatch, lock["limits"], lock["corners"])
     cmd = f"riosize size {args.spec} --vdd {vdd:g}"
     r["lut_dir"] = os.path.normpath(lut_root / "build" / "lut")
     text = render(r, cmd, str(args.spec), str(hand_path))
