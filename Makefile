@@ -33,7 +33,7 @@ size: lut
 	$(RIOSIZE) size spec/$(NAME).toml --vdd 1.5
 
 # The 30 lookup tables (architecture section 4): 2 devices x 5 corners x 3 temperatures, one
-# ngspice run each on every core; a table whose header matches is kept (docs/performance.md, part 6).
+# ngspice run each on every core; a table whose header matches is kept (doc/performance.md, part 6).
 lut:
 	$(RIOSIZE) lut --devices nfet_01v8,pfet_01v8 --out build/lut
 

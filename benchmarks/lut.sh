@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Benchmark of the lookup tables (DR-10; docs/performance.md, part 7). Not a test: it prints one
+# Benchmark of the lookup tables (DR-10; doc/performance.md, part 7). Not a test: it prints one
 # figure a line. Builds the 30 tables from nothing on all cores (--jobs 8) and on two
 # (taskset -c 0,1, --jobs 2), each under /usr/bin/time -v, with the sum of the resident memory of
 # the whole process tree sampled every 0.2 s (the peak of all ngspice runs at once; time -v gives

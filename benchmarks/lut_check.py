@@ -1,4 +1,4 @@
-"""The tables against a second simulation, every case printed: docs/performance.md, part 6.
+"""The tables against a second simulation, every case printed: doc/performance.md, part 6.
 
 Runs the comparison of tests/test_lut_sim.py (its points, its direct ngspice run) on tables that
 it builds into a temporary folder, and prints one Markdown row per point and corner: the

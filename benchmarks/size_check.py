@@ -1,16 +1,13 @@
-"""The sizer against a second simulation, every figure printed: docs/performance.md, part 8.
-
-Runs the comparison of tests/test_size_sim.py (its op-point deck and its loop-bench deck on the
-committed design at tt, 1.5 V, 27 C) and prints one Markdown row per figure: the sizer's
-prediction, ngspice's figure and the error. The test holds the bounds (5% for the op point, 10%
-for GBW and PM); this prints the figures. Run from the project root after `make lut`:
-python3 benchmarks/size_check.py
-"""
 import importlib.util
 import json
 import sys
 import tempfile
 from pathlib import Path
+
+# The sizer against a second simulation, every figure printed. Runs the decks of
+# tests/test_size_sim.py on the committed design at tt and at the corners the prediction names as
+# the worst, and prints one Markdown row per figure. The test holds the bounds; this prints the
+# figures. From the project root after `make lut`: python3 benchmarks/size_check.py
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
@@ -25,13 +22,27 @@ with tempfile.TemporaryDirectory() as tmp:
     tmp = Path(tmp)
     s = spec_mod.load(m.SPEC)
     h = json.loads(hand.to_json(hand.flow(s)))
-    pred = size.size(s, h, size._tables(ROOT), m.VDD, size.measure_rc(tmp))
+    lock = size.locked()
+    mismatch = size.sigma(ROOT / "design" / "buffer_2stage.mismatch.toml", lock["corners"])
+    pred = size.size(s, h, size._tables(ROOT, lock["corners"]), m.VDD, size.measure_rc(tmp / "rc"),
+                     mismatch, lock["limits"], lock["corners"])
     cell = render_cell(m.DESIGN, tmp / "opamp_2stage.spice")
-    sim = m.op_deck(tmp, cell)
-    sim.update(m.loop_deck(tmp, cell))
-    rows = [(k, pred["op"]["tt"][name]) for k, (_, name) in m.OP.items()]
-    rows += [(k, pred["loop"][name]) for k, name in m.LOOP.items()]
-    print("| figure | predicted | ngspice | error | bound |")
-    print("|---|---|---|---|---|")
-    for k, p in rows:
-        print(f"| {k} | {p:.5g} | {sim[k]:.5g} | {100 * m.off(p, sim[k]):+.2f}% | {100 * m.BOUND[k]:.0f}% |")
+    print("| corner | figure | predicted | ngspice | error | bound |")
+    print("|---|---|---|---|---|---|")
+    for which in ("tt", "least_pm", "least_gbw"):
+        c = m.where(pred, which)
+        folder = tmp / c
+        folder.mkdir(exist_ok=True)
+        sim = m.op_deck(folder, cell, c)
+        sim.update(m.bench(folder / "loop", cell, "loop", c, m.VDD, ("dc_gain_db", "gbw_hz", "pm_deg", "pass")))
+        sim["offset_mv"] = m.bench(folder / "dc", cell, "dc", c, m.VDD, ("idd_ua", "offset_mv"))["offset_mv"]
+        sim["idd_ua"] = m.bench(folder / "dc195", cell, "dc", c, 1.95, ("idd_ua", "offset_mv"))["idd_ua"]
+        o = pred["op"][c]
+        rows = [(k, o[name], m.BOUND[k]) for k, (_, name) in m.OP.items()]
+        rows += [(k, o[name], m.BOUND[k]) for k, name in m.LOOP.items()]
+        rows += [("dc_gain_db", o["gain_db"], None), ("offset_mv", o["offset_sys_mv"], None),
+                 ("idd_ua", 1e6 * o["idd_a"], m.BOUND["idd_ua"])]
+        for k, p, bound in rows:
+            b = f"{100 * bound:.0f}%" if bound is not None else ("1 dB" if k == "dc_gain_db" else "40%, same sign")
+            err = f"{p - sim[k]:+.2f} dB" if k == "dc_gain_db" else f"{100 * m.off(p, sim[k]):+.2f}%"
+            print(f"| {c} | {k} | {p:.5g} | {sim[k]:.5g} | {err} | {b} |")

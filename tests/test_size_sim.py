@@ -18,6 +18,7 @@ resistor, gm6 from the op point of the cell) within 10% of the spec's rule.
 """
 import json
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -200,3 +201,30 @@ def test_op_deck_without_a_figure_fails(cell, tmp_path):
     left_out = {k: v for k, v in OP.items() if k != "i5_a"}
     with pytest.raises(RuntimeError, match="i5_a missing from the output"):
         op_deck(tmp_path, cell, "tt", figures=left_out)
+
+
+def fault_cell(folder: Path, cell: Path, name: str) -> Path:
+    """The committed cell with one fault of signoff/buffer_2stage.toml planted in its netlist."""
+    text = cell.read_text()
+    d = design.load(DESIGN)
+    if name == "cc_halved":
+        text = re.sub(r"(XCC .* L=)(\S+)", lambda m: f"{m.group(1)}{d['CC']['l'] / 2:g}", text)
+    elif name == "m7_third":
+        third = round(d["M7"]["fingers"] / 3)
+        text = re.sub(r"(XM7 .* )mult=\d+ m=\d+", lambda m: f"{m.group(1)}mult={third} m={third}", text)
+    else:
+        text = re.sub(r"^XRZ X1 NZ .*$", "VRZ X1 NZ 0", text, flags=re.M)
+    assert text != cell.read_text(), name
+    out = folder / f"{name}.spice"
+    out.write_text(text)
+    return out
+
+
+@pytest.mark.parametrize("name", size.FAULTS)
+def test_fault_pm_agrees_with_the_loop_bench(predicted, cell, tmp_path, name):
+    # Each fault's least predicted PM over the five process corners, against the loop bench on the
+    # schematic with the same fault, at that corner: within 15% (a fault is caught by its margin
+    # below 55 deg, so a factor of 2 or a missed fault fails here).
+    c, pm = predicted["faults"][name]["pm_worst"]
+    sim = bench(tmp_path, fault_cell(tmp_path, cell, name), "loop", c, VDD, ("dc_gain_db", "gbw_hz", "pm_deg", "pass"))
+    assert abs(off(pm, sim["pm_deg"])) <= 0.15, (name, c, pm, sim["pm_deg"])

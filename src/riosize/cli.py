@@ -1,9 +1,3 @@
-"""The riosize command: one sub-command a step of the flow (architecture, sections 1 and 10).
-
-Exit 0 on success, 1 on a design need that cannot be met or a failed run of ngspice or Magic
-(its run folder named), 2 on bad input. A step that is not
-built yet says so and exits 2; each has its riosize:... row in signoff/pending.
-"""
 from __future__ import annotations
 
 import argparse
@@ -14,6 +8,8 @@ from .errors import InputError, NeedError
 
 LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "buffer_2stage.limits.toml"
 
+# Exit 0 on success, 1 on a design need that cannot be met or a failed run of ngspice or Magic
+# (its run folder named), 2 on bad input. A step that is not built yet says so and exits 2.
 NOT_BUILT = {
     "sim": "the 15-condition simulation (riosize:sim)",
     "mc": "the Monte Carlo runs (riosize:mc)",
@@ -79,7 +75,7 @@ def _sigma(args) -> int:
 
 
 def main(argv=None) -> int:
-    p = argparse.ArgumentParser(prog="riosize", description=__doc__.splitlines()[0])
+    p = argparse.ArgumentParser(prog="riosize", description="The riosize command: one sub-command a step of the flow.")
     sub = p.add_subparsers(dest="cmd", required=True)
     h = sub.add_parser("hand", help="the five-step hand flow of the two-stage op-amp "
                        "(architecture section 3): prints each step, writes hand.json")

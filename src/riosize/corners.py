@@ -1,18 +1,3 @@
-"""The corner header of a deck, from the locked [[corner]] table (architecture 6.2, DR-3).
-
-A corner is built as signoff builds it: the switches of the kit's combined library, then the fet
-parameter file of the corner's process, the res and cap parameter files that the corner names
-(nom when it names none: the locked ss has res and cap high, ff low, the others nominal), the
-global models and the continuous fet models. The plain `.lib ss` section of sky130.lib.spice is
-not used: its resistors and capacitors stay nominal. Only the fet models are included: a LUT
-deck holds one MOSFET and nothing else (models=("fet",)); add "resistors" or "capacitors" for
-decks that hold those.
-
-header(name) -> (text, files): the lines to put at the top of a deck (no .temp; the caller sets
-the temperature) and the model files read, in order, for the model hash. A corner name not in
-the table, a table that is missing or garbled, a kit other than sky130, a missing $PDK_ROOT or a
-missing model file is one InputError naming the file and key.
-"""
 from __future__ import annotations
 
 import os
@@ -72,7 +57,16 @@ def corner(name: str, limits: str | Path = LIMITS) -> dict:
 
 
 def header(name: str, limits: str | Path = LIMITS, models=("fet",)) -> tuple[str, list[Path]]:
-    """The corner header of deck lines for corner NAME, and the files it includes, in order."""
+    """The lines to put at the top of a deck for corner NAME (no .temp: the caller sets the
+    temperature) and the model files read, in order, for the model hash.
+
+    A corner is built as signoff builds it: the switches of the kit's combined library, the fet
+    parameter file of the corner's process, the res and cap parameter files that the corner names
+    (nom when it names none), the global models and the continuous models named in MODELS ("fet"
+    for a LUT deck; add "resistors" or "capacitors" for decks that hold those). The plain `.lib
+    ss` section of sky130.lib.spice is not used, because its resistors and capacitors stay nominal.
+    A corner name not in the table, a garbled table, a kit other than sky130, a missing $PDK_ROOT
+    or a missing model file is one InputError naming the file and key."""
     c = corner(name, limits)
     return header_for(c["process"], c["res"], c["cap"], models,
                       title=f"corner {name}: process {c['process']}, res {c['res']}, cap {c['cap']} "

@@ -409,7 +409,7 @@ def report(r: dict, spec: dict) -> str:
                              for k, v in r["sense_by_rz_gm2"].items()),
           f"  The reference's wording: {REF_STEP3}.",
           "    That is the reference's error: Rz below 1/gm2 leaves the zero in the right half plane;",
-          "    it goes to the left half plane only for Rz above 1/gm2 (docs/study/zero-side.md).",
+          "    it goes to the left half plane only for Rz above 1/gm2 (doc/study/zero-side.md).",
           ""]
     # Step 4
     L += ["Step 4. Cc >= 0.3 CL (the reference's floor), at the nominal Cc.",

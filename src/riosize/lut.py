@@ -1,60 +1,3 @@
-"""Our own lookup tables: the reader (architecture, section 4; issue 4).
-
-The shared table format (builder: src/riosize/lutbuild.py; reader: this module). This text is
-the agreement between the two; the reader's code follows below it.
-
-One table per (device, corner, temperature): build/lut/DEVICE/CORNER_T.npz, DEVICE in {nfet_01v8, pfet_01v8},
-CORNER in {tt, ss, ff, sf, fs}, T the temperature as written: "m40", "27", "125". numpy.savez (not compressed).
-Grids (float32 1-D arrays): l_um (10: 0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 4), vsb (4: 0 0.2 0.4 0.6),
-  vgs (79: 0 .. 1.95 by 0.025), vds (79: 0 .. 1.95 by 0.025). For the pfet every voltage is a magnitude
-  (vgs means VSG, vds VSD, vsb VBS), and currents are positive.
-Arrays on the grid, float32, shape (len(l_um), len(vsb), len(vgs), len(vds)), per unit of total width (W = finger
-  width x fingers, one finger here):
-  id_w   A/um       drain current per um of width
-  gm_id  1/V        gm / ID
-  gm_gds 1          gm / gds
-  ft_hz  Hz         gm / (2 pi Cgg)
-  vdsat  V
-  vth    V
-  cgg_w  F/um       Cgg per um
-  cgd_w  F/um       Cgd per um (the gate's charge against the drain, -dQg/dVd, overlap included)
-  cdg_w  F/um       dQd/dVg per um, overlap included: the drain's transcapacitance, negative
-  NaN marks a point with no value: not simulated (an L whose finger widths the models all refuse),
-  or not defined there (gm_id and gm_gds where ID = 0, the VDS = 0 row); never zero. Grids are
-  stored as float32 and read rounded to 1e-6, so a request of L = 0.15 meets the stored 0.15.
-Noise, one line per L at VDS = 0.75 V (VDD/2 at the 1.5 V sizing supply), VSB = 0, over the vgs grid:
-  noise_th_w  (len(l_um), len(vgs))  A^2/Hz per um: drain thermal current noise PSD (white, at 100 MHz or the
-              flat part), divided by W
-  noise_fl_w  (len(l_um), len(vgs))  A^2/Hz per um: drain flicker current noise PSD at the frequency the
-              header names (noise.flicker_hz), divided by W
-header: a 0-d numpy string array holding JSON with keys:
-  generated_by ("riosize lut"), device, model (sky130_fd_pr__nfet_01v8 ...), corner, process, res, cap,
-  finger_w_asked (the finger widths the request asked, um, in the order tried),
-  temp_c (number), grid {l_um, vsb, vgs, vds} (lists), finger_w_um {"L": width used} for each L,
-  refused [{l_um, w_um, reason}] (every (L, width) the models refused, with ngspice's fatal line),
-  model_hash (sha256 over the bytes of every model and parameter file the deck includes, in order),
-  model_files (their paths relative to $PDK_ROOT), ngspice_version (the first line of `ngspice -v`),
-  quantities {name: unit}, noise {vds: 0.75, vsb: 0, thermal_hz, flicker_hz}.
-A table is reused only if its header's device, corner, process, res, cap, temp_c, grid, finger widths asked,
-model_hash, ngspice_version and quantities all equal the request; otherwise it is rebuilt (builder) or refused (reader).
-
-The reader: load() reads every array at once and checks the keys, shapes and header; the grids are
-taken as float64 rounded to 1e-6 (the float32 grids hold 0.15 as 0.15000000596). Lookups are
-multilinear in (vsb, vgs, vds) and linear in log L between grid lengths; a quantity that is
-positive at every point of its stencil (all but vth, in practice) is interpolated as its
-logarithm, so that a power of L (ID/W as 1/L, Cgg/W as L) and ID's exponential rise near
-threshold come out exact between grid points, where plain linear interpolation read ID 14 to
-25% high at 0.1 V off the VSB grid near threshold (builder's check of issue 4, tt). A point
-within 1e-9 of a grid value is that grid value, and a stencil holds only the points of non-zero
-weight; a NaN or infinite value there is an error that names the point. Outside the grid by more
-than 1e-9 on any axis is an error naming the axis, the value and the grid's range. The inverse
-lookups work on one VGS line (interpolated in L, VDS, VSB at each grid VGS) and take one crossing
-of the target: gm/ID (which falls with VGS, but for the pfet not everywhere: the kit's models
-give a small rise just below threshold) at its crossing of highest VGS, the strong-inversion
-side; ID/W at its crossing of lowest VGS. Between the two grid points of the crossing VGS is
-interpolated linearly in the logarithm of the line's value (in the value itself where it is not
-positive). A target the line never reaches is an error naming the range the line gives.
-"""
 from __future__ import annotations
 
 import itertools
@@ -67,6 +10,63 @@ from pathlib import Path
 import numpy as np
 
 from .errors import InputError
+
+# Our own lookup tables: the reader (architecture, section 4; issue 4).
+#
+# The shared table format (builder: src/riosize/lutbuild.py; reader: this module). This text is
+# the agreement between the two; the reader's code follows below it.
+#
+# One table per (device, corner, temperature): build/lut/DEVICE/CORNER_T.npz, DEVICE in {nfet_01v8, pfet_01v8},
+# CORNER in {tt, ss, ff, sf, fs}, T the temperature as written: "m40", "27", "125". numpy.savez (not compressed).
+# Grids (float32 1-D arrays): l_um (10: 0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 4), vsb (4: 0 0.2 0.4 0.6),
+#   vgs (79: 0 .. 1.95 by 0.025), vds (79: 0 .. 1.95 by 0.025). For the pfet every voltage is a magnitude
+#   (vgs means VSG, vds VSD, vsb VBS), and currents are positive.
+# Arrays on the grid, float32, shape (len(l_um), len(vsb), len(vgs), len(vds)), per unit of total width (W = finger
+#   width x fingers, one finger here):
+#   id_w   A/um       drain current per um of width
+#   gm_id  1/V        gm / ID
+#   gm_gds 1          gm / gds
+#   ft_hz  Hz         gm / (2 pi Cgg)
+#   vdsat  V
+#   vth    V
+#   cgg_w  F/um       Cgg per um
+#   cgd_w  F/um       Cgd per um (the gate's charge against the drain, -dQg/dVd, overlap included)
+#   cdg_w  F/um       dQd/dVg per um, overlap included: the drain's transcapacitance, negative
+#   NaN marks a point with no value: not simulated (an L whose finger widths the models all refuse),
+#   or not defined there (gm_id and gm_gds where ID = 0, the VDS = 0 row); never zero. Grids are
+#   stored as float32 and read rounded to 1e-6, so a request of L = 0.15 meets the stored 0.15.
+# Noise, one line per L at VDS = 0.75 V (VDD/2 at the 1.5 V sizing supply), VSB = 0, over the vgs grid:
+#   noise_th_w  (len(l_um), len(vgs))  A^2/Hz per um: drain thermal current noise PSD (white, at 100 MHz or the
+#               flat part), divided by W
+#   noise_fl_w  (len(l_um), len(vgs))  A^2/Hz per um: drain flicker current noise PSD at the frequency the
+#               header names (noise.flicker_hz), divided by W
+# header: a 0-d numpy string array holding JSON with keys:
+#   generated_by ("riosize lut"), device, model (sky130_fd_pr__nfet_01v8 ...), corner, process, res, cap,
+#   finger_w_asked (the finger widths the request asked, um, in the order tried),
+#   temp_c (number), grid {l_um, vsb, vgs, vds} (lists), finger_w_um {"L": width used} for each L,
+#   refused [{l_um, w_um, reason}] (every (L, width) the models refused, with ngspice's fatal line),
+#   model_hash (sha256 over the bytes of every model and parameter file the deck includes, in order),
+#   model_files (their paths relative to $PDK_ROOT), ngspice_version (the first line of `ngspice -v`),
+#   quantities {name: unit}, noise {vds: 0.75, vsb: 0, thermal_hz, flicker_hz}.
+# A table is reused only if its header's device, corner, process, res, cap, temp_c, grid, finger widths asked,
+# model_hash, ngspice_version and quantities all equal the request; otherwise it is rebuilt (builder) or refused (reader).
+#
+# The reader: load() reads every array at once and checks the keys, shapes and header; the grids are
+# taken as float64 rounded to 1e-6 (the float32 grids hold 0.15 as 0.15000000596). Lookups are
+# multilinear in (vsb, vgs, vds) and linear in log L between grid lengths; a quantity that is
+# positive at every point of its stencil (all but vth, in practice) is interpolated as its
+# logarithm, so that a power of L (ID/W as 1/L, Cgg/W as L) and ID's exponential rise near
+# threshold come out exact between grid points, where plain linear interpolation read ID 14 to
+# 25% high at 0.1 V off the VSB grid near threshold (builder's check of issue 4, tt). A point
+# within 1e-9 of a grid value is that grid value, and a stencil holds only the points of non-zero
+# weight; a NaN or infinite value there is an error that names the point. Outside the grid by more
+# than 1e-9 on any axis is an error naming the axis, the value and the grid's range. The inverse
+# lookups work on one VGS line (interpolated in L, VDS, VSB at each grid VGS) and take one crossing
+# of the target: gm/ID (which falls with VGS, but for the pfet not everywhere: the kit's models
+# give a small rise just below threshold) at its crossing of highest VGS, the strong-inversion
+# side; ID/W at its crossing of lowest VGS. Between the two grid points of the crossing VGS is
+# interpolated linearly in the logarithm of the line's value (in the value itself where it is not
+# positive). A target the line never reaches is an error naming the range the line gives.
 
 DEVICES = ("nfet_01v8", "pfet_01v8")
 CORNERS = ("tt", "ss", "ff", "sf", "fs")

@@ -1,37 +1,3 @@
-"""Builds the lookup tables: `riosize lut` (architecture section 4, DR-10, issue 4).
-
-One table per (device, corner, temperature), one ngspice process each, one thread each, one run
-folder each (OUT/run/DEVICE_CORNER_T), up to JOBS at once. The format is the one written at the
-top of src/riosize/lut.py (the reader); this module writes it.
-
-The deck (a lab notebook page, written into the run folder as lut.sp):
-- the corner header of riosize.corners (as signoff builds its corners, DR-3) and .temp;
-- one device per (L, VSB), 10 x 4 = 40 instances of one finger each (W = the layout's finger
-  width, nf = 1), all gates on one source VG, all drains on one source VD, sources at ground,
-  each VSB group's body on its own source. The sources hold every device, so the instances do
-  not load each other and one nested sweep covers the whole grid;
-- `dc VD 0 1.95 0.025 VG 0 1.95 0.025`, saving the op quantities of every instance (id, gm, gds,
-  vdsat, vth, cgg, cgd, cdg and the overlap caps cgso, cgdo, cgbo) and writing them to sweep.raw;
-- then VD at 0.75 V and, at each VGS of the grid, `.noise` of v(nz), where HN turns the current
-  of VD into a voltage (1 V/A): ngspice's per-device contributions of the VSB = 0 instances give
-  each one's drain current noise, its channel thermal part ('id') and its flicker part
-  ('1overf'), both read at 1 Hz (noise.raw).
-For the pfet the gate, drain and body sources are turned round, so each swept value is a
-magnitude (VSG, VSD, VBS) as the format asks.
-
-Quantities (per um of W = finger width): ID/W; gm/ID (NaN where ID = 0, i.e. VDS = 0); gm/gds;
-Cgg = cgg + cgso + cgdo + cgbo (ngspice's BSIM4 cgg holds the intrinsic part only; the overlap
-caps are separate); Cgd = cgdo - cgd (cgd is dQg/dVd, so the intrinsic Cgd is its negative);
-Cdg = cdg - cgdo, the drain charge's whole dQd/dVg (negative; in saturation far larger than -Cgd,
-and the source of a right-half-plane zero near fT in a slow input pair);
-fT = gm / (2 pi Cgg); VDSsat and VTH as magnitudes. gm and gds are BSIM4's own (at the internal
-nodes, behind the small source and drain series resistance, about 16 Ohm for a 4 um finger).
-
-Refused widths: when the sweep deck stops on a model refusal (a BSIM4 'Fatal:' parameter check,
-or 'could not find a valid modelname' for a width outside every bin), each L is probed alone
-with an op deck, trying the asked width and then FALLBACK_W in turn; every refusal goes into the
-header's `refused` list with ngspice's line, and `finger_w_um` says which width each L used.
-"""
 from __future__ import annotations
 
 import concurrent.futures as cf
@@ -49,6 +15,40 @@ import numpy as np
 
 from . import corners, ngspice
 from .errors import InputError
+
+# Builds the lookup tables: `riosize lut` (architecture section 4, DR-10, issue 4).
+#
+# One table per (device, corner, temperature), one ngspice process each, one thread each, one run
+# folder each (OUT/run/DEVICE_CORNER_T), up to JOBS at once. The format is the one written in
+# src/riosize/lut.py (the reader); this module writes it.
+#
+# The deck (a lab notebook page, written into the run folder as lut.sp):
+# - the corner header of riosize.corners (as signoff builds its corners, DR-3) and .temp;
+# - one device per (L, VSB), 10 x 4 = 40 instances of one finger each (W = the layout's finger
+#   width, nf = 1), all gates on one source VG, all drains on one source VD, sources at ground,
+#   each VSB group's body on its own source. The sources hold every device, so the instances do
+#   not load each other and one nested sweep covers the whole grid;
+# - `dc VD 0 1.95 0.025 VG 0 1.95 0.025`, saving the op quantities of every instance (id, gm, gds,
+#   vdsat, vth, cgg, cgd, cdg and the overlap caps cgso, cgdo, cgbo) and writing them to sweep.raw;
+# - then VD at 0.75 V and, at each VGS of the grid, `.noise` of v(nz), where HN turns the current
+#   of VD into a voltage (1 V/A): ngspice's per-device contributions of the VSB = 0 instances give
+#   each one's drain current noise, its channel thermal part ('id') and its flicker part
+#   ('1overf'), both read at 1 Hz (noise.raw).
+# For the pfet the gate, drain and body sources are turned round, so each swept value is a
+# magnitude (VSG, VSD, VBS) as the format asks.
+#
+# Quantities (per um of W = finger width): ID/W; gm/ID (NaN where ID = 0, i.e. VDS = 0); gm/gds;
+# Cgg = cgg + cgso + cgdo + cgbo (ngspice's BSIM4 cgg holds the intrinsic part only; the overlap
+# caps are separate); Cgd = cgdo - cgd (cgd is dQg/dVd, so the intrinsic Cgd is its negative);
+# Cdg = cdg - cgdo, the drain charge's whole dQd/dVg (negative; in saturation far larger than -Cgd,
+# and the source of a right-half-plane zero near fT in a slow input pair);
+# fT = gm / (2 pi Cgg); VDSsat and VTH as magnitudes. gm and gds are BSIM4's own (at the internal
+# nodes, behind the small source and drain series resistance, about 16 Ohm for a 4 um finger).
+#
+# Refused widths: when the sweep deck stops on a model refusal (a BSIM4 'Fatal:' parameter check,
+# or 'could not find a valid modelname' for a width outside every bin), each L is probed alone
+# with an op deck, trying the asked width and then FALLBACK_W in turn; every refusal goes into the
+# header's `refused` list with ngspice's line, and `finger_w_um` says which width each L used.
 
 L_UM = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 4.0)
 VSB = (0.0, 0.2, 0.4, 0.6)

@@ -248,6 +248,7 @@ def measure_rc(folder: Path) -> dict:
     if not res_models.is_file():
         raise InputError(f"{res_models}: model file missing")
     out = {}
+    folder.mkdir(parents=True, exist_ok=True)
     for level in LEVELS:
         head, _ = corners_mod.header_for("tt", level, level, models=("fet", "resistors", "capacitors"))
         deck = folder / f"rc_{level}.sp"

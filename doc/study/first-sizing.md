@@ -3,7 +3,7 @@
 Summary. Before `riosize size` existed, the first pass through the flow (issue 2) sized the
 two-stage buffer by hand from the five steps of "Two-stage op-amp and folded cascode: pole
 positions before and after compensation", section 4.2, part 2, and checked it with
-`signoff sim --schematic` at the five corners; it signed off (docs/performance.md, runs A and B,
+`signoff sim --schematic` at the five corners; it signed off (doc/performance.md, runs A and B,
 commit 9d2e69b). `riosize size` (src/riosize/size.py) turned its reasoning into rules: the roles'
 gm/ID and L, the currents from the gm needs at every corner, Rz with the zero below p2
 (spec key zero_over_p2 = 0.62, the placement chosen here). The design file now holds the
@@ -79,7 +79,7 @@ Step 3, the zero. Without Rz it sits at +gm2 / (2 pi Cc) = 267 MHz, right half p
 Step 5, simulation (signoff sim --schematic, loop and dc, five corners, 30 mismatch samples):
   gain 69.0 to 75.1 dB, GBW 27.9 to 32.7 MHz, PM 65.6 to 81.1 deg over samples, IDD 289 uA
   at 1.95 V, offset sigma 1.01 mV, mean +- 3 sigma within -2.9..+3.3 mV. The extracted
-  figures are the sign-off's (docs/performance.md names the run).
+  figures are the sign-off's (doc/performance.md names the run).
 Faults of the request, PM on the schematic at tt/ss/ff/sf/fs (design: 74/80/67/72/75 deg):
   Rz shorted 43/46/39/41/43; Cc halved 40/47/33/39/41; M7 cut to a third 54/60/46/52/54.
 Offset by hand: sigma(dVTH) = A / sqrt(W L mult) with A = 3.36 mV um (nfet) and 5.86 mV um
@@ -96,4 +96,4 @@ need of 30 mV at the worst corner, fs, where the hand design left 19 mV by the t
 fingers against 24) and M7 (91 against 96): the least sink whose gm6 meets the gm2 need at every
 corner (p2 at 2 GBW at the smallest Cc), where the hand design took 1.5 times a first pass; Rz
 (L 2.71 um, 3.66 kOhm, against 2.4 um: the zero at 0.62 x p2 of the sized gm6) and Cc (27.24 um
-against 27.25). docs/performance.md, part 8, gives its sign-off (runs E and F).
+against 27.25). doc/performance.md, part 8, gives its sign-off (runs E and F).

@@ -1,15 +1,16 @@
 # Performance and sign-off figures of riosize
 
-Summary. The committed design, sized by `riosize size` (issue 5), signs off: one whole
-`signoff run signoff/buffer_2stage.toml` takes 2.7 minutes on two cores and 53 s on eight, for
-330 simulations of the specification's rows plus the planted faults' copies, and ends SIGNOFF
-PASS with every binding row met at the five corners after extraction (part 8, runs E and F).
+Summary. The committed design, re-sized by `riosize size` for the eleven locked corners (issue
+9), signs off: one whole `signoff run signoff/buffer_2stage.toml` takes 5.2 minutes on two cores,
+for 759 simulations of the specification's rows plus the planted faults' copies, and ends SIGNOFF
+PASS with every binding row and its crossing twin met after extraction (part 10, run H). The
+first sizing of issue 5 took 2.7 minutes on two cores at five corners (part 8, runs E and F).
 The first, hand-worked design of issue 2 signed off the same way (parts 1 to 5, runs A and B).
 The budget of architecture section 12 (CI within 60 minutes on 2 cores) holds with a wide
 margin. The 30 lookup tables take under a minute on two cores (part 6). Every figure below
 names the run that made it.
 
-Parts 1 to 5 are the first pass (issue 2), on the hand-worked design that docs/study/first-sizing.md
+Parts 1 to 5 are the first pass (issue 2), on the hand-worked design that doc/study/first-sizing.md
 keeps.
 
 ## 1. The runs
@@ -222,10 +223,58 @@ in run F, 3.6 deg below the hand-worked design's 65.2 deg there (run B): the siz
 are the least that meet the gm2 need at every corner, where the hand design took 1.5 times a
 first pass.
 
-## 9. Key points
-- CI's sign-off fits 60 minutes on two cores by a factor of about 20 (under 3 minutes); the 30
-  tables add under a minute on two cores (run L2).
-- Time is the specification's 330 simulations; drc, lvs and extraction take under 10 s.
+## 10. The eleven locked corners (issue 9)
+
+The lock added six crossings, twin rows and the bias parameter iref, and the buffer was re-sized
+for them (the crossing study beside these notes). Runs on the 8-core machine, 2026-12-25:
+
+| run | command | commit | cores | wall | CPU (user + system) | peak memory |
+|---|---|---|---|---|---|---|
+| G | `signoff run signoff/buffer_2stage.toml`, under `/usr/bin/time -v` | 86ade38's design, the new lock, benches fed from iref | 8 | 56 s | 400 s | 0.42 GB |
+| H | `taskset -c 0,1 signoff run signoff/buffer_2stage.toml`, under `/usr/bin/time -v`, in a fresh clone | a07543f | 2 | 312 s | 596 s | 0.42 GB |
+| T | `python3 benchmarks/size_check.py` | a07543f | 8 | | | |
+
+Run G ended SIGNOFF FAIL on mc_yield_crossings (0.933 at sf_cold); every other row passed. Run H
+ended SIGNOFF PASS: lock, drc (4 s), lvs (1 s), pex (1 s, 664 fF of wiring), spec (296 s) and
+faults (16 s) passed; lef, rebuilt and goals N/A.
+
+Simulations of the specification in run H, counted from its run folders: loop 407 (11 nominal,
+330 mismatch samples for mc_yield and its twin, 22 each for supply, temperature and bias), dc
+352 (11 at 1.5 V for offset_systematic, 11 at 1.95 V for idd, 330 mismatch samples shared by the
+sigma and 3-sigma rows): 759 in all, about 0.8 CPU-seconds each. The three phase-margin faults add
+15 loop runs. Architecture section 12 counted about 760.
+
+The rows of run H, worst corner of each:
+
+| row | limit | worst corner | figure | twin at the crossings: worst corner, figure |
+|---|---|---|---|---|
+| dc_gain | >= 60 dB | sf | 70.44 dB | sf_cold, 68.44 dB |
+| gbw | >= 20 MHz | ss | 30.71 MHz | fs_hot, 22.97 MHz |
+| phase_margin | >= 55 deg | ff | 62.18 deg | sf_cold, 58.88 deg |
+| idd (1.95 V) | <= 400 uA | sf | 375.5 uA | ff_hot, 375.7 uA |
+| offset_sigma (30 samples) | <= 2 mV | fs | 1.144 mV | fs_hot, 1.193 mV |
+| offset_systematic | within +-1 mV | sf | -0.161 mV | sf_cold, -0.285 mV |
+| offset_3sigma (30 samples) | within +-6 mV | fs | +3.64 mV | fs_hot, +3.92 mV |
+| mc_yield (30 samples) | >= 0.95 | all | 1 | all, 1 |
+
+Stretch rows, run H: dc_gain_supply 72.29 dB worst (ff_hot, 1.8 V); gbw_supply 24.42 MHz (fs_hot,
+1.8 V); phase_margin_supply 60.67 deg (ss_rclow, 1.8 V); dc_gain_temp 68.44 dB (sf, -40 C);
+gbw_temp 22.80 MHz (ss, 125 C); phase_margin_temp 58.88 deg (sf_cold); dc_gain_bias 67.96 dB
+(sf_cold, 11 uA); gbw_bias 20.03 MHz (fs_hot, 9 uA), the closest to its bound; phase_margin_bias
+58.45 deg (sf_cold, 11 uA); area 6642 um2. swing, psrr and slew have no bench yet.
+
+The planted faults (run H): cc_halved caught, 25.1 deg at ff, all five corners below 55;
+m7_third caught, 41.0 deg at ff, all five below (ss the highest, 54.76 deg); rz_short_lvs caught
+(res_high_po: 0 in the layout, 1 in the schematic); rz_short_pm caught, 40.1 deg at ff, all five
+below.
+
+Run T holds the sizer's predictions against ngspice on the schematic at tt, sf_cold and fs_hot;
+its table is in the crossing study.
+
+## 11. Key points
+- CI's sign-off fits 60 minutes on two cores by a factor of about 11 (5.2 minutes with eleven
+  corners, run H); the 30 tables add under a minute on two cores (run L2).
+- Time is the specification's 759 simulations; drc, lvs and extraction take under 10 s.
 - The sizer's op-point predictions meet ngspice within 1.4% and its PM within 1% at tt (run S).
 - Near threshold the tables' interpolation misses 2% (riosize:lut-threshold); the kit's pfet
   gm/ID rises a little just below threshold (riosize:lut-pfet-gm-id).
