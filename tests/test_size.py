@@ -438,3 +438,20 @@ def test_every_case_differs_from_the_committed_spec_and_names_its_change():
         lines = path.read_bytes().splitlines()
         assert lines[0].startswith(f"# test case {path.name}: ".encode()), path
         assert lines[1:] != committed, path
+
+
+# THE REVIEW'S TRIAL SPEC
+def test_trial_40mhz_stops_on_its_needs(tables, rc, mismatch, lock, monkeypatch):
+    # The first sign-off's sizer took a 40 MHz, 5 pF spec, exited 0, and the design then simulated
+    # 50.5 deg at ff and drew 432 uA. It must stop on a need now: the mirror's pole first, and
+    # with that need held off, the phase margin and IDD.
+    s = spec_mod.load(CASES / "trial_40mhz.toml")
+    h = json.loads(hand.to_json(hand.flow(s)))
+
+    def sized():
+        return size.size(s, h, tables, VDD, rc, mismatch, lock["limits"], lock["corners"])
+    with pytest.raises(NeedError, match="^mirror pole: "):
+        sized()
+    monkeypatch.setattr(size, "MIRROR_OVER_GBW", 0.0)
+    with pytest.raises(NeedError, match=r"phase margin at \w+: .*; IDD at \w+, 1.95 V: "):
+        sized()
