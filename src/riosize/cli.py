@@ -77,8 +77,8 @@ def _sigma(args) -> int:
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="riosize", description="The riosize command: one sub-command a step of the flow.")
     sub = p.add_subparsers(dest="cmd", required=True)
-    h = sub.add_parser("hand", help="the five-step hand flow of the two-stage op-amp "
-                       "(architecture section 3): prints each step, writes hand.json")
+    h = sub.add_parser("hand", help="the five-step hand flow of the two-stage op-amp: "
+                       "prints each step, writes hand.json")
     h.add_argument("spec", nargs="?", help="spec/NAME.toml")
     h.add_argument("--out", help="the JSON file to write (default build/NAME/hand.json)")
     h.add_argument("--doc-example", action="store_true",
@@ -99,8 +99,8 @@ def main(argv=None) -> int:
     lay.add_argument("--out", required=True, help="folder for CELL.tcl, CELL.mag and CELL.gds")
     lay.add_argument("--script-only", action="store_true", help="write the Tcl script only")
     lay.set_defaults(func=_layout)
-    sz = sub.add_parser("size", help="size the cell from hand.json and the tables (architecture "
-                        "section 5): writes design/NAME.sized.toml and the cell netlist")
+    sz = sub.add_parser("size", help="size the cell from hand.json and the tables at every locked "
+                        "corner: writes design/NAME.sized.toml and the cell netlist")
     sz.add_argument("spec", help="spec/NAME.toml")
     sz.add_argument("--vdd", type=float, default=None,
                     help="the supply the needs are taken at, V (default: the spec's first, the sagging one)")
@@ -119,7 +119,7 @@ def main(argv=None) -> int:
     sg.add_argument("--out", required=True, help="the mismatch file to write")
     sg.add_argument("--limits", default=str(LIMITS), help="the locked limits file: its corners")
     sg.set_defaults(func=_sigma)
-    lu = sub.add_parser("lut", help="build the lookup tables (architecture section 4): one "
+    lu = sub.add_parser("lut", help="build the lookup tables: one "
                         "ngspice run per device, corner and temperature",
                         description="Builds OUT/DEVICE/CORNER_T.npz for each device, corner and "
                         "temperature (format: src/riosize/lut.py). A table whose header matches "

@@ -11,7 +11,7 @@ import numpy as np
 
 from .errors import InputError
 
-# Our own lookup tables: the reader (architecture, section 4; issue 4).
+# Our own lookup tables: the reader.
 #
 # The shared table format (builder: src/riosize/lutbuild.py; reader: this module). This text is
 # the agreement between the two; the reader's code follows below it.
@@ -57,7 +57,7 @@ from .errors import InputError
 # positive at every point of its stencil (all but vth, in practice) is interpolated as its
 # logarithm, so that a power of L (ID/W as 1/L, Cgg/W as L) and ID's exponential rise near
 # threshold come out exact between grid points, where plain linear interpolation read ID 14 to
-# 25% high at 0.1 V off the VSB grid near threshold (builder's check of issue 4, tt). A point
+# 25% high at 0.1 V off the VSB grid near threshold (the builder's check at tt). A point
 # within 1e-9 of a grid value is that grid value, and a stencil holds only the points of non-zero
 # weight; a NaN or infinite value there is an error that names the point. Outside the grid by more
 # than 1e-9 on any axis is an error naming the axis, the value and the grid's range. The inverse

@@ -16,14 +16,14 @@ import numpy as np
 from . import corners, ngspice
 from .errors import InputError
 
-# Builds the lookup tables: `riosize lut` (architecture section 4, DR-10, issue 4).
+# Builds the lookup tables: `riosize lut`.
 #
 # One table per (device, corner, temperature), one ngspice process each, one thread each, one run
 # folder each (OUT/run/DEVICE_CORNER_T), up to JOBS at once. The format is the one written in
 # src/riosize/lut.py (the reader); this module writes it.
 #
 # The deck (a lab notebook page, written into the run folder as lut.sp):
-# - the corner header of riosize.corners (as signoff builds its corners, DR-3) and .temp;
+# - the corner header of riosize.corners (as signoff builds its corners) and .temp;
 # - one device per (L, VSB), 10 x 4 = 40 instances of one finger each (W = the layout's finger
 #   width, nf = 1), all gates on one source VG, all drains on one source VD, sources at ground,
 #   each VSB group's body on its own source. The sources hold every device, so the instances do
