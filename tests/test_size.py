@@ -376,6 +376,7 @@ def test_mismatch_missing_file(work, capsys):
     (lambda t: t.replace("sf_cold = ", "sf_warm = ", 1), "gain_db.sf_cold"),
     (lambda t: re.sub(r"(\[pm_deg\]\n(?:.*\n)*?tt = )\S+", r"\1-0.5", t), "pm_deg.tt"),
     (lambda t: t.replace("[gbw_hz]", "[gbw]"), "gbw_hz"),
+    (lambda t: t.replace("samples = 30", "samples = 0"), "key samples"),
     (lambda t: t + "[gain_db\n", "garbled TOML")])
 def test_mismatch_bad_file(work, capsys, edit, key):
     path = work / "mismatch.toml"

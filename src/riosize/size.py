@@ -128,7 +128,10 @@ def sigma(path: Path, corners) -> dict:
         for c in corners:
             _positive(path, f"{key}.{c}", table.get(c), zero_ok=True)
         out[key] = {c: float(table[c]) for c in corners}
-    out["samples"] = doc.get("samples")
+    samples = doc.get("samples")
+    if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
+        raise InputError(f"{path}: key samples: expected a whole number of mismatch samples above 1, got {samples!r}")
+    out["samples"] = samples
     out["devices_sha256"] = doc.get("devices_sha256")
     out["path"] = str(path)
     return out
@@ -353,7 +356,7 @@ def _mirror(m3, w3, st1, corners) -> dict:
 
 
 def _loop(p: dict) -> dict:
-    f = smallsignal.figures({k: v for k, v in p.items() if k != "c_x1_devices"})
+    f = smallsignal.figures(p)
     return {"gain_db": f["dc_gain_db"], "ugf_hz": f["ugf_hz"], "pm_deg": f["pm_deg"]}
 
 
@@ -478,7 +481,6 @@ def size(spec: dict, hand: dict, tables: dict, vdd: float, rc: dict, mismatch: d
                         f"{c} with the pair at L = {l1:g} um and gm/ID = {g1:g}, below the {1e3 * TAIL_MARGIN_V:.0f} mV "
                         f"margin (VCM - VGS1 {op[c]['vcm_less_vgs1_v']:.3f} V, VDSsat5 {op[c]['vdsat5_v']:.3f} V)")
     l1, g1, pair, f1, f5, op1, head = chosen
-    w1 = f1 * pair.w
     r["pair_gm_id"] = g1
     r["tail_headroom_v"] = head
 
@@ -526,7 +528,6 @@ def size(spec: dict, hand: dict, tables: dict, vdd: float, rc: dict, mismatch: d
                         f"at {c}, below the {1e3 * PAIR_MARGIN_V:.0f} mV margin (X1 {op2[c]['x1_v']:.3f} V, "
                         f"VTAIL {op1[c]['vtail_v']:.3f} V)")
     l6, m6, f6, f7, op2, sat, c_gate = chosen
-    w6 = f6 * m6.w
     r.update(pair_saturation_v=sat, m6_gate_f=c_gate)
 
     # the mirror: VSG3 = VSG6 at tt (a balanced first stage), as long as its pole allows
@@ -546,7 +547,6 @@ def size(spec: dict, hand: dict, tables: dict, vdd: float, rc: dict, mismatch: d
         raise NeedError(f"mirror pole: {v:.2f} times gm1/(2 pi Cc) at {c} with the mirror at L = {l3:g} um, "
                         f"below {MIRROR_OVER_GBW:g}")
     l3, m3, f3, opm, ratio = chosen
-    w3 = f3 * m3.w
     r["mirror_pole_over_gbw"] = ratio
 
     # Rz by hand.json's rule at the sized gm6 at tt, drawn at the nominal res level
@@ -621,7 +621,8 @@ def size(spec: dict, hand: dict, tables: dict, vdd: float, rc: dict, mismatch: d
     faults = {}
     for name in FAULTS:
         if name == "m7_third":
-            fd = dict(devices, M7=(bias.w, bias.l, f7 // 3))
+            # the fault's patch rounds a third of the fingers (tests/faults/make_design_faults.py)
+            fd = dict(devices, M7=(bias.w, bias.l, max(1, round(f7 / 3))))
             fa = analyse(fd, (rz_l, segments), side, dict(ctx, corners={x: corners[x] for x in base}))
             pm = {x: fa["op"][x]["pm_deg"] for x in base}
         else:
