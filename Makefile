@@ -1,12 +1,10 @@
-# riosize: the flow for the default spec (architecture, section 1). `make` builds what is built
-# so far end to end; `make test` installs, builds from source, runs the tests and signs off.
 NAME    ?= buffer_2stage
 CELL    ?= opamp_2stage
 DESIGN  := design/$(NAME).sized.toml
 BUILD   := build/$(NAME)
 PYTHON  ?= python3
-# The copy's own source first: signoff plants faults in a copy of the project, and an editable
-# install would otherwise run the original tree's code.
+# Signoff plants faults in a copy of the project, so the copy's own source must come first.
+# An editable install would otherwise run the original tree's code.
 RIOSIZE := PYTHONPATH=src $(PYTHON) -m riosize.cli
 
 .PHONY: all install cells benches layout lut size sigma signoff test pytest lock clean
@@ -16,7 +14,7 @@ all: install cells benches layout lut signoff
 install:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 
-# Always rendered (it takes well under a second), so a fault's patched design always reaches it.
+# Always rendered, so a fault's patched design always reaches the netlist
 cells:
 	$(RIOSIZE) cells $(DESIGN) --out $(BUILD)/cells/$(CELL).spice
 
@@ -26,40 +24,41 @@ benches:
 layout:
 	$(RIOSIZE) layout $(DESIGN) --out $(BUILD)/layout
 
-# The sizing, from the hand flow and the tables: rewrites the committed design file (CI never
-# runs it; a test holds a fresh run equal to the committed file).
+# Rewrites the committed design file. CI never runs it, and a test holds a fresh run equal to it.
 size: lut
 	$(RIOSIZE) hand spec/$(NAME).toml
 	$(RIOSIZE) size spec/$(NAME).toml --vdd 1.5
 
-# The 30 lookup tables (architecture section 4): 2 devices x 5 corners x 3 temperatures, one
-# ngspice run each on every core; a table whose header matches is kept (doc/performance.md, part 6).
+# 2 devices x 5 corners x 3 temperatures, one ngspice run each. A table whose header matches is kept.
 lut:
+	@echo "make: the 30 lookup tables next (build/lut; under a minute on two cores, seconds when up to date)"
 	$(RIOSIZE) lut --devices nfet_01v8,pfet_01v8 --out build/lut
 
-# The mismatch sigmas of gain, GBW and PM at each corner that `make size` holds its margins by:
-# 30 samples of the loop bench on the committed design's schematic. Rerun after a re-sizing and
-# size again until the design file no longer changes (CI never runs it).
+# Mismatch sigmas for `make size`, from 30 samples of the loop bench on the schematic. After a
+# re-sizing, run sigma and size again until the design file no longer changes. CI never runs it.
 sigma: cells benches
 	mkdir -p $(BUILD)/sigma
 	signoff sim signoff/$(NAME).toml loop --schematic > $(BUILD)/sigma/loop.log
 	$(RIOSIZE) sigma $(BUILD)/sigma/loop.log --design $(DESIGN) --out design/$(NAME).mismatch.toml
 
+SIGNOFF_RUN = @echo "make: signoff run signoff/$(NAME).toml next (about 5 minutes on two cores, 3 on eight; silent for minutes)"; \
+	signoff run signoff/$(NAME).toml; status=$$?; \
+	echo "make: figures in build/signoff/$(NAME)/spec/table.md and build/signoff/$(NAME)/report.json"; \
+	exit $$status
+
 signoff: cells benches layout
-	signoff run signoff/$(NAME).toml
+	$(SIGNOFF_RUN)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The README's test command: set-up, every netlist, layout and lookup table from source, tests,
-# sign-off.
 test: install
 	$(MAKE) cells benches layout
 	$(MAKE) lut
 	$(MAKE) pytest
-	signoff run signoff/$(NAME).toml
+	$(SIGNOFF_RUN)
 
-# Copies the locked specification into the project; never run in CI.
+# Never run in CI
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 

@@ -1,17 +1,11 @@
 #!/usr/bin/env bash
-# Benchmark of the lookup tables (DR-10; doc/performance.md, part 7). Not a test: it prints one
-# figure a line. Builds the 30 tables from nothing on all cores (--jobs 8) and on two
-# (taskset -c 0,1, --jobs 2), each under /usr/bin/time -v, with the sum of the resident memory of
-# the whole process tree sampled every 0.2 s (the peak of all ngspice runs at once; time -v gives
-# the largest single process only); their size on disk; and the floor: the bare ngspice run of
-# one table's deck without its save and write lines, against the same deck whole and against
-# `riosize lut` for that one table. Refuses to run while `signoff run` runs.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 OUT=${OUT:-build/bench-lut}
 RIOSIZE="env PYTHONPATH=src python3 -m riosize.cli"
 DEVICES=nfet_01v8,pfet_01v8
 
+# The figures of "Performance and sign-off figures of riosize", section 6, one a line
 if pgrep -f "signoff run" >/dev/null; then
   echo "bench-lut: signoff run is running; run this when it has ended" >&2
   exit 1
@@ -27,7 +21,8 @@ else
 fi
 echo "ngspice = $(ngspice -v | grep -m1 ngspice | tr -d '*' | xargs)"
 
-# peak of the summed RSS of PID and its descendants, sampled every 0.2 s, in MB
+# The summed RSS of PID and its descendants is sampled every 0.2 s, because time -v gives the
+# largest single process only and the peak of all ngspice runs at once is wanted. Result in MB.
 sample_tree() {
   local pid=$1 peak=0 now
   while kill -0 "$pid" 2>/dev/null; do
@@ -41,7 +36,7 @@ sample_tree() {
   echo $((peak / 1024))
 }
 
-timed() {  # NAME CMD...: wall s, CPU s, largest process MB, tree peak MB
+timed() {  # NAME CMD..., giving wall s, CPU s, largest process MB and tree peak MB
   local name=$1; shift
   /usr/bin/time -v -o "$OUT/$name.time" "$@" > "$OUT/$name.out" 2>&1 &
   local pid=$!
@@ -61,14 +56,17 @@ timed() {  # NAME CMD...: wall s, CPU s, largest process MB, tree peak MB
 
 rm -rf "$OUT"; mkdir -p "$OUT"
 
-# 1. all 30 tables on all cores, then on two
+# ALL 30 TABLES
+# from nothing on all cores, then on two
 timed all8 $RIOSIZE lut --devices $DEVICES --jobs 8 --out "$OUT/all8"
 timed two2 taskset -c 0,1 $RIOSIZE lut --devices $DEVICES --jobs 2 --out "$OUT/two2"
 echo "tables = $(find "$OUT/all8" -name '*.npz' -not -path '*/run/*' | wc -l)"
 echo "tables_size_mb = $(du -sb "$OUT/all8/nfet_01v8" "$OUT/all8/pfet_01v8" | awk '{ s += $1 } END { printf "%.1f", s / 1e6 }')"
 echo "run_folders_size_mb = $(du -sb "$OUT/all8/run" | awk '{ printf "%.1f", $1 / 1e6 }')"
 
-# 2. the floor: one table (nfet_01v8, tt, 27 C), one core
+# FLOOR
+# One table (nfet_01v8, tt, 27 C) on one core, through riosize lut and as the bare ngspice run of
+# its deck without the save and write lines, against the same deck whole.
 timed one $RIOSIZE lut --devices nfet_01v8 --corners tt --temps 27 --jobs 1 --out "$OUT/one"
 mkdir -p "$OUT/floor/bare" "$OUT/floor/whole"
 PYTHONPATH=src python3 - "$OUT/floor" <<'PY'

@@ -1,14 +1,8 @@
+import argparse
 import concurrent.futures as cf
-import re
 import sys
 import tempfile
 from pathlib import Path
-
-# The pair's and the tail's saturation margins at every locked corner, on a netlist of
-# opamp_2stage (the schematic, or the extracted netlist of `signoff extract`): the op point of the
-# unity-gain buffer at VCM = VDD/2, 1.5 V. One finger of M2 (gate INP, drain X1) and one of M5
-# (gate IBIAS, drain TAIL) are found by their nets. Prints a Markdown table.
-#   python3 benchmarks/margins.py NETLIST
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
@@ -55,7 +49,14 @@ op
 
 
 def main() -> int:
-    cell = Path(sys.argv[1]).resolve()
+    p = argparse.ArgumentParser(description="Prints the pair's and the tail's saturation margins at "
+                                "every locked corner as a Markdown table, from the op point of the "
+                                "unity-gain buffer at VCM = VDD/2 and 1.5 V. One finger of M2 (gate "
+                                "INP, drain X1) and one of M5 (gate IBIAS, drain TAIL) are found by "
+                                "their nets.")
+    p.add_argument("netlist", help="a netlist of opamp_2stage, the schematic or the extracted "
+                   "netlist of `signoff extract`")
+    cell = Path(p.parse_args().netlist).resolve()
     text = cell.read_text()
     m2, m5 = finger(text, "inp", "x1", "tail"), finger(text, "ibias", "tail", "vss")
     names = list(corners.table())

@@ -1,13 +1,15 @@
+import argparse
 import importlib.util
 import json
 import sys
 import tempfile
 from pathlib import Path
 
-# The sizer against a second simulation, every figure printed. Runs the decks of
-# tests/test_size_sim.py on the committed design at tt and at the corners the prediction names as
-# the worst, and prints one Markdown row per figure. The test holds the bounds; this prints the
-# figures. From the project root after `make lut`: python3 benchmarks/size_check.py
+argparse.ArgumentParser(description="Prints the sizer's predictions against a second simulation, "
+                        "one Markdown row per figure, on the committed design at tt and at the "
+                        "corners the prediction names as the worst. It runs the decks of "
+                        "tests/test_size_sim.py, which holds the bounds. Run it from the project "
+                        "root after `make lut`.").parse_args()
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))

@@ -1,8 +1,3 @@
-"""riosize.design.load on bad input, and `riosize cells` leaving good output alone on bad input.
-
-The case files in tests/cases/design/ are the design as committed at 0199e12 with one change each,
-named in each file's first line.
-"""
 import re
 import subprocess
 import sys
@@ -14,8 +9,9 @@ from riosize import design
 from riosize.errors import InputError
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).parent / "cases" / "design"
+CASES = Path(__file__).parent / "cases" / "design"    # a committed design, one change each (line 1)
 COMMITTED = ROOT / "design" / "buffer_2stage.sized.toml"
+SPEC = ROOT / "spec" / "buffer_2stage.toml"
 
 
 @pytest.mark.parametrize("case,key", [
@@ -31,10 +27,19 @@ COMMITTED = ROOT / "design" / "buffer_2stage.sized.toml"
     ("fractional_fingers", "M8.fingers"),
     ("pair_unequal", "M2"),
     ("pair_fingers", "M1.fingers"),
+    ("duplicate_key", "M4.w"),
+    ("duplicate_table", "M3"),
 ])
 def test_bad_key_names_file_and_key(case, key):
     path = CASES / f"{case}.toml"
     with pytest.raises(InputError, match=re.escape(f"{path}: key {key}:")):
+        design.load(path)
+
+
+@pytest.mark.parametrize("case,line", [("duplicate_key", 25), ("duplicate_table", 63)])
+def test_duplicate_key_names_key_and_line(case, line):
+    path = CASES / f"{case}.toml"
+    with pytest.raises(InputError, match=r": given twice \(garbled TOML: .*at line %d," % line):
         design.load(path)
 
 
@@ -58,7 +63,7 @@ def test_non_utf8_file_names_file(tmp_path):
         design.load(bad)
 
 
-def test_at_limits_loads():
+def test_design_at_the_kit_limits_loads():
     d = design.load(CASES / "at_limits.toml")
     assert (d["M6"]["w"], d["M6"]["l"], d["CC"]["units"]) == (0.42, 0.15, 40)
 
@@ -83,3 +88,16 @@ def test_cells_keeps_good_output_on_bad_design(tmp_path):
     assert f"{bad}: key M4.w" in p.stderr
     assert out.read_bytes() == good
     assert sorted(x.name for x in tmp_path.iterdir()) == [out.name]
+
+
+def test_spec_file_given_as_design_says_which_file_is_expected(tmp_path):
+    with pytest.raises(InputError, match=re.escape(f"{SPEC}: this is a spec file (it has the keys "
+                                                   "topology, gbw_hz), where a sized design file")):
+        design.load(SPEC)
+    out = tmp_path / "opamp_2stage.spice"
+    p = riosize_cells(SPEC, out)
+    assert p.returncode == 2, p.stderr
+    lines = p.stderr.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith(f"riosize cells: error: {SPEC}: this is a spec file")
+    assert lines[0].endswith("where a sized design file (design/NAME.sized.toml) is expected")
+    assert list(tmp_path.iterdir()) == []

@@ -1,12 +1,7 @@
-"""`riosize hand`: the five steps of "Two-stage op-amp and folded cascode: pole positions before
-and after compensation", section 4.2, part 2, held against the reference's worked case, hand
-calculations, and a case just past each limit.
-
-The case files in tests/cases/hand/ are spec/buffer_2stage.toml of this step with the change
-named in each file's first line.
-"""
 import json
 import math
+import random
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -14,9 +9,10 @@ from pathlib import Path
 import pytest
 
 from riosize import hand, spec
+from riosize.errors import NeedError
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).parent / "cases" / "hand"
+CASES = Path(__file__).parent / "cases" / "hand"      # the committed spec, one change each (line 1)
 SPEC_CASES = Path(__file__).parent / "cases" / "spec"
 COMMITTED = ROOT / "spec" / "buffer_2stage.toml"
 
@@ -35,7 +31,15 @@ def sig4(x):
     return float(f"{x:.4g}")
 
 
-# ---------------------------------------------------------------- the reference's worked case
+# FORMATTING
+@pytest.mark.parametrize("x,unit,text", [(1.2566e-3, "S", "1.257 mS"), (1.5e-15, "F", "1.500 fF"),
+                                         (1e-24, "F", "1.000e-24 F"), (0.0, "F", "0 F"),
+                                         (math.inf, "Hz", "infinity")])
+def test_eng_prints_prefix_or_exponent(x, unit, text):
+    assert hand.eng(x, unit) == text
+
+
+# THE REFERENCE'S WORKED CASE
 def test_doc_example_to_four_figures():
     # GBW 100 MHz, Cc 2 pF, CL 5 pF: gm1 = 2 pi 100e6 2e-12 = 1.2566e-3 S;
     # gm2 = 2 pi 5e-12 (2.5 x 100e6) = 7.8540e-3 S
@@ -63,12 +67,12 @@ def test_no_spec_is_bad_input():
     assert p.returncode == 2 and "give a spec file" in p.stderr
 
 
-def test_help():
+def test_help_lists_doc_example():
     p = riosize_hand("--help")
     assert p.returncode == 0 and "--doc-example" in p.stdout
 
 
-# ---------------------------------------------------------------- step 4: Cc >= 0.3 CL
+# STEP 4, CC >= 0.3 CL
 def test_cc_just_under_floor_fails_and_writes_nothing(tmp_path):
     out = tmp_path / "hand.json"
     p = riosize_hand(CASES / "cc_under_floor.toml", "--out", out)
@@ -90,7 +94,7 @@ def test_cc_at_floor_by_ratio_passes():
     assert flow("committed")["cc_floor_met"] is True
 
 
-# ---------------------------------------------------------------- step 2: p2 >= 2.5 GBW
+# STEP 2, P2 >= 2.5 GBW
 @pytest.mark.parametrize("case", ["p2_under_infinite", "p2_under_lhp"])
 def test_p2_just_under_rule_fails_without_on_p2(tmp_path, case):
     out = tmp_path / "hand.json"
@@ -117,7 +121,7 @@ def test_p2_under_rule_allowed_with_on_p2(tmp_path):
     assert json.loads(out.read_text())["p2_rule_met"] is False
 
 
-# ---------------------------------------------------------------- worst corners, both orders
+# WORST CORNERS IN BOTH ORDERS
 def test_needs_follow_cc_ss_larger_than_ff():
     r = flow("scale_ss_large")          # ss 1.2, ff 0.9, the rest 1.0
     cc = 1.5e-12
@@ -146,7 +150,7 @@ def test_nominal_gm1_is_printed_beside_the_need():
     assert r["gm1_s"] == pytest.approx(r["gm1_nominal_s"] * 1.123, rel=1e-12)
 
 
-# ---------------------------------------------------------------- step 3: the sense of Rz
+# STEP 3, THE SENSE OF RZ
 GM2, CC = 1e-3, 1.5e-12
 
 
@@ -200,7 +204,7 @@ def test_zero_on_p2_by_default(tmp_path):
     assert d["pm_p3_deg"] < 90.0
 
 
-def test_lhp_rule_rz():
+def test_lhp_rule_sets_rz_from_rz_gm2():
     r = flow("lhp")                     # rz_gm2 = 4
     assert r["rz_ohm"] == r["rz_lhp_ohm"] == pytest.approx(4 / r["gm2_s"], rel=1e-12)
     assert r["zero_side"] == "left"
@@ -215,7 +219,7 @@ def test_reference_wording_printed_beside_correct_sense(tmp_path):
     assert "left half plane for Rz > 1/gm2" in p.stdout
 
 
-# ---------------------------------------------------------------- step 5: predicted PM
+# STEP 5, PREDICTED PM
 def test_pm_against_hand_calculation():
     # tests/cases/hand/pm_case.toml: GBW 10 MHz, Cc 2 pF, CL 5 pF, C1 0, p2 = 2.5 GBW, all
     # cap_scale 1. gm1 = 2 pi 10e6 2e-12 = 125.66 uS, so GBW = gm1/(2 pi Cc) = 10 MHz;
@@ -254,7 +258,7 @@ def test_pm_left_zero_adds_phase():
     assert hand.phase_margin(fc, 25e6, "left", 62.5e6) == pytest.approx(77.88, abs=0.05)
 
 
-def test_faults_of_the_request():
+def test_each_fault_moves_its_figure_and_costs_pm():
     r = flow("committed")
     d, fl = r["design_point"], r["faults"]
     assert fl["cc_halved"]["cc_f"] == pytest.approx(d["cc_f"] / 2, rel=1e-12)
@@ -271,7 +275,7 @@ def test_crossing_is_unity_gain():
     assert hand.loop_mag(fc, 29.2e6, 53.5e6, "left", 107e6, 146e6) == pytest.approx(1, rel=1e-9)
 
 
-# ---------------------------------------------------------------- overshoot beside the rule
+# OVERSHOOT BESIDE THE RULE
 def test_overshoot_at_60_deg():
     # zeta = sqrt(3/8) = 0.61237 gives 60 deg; exp(-pi 0.61237 / sqrt(0.625)) = 8.77%
     assert hand.zeta_of_pm(60.0) == pytest.approx(math.sqrt(3 / 8), rel=1e-9)
@@ -286,6 +290,27 @@ def test_overshoot_either_side_of_zeta_one():
     assert hand.overshoot_pct(0.0) is None and hand.overshoot_pct(-5.0) is None
 
 
+def test_overshoot_is_zero_within_rounding_of_90_on_the_cli(tmp_path):
+    # the zero lands on p2 and the two-pole PM reads 89.99999999999999 deg
+    out = tmp_path / "hand.json"
+    p = riosize_hand(CASES / "pm_at_90.toml", "--out", out)
+    assert p.returncode == 0, p.stderr
+    d = json.loads(out.read_text())["design_point"]
+    assert d["pm_deg"] == pytest.approx(90.0, abs=1e-9)
+    assert d["overshoot_pct"] == 0.0
+
+
+@pytest.mark.parametrize("pm", [76.5, 89.9, 90 - 1e-9, 89.99999999999999, 90.0, 120.0])
+def test_overshoot_is_zero_for_overdamped_loops(pm):
+    assert hand.zeta_of_pm(pm) > 1
+    assert hand.overshoot_pct(pm) == 0.0
+
+
+def test_damping_grows_toward_90():
+    zetas = [hand.zeta_of_pm(90 - d) for d in (1.0, 1e-3, 1e-6, 1e-9, 1e-12)]
+    assert all(a < b for a, b in zip(zetas, zetas[1:])), zetas
+
+
 def test_overshoot_rule_compared_never_gated(tmp_path):
     p = riosize_hand(COMMITTED, "--out", tmp_path / "hand.json")
     assert p.returncode == 0, p.stderr
@@ -294,7 +319,7 @@ def test_overshoot_rule_compared_never_gated(tmp_path):
     assert rule["gated"] is False
 
 
-# ---------------------------------------------------------------- hand.json
+# HAND.JSON
 KEYS = ["gm1_s", "gm1_corner", "gm2_ref_s", "gm2_s", "gm2_corner", "p2_hz", "zero_rhp_hz",
         "rz_inf_ohm", "rz_lhp_ohm", "rz_on_p2_ohm", "rz_ohm", "rz_rule", "cc_f", "cc_floor_met",
         "p2_rule_met", "pm_deg", "pm_p3_deg", "overshoot_pct", "faults"]
@@ -335,5 +360,107 @@ def test_unwritable_out_is_one_error_line(tmp_path):
     (tmp_path / "hand.json").mkdir()    # a folder where the file should go
     p = riosize_hand(COMMITTED, "--out", tmp_path / "hand.json")
     assert p.returncode == 2
-    assert "cannot write hand.json" in p.stderr and len(p.stderr.strip().splitlines()) == 1
+    assert f"{tmp_path / 'hand.json'}: cannot write" in p.stderr
+    assert len(p.stderr.strip().splitlines()) == 1
     assert sorted(x.name for x in tmp_path.iterdir()) == ["hand.json"]
+
+
+def test_hand_json_carries_the_spec_hash(tmp_path):
+    out = tmp_path / "hand.json"
+    assert riosize_hand(COMMITTED, "--out", out).returncode == 0
+    digest = json.loads(out.read_text())["spec_sha256"]
+    assert re.fullmatch("[0-9a-f]{64}", digest)
+    assert digest == spec.load(COMMITTED)["sha256"]
+
+
+@pytest.mark.parametrize("old,new", [
+    ("# IDENTITY\n", "# IDENTITY\n# a comment line more\n"),
+    ("# LOOP TARGETS", "# TARGETS"),
+    ("gbw_hz = 22e6\n", "gbw_hz   =   22.0e6   # an end-of-line comment\n"),
+    ("gbw_hz = 22e6\n", "gbw_hz = 22000000\n"),
+])
+def test_spec_hash_ignores_comments_and_layout(tmp_path, old, new):
+    text = COMMITTED.read_text()
+    assert old in text
+    path = tmp_path / "same.toml"
+    path.write_text(text.replace(old, new, 1))
+    assert spec.load(path)["sha256"] == spec.load(COMMITTED)["sha256"]
+
+
+@pytest.mark.parametrize("old,new", [
+    ("gbw_hz = 22e6\n", "gbw_hz = 23e6\n"),
+    ("ss = 1.123\n", "ss = 1.124\n"),
+    ("vdd_v = [1.5, 1.8, 1.95]", "vdd_v = [1.8, 1.5, 1.95]"),
+    ('name = "buffer_2stage"', 'name = "buffer_2stage_b"'),
+])
+def test_spec_hash_follows_every_value(tmp_path, old, new):
+    text = COMMITTED.read_text()
+    assert old in text
+    path = tmp_path / "changed.toml"
+    path.write_text(text.replace(old, new, 1))
+    assert spec.load(path)["sha256"] != spec.load(COMMITTED)["sha256"]
+
+
+# RANDOM DRAW OF VALID SPECS
+def pick(rng, low, high, log=True):
+    u = rng.random()
+    if u < 0.05:
+        return low
+    if u < 0.1:
+        return high
+    if log:
+        return math.exp(rng.uniform(math.log(low), math.log(high)))
+    return rng.uniform(low, high)
+
+
+def draw_spec(rng) -> str:
+    cload = pick(rng, 1e-15, 1e-9)
+    lines = ['name = "draw"', 'topology = "two_stage_miller"', 'cell = "opamp_2stage"',
+             f"gbw_hz = {pick(rng, 1e3, 1e9)!r}", f"cload_f = {cload!r}",
+             f"cc_f = {pick(rng, 1e-15, 1e-9)!r}" if rng.random() < 0.5
+             else f"cc_over_cl = {pick(rng, 0.01, 10.0)!r}",
+             f"p2_over_gbw = {pick(rng, 0.5, 20.0, log=False)!r}"]
+
+    # c1 from 0 up to just below the load
+    u = rng.random()
+    if u < 0.1:
+        c1 = 0.0
+    elif u < 0.15:
+        c1 = cload * (1 - 1e-9)
+    else:
+        c1 = cload * (1 - 1e-9) * math.exp(rng.uniform(math.log(1e-9), 0.0))
+    lines.append(f"c1_f = {c1!r}")
+
+    rule = rng.choice(["infinite", "lhp", "on_p2"])
+    lines.append(f'rz_rule = "{rule}"')
+    if rule == "lhp":
+        lines.append(f"rz_gm2 = {max(pick(rng, 1.0, 100.0), 1.000001)!r}")
+    if rule == "on_p2" and rng.random() < 0.5:
+        lines.append(f"zero_over_p2 = {pick(rng, 0.3, 1.0, log=False)!r}")
+
+    supplies = [pick(rng, 1.0, 1.95, log=False) for _ in range(rng.randint(1, 3))]
+    lines += [f"vdd_v = [{', '.join(repr(v) for v in supplies)}]",
+              f"ibias_a = {pick(rng, 1e-7, 1e-3)!r}", "[cap_scale]"]
+    lines += [f"{c} = {pick(rng, 0.5, 2.0)!r}" for c in spec.CORNERS]
+    return "\n".join(lines) + "\n"
+
+
+def test_random_valid_specs_run_the_flow_without_a_crash(tmp_path):
+    rng = random.Random(7)
+    path = tmp_path / "draw.toml"
+    crashes = []
+    for i in range(500):
+        text = draw_spec(rng)
+        path.write_text(text)
+        try:
+            s = spec.load(path)
+            r = hand.flow(s)
+            hand.report(r, s)
+            json.loads(hand.to_json(r))
+            try:
+                hand.check(r)
+            except NeedError:
+                pass
+        except Exception as e:
+            crashes.append(f"draw {i}: {e!r}\n{text}")
+    assert crashes == [], f"{len(crashes)} of 500 crashed; the first:\n{crashes[0]}"

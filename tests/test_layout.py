@@ -1,15 +1,8 @@
-"""`riosize layout`: the GDS that Magic writes from the design file (architecture, section 7).
-
-Each build runs Magic in batch on the committed design or a patched copy (a few seconds each).
-- every cell of the GDS holds shapes: a generated device written before it was drawn comes out
-  empty, and an empty device cell would still give a GDS;
-- no generated file names the clone's own folder;
-- a missing key or a garbled design file stops the step with an error that names the key;
-- DR-11: a patched CC.w and M7.fingers reach both the cell netlist and the GDS (capm2 area,
-  the gate width under M7's gates).
-"""
+import hashlib
+import os
 import re
 import shutil
+import tempfile
 import tomllib
 from pathlib import Path
 
@@ -23,7 +16,8 @@ from riosize.render import render_cell
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "buffer_2stage.sized.toml"
-CASES = Path(__file__).parent / "cases" / "design"
+DESIGN_CASES = Path(__file__).parent / "cases" / "design"
+LAYOUT_CASES = Path(__file__).parent / "cases" / "layout"
 CELL = "opamp_2stage"
 DIFF, POLY, CAPM2 = (65, 20), (66, 20), (97, 44)
 
@@ -41,49 +35,13 @@ def region(ly, cell, layer) -> kdb.Region:
     return kdb.Region(cell.begin_shapes_rec(li))
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("layout")
-    paths = generate.build(DESIGN, out)
-    return out, paths
-
-
-def test_every_cell_of_the_gds_has_shapes(built):
-    out, paths = built
-    assert [p.name for p in paths] == [f"{CELL}.tcl", f"{CELL}.mag", f"{CELL}.gds"]
-    ly = read_gds(out / f"{CELL}.gds")
-    names = {c.name for c in ly.each_cell()}
-    # the devices: M1..M8 in rows, Rz and Cc
-    assert {f"{CELL}_RZ", f"{CELL}_CC", f"{CELL}_mirror_0", f"{CELL}_pair0_0",
-            f"{CELL}_pair1_0"} <= names
-    counts = {c.name: sum(c.shapes(li).size() for li in ly.layer_indexes())
-              for c in ly.each_cell()}
-    assert all(counts.values()), f"cells without a shape: {[n for n, k in counts.items() if not k]}"
-    top = ly.top_cells()
-    assert [c.name for c in top] == [CELL]
-    assert len(list(top[0].each_inst())) == len(names) - 1
-
-
-def test_no_generated_file_names_the_clone(built):
-    out, _ = built
-    for f in out.iterdir():
-        if f.is_file():
-            assert str(ROOT).encode() not in f.read_bytes(), f.name
-
-
-@pytest.mark.parametrize("case,key", [("missing_key", "M3.l"), ("garbled", None)])
-def test_bad_design_stops_the_layout(tmp_path, capsys, case, key):
-    path = CASES / f"{case}.toml"
-    with pytest.raises(InputError, match=re.escape(str(path)) + (f": key {re.escape(key)}:" if key
-                                                                   else ": garbled TOML")):
-        generate.build(path, tmp_path / "out")
-    assert cli.main(["layout", str(path), "--out", str(tmp_path / "cli")]) == 2
-    assert "riosize layout: error:" in capsys.readouterr().err
-    assert not (tmp_path / "cli" / f"{CELL}.gds").exists()
+def digests(folder: Path) -> dict[str, str]:
+    return {str(p.relative_to(folder)): hashlib.sha256(p.read_bytes()).hexdigest()
+            for p in sorted(folder.rglob("*")) if p.is_file()}
 
 
 def patch_design(src: Path, dst: Path, changes: dict) -> None:
-    """Copies the design file, setting KEY = value in the named tables."""
+    """Copies the design file with KEY = value set in the named tables."""
     table, lines = None, []
     for ln in src.read_text().splitlines():
         m = re.match(r"\[(\w+)\]", ln)
@@ -96,7 +54,55 @@ def patch_design(src: Path, dst: Path, changes: dict) -> None:
     dst.write_text("\n".join(lines) + "\n")
 
 
-def test_dr11_patched_values_reach_netlist_and_gds(tmp_path):
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("layout")
+    paths = generate.build(DESIGN, out)
+    return out, paths
+
+
+@pytest.fixture
+def failing_magic(tmp_path, monkeypatch):
+    """A magic first on PATH that writes a partial top cell and GDS, then exits 1."""
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake = bin_dir / "magic"
+    fake.write_text("#!/bin/sh\necho partial > ../opamp_2stage.mag\n"
+                    "echo partial > ../opamp_2stage.gds\nexit 1\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
+    logs = tmp_path / "logs"
+    logs.mkdir()
+    monkeypatch.setattr(tempfile, "tempdir", str(logs))
+    return fake
+
+
+# GDS CONTENTS
+def test_every_cell_of_the_gds_has_shapes(built):
+    # A generated device written before it was drawn comes out empty, and an empty device cell
+    # still gives a GDS.
+    out, paths = built
+    assert [p.name for p in paths] == [f"{CELL}.tcl", f"{CELL}.mag", f"{CELL}.gds"]
+    ly = read_gds(out / f"{CELL}.gds")
+    names = {c.name for c in ly.each_cell()}
+    assert {f"{CELL}_RZ", f"{CELL}_CC", f"{CELL}_mirror_0", f"{CELL}_pair0_0",
+            f"{CELL}_pair1_0"} <= names
+    counts = {c.name: sum(c.shapes(li).size() for li in ly.layer_indexes())
+              for c in ly.each_cell()}
+    assert all(counts.values()), f"cells without a shape: {[n for n, k in counts.items() if not k]}"
+    top = ly.top_cells()
+    assert [c.name for c in top] == [CELL]
+    assert len(list(top[0].each_inst())) == len(names) - 1
+
+
+def test_no_generated_file_names_the_clone(built):
+    out, _ = built
+    for f in out.rglob("*"):
+        if f.is_file():
+            assert str(ROOT).encode() not in f.read_bytes(), f.name
+
+
+def test_patched_cc_and_m7_reach_netlist_and_gds(tmp_path):
     d = tomllib.loads(DESIGN.read_text())
     cc_w = round(d["CC"]["w"] / 2 / 0.01) * 0.01           # half the area, on the grid
     m7 = max(1, d["M7"]["fingers"] // 3)
@@ -116,9 +122,115 @@ def test_dr11_patched_values_reach_netlist_and_gds(tmp_path):
     mim = region(ly, top, CAPM2).area() * ly.dbu ** 2
     want = cc_w * d["CC"]["l"] * d["CC"]["units"]
     assert mim == pytest.approx(want, rel=0.005)
-    # M7's rows are the cells opamp_2stage_M7_r*: gate = poly over diffusion, width = area / l
+
+    # gate width of M7's rows: poly over diffusion, area over l
     gate = 0.0
     for c in ly.each_cell():
         if c.name.startswith(f"{CELL}_M7_"):
             gate += (region(ly, c, DIFF) & region(ly, c, POLY)).area() * ly.dbu ** 2
     assert gate / d["M7"]["l"] == pytest.approx(m7 * d["M7"]["w"], rel=0.005)
+
+
+# BAD DESIGNS AND LIMITS OF THE DRAWING
+@pytest.mark.parametrize("case,what", [("missing_key", "key M3.l:"), ("garbled", "garbled TOML"),
+                                       ("no_such_file", "cannot read the design file")])
+def test_bad_design_stops_the_layout_and_leaves_no_folder(tmp_path, capsys, case, what):
+    path = DESIGN_CASES / f"{case}.toml"
+    with pytest.raises(InputError, match=re.escape(f"{path}: {what}")):
+        generate.build(path, tmp_path / "out")
+    assert cli.main(["layout", str(path), "--out", str(tmp_path / "cli")]) == 2
+    assert "riosize layout: error:" in capsys.readouterr().err
+    assert sorted(p.name for p in tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("case,key", [("mos_l_below", "M6.l"), ("mos_off_grid", "M5.w"),
+                                      ("rz_l_below", "RZ.l")])
+def test_design_past_a_drawing_limit_is_refused(tmp_path, case, key):
+    path = LAYOUT_CASES / f"{case}.toml"
+    with pytest.raises(InputError, match=re.escape(f"{path}: key {key}:")):
+        generate.build(path, tmp_path / "out", run_magic=False)
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("case", ["mos_l_least", "rz_l_least"])
+def test_design_at_a_drawing_limit_is_drawn(tmp_path, case):
+    paths = generate.build(LAYOUT_CASES / f"{case}.toml", tmp_path / "out")
+    assert all(p.stat().st_size for p in paths)
+
+
+# OUTPUT FOLDER
+def test_good_run_keeps_other_files_and_drops_stale_device_cells(built, tmp_path):
+    out = tmp_path / "out"
+    shutil.copytree(built[0], out)
+    (out / "notes.txt").write_text("kept\n")
+    m7 = max(1, tomllib.loads(DESIGN.read_text())["M7"]["fingers"] // 3)
+    patched = tmp_path / "patched.sized.toml"
+    patch_design(DESIGN, patched, {("M7", "fingers"): m7})
+    before = {p.name for p in out.glob(f"{CELL}_M7_*.mag")}
+
+    generate.build(patched, out)
+    assert (out / "notes.txt").read_text() == "kept\n"
+    after = {p.name for p in out.glob(f"{CELL}_M7_*.mag")}
+    assert after < before
+    uses = set(re.findall(r"^use (\S+)", (out / f"{CELL}.mag").read_text(), flags=re.M))
+    assert {p.stem for p in out.glob(f"{CELL}_*.mag")} == uses
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["out", "patched.sized.toml"]
+
+
+def test_failed_magic_run_keeps_the_previous_layout(built, tmp_path, failing_magic, capsys):
+    out = tmp_path / "out"
+    shutil.copytree(built[0], out)
+    (out / "notes.txt").write_text("kept\n")
+    before = digests(out)
+    assert cli.main(["layout", str(DESIGN), "--out", str(out)]) == 1
+    err = capsys.readouterr().err
+    assert "magic failed (exit status 1)" in err
+    assert digests(out) == before
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["bin", "logs", "out"]
+    kept = list((tmp_path / "logs").glob("riosize-layout-*.log"))
+    assert len(kept) == 1 and f"log in {kept[0]}" in err
+
+
+@pytest.mark.parametrize("out", ["new", "new/deeper/out"])
+def test_failed_magic_run_into_a_new_folder_leaves_nothing(tmp_path, failing_magic, out):
+    with pytest.raises(RuntimeError, match="magic failed"):
+        generate.build(DESIGN, tmp_path / out)
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["bin", "logs"]
+
+
+def _unwritable(tmp_path: Path) -> Path:
+    """A folder this process cannot write in: chmod stops a user but not root, so root gets a
+    folder in sysfs, which refuses new entries to everyone."""
+    folder = tmp_path / "locked"
+    folder.mkdir()
+    folder.chmod(0o555)
+    try:
+        (folder / "probe").mkdir()
+    except PermissionError:
+        return folder / "out"
+    (folder / "probe").rmdir()
+    folder = Path("/sys")
+    with pytest.raises(OSError):
+        (folder / "riosize_probe").mkdir()
+    return folder / "riosize_layout_out"
+
+
+@pytest.mark.parametrize("kind", ["file", "under_file", "unwritable", "design", "script_file"])
+def test_bad_out_path_is_one_line_and_exit_2(tmp_path, capsys, kind):
+    (tmp_path / "notes.txt").write_text("kept\n")
+    design = tmp_path / "design.sized.toml"
+    shutil.copy(DESIGN, design)
+    out = {"file": tmp_path / "notes.txt",
+           "under_file": tmp_path / "notes.txt" / "out",
+           "unwritable": _unwritable(tmp_path) if kind == "unwritable" else None,
+           "design": design,
+           "script_file": tmp_path / "notes.txt"}[kind]
+    args = ["layout", str(design), "--out", str(out)] + (["--script-only"]
+                                                         if kind == "script_file" else [])
+    before = digests(tmp_path)
+    assert cli.main(args) == 2
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1 and "Traceback" not in err, err
+    assert err.startswith(f"riosize layout: error: --out {out}: "), err
+    assert digests(tmp_path) == before
+    assert not list(tmp_path.rglob("*.tmp")) and not list(tmp_path.rglob(".*"))

@@ -1,11 +1,3 @@
-"""riosize.lut, the reader, on small synthetic tables in the shared format (written here to tmp_path).
-
-Each positive quantity is a closed form A L^p exp(a vsb + b vgs + c vds), and vth is linear in
-vsb, vgs, vds and ln L, so the reader's interpolation (multilinear in vsb, vgs, vds and linear in
-ln L, over logarithms where every stencil value is positive) gives its value exactly, up to the
-float32 rounding of the stored arrays. Every bad table must fail with one InputError line that
-names the file.
-"""
 import json
 import re
 
@@ -22,9 +14,12 @@ VDS = [0.0, 0.5, 1.0, 1.95]
 GRID = {"l_um": L, "vsb": VSB, "vgs": VGS, "vds": VDS}
 
 
-# Closed forms, f(L, VSB, VGS, VDS). Both signs of slope on each axis:
-# vgs: id_w rises, gm_id falls; vds: id_w rises, cgd_w falls; vsb: vth rises, gm_id falls;
-# L: cgg_w rises, id_w falls.
+# CLOSED FORMS
+# Each positive quantity is A L^p exp(a vsb + b vgs + c vds), and vth is linear in vsb, vgs, vds
+# and ln L, so the reader's interpolation gives each exactly, up to the float32 rounding of the
+# stored arrays. Each axis has both signs of slope. With VGS id_w rises and gm_id falls, with VDS
+# id_w rises and cgd_w falls, with VSB vth rises and gm_id falls, and with L cgg_w rises and
+# id_w falls.
 def id_w(l, vsb, vgs, vds):
     return 1e-6 / l * np.exp(1.5 * vgs + 0.2 * vds - 0.5 * vsb)
 
@@ -105,7 +100,7 @@ def fails(path, *words, **kw):
     return msg
 
 
-# --- lookups ---------------------------------------------------------------------------------
+# LOOKUPS
 
 @pytest.mark.parametrize("name", list(FUNCS))
 def test_grid_point_returns_stored_value(table, name):
@@ -123,7 +118,7 @@ def test_off_grid_point_is_exact(table, name, l_um):
 
 
 def test_l_between_grid_lengths_is_linear_in_log_l(table):
-    # id_w falls with L (as 1/L), cgg_w rises with L (as L): both orders of unequal neighbours in L.
+    # id_w falls as 1/L and cgg_w rises as L, so unequal neighbours in L come in both orders
     for l_um in (0.2, 0.75, 3.0):
         assert table.lookup("id_w", l_um, 0.5, 1.0, 0.0) == pytest.approx(id_w(l_um, 0, 0.5, 1.0), rel=1e-5)
         assert table.lookup("cgg_w", l_um, 0.5, 1.0, 0.0) == pytest.approx(
@@ -136,7 +131,7 @@ def test_l_between_grid_lengths_is_linear_in_log_l(table):
 
 
 def test_exponential_between_vgs_points_is_exact(table):
-    # ID's exponential rise: plain linear interpolation would read it high between grid points.
+    # plain linear interpolation would read ID's exponential rise high between grid points
     vgs = 0.0125  # halfway between 0 and 0.025
     got = table.lookup("id_w", 1.0, vgs, 0.5, 0.0)
     assert got == pytest.approx(id_w(1.0, 0, vgs, 0.5), rel=1e-6)
@@ -192,7 +187,7 @@ def test_nan_point_is_outside(table):
         table.lookup("id_w", 1.0, float("nan"), 0.5, 0.0)
 
 
-# --- NaN (not simulated) in the stencil --------------------------------------------------------
+# NAN IN THE STENCIL
 
 def _with_nan(tmp_path, index, value=np.nan):
     def change(a):
@@ -215,7 +210,7 @@ def test_nan_in_stencil_fails_naming_the_point(tmp_path, value):
         assert t.lookup("gm_id", 0.7, vgs, 0.8, 0.1) == pytest.approx(gm_id(0.7, 0.1, vgs, 0.8), rel=1e-5)
     with pytest.raises(InputError, match="vgs=0.25 vds=1"):  # from above it as well as from below
         t.lookup("gm_id", 0.7, 0.26, 0.8, 0.1)
-    # the inverse lookups read the whole VGS line: NaN there fails
+    # the inverse lookups read the whole VGS line, so NaN there fails
     with pytest.raises(InputError, match="no value"):
         t.vgs_for_gm_id(20, 0.5, 1.0, 0.2)
 
@@ -224,16 +219,16 @@ def test_nan_in_stencil_fails_naming_the_point(tmp_path, value):
 def test_refused_length_both_sides(tmp_path, nan_l, good_l):
     t = _with_nan(tmp_path, (nan_l,))
     lg, ln = L[good_l], L[nan_l]
-    for x in (lg, lg + 5e-10, lg - 5e-10):  # on the good grid length (within 1e-9): passes
+    for x in (lg, lg + 5e-10, lg - 5e-10):  # on the good grid length within 1e-9
         assert t.lookup("id_w", x, 0.5, 0.5, 0.0) == pytest.approx(id_w(lg, 0, 0.5, 0.5), rel=1e-5)
-    step = 1e-6 if ln > lg else -1e-6  # a step towards the refused length: its stencil holds it
+    step = 1e-6 if ln > lg else -1e-6  # towards the refused length, now in the stencil
     with pytest.raises(InputError, match=f"l_um={ln:g} vsb=0 vgs=0.5 vds=0.5"):
         t.lookup("id_w", lg + step, 0.5, 0.5, 0.0)
     with pytest.raises(InputError, match="not simulated or not defined"):
         t.lookup("id_w", ln, 0.5, 0.5, 0.0)
 
 
-# --- inverse lookups ---------------------------------------------------------------------------
+# INVERSE LOOKUPS
 
 def _vgs_of_gm_id(target, l_um, vds, vsb):
     return (np.log(30 * l_um ** 0.1) + 0.05 * vds - 0.2 * vsb - np.log(target)) / 0.6
@@ -267,7 +262,7 @@ def test_vgs_for_id_w(table):
 
 @pytest.mark.parametrize("name,f,falling", [
     ("gm_id", lambda v: 30 - 10 * v, True),
-    ("id_w", lambda v: 1e-12 * (1 + v), False),  # subthreshold-small values: a relative limit
+    ("id_w", lambda v: 1e-12 * (1 + v), False),  # subthreshold-small, so a relative limit
 ])
 def test_inverse_just_inside_and_just_past_each_end(tmp_path, name, f, falling):
     t = _line_table(tmp_path, name, f)
@@ -291,9 +286,9 @@ def test_at_gm_id(table):
         assert got[name] == pytest.approx(f(l_um, vsb, vgs, vds), rel=1e-4), name
 
 
-# Which crossing the inverse takes: gm/ID its crossing of highest VGS, ID/W of lowest VGS; peaks
-# at the start, in the middle, at the end, plateaus, and lines that turn (the kit's pfet gm/ID
-# rises a little just below threshold).
+# The inverse takes gm/ID at its crossing of highest VGS and ID/W at its crossing of lowest VGS.
+# The lines below have peaks at the start, in the middle and at the end, plateaus, and turns (the
+# kit's pfet gm/ID rises a little just below threshold).
 def _line_table(tmp_path, name, f):
     return lut.load(write(tmp_path / f"{name}.npz", funcs={name: lambda l, vsb, vgs, vds: f(vgs) + 0 * l}))
 
@@ -355,7 +350,8 @@ def test_id_w_plateau_at_the_top(tmp_path):
     assert t.vgs_for_id_w(0.25e-6, 1.0, 0.5, 0.0) == pytest.approx(0.25, abs=1e-5)
 
 
-# --- bad files ---------------------------------------------------------------------------------
+# BAD FILES
+# Every bad table must fail with one InputError line that names the file.
 
 def test_missing_file(tmp_path):
     fails(tmp_path / "nope.npz", "no such table")
@@ -378,7 +374,7 @@ def test_garbled_inside_an_array(tmp_path):
     p = write(tmp_path / "t.npz")
     data = bytearray(p.read_bytes())
     mid = len(data) // 2
-    data[mid:mid + 64] = bytes(64)  # zeros over array bytes: the zip CRC no longer matches
+    data[mid:mid + 64] = bytes(64)  # zeros over array bytes break the zip CRC
     p.write_bytes(bytes(data))
     fails(p, "not a readable .npz")
 
@@ -436,7 +432,7 @@ def test_header_grid_differs_from_arrays(tmp_path):
     fails(write(tmp_path / "t.npz", hdr=header(grid=g)), "key header.grid.vds")
 
 
-# --- header against the request ---------------------------------------------------------------
+# HEADER AGAINST THE REQUEST
 
 MISMATCH = [("device", "pfet_01v8"), ("corner", "ss"), ("temp_c", -40), ("model_hash", "b" * 64),
             ("process", "ff"), ("res", "high"), ("cap", "low"), ("ngspice_version", "another"),
@@ -456,7 +452,7 @@ def test_header_match_passes(tmp_path):
     p = write(tmp_path / "t.npz", hdr=header(temp_c=27.0))
     want = {k: header()[k] for k in ("device", "corner", "process", "res", "cap", "model_hash",
                                      "ngspice_version", "finger_w_um")}
-    # temp_c 27 equals 27.0; the decimal grid equals the float32 one; arrays are taken as lists
+    # temp_c 27 equals 27.0, the decimal grid the float32 one, and arrays are taken as lists
     want.update(temp_c=27, grid={k: np.array(v) for k, v in GRID.items()})
     t = lut.load(p, expect=want)
     assert t.header["device"] == "nfet_01v8"
@@ -466,7 +462,7 @@ def test_expect_key_not_in_header(tmp_path):
     fails(write(tmp_path / "t.npz"), "key header.vdd: missing", expect={"vdd": 1.5})
 
 
-# --- paths ----------------------------------------------------------------------------------------
+# PATHS
 
 @pytest.mark.parametrize("temp,name", [(-40, "tt_m40.npz"), (27, "tt_27.npz"), (125, "tt_125.npz"),
                                        (27.0, "tt_27.npz")])

@@ -1,20 +1,3 @@
-"""The tables' noise lines against a second simulation (issue 4; the rule that every kind of
-reported figure is compared once).
-
-The builder reads each device's own drain-noise contributions (ngspice's 'id', the channel's
-thermal part, and '1overf', its flicker part) out of one .noise of 40 devices on shared sources,
-squares them and divides by the width. Here one finger alone, on the same corner header and at a
-grid point of the noise line (L = 1 um, VGS 0.8 V, VDS 0.75 V, VSB 0), has its drain current
-turned into a voltage (1 V/A) and its total output noise read at 1 GHz, where the thermal part
-rules, and at 1 Hz, where the flicker part does: thermal = S(1 GHz) and flicker(1 Hz) =
-S(1 Hz) - thermal. Why 1 GHz (ngspice's per-device contributions of the same finger, 2026-12-25):
-the kit's flicker noise falls more slowly than 1/f (the nfet's was 6.6e-25 A^2/Hz at 100 MHz
-against 3.5e-18 at 1 Hz, about f^-0.84), so at 100 MHz it is still 9% of the thermal part and at
-1 GHz about 1%; the resistances of source, drain and body add under 0.1% there; at 100 GHz the
-body network's noise, coupled through the junctions, outgrows the channel's (the pfet read 12
-times its thermal part). Both must meet the table within 5%: a lost width, a square or a swapped
-part is a factor of 4 or more.
-"""
 import math
 from pathlib import Path
 
@@ -23,6 +6,23 @@ import pytest
 from riosize import corners, lut, lutbuild, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
+# The builder reads each device's own drain-noise contributions ('id' for the channel's thermal
+# part and '1overf' for its flicker part) out of one .noise of 40 devices on shared sources,
+# squares them and divides by the width. Here one finger alone, on the same corner header and at
+# a grid point of the noise line (L = 1 um, VGS 0.8 V, VDS 0.75 V, VSB 0), has its drain current
+# turned into a voltage (1 V/A). Its total output noise is read at 1 GHz, where the thermal part
+# rules, and at 1 Hz, where the flicker part does, so thermal = S(1 GHz) and flicker(1 Hz) =
+# S(1 Hz) - thermal.
+#
+# The thermal part is read at 1 GHz because the kit's flicker noise falls more slowly than 1/f
+# (ngspice's per-device contributions of the same finger, 2026-12-25). The nfet's was 6.6e-25
+# A^2/Hz at 100 MHz against 3.5e-18 at 1 Hz, about f^-0.84, so at 100 MHz it is still 9% of the
+# thermal part and at 1 GHz about 1%. The resistances of source, drain and body add under 0.1%
+# there. At 100 GHz the body network's noise, coupled through the junctions, outgrows the
+# channel's (the pfet read 12 times its thermal part).
+#
+# Both parts must meet the table within 5%, because a lost width, a square or a swapped part is a
+# factor of 4 or more.
 POINT = {"nfet_01v8": (1.0, 0.8), "pfet_01v8": (1.0, 1.2)}   # L um, VGS (VSG) on the grid
 BOUND = 0.05
 

@@ -1,25 +1,3 @@
-"""The tables against a second simulation (issue 4, item 4).
-
-At one off-grid point of each device, at tt and ss (27 C), the reader's lookups (riosize.lut)
-of tables built here by the builder (riosize.lutbuild, into a tmp folder) are held to a direct
-ngspice run of the same device (one finger of the layout's width, the same corner header):
-ID, gm and gds within 2% of the op point (from id_w, gm_id and gm_gds times the width), fT
-within 5% of gm / (2 pi Cgg) with gm from the op point and Cgg from the AC gate current at
-100 kHz (drain, source and body at AC ground). The direct run also prints the frequency where the
-current gain |i(VD)/i(VG)| falls to 1; it is reported in a miss's message, not held: it sits
-4 to 6% above gm / (2 pi Cgg) on the grid itself, since the drain takes the transcapacitance
-Cdg's current besides gm vgs.
-
-The points, each off the grid on every axis it can be: half a step (12.5 mV) off in VGS and
-VDS, VSB = 0.1 V (half the 0.2 V step), and L between grid lengths:
-- strong inversion: nfet_01v8 at L = 1.2 um, VGS 1.0125, VDS 0.6125 V; pfet_01v8 at L = 1.2 um,
-  VSG 1.3625, VSD 0.8125 V;
-- near threshold, issue 4's example point: L = 0.6 um, VGS 0.6125 V (nfet) and VSG 0.8625 V
-  (pfet), VDS 0.4125 V. With the reader's first interpolation (linear in each axis and in 1/L)
-  these read ID 13.7% (nfet) and 24.6% (pfet) high and the pfet's gds 2.6 to 4.5% off at L
-  between 1 and 1.5 um (builder's runs of 2026-12-25); the reader now interpolates positive
-  quantities in the log domain and in log L (src/riosize/lut.py).
-"""
 import math
 from pathlib import Path
 
@@ -28,20 +6,36 @@ from relbound import misses, off
 
 from riosize import corners, lut, lutbuild, ngspice
 
-# (device, name): (L um, VGS, VDS, VSB), magnitudes for the pfet
+# POINTS
+# The tables of both devices at tt and ss, 27 C, are built here into a temporary folder, and the
+# reader's lookups are held to a direct ngspice run of one finger of the layout's width on the
+# same corner header. Each point is off the grid on every axis it can be, half a step (12.5 mV)
+# off in VGS and VDS, with VSB = 0.1 V (half the 0.2 V step) and L between grid lengths. Values
+# are (L um, VGS, VDS, VSB), magnitudes for the pfet.
+#
+# The threshold points at L = 0.6 um are the example point near threshold. The reader's first
+# interpolation (linear in each axis and in 1/L) read ID there 13.7% (nfet) and 24.6% (pfet)
+# high, and the pfet's gds 2.6 to 4.5% off at L between 1 and 1.5 um (builder's runs of
+# 2026-12-25). The reader now interpolates positive quantities in the log domain and in log L.
 POINTS = {("nfet_01v8", "strong"): (1.2, 1.0125, 0.6125, 0.1),
           ("pfet_01v8", "strong"): (1.2, 1.3625, 0.8125, 0.1),
           ("nfet_01v8", "threshold"): (0.6, 0.6125, 0.4125, 0.1),
           ("pfet_01v8", "threshold"): (0.6, 0.8625, 0.4125, 0.1)}
 DEVICE_LIST = sorted({d for d, _ in POINTS})
-# A listed miss (signoff/pending, riosize:lut-threshold): near threshold the tables at 25 mV and
-# 0.2 V of VSB miss the 2% bound even in the log domain (gds 6 to 10% off, the pfet's ID and gm
-# about 5%). The cases stay as written, marked strict, so the day they pass shows.
+# Near threshold the tables at 25 mV and 0.2 V of VSB miss the 2% bound even in the log domain
+# (gds 6 to 10% off, the pfet's ID and gm about 5%). This is the listed miss riosize:lut-threshold
+# of signoff/pending. The cases stay as written, marked strict, so the day they pass shows.
 THRESHOLD_MISS = pytest.mark.xfail(strict=True, reason="listed miss riosize:lut-threshold: "
                                    "interpolation near threshold misses 2% (gds)")
 CASES = [pytest.param(d, p, c, id=f"{d}-{p}-{c}",
                       marks=THRESHOLD_MISS if p == "threshold" else ())
          for d, p in POINTS for c in ("tt", "ss")]
+# ID, gm and gds are held to the op point (from id_w, gm_id and gm_gds times the width), and fT to
+# gm / (2 pi Cgg) with gm from the op point and Cgg from the AC gate current at 100 kHz (drain,
+# source and body at AC ground). The direct run also gives the frequency where the current gain
+# |i(VD)/i(VG)| falls to 1, which a miss's message reports but no bound holds. It sits 4 to 6%
+# above gm / (2 pi Cgg) on the grid itself, since the drain takes the transcapacitance Cdg's
+# current besides gm vgs.
 BOUND = {"id": 0.02, "gm": 0.02, "gds": 0.02, "ft": 0.05}
 
 
@@ -49,12 +43,13 @@ BOUND = {"id": 0.02, "gm": 0.02, "gds": 0.02, "ft": 0.05}
 def tables(tmp_path_factory):
     out = tmp_path_factory.mktemp("lut")
     reqs = lutbuild.requests(DEVICE_LIST, ["tt", "ss"], [27], None, corners.LIMITS)
-    lutbuild.build_all(reqs, out, jobs=4, say=lambda s: None)
+    lutbuild.build_all(reqs, out, jobs=2, say=lambda s: None)
     return out
 
 
 def direct(device, corner, point, folder: Path, fstop=1e12) -> dict:
-    """Op point and AC run of one finger at POINT: id_a, gm_s, gds_s, cgg_ac_f, ft_h21_hz."""
+    """Op point and AC run of one finger at POINT, giving id_a, gm_s, gds_s, cgg_ac_f and
+    ft_h21_hz."""
     pol, w = lutbuild.DEVICES[device]
     l_um, vgs, vds, vsb = point
     head, _ = corners.header(corner)
@@ -86,15 +81,13 @@ print cgg_ac_f
     return ngspice.run(deck, ("id_a", "gm_s", "gds_s", "cgg_ac_f", "ft_h21_hz"), folder=folder)
 
 
-
-
 @pytest.mark.parametrize("device, point, corner", CASES)
 def test_lookup_agrees_with_a_direct_run(tables, tmp_path, device, point, corner):
     l_um, vgs, vds, vsb = POINTS[device, point]
     w = lutbuild.DEVICES[device][1]
     t = lut.load(tables / device / f"{corner}_27.npz",
                  expect={"device": device, "corner": corner, "temp_c": 27})
-    assert set(t.header["finger_w_um"].values()) == {w}          # every L at the layout's width
+    assert set(t.header["finger_w_um"].values()) == {w}
     look = {q: t.lookup(q, l_um, vgs, vds, vsb) for q in ("id_w", "gm_id", "gm_gds", "ft_hz")}
     idd = look["id_w"] * w
     gm = look["gm_id"] * idd
@@ -111,10 +104,10 @@ def test_lookup_agrees_with_a_direct_run(tables, tmp_path, device, point, corner
 
 def test_each_figure_its_own_bound_both_orders():
     assert misses({"id": 0.0, "gds": -0.021}, BOUND) == ["gds"] and misses({"id": 0.021, "gds": 0.0}, BOUND) == ["id"]
-    assert misses({"gm": math.nan}, BOUND) == ["gm"]                     # a NaN never passes
+    assert misses({"gm": math.nan}, BOUND) == ["gm"]
 
 
 def test_direct_run_without_its_figure_fails(tmp_path):
-    # The AC sweep stops at 1 kHz, far below fT: the crossing's meas fails, and the run with it.
+    # the AC sweep stops at 1 kHz, far below fT, so the crossing's meas fails
     with pytest.raises(RuntimeError, match="ngspice run in"):
         direct("nfet_01v8", "tt", POINTS["nfet_01v8", "strong"], tmp_path, fstop=1e3)

@@ -1,23 +1,22 @@
-"""Tests of the table builder, `riosize lut` (src/riosize/lutbuild.py, src/riosize/corners.py).
-
-Bad input (a wrong device, the made-up kit nokit, an unknown corner, a missing or garbled kit
-file) exits 2, or 1 for a failed ngspice run, with one line naming the file, key or run folder,
-and leaves a good table in place. The model hash follows the bytes of the model files. A table
-whose header matches is not rebuilt; one whose header differs, or that is garbled, is. Refused
-finger widths are recorded. gm/ID is non-increasing in VGS on every table of build/lut (the 30
-that `make lut` builds before the tests) at VDS = 0.75 V, VSB = 0, for each L.
-"""
+import fcntl
 import json
 import os
+import re
 import shutil
+import signal
+import subprocess
+import sys
+import time
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from riosize import cli, corners, design, lutbuild
+from riosize.lut import load as read_table
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "lut"
 KITDIR = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / corners.LIBDIR
 KITFILES = ("parameters_fet_tt.spice", "parameters_res_nom.spice", "parameters_cap_nom.spice",
             "models_global.spice", "models_fet.spice")
@@ -34,12 +33,12 @@ def header(path):
         return json.loads(str(z["header"][()]))
 
 
-# ---------------------------------------------------------------------------- bad input
+# BAD INPUT
 
 def test_wrong_device_name_exits_2(capsys, tmp_path):
     code, _, err = lut(capsys, "--devices", "nfet_01v9", "--out", str(tmp_path))
     assert code == 2
-    assert err.strip().splitlines() == [err.strip()]          # one line
+    assert err.strip().splitlines() == [err.strip()]
     assert "--devices: unknown device 'nfet_01v9'" in err
     assert not list(tmp_path.iterdir())
 
@@ -103,10 +102,10 @@ def test_pdk_root_unset_exits_2(capsys, tmp_path, monkeypatch):
     assert "PDK_ROOT is not set" in err
 
 
-# ---------------------------------------------------------------------------- corner header
+# CORNER HEADER
 
 def test_corner_header_follows_the_locked_table():
-    # ss: res and cap high; ff: low; tt, sf, fs: nominal (signoff/buffer_2stage.limits.toml).
+    # res and cap high at ss, low at ff, nominal at tt, sf and fs (signoff/buffer_2stage.limits.toml)
     for name, res, cap in (("ss", "high", "high"), ("ff", "low", "low"), ("tt", "nom", "nom"),
                            ("sf", "nom", "nom"), ("fs", "nom", "nom")):
         text, files = corners.header(name)
@@ -124,7 +123,7 @@ def test_finger_widths_are_the_layouts():
         assert d[m]["w"] == lutbuild.DEVICES[f"{kind}_01v8"][1], m
 
 
-# ---------------------------------------------------------------------------- model hash
+# MODEL HASH
 
 def test_model_hash_follows_the_bytes(tmp_path):
     files = []
@@ -144,11 +143,11 @@ def test_model_hash_follows_the_bytes(tmp_path):
     assert lutbuild.model_hash(files) == h0
 
 
-# ---------------------------------------------------------------------------- cache, failures
+# CACHE AND FAILURES
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    """One small table, nfet_01v8 at tt, 27 C, built once for the cache tests."""
+    """nfet_01v8 at tt, 27 C, built once for the cache tests."""
     out = tmp_path_factory.mktemp("lut")
     assert cli.main(["lut", "--devices", "nfet_01v8", "--corners", "tt", "--temps", "27",
                      "--jobs", "1", "--out", str(out)]) == 0
@@ -234,8 +233,8 @@ def test_failed_run_names_its_folder_and_keeps_the_good_table(built, tmp_path, c
 
 
 def test_refused_width_is_recorded(tmp_path, capsys):
-    # W = 0.36 um is below every bin of nfet_01v8 (wmin 0.42 um): ngspice says "could not find a
-    # valid modelname" at each L, and the builder takes the next width of its list, 5.0 um.
+    # W = 0.36 um is below every bin of nfet_01v8 (wmin 0.42 um), so ngspice says "could not find
+    # a valid modelname" at each L and the builder takes the next width of its list, 5.0 um.
     code, said, err = lut(capsys, "--devices", "nfet_01v8", "--widths", "0.36", "--corners", "tt",
                           "--temps", "27", "--out", str(tmp_path))
     assert code == 0, err
@@ -246,12 +245,210 @@ def test_refused_width_is_recorded(tmp_path, capsys):
     assert all("could not find a valid modelname" in r["reason"] for r in h["refused"])
 
 
-# ---------------------------------------------------------------------------- gm/ID
+# OUTPUT FOLDER
 
-# A listed miss (signoff/pending, riosize:lut-pfet-gm-id): on every pfet_01v8 table the kit's
-# continuous models give gm/ID a small rise with VSG just below threshold (builder's runs of
-# 2026-12-25: at -40 C at every L, by 0.5 to 2.1 /V; at 27 C at L = 0.15 and 0.18 um, 1.16 and
-# 0.64 /V at tt). The test stays as written and is marked strict, so the day it passes shows.
+def unwritable_folder(tmp_path):
+    # chmod does not stop root, so as root the test falls back on /sys, where sysfs refuses to
+    # create files for every user
+    locked = tmp_path / "locked"
+    locked.mkdir()
+    locked.chmod(0o555)
+    for folder in (locked, Path("/sys")):
+        probe = folder / "riosize-probe"
+        try:
+            probe.touch()
+        except OSError:
+            return folder
+        probe.unlink()
+    pytest.fail("no folder here refuses writes, so the unwritable --out case cannot run")
+
+
+BAD_OUT = {"file": lambda tmp_path: CASES / "not_a_folder",
+           "parent_file": lambda tmp_path: CASES / "not_a_folder" / "lut",
+           "unwritable": unwritable_folder,
+           "under_unwritable": lambda tmp_path: unwritable_folder(tmp_path) / "lut"}
+
+
+@pytest.mark.parametrize("case", list(BAD_OUT))
+def test_bad_out_path_exits_2(capsys, tmp_path, case):
+    regular = CASES / "not_a_folder"
+    before = regular.read_bytes()
+    out = BAD_OUT[case](tmp_path)
+    watched = out if out.is_dir() else out.parent
+    listing = sorted(watched.iterdir()) if watched.is_dir() else None
+    code, said, err = lut(capsys, "--devices", "nfet_01v8", "--corners", "tt", "--temps", "27",
+                          "--out", str(out))
+    assert code == 2, err
+    assert err.count("\n") == 1 and "Traceback" not in err
+    assert f"riosize lut: error: --out {out}: " in err
+    assert "building" not in said
+    assert regular.read_bytes() == before
+    if listing is not None:
+        assert sorted(watched.iterdir()) == listing
+
+
+def test_blocked_device_folder_exits_2(capsys, tmp_path):
+    out = tmp_path / "lut"
+    out.mkdir()
+    (out / "nfet_01v8").write_text("a file where the device folder goes\n")
+    code, _, err = lut(capsys, "--devices", "nfet_01v8", "--corners", "tt", "--temps", "27",
+                       "--jobs", "1", "--out", str(out))
+    assert code == 2, err
+    assert err.count("\n") == 1 and f"error: {out / 'nfet_01v8'}: " in err
+    assert not list(out.rglob("*.tmp")) and not list(out.rglob("*.npz"))
+
+
+# LOCK
+# The lock is taken on OUT/.lock with flock, so a second run into the folder is refused while the
+# first lives, and the kernel releases it however the first ends.
+
+HOLD = ("import sys; from pathlib import Path; from riosize import lutbuild; "
+        "lutbuild.lock_folder(Path(sys.argv[1])); print('locked', flush=True); sys.stdin.read()")
+
+
+def python(*args, **kw):
+    env = dict(os.environ, PYTHONPATH=os.pathsep.join(filter(None, [str(ROOT / "src"),
+                                                                   os.environ.get("PYTHONPATH")])))
+    return subprocess.Popen([sys.executable, *args], cwd=ROOT, env=env, text=True,
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, **kw)
+
+
+def test_second_run_into_a_locked_folder_is_refused(capsys, tmp_path):
+    out = tmp_path / "lut"
+    holder = python("-c", HOLD, str(out), stdin=subprocess.PIPE)
+    try:
+        assert holder.stdout.readline() == "locked\n", holder.stderr.read()
+        code, said, err = lut(capsys, "--devices", "nfet_01v8", "--corners", "tt", "--temps", "27",
+                              "--out", str(out))
+        assert code == 2
+        assert err == (f"riosize lut: error: --out {out}: folder in use by another riosize lut run "
+                       f"(its lock is {out / '.lock'})\n")
+        assert said == "" and sorted(p.name for p in out.iterdir()) == [".lock"]
+    finally:
+        holder.kill()
+        holder.wait()
+    fd = lutbuild.lock_folder(out)                    # free again once the holder is killed
+    os.close(fd)
+
+
+def test_lock_is_exclusive_within_one_process(tmp_path):
+    fd = lutbuild.lock_folder(tmp_path)
+    try:
+        other = os.open(tmp_path / ".lock", os.O_RDWR)
+        with pytest.raises(BlockingIOError):
+            fcntl.flock(other, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        os.close(other)
+    finally:
+        os.close(fd)
+
+
+# INTERRUPTION
+
+def children(pid):
+    """{pid: command} of the running child processes of PID."""
+    found = {}
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            stat = (entry / "stat").read_text()
+            command = (entry / "cmdline").read_bytes().replace(b"\0", b" ").decode()
+        except OSError:
+            continue
+        fields = stat[stat.rindex(")") + 2:].split()
+        if int(fields[1]) == pid and fields[0] != "Z":
+            found[int(entry.name)] = command
+    return found
+
+
+def naming(text):
+    """Pids of the live processes whose command line holds TEXT."""
+    found = []
+    for entry in Path("/proc").iterdir():
+        try:
+            if entry.name.isdigit() and text in (entry / "cmdline").read_bytes().decode():
+                if (entry / "stat").read_text().split(") ")[-1][0] != "Z":
+                    found.append(int(entry.name))
+        except OSError:
+            continue
+    return found
+
+
+def wait_until(condition, what, seconds=60):
+    end = time.monotonic() + seconds
+    while not condition():
+        assert time.monotonic() < end, f"gave up after {seconds} s waiting for {what}"
+        time.sleep(0.05)
+
+
+@pytest.mark.parametrize("signum, after_first, code", [(signal.SIGINT, False, 130),
+                                                       (signal.SIGTERM, True, 143)])
+def test_signal_stops_the_build(capsys, tmp_path, signum, after_first, code):
+    out = tmp_path / "lut"
+    jobs = "1" if after_first else "2"
+    run = python("-m", "riosize.cli", "lut", "--devices", "nfet_01v8", "--corners", "tt,ss,ff",
+                 "--temps", "27", "--jobs", jobs, "--out", str(out))
+    seen = {}
+
+    def ngspice_running():
+        seen.update({pid: c for pid, c in children(run.pid).items() if "ngspice" in c})
+        return run.poll() is not None or any(str(out) in c for c in seen.values())
+
+    try:
+        wait_until(ngspice_running, "the first ngspice run")
+        if after_first:
+            first = out / "nfet_01v8" / "tt_27.npz"
+            wait_until(lambda: first.exists() or run.poll() is not None, "the first table")
+            seen.clear()
+            wait_until(ngspice_running, "the second ngspice run")
+        assert run.poll() is None, run.communicate()
+        assert all(str(out) in c for c in seen.values()), seen
+
+        # a second run while the first builds
+        second, _, err = lut(capsys, "--devices", "nfet_01v8", "--corners", "tt", "--temps", "27",
+                             "--out", str(out))
+        assert second == 2 and "folder in use by another riosize lut run" in err
+
+        # A run left to end would keep its table, so the count of kept tables below shows
+        # that the runs were killed.
+        run.send_signal(signum)
+        wait_until(lambda: not [pid for pid in seen if pid in naming(str(out))],
+                   "the ngspice runs to be killed")
+        _, err = run.communicate(timeout=60)
+    finally:
+        if run.poll() is None:
+            run.send_signal(signal.SIGINT)
+            try:
+                run.wait(timeout=10)
+            except subprocess.TimeoutExpired:
+                run.kill()
+                run.wait()
+
+    assert run.returncode == code, err
+    assert "Traceback" not in err and err.count("\n") == 1, err
+    m = re.fullmatch(r"riosize lut: interrupted; (\d+) tables? kept, (\d+) not built\n", err)
+    assert m, err
+    kept, missing = int(m[1]), int(m[2])
+    assert kept + missing == 3 and kept == (1 if after_first else 0), err
+
+    assert naming(str(out)) == []
+    assert not list(out.rglob("*.tmp"))
+    tables = sorted(out.glob("*/*.npz"))
+    assert len(tables) == kept
+    for path in tables:
+        read_table(path, expect={"device": "nfet_01v8", "temp_c": 27})
+    assert sorted(p.name for p in (out / "run").iterdir()) == [f"nfet_01v8_{p.stem}" for p in tables]
+
+
+# GM/ID
+
+# These run on the 30 tables that `make lut` builds into build/lut before the tests.
+#
+# On every pfet_01v8 table the kit's continuous models give gm/ID a small rise with VSG just
+# below threshold (builder's runs of 2026-12-25, at -40 C at every L by 0.5 to 2.1 /V, at 27 C
+# at L = 0.15 and 0.18 um by 1.16 and 0.64 /V at tt). This is the listed miss
+# riosize:lut-pfet-gm-id of signoff/pending. The test stays as written and is marked strict, so
+# the day it passes shows.
 PFET_MISS = pytest.mark.xfail(strict=True, reason="listed miss riosize:lut-pfet-gm-id: the kit's "
                               "pfet_01v8 gm/ID rises with VSG just below threshold")
 TABLES = [pytest.param(d, c, t, id=f"{d}-{c}-{lutbuild.temp_tag(t)}",
@@ -261,8 +458,8 @@ TABLES = [pytest.param(d, c, t, id=f"{d}-{c}-{lutbuild.temp_tag(t)}",
 
 @pytest.mark.parametrize("device, corner, temp", TABLES)
 def test_gm_id_falls_with_vgs(device, corner, temp):
-    """gm/ID non-increasing in VGS (float32 rounding allowed: 1e-5 relative) at VDS = 0.75 V,
-    VSB = 0, over the whole VGS grid, for each L, on the table `make lut` built."""
+    """gm/ID non-increasing in VGS within 1e-5 relative (float32 rounding) at VDS = 0.75 V,
+    VSB = 0, over the whole VGS grid, for each L."""
     path = ROOT / "build" / "lut" / device / f"{corner}_{lutbuild.temp_tag(temp)}.npz"
     assert path.is_file(), f"{path}: no table (run `make lut` first)"
     with np.load(path) as z:

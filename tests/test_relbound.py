@@ -1,5 +1,3 @@
-"""tests/relbound.py against each bound table that uses it: just inside each bound passes, just
-past it fails, on both sides; a NaN never passes."""
 import math
 
 import pytest
@@ -8,8 +6,9 @@ import test_size_sim
 from relbound import misses, off
 
 
+# the bound tables of the second-simulation checks
 @pytest.mark.parametrize("bound", [test_lut_sim.BOUND, test_size_sim.BOUND], ids=["lut", "size"])
-def test_just_inside_and_just_past_each_bound(bound):
+def test_just_inside_each_bound_passes_and_just_past_misses_on_both_sides(bound):
     for k, b in bound.items():
         assert misses({k: off(1 + b - 1e-4, 1)}, bound) == []
         assert misses({k: off(1 - b + 1e-4, 1)}, bound) == []
@@ -18,6 +17,6 @@ def test_just_inside_and_just_past_each_bound(bound):
         assert misses({k: math.nan}, bound) == [k]
 
 
-def test_missing_bound_fails():
+def test_figure_without_a_bound_fails():
     with pytest.raises(KeyError):
         misses({"nobound": 0.0}, {})

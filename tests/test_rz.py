@@ -1,12 +1,3 @@
-"""DR-6: Rz's value from the model's head plus body resistance, against an ngspice op point.
-
-The sized design draws Rz as one res_high_po_0p35 of body length L and quotes
-R(L) = 0.963 kOhm (the two heads) + 0.995 kOhm/um x L at the nominal corner. A sizing from the
-sheet resistance alone (319.8 Ohm/sq over 0.35 um, 0.91 kOhm/um, no heads) would be 2.6 x off at short
-L (DR-6): the 3% bound catches that and a factor of 2. The res corners follow the kit's
-parameter files, as signoff builds its corners: high and low are read too, and must bracket
-the nominal value in the right order (high above nominal above low).
-"""
 import os
 from pathlib import Path
 
@@ -19,8 +10,11 @@ CONT = PDK / "libs.tech/combined/continuous"
 RES_MODELS = PDK / "libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice"
 
 
+# Rz is drawn as one res_high_po_0p35 of body length L. The design file quotes its R(L) at the
+# nominal corner as the two heads (0.963 kOhm) plus 0.995 kOhm/um of body. A sizing from the sheet
+# resistance alone (319.8 Ohm/sq over 0.35 um, 0.91 kOhm/um, no heads) is 2.6 x off at short L,
+# and the 3% bound below catches that and a factor of 2.
 def hand_r(l_um: float) -> float:
-    """The design file's R(L) at the nominal corner, Ohm."""
     return 963.0 + 995.0 * l_um
 
 
@@ -47,7 +41,8 @@ print rz_ohm
     return ngspice.run(deck, want=["rz_ohm"], folder=tmp_path / res)["rz_ohm"]
 
 
-def test_sized_rz_against_op_point(tmp_path):
+# The res corners take the kit's parameter files, as signoff builds its corners.
+def test_sized_rz_matches_op_point_and_res_corners_bracket_it(tmp_path):
     d = design.load(Path(__file__).resolve().parents[1] / "design/buffer_2stage.sized.toml")
     l_um = d["RZ"]["l"]
     r_nom = sim_r(tmp_path, l_um, "nom")
@@ -57,12 +52,11 @@ def test_sized_rz_against_op_point(tmp_path):
 
 
 @pytest.mark.parametrize("l_um", [0.5, 4.0])
-def test_r_of_l_at_both_ends_of_the_fit(tmp_path, l_um):
-    """The fit holds at the kit's minimum length and well past the drawn one."""
+def test_r_of_l_holds_at_minimum_length_and_past_the_drawn_one(tmp_path, l_um):
     assert sim_r(tmp_path, l_um, "nom") == pytest.approx(hand_r(l_um), rel=0.03)
 
 
-def test_sheet_resistance_alone_is_caught(tmp_path):
-    """The pitfall of DR-6: body only, no heads. At L = 0.5 um it is far outside 3%."""
+def test_sheet_resistance_alone_is_off_by_more_than_the_bound(tmp_path):
+    # body only, no heads
     body_only = 319.8 / 0.35 * 0.5
     assert abs(sim_r(tmp_path, 0.5, "nom") / body_only - 1) > 0.03

@@ -112,6 +112,25 @@ def test_out_must_not_overwrite_an_input(tmp_path, capsys, target):
     assert sorted(p.name for p in tmp_path.iterdir()) == ["design.toml", "loop.out"]
 
 
+@pytest.mark.parametrize("edit", [
+    lambda t: t.replace('name = "mc_yield"\n', 'name = "mc_yield_old"\n'),
+    lambda t: re.sub(r"(name = \"mc_yield\"\n(?:.*\n)*?samples = )30", r"\g<1>1", t, count=1),
+    lambda t: re.sub(r"^\[\[spec\]\]$", "[[spec_old]]", re.sub(r"^kit = .*$", '\\g<0>\nspec = "none"', t,
+                                                                   count=1, flags=re.M), flags=re.M)],
+    ids=["no_row", "one_sample", "spec_not_a_list"])
+def test_limits_without_a_sample_count_refused(tmp_path, capsys, edit):
+    limits = tmp_path / "limits.toml"
+    text = edit(cli.LIMITS.read_text())
+    assert text != cli.LIMITS.read_text()
+    limits.write_text(text)
+    out = tmp_path / "out.mismatch.toml"
+    code = cli.main(["sigma", str(GOOD), "--design", str(DESIGN), "--out", str(out), "--limits", str(limits)])
+    err = capsys.readouterr().err
+    assert code == 2 and len(err.splitlines()) == 1, err
+    assert f"{limits}: key spec.mc_yield.samples" in err, err
+    assert not out.exists()
+
+
 # COMMITTED FILES
 def test_committed_mismatch_file_was_measured_on_committed_design():
     doc = tomllib.loads((ROOT / "design" / "buffer_2stage.mismatch.toml").read_text())

@@ -1,10 +1,3 @@
-"""`riosize size`: the committed design file against a fresh run, each need just past its limit
-at its worst corner, the pick of the worst corner in both orders, and bad input.
-
-The sizer reads the tables in build/lut (`make lut`; `make test` builds them first): a missing
-table fails these tests, never skips them. The case files in tests/cases/size/ are
-spec/buffer_2stage.toml with the change named in each file's first line.
-"""
 import copy
 import difflib
 import json
@@ -14,11 +7,12 @@ import random
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from riosize import cli, hand, size
+from riosize import cli, hand, lut, size
 from riosize import spec as spec_mod
 from riosize.errors import InputError, NeedError
 
@@ -52,7 +46,8 @@ def lock():
 
 @pytest.fixture(scope="module")
 def tables(lock):
-    return size._tables(ROOT, lock["corners"])    # a missing table is an InputError: the tests fail
+    # Built by `make lut`. A missing table is an InputError, so the tests fail rather than skip.
+    return size._tables(ROOT, lock["corners"])
 
 
 @pytest.fixture(scope="module")
@@ -96,8 +91,8 @@ def with_sigma(mismatch, key, corner, value):
 
 # THE COMMITTED FILE
 def test_fresh_run_equals_committed_design(tmp_path):
-    # In a tmp working folder with spec/, the mismatch file and build/lut linked to the project's:
-    # the design file's first lines record the command and the paths as given.
+    # The design file's first lines record the command and the paths as given, so the run is made
+    # in a tmp folder with spec/, the mismatch file and build/lut linked to the project's.
     (tmp_path / "spec").symlink_to(ROOT / "spec")
     (tmp_path / "design").mkdir()
     (tmp_path / "design" / MISMATCH.name).symlink_to(MISMATCH)
@@ -286,9 +281,10 @@ def test_each_fault_predicted_below_the_limit(first, lock):
 
 
 # BAD INPUT THROUGH THE COMMAND
-def size_cli(tmp_path, capsys, *args, hand_json=None, out=None, mismatch_path="design/" + MISMATCH.name):
+def size_cli(tmp_path, capsys, *args, hand_json=None, out=None, mismatch_path="design/" + MISMATCH.name,
+             spec=SPEC):
     out = out or tmp_path / "out" / "sized.toml"
-    code = cli.main(["size", str(SPEC), "--vdd", "1.5", "--lut-root", str(ROOT), "--hand",
+    code = cli.main(["size", str(spec), "--vdd", "1.5", "--lut-root", str(ROOT), "--hand",
                      str(hand_json), "--out", str(out), "--mismatch", str(mismatch_path), *args])
     cap = capsys.readouterr()
     return code, cap.err.strip().splitlines(), out
@@ -306,10 +302,17 @@ def work(tmp_path, monkeypatch, hand0):
     return tmp_path
 
 
-def nothing_written(work):
+def leftovers(folder):
+    return [Path(top, name) for top, _, names in os.walk(folder) for name in names
+            if name.endswith((".tmp", ".check"))]
+
+
+def nothing_written(work, cells=True):
     assert (work / "out" / "sized.toml").read_text() == EARLIER
     assert sorted(p.name for p in (work / "out").iterdir()) == ["sized.toml"]
-    assert not (work / "build" / "buffer_2stage" / "cells").exists()
+    if cells:
+        assert not (work / "build" / "buffer_2stage" / "cells").exists()
+    assert leftovers(work) == []
 
 
 def test_good_run_writes_design_and_cell(work, capsys):
@@ -318,15 +321,16 @@ def test_good_run_writes_design_and_cell(work, capsys):
     body = out.read_bytes().split(b"\n", 2)[2]
     assert body == DESIGN.read_bytes().split(b"\n", 2)[2]       # all but the command and Read lines
     assert (work / "build" / "buffer_2stage" / "cells" / "opamp_2stage.spice").is_file()
+    assert leftovers(work) == []
 
 
-def bad(work, capsys, *args, hand_json=None, names=(), **kw):
+def bad(work, capsys, *args, hand_json=None, names=(), cells=True, **kw):
     code, err, _ = size_cli(work, capsys, *args, hand_json=hand_json or work / "hand.json", **kw)
     assert code == 2, err
     assert len(err) == 1 and err[0].startswith("riosize size: error: "), err
     for word in names:
         assert word in err[0], err
-    nothing_written(work)
+    nothing_written(work, cells)
 
 
 @pytest.mark.parametrize("gone", ["pfet_01v8/sf_m40.npz", "nfet_01v8/fs_125.npz"])
@@ -384,10 +388,18 @@ def test_mismatch_bad_file(work, capsys, edit, key):
     bad(work, capsys, mismatch_path=path, names=(str(path), key))
 
 
-def test_limits_without_the_gain_row(work, capsys):
+@pytest.mark.parametrize("edit,key", [
+    (lambda t: t.replace('name = "dc_gain"\n', 'name = "dc_gain_old"\n'), "key spec.dc_gain.min"),
+    (lambda t: t.replace("at = {vdd = 1.95}", 'at = "1.95 V"'), "key spec.idd.at.vdd"),
+    (lambda t: re.sub(r"^\[\[spec\]\]$", "[[spec_old]]", re.sub(r"^kit = .*$", '\\g<0>\nspec = "none"', t,
+                                                                   count=1, flags=re.M), flags=re.M),
+     "key spec: expected a list")], ids=["no_gain_row", "idd_at_not_a_table", "spec_not_a_list"])
+def test_limits_bad_spec_rows(work, capsys, edit, key):
     path = work / "limits.toml"
-    path.write_text(LIMITS.read_text().replace('name = "dc_gain"\n', 'name = "dc_gain_old"\n'))
-    bad(work, capsys, "--limits", str(path), names=(str(path), "key spec.dc_gain.min"))
+    text = edit(LIMITS.read_text())
+    assert text != LIMITS.read_text()
+    path.write_text(text)
+    bad(work, capsys, "--limits", str(path), names=(str(path), key))
 
 
 @pytest.mark.parametrize("vdd", ["0.99", "1.96", "nan"])
@@ -401,6 +413,220 @@ def test_need_not_met_exits_1_and_writes_nothing(work, capsys, monkeypatch):
     assert code == 1
     assert len(err) == 1 and err[0].startswith("riosize size: need not met: gain at "), err
     nothing_written(work)
+
+
+# A STALE HAND.JSON
+def test_hand_of_the_spec_accepted(spec, hand0, tmp_path):
+    path = tmp_path / "hand.json"
+    path.write_text(json.dumps(hand0))
+    assert size._hand(path, spec)["spec_sha256"] == spec["sha256"]
+
+
+def test_hand_of_another_spec_refused(work, capsys):
+    path = work / "other.json"
+    path.write_text(hand.to_json(hand.flow(spec_mod.load(CASES / "trial_40mhz.toml"))))
+    bad(work, capsys, hand_json=path, names=(str(path), "key spec_sha256", f"rerun `riosize hand {SPEC}`"))
+
+
+def test_hand_of_a_spec_changed_just_past_refused(work, capsys):
+    # gbw_hz one part in a million up, every other key and the file's name the same
+    changed = work / "changed" / SPEC.name
+    changed.parent.mkdir()
+    text = re.sub(r"^gbw_hz = .*$", "gbw_hz = 22.000022e6", SPEC.read_text(), count=1, flags=re.M)
+    assert text != SPEC.read_text()
+    changed.write_text(text)
+    path = work / "changed.json"
+    path.write_text(hand.to_json(hand.flow(spec_mod.load(changed))))
+    bad(work, capsys, hand_json=path, names=(str(path), "key spec_sha256"))
+
+
+def test_hand_without_spec_hash_refused(work, capsys, hand0):
+    path = work / "old.json"
+    path.write_text(json.dumps({k: v for k, v in hand0.items() if k != "spec_sha256"}))
+    bad(work, capsys, hand_json=path, names=(str(path), "key spec_sha256: missing",
+                                             f"rerun `riosize hand {SPEC}`"))
+
+
+# OUTPUT PATHS
+def unwritable_folder(work):
+    # root writes through chmod 555, so root gets a folder under /proc instead
+    if os.geteuid() == 0:
+        return Path("/proc/riosize-size-test")
+    folder = work / "readonly"
+    folder.mkdir()
+    folder.chmod(0o555)
+    return folder
+
+
+def test_out_is_a_folder(work, capsys):
+    folder = work / "folder"
+    folder.mkdir()
+    bad(work, capsys, out=folder, names=(str(folder), "folder"))
+    assert list(folder.iterdir()) == []
+
+
+def test_out_under_a_file(work, capsys):
+    out = work / "out" / "sized.toml" / "sized.toml"
+    bad(work, capsys, out=out, names=(str(out), "is not a folder"))
+
+
+def test_out_in_a_folder_that_refuses_writes(work, capsys):
+    folder = unwritable_folder(work)
+    try:
+        bad(work, capsys, out=folder / "sized.toml", names=(str(folder / "sized.toml"),))
+    finally:
+        if folder.is_relative_to(work):
+            folder.chmod(0o755)
+
+
+@pytest.mark.parametrize("spelling", ["same", "dotted"])
+def test_out_equal_to_the_spec_refused_before_writing(work, capsys, spelling):
+    spec = work / "spec" / SPEC.name
+    spec.parent.mkdir()
+    spec.write_bytes(SPEC.read_bytes())
+    before = spec.stat().st_mtime_ns
+    out = spec if spelling == "same" else work / "spec" / ".." / "spec" / SPEC.name
+    bad(work, capsys, out=out, spec=spec, names=(str(out),))
+    assert spec.read_bytes() == SPEC.read_bytes() and spec.stat().st_mtime_ns == before
+    assert sorted(p.name for p in spec.parent.iterdir()) == [SPEC.name]
+
+
+def test_out_equal_to_the_default_hand_refused(work, capsys, hand0):
+    # --hand not given: the default build/NAME/hand.json is still an input
+    default = work / "build" / "buffer_2stage" / "hand.json"
+    default.parent.mkdir(parents=True)
+    default.write_text(json.dumps(hand0))
+    code = cli.main(["size", str(SPEC), "--vdd", "1.5", "--lut-root", str(ROOT), "--out",
+                     "build/buffer_2stage/hand.json", "--mismatch", "design/" + MISMATCH.name])
+    err = capsys.readouterr().err.strip().splitlines()
+    assert code == 2 and len(err) == 1 and "build/buffer_2stage/hand.json" in err[0], err
+    assert json.loads(default.read_text()) == hand0
+
+
+@pytest.mark.parametrize("blocker", ["file", "folder", "refuses"])
+def test_cell_netlist_unwritable(work, capsys, blocker):
+    build = work / "build"
+    cells = build / "buffer_2stage" / "cells"
+    if blocker == "file":
+        cells.parent.mkdir(parents=True)
+        cells.write_text("not a folder\n")
+    elif blocker == "folder":
+        (cells / "opamp_2stage.spice").mkdir(parents=True)
+    elif os.geteuid() == 0:
+        build.symlink_to("/proc")         # root writes through chmod 555
+    else:
+        build.mkdir()
+        build.chmod(0o555)
+    try:
+        bad(work, capsys, names=("build/buffer_2stage/cells", "cell netlist"), cells=False)
+    finally:
+        if not build.is_symlink():
+            build.chmod(0o755)
+
+
+@pytest.mark.parametrize("earlier", [True, False])
+def test_cell_netlist_failing_late_puts_the_design_back(work, capsys, monkeypatch, earlier):
+    # The netlist's folder passes the check and the write fails after the design file is
+    # written. The earlier design file must be back, or none if there was none.
+    def refuse(design, out):
+        raise PermissionError(13, "Permission denied", str(out))
+    monkeypatch.setattr(size, "render_cell", refuse)
+    if not earlier:
+        (work / "out" / "sized.toml").unlink()
+    code, err, out = size_cli(work, capsys, hand_json=work / "hand.json")
+    assert code == 2 and len(err) == 1 and "opamp_2stage.spice" in err[0], err
+    if earlier:
+        nothing_written(work)
+    else:
+        assert list((work / "out").iterdir()) == [] and leftovers(work) == []
+
+
+# UNSEEN SPECS
+def drawn_spec(rng, wide):
+    """A spec that spec.load accepts, over the whole of its ranges or near the committed one."""
+    def log_uniform(low, high):
+        return 10 ** rng.uniform(math.log10(low), math.log10(high))
+    fixed = tomllib.loads(SPEC.read_text())
+    cload = log_uniform(1e-15, 1e-9) if wide else log_uniform(2e-12, 8e-12)
+    keys = {k: fixed[k] for k in ("name", "topology", "cell", "vdd_v", "ibias_a")}
+    keys.update(gbw_hz=log_uniform(1e3, 1e9) if wide else log_uniform(10e6, 40e6), cload_f=cload,
+                p2_over_gbw=rng.uniform(0.5, 20.0) if wide else rng.uniform(2.0, 4.0),
+                c1_f=rng.uniform(0.0, 1.0 if wide else 0.15) * cload * 0.999)
+    if rng.random() < 0.5:
+        keys["cc_over_cl"] = rng.uniform(0.01, 10.0) if wide else rng.uniform(0.2, 0.4)
+    else:
+        keys["cc_f"] = log_uniform(1e-15, 1e-9) if wide else log_uniform(0.5e-12, 1.8e-12)
+    keys["rz_rule"] = rng.choice(["infinite", "lhp", "on_p2"])
+    if keys["rz_rule"] == "lhp":
+        keys["rz_gm2"] = rng.uniform(1.0001, 100.0) if wide else rng.uniform(1.1, 5.0)
+    if keys["rz_rule"] == "on_p2":
+        keys["zero_over_p2"] = rng.uniform(0.3, 1.0)
+    lines = [f"{k} = {json.dumps(v)}" for k, v in keys.items()]
+    lines += ["[cap_scale]"] + [f"{k} = {json.dumps(v)}" for k, v in fixed["cap_scale"].items()]
+    return "\n".join(lines) + "\n"
+
+
+def test_unseen_specs_end_in_a_design_or_one_error(tmp_path, tables, rc, mismatch, lock, monkeypatch):
+    # Each spec is sized twice, as drawn and with the whole design's needs held off, so that the
+    # later steps (mirror, Rz, the loop, the faults) are reached too.
+    rng = random.Random(20)
+    outcomes = []
+    for i in range(24):
+        path = tmp_path / f"drawn_{i}.toml"
+        path.write_text(drawn_spec(rng, wide=i % 3 == 0))
+        s = spec_mod.load(path)
+        try:
+            r = hand.flow(s)
+            hand.check(r)
+        except (InputError, NeedError) as e:
+            outcomes.append(type(e).__name__)
+            continue
+        h = json.loads(hand.to_json(r))
+        for loose in (False, True):
+            with monkeypatch.context() as m:
+                limits = lock["limits"]
+                if loose:
+                    for name in ("GAIN_ALLOW_DB", "PM_ALLOW_DEG"):
+                        m.setattr(size, name, -1e3)
+                    m.setattr(size, "GBW_ALLOW", -0.99)
+                    m.setattr(size, "MIRROR_OVER_GBW", 0.0)
+                    limits = dict(limits, idd_a=1.0)
+                try:
+                    d = size.size(s, h, tables, VDD, rc, mismatch, limits, lock["corners"])
+                    assert set(d["devices"]) == set(size.ROLES), path
+                    outcomes.append("design")
+                except (InputError, NeedError) as e:
+                    assert "\n" not in str(e), (path, e)
+                    outcomes.append(type(e).__name__)
+    assert "design" in outcomes and "NeedError" in outcomes, outcomes
+
+
+# STEPS OF THE SIZER
+def test_loop_without_a_crossing_is_a_need(first):
+    starved = dict(first["small_signal"]["tt"], gm1=1e-12, gm2=1e-12)
+    with pytest.raises(NeedError, match="^loop at tt: no phase margin"):
+        size._loop(starved, "at tt")
+
+
+@pytest.mark.parametrize("end", ["high", "low"])
+def test_tail_current_just_past_the_pair_reach(monkeypatch, tables, lock, end):
+    # One pass at tt: a pair density just inside the tables' reach gives a VGS, and one just
+    # past it stops the pass with VGS1 left at VCM, where the headroom need then fails.
+    monkeypatch.setattr(size, "ITER", 1)
+    names = ["tt"]
+    bias, _, vgb = size._bias(tables, 10e-6, names)
+    pair = size.Dev(tables, "nfet_01v8", 2.0, names)
+    vcm, vtail = 0.55, 0.13          # VTAIL stays on the tables' VSB grid at any VGS1
+    edge = pair.reach("tt", size.PAIR_VDS_GUESS_V, vtail)[0 if end == "low" else 1]
+    i5 = bias.w * bias.q("tt", "id_w", vgb["tt"], vtail)
+    # the tables' inverse reaches lut.REL past a line's end
+    inside, past = (1 + STEP, 1 - 2 * lut.REL) if end == "low" else (1 - STEP, 1 + 2 * lut.REL)
+
+    def vgs1(scale):
+        w1 = i5 / 2 / (edge * scale)
+        return size._first_stage(pair, bias, 1, w1, vgb, size.PAIR_VDS_GUESS_V, vtail, vcm, names)["tt"]["vgs1_v"]
+    assert vgs1(inside) != vcm
+    assert vgs1(past) == vcm
 
 
 # THE SPEC KEY ZERO_OVER_P2 OF THE HAND FLOW

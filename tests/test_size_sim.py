@@ -1,21 +1,3 @@
-"""The sizer's predictions against a second simulation, on the committed design, at tt and at the
-corners the prediction names as the worst.
-
-The committed design's cell netlist (riosize.render.render_cell) in ngspice decks with the corner
-header of the locked table (fet, resistors, capacitors), the res_high_po_0p35 model file and the
-corner's temperature, at VDD 1.5 V:
-- op: the unity-gain buffer of templates/benches/dc.sp.j2 (IREF 10 uA from VDD, INP at VDD/2,
-  OUT on INN, CL 5 pF); gm of M2 and M6 and the currents of M1, M5 and M6 within 5% of the
-  sizer's op point (with m = fingers ngspice reports the whole device);
-- dc: templates/benches/dc.sp.j2 at 1.95 V for IDD (within 3%), and at 1.5 V for the systematic
-  offset where it is largest (same sign, within 40%: a factor of 2 or a swapped sense fails);
-- loop: templates/benches/loop.sp.j2, wrapped as signoff would (.param vdd cload iref yield_*):
-  gain within 1 dB, the crossing within the sizer's own GBW_ALLOW (the nodal model reads it high)
-  and PM within 10%.
-The sizer's figures come from a fresh size.size(...) of the committed spec, its devices first held
-equal to the committed design's. The last test holds Rz x gm6 (Rz from an op point of the drawn
-resistor, gm6 from the op point of the cell) within 10% of the spec's rule.
-"""
 import json
 import math
 import re
@@ -33,16 +15,19 @@ SPEC = ROOT / "spec" / "buffer_2stage.toml"
 DESIGN = ROOT / "design" / "buffer_2stage.sized.toml"
 VDD = 1.5
 N, P = "msky130_fd_pr__nfet_01v8", "msky130_fd_pr__pfet_01v8"
-# figure: (the op deck's let expression, the sizer's name in op[corner])
+# figure: (the op deck's let expression, the sizer's name in op[corner]). With m = fingers,
+# ngspice reports the whole device.
 OP = {"gm2_s": (f"@m.xdut.xm2.{N}[gm]", "gm1_s"),
       "gm6_s": (f"@m.xdut.xm6.{P}[gm]", "gm6_s"),
       "id1_a": (f"abs(@m.xdut.xm1.{N}[id])", "id1_a"),
       "i5_a": (f"abs(@m.xdut.xm5.{N}[id])", "i5_a"),
       "i6_a": (f"abs(@m.xdut.xm6.{P}[id])", "i6_a")}
 LOOP = {"gbw_hz": "ugf_hz", "pm_deg": "pm_deg"}
+# The crossing is held to the sizer's own GBW_ALLOW, because the nodal model reads it high.
 BOUND = dict({k: 0.05 for k in OP}, gbw_hz=size.GBW_ALLOW, pm_deg=0.10, idd_ua=0.03)
 
 
+# SIZER AND CELL
 @pytest.fixture(scope="module")
 def predicted(tmp_path_factory):
     s = spec_mod.load(SPEC)
@@ -68,6 +53,9 @@ def where(predicted, which):
     return which
 
 
+# DECKS
+# Every deck has the locked table's corner header (fet, resistors, capacitors), the
+# res_high_po_0p35 model file and the corner's temperature.
 def head(corner) -> str:
     text, _ = corners.header(corner, models=("fet", "resistors", "capacitors"))
     res = corners.pdk_root() / "sky130A/libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice"
@@ -98,6 +86,7 @@ op
 
 
 def bench(folder: Path, cell: Path, name: str, corner: str, vdd: float, want, iref=10e-6) -> dict:
+    # wrapped as signoff wraps it, with .param vdd, cload, iref and the yield limits
     folder.mkdir(parents=True, exist_ok=True)
     body = render_bench(name, folder / f"{name}.body.sp", cell="opamp_2stage").read_text()
     title, rest = body.split("\n", 1)
@@ -112,6 +101,7 @@ def table(sim, pred, errors) -> str:
                      for k in errors)
 
 
+# PREDICTIONS AGAINST NGSPICE
 def test_predictions_are_of_the_committed_design(predicted):
     d = design.load(DESIGN)
     for name, (w, l, f) in predicted["devices"].items():
@@ -146,6 +136,7 @@ def test_idd_agrees_with_the_dc_bench(predicted, cell, tmp_path):
 
 
 def test_systematic_offset_agrees_with_the_dc_bench(predicted, cell, tmp_path):
+    # where the offset is largest, same sign and within 40%, so a factor of 2 or a swapped sense fails
     c, _ = size.worst({x: abs(o["offset_sys_mv"]) for x, o in predicted["op"].items()}, "max")
     pred = predicted["op"][c]["offset_sys_mv"]
     sim = bench(tmp_path, cell, "dc", c, VDD, ("idd_ua", "offset_mv"))["offset_mv"]

@@ -1,9 +1,3 @@
-"""riosize.spec.load on bad input, through `riosize hand`: exit 2, one error line naming the
-file and the key (or the file and the line for garbled TOML), and nothing written.
-
-The case files in tests/cases/spec/ are spec/buffer_2stage.toml of this step with one change
-each, named in each file's first line.
-"""
 import re
 import subprocess
 import sys
@@ -15,8 +9,9 @@ from riosize import spec
 from riosize.errors import InputError
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).parent / "cases" / "spec"
+CASES = Path(__file__).parent / "cases" / "spec"      # the committed spec, one change each (line 1)
 COMMITTED = ROOT / "spec" / "buffer_2stage.toml"
+DESIGN = ROOT / "design" / "buffer_2stage.sized.toml"
 
 BAD_KEY = [
     ("missing_key", "cload_f"),
@@ -37,6 +32,13 @@ BAD_KEY = [
     ("c1_not_below", "c1_f"),
     ("name_path", "name"),
     ("topology_unknown", "topology"),
+    ("duplicate_key", "gbw_hz"),
+    ("duplicate_scale", "cap_scale.ss"),
+    ("duplicate_table", "cap_scale"),
+    ("duplicate_multiline", "vdd_v"),
+    ("duplicate_inline", "cap_scale.ss"),
+    ("duplicate_after_string", "gbw_hz"),
+    ("duplicate_header_comment", "cap_scale.tt"),
 ]
 
 
@@ -68,7 +70,27 @@ def test_cli_bad_key_exit_2_one_line_nothing_written(tmp_path, case, key):
     assert list(tmp_path.iterdir()) == []
 
 
-def test_missing_file(tmp_path):
+@pytest.mark.parametrize("case,line", [("duplicate_key", 16), ("duplicate_scale", 43),
+                                       ("duplicate_table", 46), ("duplicate_multiline", 36),
+                                       ("duplicate_inline", 39), ("duplicate_after_string", 38),
+                                       ("duplicate_header_comment", 41)])
+def test_duplicate_key_names_key_and_line(case, line):
+    path = CASES / f"{case}.toml"
+    with pytest.raises(InputError, match=r": given twice \(garbled TOML: .*at line %d," % line):
+        spec.load(path)
+
+
+def test_design_file_given_as_spec_says_which_file_is_expected(tmp_path):
+    with pytest.raises(InputError, match=re.escape(f"{DESIGN}: this is a sized design file (it has "
+                                                   "the keys M1, RZ, CC), where a spec file")):
+        spec.load(DESIGN)
+    p = riosize_hand(DESIGN, tmp_path / "hand.json")
+    assert p.returncode == 2
+    assert one_line(p.stderr).endswith("where a spec file (spec/NAME.toml) is expected")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_missing_file_names_file(tmp_path):
     path = CASES / "nothere.toml"
     with pytest.raises(InputError, match=re.escape(f"{path}: cannot read the spec file")):
         spec.load(path)
@@ -98,7 +120,7 @@ def test_not_utf8_is_garbled(tmp_path):
     assert f"{path}: garbled TOML (not UTF-8" in one_line(p.stderr)
 
 
-def test_committed_spec_loads():
+def test_committed_spec_loads_with_cc_from_its_ratio():
     s = spec.load(COMMITTED)
     assert (s["name"], s["topology"], s["cell"], s["rz_rule"]) == \
         ("buffer_2stage", "two_stage_miller", "opamp_2stage", "on_p2")

@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -8,8 +9,7 @@ from .errors import InputError, NeedError
 
 LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "buffer_2stage.limits.toml"
 
-# Exit 0 on success, 1 on a design need that cannot be met or a failed run of ngspice or Magic
-# (its run folder named), 2 on bad input. A step that is not built yet says so and exits 2.
+# Steps that are not built yet say so and exit 2
 NOT_BUILT = {
     "sim": "the 15-condition simulation (riosize:sim)",
     "mc": "the Monte Carlo runs (riosize:mc)",
@@ -17,7 +17,36 @@ NOT_BUILT = {
     "views": "the views (riosize:views)",
 }
 
+# Input files each command reads, by argument name
+INPUTS = {
+    "hand": ("spec",),
+    "cells": ("design",),
+    "size": ("spec", "hand", "mismatch", "limits"),
+    "sigma": ("log", "design", "limits"),
+}
 
+
+# OUTPUT CHECKS
+def _same_file(a: Path, b: Path) -> bool:
+    try:
+        if os.path.samefile(a, b):
+            return True
+    except OSError:
+        pass
+    try:
+        return a.resolve() == b.resolve()
+    except (OSError, RuntimeError):
+        return False
+
+
+def _refuse_overwrite(out: Path, args) -> None:
+    for key in INPUTS.get(args.cmd, ()):
+        given = getattr(args, key, None)
+        if given and _same_file(out, Path(given)):
+            raise InputError(f"{out}: --out names the input file {given}, which would be overwritten")
+
+
+# COMMANDS
 def _hand(args) -> int:
     from . import hand, spec
     if args.doc_example:
@@ -28,10 +57,12 @@ def _hand(args) -> int:
     if not args.spec:
         raise InputError("give a spec file (spec/NAME.toml) or --doc-example")
     s = spec.load(args.spec)
+    out = Path(args.out) if args.out else Path("build") / s["name"] / "hand.json"
+    if not args.out:
+        _refuse_overwrite(out, args)
     result = hand.flow(s)
     print(hand.report(result, s))
     hand.check(result)
-    out = Path(args.out) if args.out else Path("build") / s["name"] / "hand.json"
     hand.write(result, out)
     print(f"hand: wrote {out}")
     return 0
@@ -45,7 +76,10 @@ def _cells(args) -> int:
 
 
 def _benches(args) -> int:
-    from .render import render_bench
+    from .render import check_bench, check_cell_name, render_bench
+    check_cell_name(args.cell)
+    for bench in args.bench:
+        check_bench(bench)
     for bench in args.bench:
         out = render_bench(bench, Path(args.out) / f"{bench}.sp", cell=args.cell)
         print(f"benches: wrote {out}")
@@ -74,77 +108,102 @@ def _sigma(args) -> int:
     return sigma.main(args)
 
 
-def main(argv=None) -> int:
-    p = argparse.ArgumentParser(prog="riosize", description="The riosize command: one sub-command a step of the flow.")
+def parser() -> argparse.ArgumentParser:
+    p = argparse.ArgumentParser(
+        prog="riosize", description="Sizes the two-stage Miller op-amp, renders its netlist and "
+        "benches and draws its layout, one sub-command for each step.",
+        epilog="Exit 0 on success, 1 on a design need that cannot be met or a failed run of "
+        "ngspice or Magic (its run folder or log named), 2 on bad input or a step not built yet, "
+        "130 on Ctrl-C.")
     sub = p.add_subparsers(dest="cmd", required=True)
-    h = sub.add_parser("hand", help="the five-step hand flow of the two-stage op-amp: "
-                       "prints each step, writes hand.json")
+
+    h = sub.add_parser("hand", help="work the five hand steps of the two-stage op-amp, print "
+                       "each and write hand.json")
     h.add_argument("spec", nargs="?", help="spec/NAME.toml")
-    h.add_argument("--out", help="the JSON file to write (default build/NAME/hand.json)")
+    h.add_argument("--out", help="JSON file to write (default build/NAME/hand.json)")
     h.add_argument("--doc-example", action="store_true",
-                   help="recompute the reference's worked case (GBW 100 MHz, Cc 2 pF, CL 5 pF); "
-                        "writes nothing")
+                   help="recompute the reference's worked case (GBW 100 MHz, Cc 2 pF, CL 5 pF) "
+                        "and write nothing")
     h.set_defaults(func=_hand)
+
     c = sub.add_parser("cells", help="render the cell netlist from a sized design file")
     c.add_argument("design", help="design/NAME.sized.toml")
-    c.add_argument("--out", required=True, help="the SPICE file to write")
+    c.add_argument("--out", required=True, help="SPICE file to write")
     c.set_defaults(func=_cells)
+
     b = sub.add_parser("benches", help="render the bench decks")
     b.add_argument("bench", nargs="+", help="bench names (templates/benches/NAME.sp.j2)")
-    b.add_argument("--cell", default="opamp_2stage", help="the cell the benches instantiate")
+    b.add_argument("--cell", default="opamp_2stage",
+                   help="subcircuit the benches instantiate, a SPICE name (default opamp_2stage)")
     b.add_argument("--out", required=True, help="folder for the decks")
     b.set_defaults(func=_benches)
-    lay = sub.add_parser("layout", help="write the Magic script and run Magic: CELL.mag, CELL.gds")
+
+    lay = sub.add_parser("layout", help="write the Magic script and run Magic for CELL.mag and "
+                         "CELL.gds")
     lay.add_argument("design", help="design/NAME.sized.toml")
     lay.add_argument("--out", required=True, help="folder for CELL.tcl, CELL.mag and CELL.gds")
     lay.add_argument("--script-only", action="store_true", help="write the Tcl script only")
     lay.set_defaults(func=_layout)
+
     sz = sub.add_parser("size", help="size the cell from hand.json and the tables at every locked "
-                        "corner: writes design/NAME.sized.toml and the cell netlist")
+                        "corner, and write design/NAME.sized.toml and the cell netlist")
     sz.add_argument("spec", help="spec/NAME.toml")
     sz.add_argument("--vdd", type=float, default=None,
-                    help="the supply the needs are taken at, V (default: the spec's first, the sagging one)")
+                    help="supply the needs are taken at, V (default the spec's first, the sagging one)")
     sz.add_argument("--hand", default=None, help="hand.json (default build/NAME/hand.json)")
-    sz.add_argument("--lut-root", default=".", help="the folder holding build/lut (default: here)")
-    sz.add_argument("--out", default=None, help="the design file (default design/NAME.sized.toml)")
+    sz.add_argument("--lut-root", default=".", help="folder holding build/lut (default .)")
+    sz.add_argument("--out", default=None, help="design file (default design/NAME.sized.toml)")
     sz.add_argument("--no-cells", action="store_true", help="do not render the cell netlist")
-    sz.add_argument("--mismatch", default=None,
-                    help="the mismatch sigmas by corner (default design/NAME.mismatch.toml, `riosize sigma`)")
-    sz.add_argument("--limits", default=str(LIMITS), help="the locked limits file: corners and limits")
+    sz.add_argument("--mismatch", default=None, help="mismatch sigmas by corner, from `riosize "
+                    "sigma` (default design/NAME.mismatch.toml)")
+    sz.add_argument("--limits", default=str(LIMITS), help="locked limits file with the corners "
+                    "and limits")
     sz.set_defaults(func=_size)
-    sg = sub.add_parser("sigma", help="the gain and PM sigmas by corner from the printout of "
-                        "`signoff sim CONFIG loop --schematic`: writes design/NAME.mismatch.toml")
-    sg.add_argument("log", help="the saved printout of signoff sim")
-    sg.add_argument("--design", required=True, help="the design file that was simulated")
-    sg.add_argument("--out", required=True, help="the mismatch file to write")
-    sg.add_argument("--limits", default=str(LIMITS), help="the locked limits file: its corners")
+
+    sg = sub.add_parser("sigma", help="take the gain and PM sigmas by corner from the printout of "
+                        "`signoff sim CONFIG loop --schematic` and write design/NAME.mismatch.toml")
+    sg.add_argument("log", help="saved printout of signoff sim")
+    sg.add_argument("--design", required=True, help="design file that was simulated")
+    sg.add_argument("--out", required=True, help="mismatch file to write")
+    sg.add_argument("--limits", default=str(LIMITS), help="locked limits file with the corners")
     sg.set_defaults(func=_sigma)
-    lu = sub.add_parser("lut", help="build the lookup tables: one "
-                        "ngspice run per device, corner and temperature",
+
+    lu = sub.add_parser("lut", help="build the lookup tables, one ngspice run per device, corner "
+                        "and temperature",
                         description="Builds OUT/DEVICE/CORNER_T.npz for each device, corner and "
-                        "temperature (format: src/riosize/lut.py). A table whose header matches "
-                        "the request is not rebuilt. Exit 0 when all are built or up to date, "
-                        "1 when an ngspice run fails (its run folder named), 2 on bad input.")
-    lu.add_argument("--devices", required=True, help="comma list: nfet_01v8,pfet_01v8")
+                        "temperature in the format that riosize.lut reads. A table whose header "
+                        "matches the request is not rebuilt, and a second run into a folder in "
+                        "use is refused. Exit 0 when all are built or up to date, 1 when an "
+                        "ngspice run fails (its run folder named), 2 on bad input, 130 on Ctrl-C "
+                        "and 143 on SIGTERM, keeping only whole tables.")
+    lu.add_argument("--devices", required=True, help="comma list, for example nfet_01v8,pfet_01v8")
     lu.add_argument("--corners", default="tt,ss,ff,sf,fs",
-                    help="comma list of names of the locked [[corner]] table (default: all five)")
+                    help="comma list of names from the locked [[corner]] table (default all five)")
     lu.add_argument("--temps", default="-40,27,125", help="comma list, deg C (default -40,27,125)")
     lu.add_argument("--widths", help="finger width per device, um, in the order of --devices "
-                    "(default: the layout's, nfet 4.0, pfet 5.0)")
-    lu.add_argument("--jobs", type=int, help="ngspice processes at once (default: the cores)")
+                    "(default the layout's, nfet 4.0 and pfet 5.0)")
+    lu.add_argument("--jobs", type=int, help="ngspice processes at once (default the cores)")
     lu.add_argument("--out", default="build/lut", help="folder of the tables (default build/lut)")
     lu.add_argument("--limits", default=str(LIMITS),
-                    help="the locked limits file whose [[corner]] table gives the corners")
+                    help="locked limits file whose [[corner]] table gives the corners")
     lu.set_defaults(func=_lut)
+
     for name, what in NOT_BUILT.items():
         s = sub.add_parser(name, help=f"not built yet: {what}")
         s.add_argument("rest", nargs="*")
         s.set_defaults(func=None, what=what)
-    args = p.parse_args(argv)
+    return p
+
+
+def main(argv=None) -> int:
+    args = parser().parse_args(argv)
     if args.func is None:
         print(f"riosize {args.cmd}: not built yet: {args.what}", file=sys.stderr)
         return 2
+
     try:
+        if getattr(args, "out", None):
+            _refuse_overwrite(Path(args.out), args)
         return args.func(args)
     except InputError as e:
         print(f"riosize {args.cmd}: error: {e}", file=sys.stderr)
@@ -152,7 +211,18 @@ def main(argv=None) -> int:
     except NeedError as e:
         print(f"riosize {args.cmd}: need not met: {e}", file=sys.stderr)
         return 1
-    except RuntimeError as e:  # a failed run of ngspice or Magic: the message names its run folder
+    except OSError as e:
+        where = f"{e.filename}: " if e.filename else ""
+        print(f"riosize {args.cmd}: error: {where}{e.strerror or e}", file=sys.stderr)
+        return 2
+    except KeyboardInterrupt:
+        print(f"riosize {args.cmd}: interrupted", file=sys.stderr)
+        return 130
+    except RuntimeError as e:
+        # Tool runs raise plain RuntimeError naming their run folder or log. Subclasses such as
+        # RecursionError are bugs and keep their traceback.
+        if type(e) is not RuntimeError:
+            raise
         print(f"riosize {args.cmd}: failed: {e}", file=sys.stderr)
         return 1
 

@@ -23,7 +23,7 @@ def pdk_root() -> Path:
 
 
 def table(limits: str | Path = LIMITS) -> dict[str, dict]:
-    """The [[corner]] entries of the locked limits file, by name, each checked."""
+    """The checked [[corner]] entries of the locked limits file, by name."""
     path = Path(limits)
     doc = tomlfile.read(path, "the locked limits file")
     kit = doc.get("kit")
@@ -47,7 +47,7 @@ def table(limits: str | Path = LIMITS) -> dict[str, dict]:
 
 
 def corner(name: str, limits: str | Path = LIMITS) -> dict:
-    """The [[corner]] entry NAME, with res and cap filled in ('nom' where the entry names none)."""
+    """The [[corner]] entry NAME, its res and cap 'nom' where it names none."""
     rows = table(limits)
     if name not in rows:
         raise InputError(f"{Path(limits)}: key corner.name: no corner named {name!r} "
@@ -57,16 +57,9 @@ def corner(name: str, limits: str | Path = LIMITS) -> dict:
 
 
 def header(name: str, limits: str | Path = LIMITS, models=("fet",)) -> tuple[str, list[Path]]:
-    """The lines to put at the top of a deck for corner NAME (no .temp: the caller sets the
-    temperature) and the model files read, in order, for the model hash.
-
-    A corner is built as signoff builds it: the switches of the kit's combined library, the fet
-    parameter file of the corner's process, the res and cap parameter files that the corner names
-    (nom when it names none), the global models and the continuous models named in MODELS ("fet"
-    for a LUT deck; add "resistors" or "capacitors" for decks that hold those). The plain `.lib
-    ss` section of sky130.lib.spice is not used, because its resistors and capacitors stay nominal.
-    A corner name not in the table, a garbled table, a kit other than sky130, a missing $PDK_ROOT
-    or a missing model file is one InputError naming the file and key."""
+    """The deck lines of corner NAME, without .temp, and the model files they include, in order
+    (the model hash is taken over them). MODELS names the continuous model files: "fet" for a
+    lookup-table deck, with "resistors" or "capacitors" added for decks that hold those."""
     c = corner(name, limits)
     return header_for(c["process"], c["res"], c["cap"], models,
                       title=f"corner {name}: process {c['process']}, res {c['res']}, cap {c['cap']} "
@@ -75,7 +68,11 @@ def header(name: str, limits: str | Path = LIMITS, models=("fet",)) -> tuple[str
 
 def header_for(process: str, res: str = "nom", cap: str = "nom", models=("fet",),
                title: str | None = None) -> tuple[str, list[Path]]:
-    """The header for a process and res and cap levels given directly (R(L) and C(s) at each level)."""
+    """The header for a process and res and cap levels given directly."""
+    # The corner is built as signoff builds it: the switches of the kit's combined library, the
+    # fet parameter file of the process, the res and cap parameter files of the levels (R(L) and
+    # C(s) at each level), the global models and the continuous models. The plain `.lib ss`
+    # section of sky130.lib.spice is not used, because its resistors and capacitors stay nominal.
     if process not in PROCESSES or res not in LEVELS or cap not in LEVELS:
         raise InputError(f"corner header: process {process!r}, res {res!r}, cap {cap!r}: not a sky130 corner")
     lib = pdk_root() / LIBDIR

@@ -1,10 +1,3 @@
-"""Reads a sized design file (design/NAME.sized.toml) and checks every key.
-
-A sized design holds, for each device of the cell, its finger width w (um), length l (um) and
-finger count; for Rz the body length of one res_high_po_0p35 segment and the parallel segments;
-for Cc the MIM unit's w and l (um) and the unit count. Anything missing, unknown or out of range
-is an InputError that names the file and the key.
-"""
 from __future__ import annotations
 
 from pathlib import Path
@@ -12,12 +5,16 @@ from pathlib import Path
 from . import tomlfile
 from .errors import InputError
 
+# KEYS
+# Each device has a finger width w (um), length l (um) and finger count. Rz is one or more
+# parallel res_high_po_0p35 segments of body length l, and Cc is a count of MIM units of w x l.
 MOS = {"M1": "nfet", "M2": "nfet", "M3": "pfet", "M4": "pfet", "M5": "nfet",
        "M6": "pfet", "M7": "nfet", "M8": "nfet"}
 MOS_KEYS = {"role", "w", "l", "fingers"}
 TOP_KEYS = {"cell", "ports", "ibias_ua", "cload_pf", "expected"} | set(MOS) | {"RZ", "CC"}
-# Kit limits used here: nfet/pfet_01v8 L >= 0.15 um, W >= 0.42 um; res_high_po_0p35 L >= 0.5 um;
-# cap_mim_m3_2 2..30 um on a side (the device generator's wmin/wmax).
+SPEC_KEYS = ("topology", "gbw_hz")      # keys of a spec file
+# Kit limits of nfet/pfet_01v8 (L >= 0.15 um, W >= 0.42 um), res_high_po_0p35 (L >= 0.5 um) and
+# cap_mim_m3_2 (2 to 30 um on a side, the device generator's wmin and wmax)
 LIMITS = {
     "mos.w": (0.42, 100.0), "mos.l": (0.15, 20.0), "mos.fingers": (1, 200),
     "RZ.l": (0.5, 50.0), "RZ.segments": (1, 20),
@@ -40,10 +37,18 @@ def _num(path: Path, key: str, value, lo, hi, integer=False):
     return value
 
 
+# LOAD
 def load(path: str | Path) -> dict:
-    """Returns the design as a plain dict; raises InputError on any bad key or value."""
     path = Path(path)
     data = tomlfile.read(path, "the design file")
+
+    # a spec file given by mistake
+    found = [k for k in SPEC_KEYS if k in data]
+    if found and "M1" not in data:
+        raise InputError(f"{path}: this is a spec file (it has the keys {', '.join(found)}), "
+                         "where a sized design file (design/NAME.sized.toml) is expected")
+
+    # keys present
     unknown = set(data) - TOP_KEYS
     if unknown:
         raise InputError(f"{path}: key {sorted(unknown)[0]}: unknown key")
@@ -52,11 +57,13 @@ def load(path: str | Path) -> dict:
             raise InputError(f"{path}: key {key}: missing")
     if data["cell"] != "opamp_2stage":
         raise InputError(f"{path}: key cell: only opamp_2stage is built, got {data['cell']!r}")
+
+    # transistors
     for name in MOS:
         dev = data[name]
         if not isinstance(dev, dict):
             raise InputError(f"{path}: key {name}: expected a table")
-        for k in set(dev) - MOS_KEYS:
+        for k in sorted(set(dev) - MOS_KEYS):
             raise InputError(f"{path}: key {name}.{k}: unknown key")
         for k in ("w", "l", "fingers"):
             if k not in dev:
@@ -64,17 +71,21 @@ def load(path: str | Path) -> dict:
         _num(path, f"{name}.w", dev["w"], *LIMITS["mos.w"])
         _num(path, f"{name}.l", dev["l"], *LIMITS["mos.l"])
         _num(path, f"{name}.fingers", dev["fingers"], *LIMITS["mos.fingers"], integer=True)
+
+    # Rz and Cc
     for name, keys in (("RZ", {"l": False, "segments": True}),
                        ("CC", {"w": False, "l": False, "units": True})):
         dev = data[name]
         if not isinstance(dev, dict):
             raise InputError(f"{path}: key {name}: expected a table")
-        for k in set(dev) - set(keys) - {"role"}:
+        for k in sorted(set(dev) - set(keys) - {"role"}):
             raise InputError(f"{path}: key {name}.{k}: unknown key")
         for k, integer in keys.items():
             if k not in dev:
                 raise InputError(f"{path}: key {name}.{k}: missing")
             _num(path, f"{name}.{k}", dev[k], *LIMITS[f"{name}.{k}"], integer=integer)
+
+    # input pair
     if data["M1"]["fingers"] != data["M2"]["fingers"] or data["M1"]["w"] != data["M2"]["w"] \
             or data["M1"]["l"] != data["M2"]["l"]:
         raise InputError(f"{path}: key M2: the input pair must equal M1")

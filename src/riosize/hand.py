@@ -1,12 +1,3 @@
-"""The hand flow (architecture, section 3): the five steps of "Two-stage op-amp and folded
-cascode: pole positions before and after compensation", section 4.2, part 2, on a spec file.
-
-SI units inside (S, F, Hz, Ohm). Cc at corner c is cc_f * cap_scale[c]; CL and C1 are held at
-every corner. The needs are taken at the worst corner: gm1 at the largest Cc, gm2 at the
-smallest. The design point is the nominal corner (tt) with gm1 and gm2 of the needs and the
-chosen Rz. Step 5 is a model (the dominant pole, p2 and the zero; a second figure adds the third
-pole 1/(2 pi Rz C1)); the simulation of the sim step is what the sign-off judges.
-"""
 from __future__ import annotations
 
 import json
@@ -16,14 +7,15 @@ from pathlib import Path
 from .errors import InputError, NeedError
 from .spec import CORNERS
 
+# SI units throughout (S, F, Hz, Ohm)
 TWO_PI = 2.0 * math.pi
-NOMINAL = "tt"
-P2_RULE = 2.5         # the reference's step 2: p2 >= 2.5 GBW
-CC_FLOOR = 0.3        # the reference's step 4: Cc of about 0.3 CL
-REL = 1e-9            # relative tolerance at the two limits and at Rz = 1/gm2 (decimal inputs)
-OS_RULE_PM_DEG = 60.0 # the reference's step 5: "60 degrees gives about 10% overshoot"
+NOMINAL = "tt"          # the design point's corner
+P2_RULE = 2.5           # the reference's step 2, p2 >= 2.5 GBW
+CC_FLOOR = 0.3          # the reference's step 4, Cc of about 0.3 CL
+REL = 1e-9              # tolerance at the two limits and at Rz = 1/gm2 (decimal inputs)
+OS_RULE_PM_DEG = 60.0   # the reference's step 5, "60 degrees gives about 10% overshoot"
 OS_RULE_PCT = 10.0
-LIMIT = 200           # count limit of every search below (bracket doublings, bisections)
+LIMIT = 200             # count limit of every doubling and bisection below
 
 REF_STEP3 = ('"Rz slightly less than 1/gm2 pushes the zero to the left half plane" '
              '(the reference, step 3)')
@@ -31,13 +23,13 @@ SENSE = ("the zero lies at s = 1 / (Cc (1/gm2 - Rz)): right half plane for Rz < 
          "at infinity at Rz = 1/gm2, left half plane for Rz > 1/gm2")
 
 
-# ---------------------------------------------------------------- formatting
+# FORMATTING
 _PREFIX = [(1e9, "G"), (1e6, "M"), (1e3, "k"), (1.0, ""), (1e-3, "m"), (1e-6, "u"),
            (1e-9, "n"), (1e-12, "p"), (1e-15, "f")]
 
 
 def eng(x: float | None, unit: str, sig: int = 4) -> str:
-    """x with an SI prefix and SIG significant figures: eng(1.2566e-3, 'S') = '1.257 mS'."""
+    """eng(1.2566e-3, 'S') = '1.257 mS'."""
     if x is None or math.isinf(x):
         return "infinity"
     if x == 0:
@@ -45,6 +37,8 @@ def eng(x: float | None, unit: str, sig: int = 4) -> str:
     for scale, p in _PREFIX:
         if abs(x) >= scale * (1 - 0.5 * 10 ** (1 - sig)):
             break
+    else:
+        return f"{x:.{sig - 1}e} {unit}"
     v = x / scale
     digits = max(sig - 1 - int(math.floor(math.log10(max(abs(v), 1.0)))), 0)
     return f"{v:.{digits}f} {p}{unit}"
@@ -58,34 +52,31 @@ def pct(x: float | None) -> str:
     return "n/a (PM <= 0: unstable in this model)" if x is None else f"{x:.1f}%"
 
 
-# ---------------------------------------------------------------- the formulas
+# FORMULAS
 def p2_of(gm2: float, cc: float, c1: float, cl: float) -> float:
-    """The second pole in Hz: p2 = gm2 Cc / (2 pi (C1 Cc + C1 CL + Cc CL))."""
+    """p2 = gm2 Cc / (2 pi (C1 Cc + C1 CL + Cc CL)), Hz."""
     return gm2 * cc / (TWO_PI * (c1 * cc + c1 * cl + cc * cl))
 
 
 def gm2_for_p2(p2_hz: float, cc: float, c1: float, cl: float) -> float:
-    """gm2 = 2 pi p2 (C1 Cc + C1 CL + Cc CL) / Cc, the inverse of p2_of."""
+    """gm2 = 2 pi p2 (C1 Cc + C1 CL + Cc CL) / Cc."""
     return TWO_PI * p2_hz * (c1 * cc + c1 * cl + cc * cl) / cc
 
 
 def rz_on_p2(gm2: float, cc: float, c1: float, cl: float) -> float:
-    """Rz = (1 + CL/Cc + C1/Cc + C1 CL / Cc^2) / gm2: the zero 1/(Cc (Rz - 1/gm2)) on p2."""
+    """Rz = (1 + CL/Cc + C1/Cc + C1 CL / Cc^2) / gm2 puts the zero 1/(Cc (Rz - 1/gm2)) on p2."""
     return (1 + cl / cc + c1 / cc + c1 * cl / cc ** 2) / gm2
 
 
 def rz_below_p2(gm2: float, cc: float, c1: float, cl: float, zero_over_p2: float) -> float:
-    """Rz that puts the left-half-plane zero at zero_over_p2 x p2 (1: on p2):
-    1/(Cc (Rz - 1/gm2)) = zero_over_p2 p2, so Rz = 1/gm2 + (Rz_on_p2 - 1/gm2) / zero_over_p2."""
+    """Rz = 1/gm2 + (Rz on p2 - 1/gm2) / zero_over_p2 puts the left zero at zero_over_p2 x p2."""
     return 1.0 / gm2 + (rz_on_p2(gm2, cc, c1, cl) - 1.0 / gm2) / zero_over_p2
 
 
 def zero_side(rz: float, gm2: float, cc: float) -> tuple[str, float]:
-    """Side and frequency of the zero of Rz in series with Cc across a second stage of gm2.
-
-    The zero is at s = 1 / (Cc (1/gm2 - Rz)). Returns ('right', f), ('infinity', inf) or
-    ('left', f), f = |s| / (2 pi) in Hz. Rz within REL of 1/gm2 counts as 1/gm2 (infinity).
-    """
+    """('right', f), ('infinity', inf) or ('left', f) for the zero at s = 1 / (Cc (1/gm2 - Rz)),
+    f = |s| / (2 pi)."""
+    # Rz within REL of 1/gm2 counts as 1/gm2
     d = 1.0 / gm2 - rz
     if abs(d) <= REL / gm2:
         return "infinity", math.inf
@@ -103,8 +94,8 @@ def loop_mag(f: float, gbw: float, p2: float, side: str, fz: float, p3: float = 
 
 
 def crossing(gbw: float, p2: float, side: str, fz: float, p3: float = math.inf) -> float:
-    """The frequency fc where |T| = 1 (|T| falls with f: the zero adds less than the
-    integrator's 20 dB/decade takes). Bracket by doubling, then bisection in log f."""
+    """fc where |T| = 1, bracketed by doubling and then bisected in log f."""
+    # |T| falls with f because the zero adds less than the integrator's 20 dB/decade takes
     lo = hi = gbw
     for _ in range(LIMIT):
         if loop_mag(lo, gbw, p2, side, fz, p3) > 1.0:
@@ -128,8 +119,8 @@ def crossing(gbw: float, p2: float, side: str, fz: float, p3: float = math.inf) 
 
 
 def phase_margin(fc: float, p2: float, side: str, fz: float, p3: float = math.inf) -> float:
-    """PM = 90 - atan(wc/wp2) -+ atan(wc/|wz|) - atan(wc/wp3), in degrees (- for a zero on
-    the right, + for one on the left, nothing at infinity)."""
+    """PM = 90 - atan(wc/wp2) -+ atan(wc/|wz|) - atan(wc/wp3) in degrees, the zero's term
+    negative on the right, positive on the left and absent at infinity."""
     pm = 90.0 - math.degrees(math.atan(fc / p2))
     if side == "right":
         pm -= math.degrees(math.atan(fc / fz))
@@ -140,14 +131,17 @@ def phase_margin(fc: float, p2: float, side: str, fz: float, p3: float = math.in
     return pm
 
 
+# SECOND-ORDER LOOP
 def _pm_of_zeta(z: float) -> float:
-    return math.degrees(math.atan(2 * z / math.sqrt(math.sqrt(1 + 4 * z ** 4) - 2 * z ** 2)))
+    # The textbook PM = atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)) is taken with the
+    # root of the sum instead. The difference cancels to zero above a zeta of about 6e3 and then
+    # divides by zero for any PM within rounding of 90 deg.
+    return math.degrees(math.atan(2 * z * math.sqrt(math.sqrt(1 + 4 * z ** 4) + 2 * z ** 2)))
 
 
 def zeta_of_pm(pm_deg: float) -> float | None:
-    """The damping zeta of the second-order loop with this PM:
-    PM = atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)). None for PM <= 0 (unstable);
-    inf for PM >= 90 (no finite zeta)."""
+    """The damping of the second-order loop with this PM, None for PM <= 0 (unstable) and
+    inf for PM >= 90."""
     if pm_deg <= 0:
         return None
     if pm_deg >= 90:
@@ -167,8 +161,7 @@ def zeta_of_pm(pm_deg: float) -> float | None:
 
 
 def overshoot_pct(pm_deg: float) -> float | None:
-    """Step overshoot of the second-order loop with this PM, in percent:
-    exp(-pi zeta / sqrt(1 - zeta^2)) for zeta < 1, 0 above. None for PM <= 0."""
+    """exp(-pi zeta / sqrt(1 - zeta^2)) in percent, 0 for an overdamped loop, None for PM <= 0."""
     z = zeta_of_pm(pm_deg)
     if z is None:
         return None
@@ -177,9 +170,10 @@ def overshoot_pct(pm_deg: float) -> float | None:
     return 100.0 * math.exp(-math.pi * z / math.sqrt(1 - z * z))
 
 
+# STEP 5 MODEL
 def loop(gm1: float, gm2: float, cc: float, rz: float, c1: float, cl: float) -> dict:
-    """Step 5's model at one point: GBW = gm1/(2 pi Cc), p2, the zero of Rz, p3 = 1/(2 pi Rz C1),
-    the crossing and the PM without and with p3, and the overshoot of each."""
+    """GBW, p2, the zero, p3 = 1/(2 pi Rz C1), and the crossing, PM and overshoot without and
+    with p3."""
     gbw = gm1 / (TWO_PI * cc)
     p2 = p2_of(gm2, cc, c1, cl)
     side, fz = zero_side(rz, gm2, cc)
@@ -195,11 +189,12 @@ def loop(gm1: float, gm2: float, cc: float, rz: float, c1: float, cl: float) -> 
 
 
 def worst(by_corner: dict, key: str) -> tuple[str, float]:
-    """The corner of the least KEY (first in CORNERS order on a tie)."""
+    """The corner of the least KEY, the first in CORNERS on a tie."""
     c = min(CORNERS, key=lambda k: (by_corner[k][key], CORNERS.index(k)))
     return c, by_corner[c][key]
 
 
+# FAULTS
 FAULTS = {
     "cc_halved": "Cc halved (Cc/2; gm1, gm2, Rz unchanged; GBW doubles)",
     "m7_third": "M7 cut to a third (I6/3: gm2/sqrt(3) by the square law, M6's W/L unchanged; "
@@ -230,23 +225,27 @@ def _with_corners(point: dict, gm1, gm2, rz, ccs, c1, cl, fault=None) -> dict:
     return point
 
 
-# ---------------------------------------------------------------- the flow
+# FLOW
 def flow(spec: dict) -> dict:
-    """The five steps on a loaded spec (riosize.spec.load). Returns every figure; the needs
-    that fail are listed in result['needs_failed'] (check() raises on them)."""
+    """Every figure of the five steps; failed needs go to result['needs_failed'] for check()."""
     gbw, cl, c1, rule = spec["gbw_hz"], spec["cload_f"], spec["c1_f"], spec["rz_rule"]
+
+    # Cc scales by corner, CL and C1 are held
     ccs = {c: spec["cc_f"] * spec["cap_scale"][c] for c in CORNERS}
     cc = ccs[NOMINAL]
     r: dict = {"generated_by": f"riosize hand from {spec['path']} (do not edit; rerun the command)",
-               "spec": spec["path"], "name": spec["name"], "gbw_hz": gbw, "cload_f": cl,
-               "c1_f": c1, "cc_f": cc, "cc_by_corner_f": ccs, "nominal_corner": NOMINAL}
-    # Step 1
+               "spec": spec["path"], "spec_sha256": spec["sha256"], "name": spec["name"],
+               "gbw_hz": gbw, "cload_f": cl, "c1_f": c1, "cc_f": cc, "cc_by_corner_f": ccs,
+               "nominal_corner": NOMINAL}
+
+    # step 1, gm1 at the largest Cc
     gm1_by = {c: TWO_PI * gbw * ccs[c] for c in CORNERS}
     c_gm1 = max(CORNERS, key=lambda k: (gm1_by[k], -CORNERS.index(k)))
     r.update(gm1_s=gm1_by[c_gm1], gm1_corner=c_gm1, gm1_nominal_s=gm1_by[NOMINAL],
              gm1_by_corner_s=gm1_by)
     gm1 = gm1_by[c_gm1]
-    # Step 2
+
+    # step 2, gm2 at the smallest Cc
     r["gm2_ref_s"] = TWO_PI * cl * P2_RULE * gbw
     p2 = spec["p2_over_gbw"] * gbw
     gm2_by = {c: gm2_for_p2(p2, ccs[c], c1, cl) for c in CORNERS}
@@ -255,13 +254,14 @@ def flow(spec: dict) -> dict:
     r.update(p2_over_gbw=spec["p2_over_gbw"], p2_hz=p2, p2_rule_hz=P2_RULE * gbw,
              gm2_s=gm2, gm2_corner=c_gm2, gm2_by_corner_s=gm2_by)
     r["p2_rule_met"] = p2 >= P2_RULE * gbw * (1 - REL)
-    # Step 3 (at the nominal Cc with the gm2 need)
+
+    # step 3, at the nominal Cc with the gm2 need
     r["zero_rhp_hz"] = gm2 / (TWO_PI * cc)
     r["rz_inf_ohm"] = 1.0 / gm2
     r["rz_lhp_ohm"] = spec["rz_gm2"] / gm2 if rule == "lhp" else None
     r["rz_on_p2_ohm"] = rz_on_p2(gm2, cc, c1, cl)
     r["rz_rule"] = rule
-    # on_p2 with zero_over_p2 < 1 puts the zero that far below p2: Rz - 1/gm2 grows by its inverse
+    # zero_over_p2 below 1 puts the zero that far below p2, and Rz - 1/gm2 grows by its inverse
     r["zero_over_p2"] = spec["zero_over_p2"]
     r["rz_on_p2_chosen_ohm"] = rz_below_p2(gm2, cc, c1, cl, spec["zero_over_p2"])
     rz = {"infinite": r["rz_inf_ohm"], "lhp": r["rz_lhp_ohm"],
@@ -270,10 +270,12 @@ def flow(spec: dict) -> dict:
     r["zero_side"], r["zero_hz"] = zero_side(rz, gm2, cc)
     r["sense_by_rz_gm2"] = {k: dict(zip(("side", "zero_hz"), zero_side(k / gm2, gm2, cc)))
                            for k in (0.9, 1.0, 1.1)}
-    # Step 4
+
+    # step 4
     r["cc_floor_f"] = CC_FLOOR * cl
     r["cc_floor_met"] = cc >= CC_FLOOR * cl * (1 - REL)
-    # Step 5: the design point and the faults of the request (DR-1)
+
+    # step 5, the design point at tt with the needs' gm1 and gm2, then the faults
     point = loop(gm1, gm2, cc, rz, c1, cl)
     r["design_point"] = _with_corners(point, gm1, gm2, rz, ccs, c1, cl)
     r["pm_deg"], r["pm_p3_deg"] = point["pm_deg"], point["pm_p3_deg"]
@@ -287,6 +289,8 @@ def flow(spec: dict) -> dict:
         f = _with_corners(f, gm1, gm2, rz, ccs, c1, cl, fault=name)
         f["what"] = what
         r["faults"][name] = f
+
+    # needs
     failed = []
     if not r["p2_rule_met"] and rule != "on_p2":
         failed.append(f"step 2: p2 = {eng(p2, 'Hz')} (p2_over_gbw {spec['p2_over_gbw']:g}) is "
@@ -300,14 +304,15 @@ def flow(spec: dict) -> dict:
 
 
 def check(result: dict) -> None:
-    """Raises NeedError naming every failed need of the flow (exit 1)."""
+    """NeedError naming every failed need (exit 1)."""
     if result["needs_failed"]:
         raise NeedError(f"{result['spec']}: " + "; ".join(result["needs_failed"]))
 
 
+# HAND.JSON
 def _json_ready(x):
     if isinstance(x, float) and not math.isfinite(x):
-        return None   # infinity (a zero or pole at infinity): null
+        return None   # a zero or pole at infinity
     if isinstance(x, dict):
         return {k: _json_ready(v) for k, v in x.items()}
     if isinstance(x, list):
@@ -316,22 +321,16 @@ def _json_ready(x):
 
 
 def to_json(result: dict) -> str:
-    """hand.json: every figure with its unit in its key name; null for infinity or not used."""
+    """Every figure, its unit in its key, null for infinity or not used."""
     return json.dumps(_json_ready(result), indent=2, allow_nan=False) + "\n"
 
 
 def write(result: dict, out: Path) -> None:
-    """Writes hand.json atomically (temporary name, then rename)."""
     from .render import write_atomic
-    text = to_json(result)
-    try:
-        write_atomic(out, text)
-    except OSError as e:
-        out.with_name(out.name + ".tmp").unlink(missing_ok=True)   # write_atomic's temporary
-        raise InputError(f"{out}: cannot write hand.json ({e.strerror})") from None
+    write_atomic(out, to_json(result))
 
 
-# ---------------------------------------------------------------- the printout
+# PRINTOUT
 def _zero_text(side: str, fz: float) -> str:
     if side == "infinity":
         return "at infinity"
@@ -351,7 +350,8 @@ def report(r: dict, spec: dict) -> str:
          "  Cc by corner (cc_f x cap_scale): "
          + ", ".join(f"{c} {eng(ccs[c], 'F')}" for c in CORNERS),
          ""]
-    # Step 1
+
+    # step 1
     c1n = r["gm1_corner"]
     L += ["Step 1. gm1 = 2 pi GBW Cc, needed at every corner: the need is at the largest Cc.",
           f"  nominal ({NOMINAL}): gm1 = 2 pi x {eng(g, 'Hz')} x {eng(ccs[NOMINAL], 'F')} "
@@ -360,7 +360,8 @@ def report(r: dict, spec: dict) -> str:
           f"= {eng(r['gm1_s'], 'S')}",
           "  by corner: " + ", ".join(f"{c} {eng(r['gm1_by_corner_s'][c], 'S')}" for c in CORNERS),
           ""]
-    # Step 2
+
+    # step 2
     c2n = r["gm2_corner"]
     L += ["Step 2. The second pole.",
           f"  the reference's form: gm2 >= 2 pi CL (2.5 GBW) = 2 pi x {eng(cl, 'F')} x "
@@ -376,12 +377,13 @@ def report(r: dict, spec: dict) -> str:
         L.append(f"  check p2 >= 2.5 GBW (the reference's rule): {rule_txt}: met")
     elif r["rz_rule"] == "on_p2":
         L.append(f"  check p2 >= 2.5 GBW (the reference's rule): {rule_txt}: below the reference's "
-                 "rule, allowed by the rule on_p2 (the zero cancels p2, architecture section 2.1)")
+                 "rule, allowed by the rule on_p2 (the zero cancels p2)")
     else:
         L.append(f"  check p2 >= 2.5 GBW (the reference's rule): {rule_txt}: NOT MET "
                  f"(rz_rule {r['rz_rule']} does not cancel p2)")
     L.append("")
-    # Step 3
+
+    # step 3
     gm2 = r["gm2_s"]
     mark = {k: ("   <- chosen (rz_rule = %s)" % r["rz_rule"] if r["rz_rule"] == k else "")
             for k in ("infinite", "lhp", "on_p2")}
@@ -409,14 +411,17 @@ def report(r: dict, spec: dict) -> str:
                              for k, v in r["sense_by_rz_gm2"].items()),
           f"  The reference's wording: {REF_STEP3}.",
           "    That is the reference's error: Rz below 1/gm2 leaves the zero in the right half plane;",
-          "    it goes to the left half plane only for Rz above 1/gm2 (doc/study/zero-side.md).",
+          "    it goes to the left half plane only for Rz above 1/gm2 (see \"The side of the "
+          "compensation zero\").",
           ""]
-    # Step 4
+
+    # step 4
     L += ["Step 4. Cc >= 0.3 CL (the reference's floor), at the nominal Cc.",
           f"  Cc = {eng(cc, 'F')} against 0.3 x {eng(cl, 'F')} = {eng(r['cc_floor_f'], 'F')}: "
           + ("met" if r["cc_floor_met"] else "NOT MET"),
           ""]
-    # Step 5
+
+    # step 5
     d = r["design_point"]
     L += ["Step 5. Predicted phase margin (a model; the simulation of the sim step judges).",
           "  T(s) = (2 pi GBW / s) (1 - s/wz) / (1 + s/wp2), GBW = gm1 / (2 pi Cc), wz signed "
@@ -456,12 +461,12 @@ def report(r: dict, spec: dict) -> str:
     return "\n".join(L)
 
 
-# ---------------------------------------------------------------- the reference's worked case
+# REFERENCE'S WORKED CASE
 DOC = {"gbw_hz": 100e6, "cc_f": 2e-12, "cload_f": 5e-12}
 
 
 def doc_example() -> tuple[dict, str]:
-    """The reference's worked case (step 1 and step 2): GBW 100 MHz, Cc 2 pF, CL 5 pF."""
+    """Steps 1 and 2 of the reference's worked case (GBW 100 MHz, Cc 2 pF, CL 5 pF)."""
     g, cc, cl = DOC["gbw_hz"], DOC["cc_f"], DOC["cload_f"]
     gm1 = TWO_PI * g * cc
     gm2 = TWO_PI * cl * P2_RULE * g

@@ -11,79 +11,101 @@ import numpy as np
 
 from .errors import InputError
 
-# Our own lookup tables: the reader.
+# TABLE FORMAT
+# The builder (riosize.lutbuild) writes this format and the reader below reads it, so this text
+# is the agreement between the two.
 #
-# The shared table format (builder: src/riosize/lutbuild.py; reader: this module). This text is
-# the agreement between the two; the reader's code follows below it.
+# There is one table per device, corner and temperature, build/lut/DEVICE/CORNER_T.npz, written
+# by numpy.savez (not compressed). DEVICE is nfet_01v8 or pfet_01v8, CORNER is tt, ss, ff, sf or
+# fs, and T is the temperature as written (m40, 27, 125).
 #
-# One table per (device, corner, temperature): build/lut/DEVICE/CORNER_T.npz, DEVICE in {nfet_01v8, pfet_01v8},
-# CORNER in {tt, ss, ff, sf, fs}, T the temperature as written: "m40", "27", "125". numpy.savez (not compressed).
-# Grids (float32 1-D arrays): l_um (10: 0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 4), vsb (4: 0 0.2 0.4 0.6),
-#   vgs (79: 0 .. 1.95 by 0.025), vds (79: 0 .. 1.95 by 0.025). For the pfet every voltage is a magnitude
-#   (vgs means VSG, vds VSD, vsb VBS), and currents are positive.
-# Arrays on the grid, float32, shape (len(l_um), len(vsb), len(vgs), len(vds)), per unit of total width (W = finger
-#   width x fingers, one finger here):
-#   id_w   A/um       drain current per um of width
-#   gm_id  1/V        gm / ID
-#   gm_gds 1          gm / gds
-#   ft_hz  Hz         gm / (2 pi Cgg)
-#   vdsat  V
-#   vth    V
-#   cgg_w  F/um       Cgg per um
-#   cgd_w  F/um       Cgd per um (the gate's charge against the drain, -dQg/dVd, overlap included)
-#   cdg_w  F/um       dQd/dVg per um, overlap included: the drain's transcapacitance, negative
-#   NaN marks a point with no value: not simulated (an L whose finger widths the models all refuse),
-#   or not defined there (gm_id and gm_gds where ID = 0, the VDS = 0 row); never zero. Grids are
-#   stored as float32 and read rounded to 1e-6, so a request of L = 0.15 meets the stored 0.15.
-# Noise, one line per L at VDS = 0.75 V (VDD/2 at the 1.5 V sizing supply), VSB = 0, over the vgs grid:
-#   noise_th_w  (len(l_um), len(vgs))  A^2/Hz per um: drain thermal current noise PSD (white, at 100 MHz or the
-#               flat part), divided by W
-#   noise_fl_w  (len(l_um), len(vgs))  A^2/Hz per um: drain flicker current noise PSD at the frequency the
-#               header names (noise.flicker_hz), divided by W
-# header: a 0-d numpy string array holding JSON with keys:
-#   generated_by ("riosize lut"), device, model (sky130_fd_pr__nfet_01v8 ...), corner, process, res, cap,
-#   finger_w_asked (the finger widths the request asked, um, in the order tried),
-#   temp_c (number), grid {l_um, vsb, vgs, vds} (lists), finger_w_um {"L": width used} for each L,
-#   refused [{l_um, w_um, reason}] (every (L, width) the models refused, with ngspice's fatal line),
-#   model_hash (sha256 over the bytes of every model and parameter file the deck includes, in order),
-#   model_files (their paths relative to $PDK_ROOT), ngspice_version (the first line of `ngspice -v`),
-#   quantities {name: unit}, noise {vds: 0.75, vsb: 0, thermal_hz, flicker_hz}.
-# A table is reused only if its header's device, corner, process, res, cap, temp_c, grid, finger widths asked,
-# model_hash, ngspice_version and quantities all equal the request; otherwise it is rebuilt (builder) or refused (reader).
+# The grids are float32 1-D arrays:
+#   l_um  10 lengths (0.15 0.18 0.25 0.35 0.5 0.75 1 1.5 2 4)
+#   vsb   4 values (0 0.2 0.4 0.6)
+#   vgs   79 values, 0 to 1.95 by 0.025
+#   vds   79 values, 0 to 1.95 by 0.025
+# For the pfet every voltage is a magnitude (vgs is VSG, vds is VSD, vsb is VBS), and currents
+# are positive.
 #
-# The reader: load() reads every array at once and checks the keys, shapes and header; the grids are
-# taken as float64 rounded to 1e-6 (the float32 grids hold 0.15 as 0.15000000596). Lookups are
-# multilinear in (vsb, vgs, vds) and linear in log L between grid lengths; a quantity that is
-# positive at every point of its stencil (all but vth, in practice) is interpolated as its
-# logarithm, so that a power of L (ID/W as 1/L, Cgg/W as L) and ID's exponential rise near
-# threshold come out exact between grid points, where plain linear interpolation read ID 14 to
-# 25% high at 0.1 V off the VSB grid near threshold (the builder's check at tt). A point
-# within 1e-9 of a grid value is that grid value, and a stencil holds only the points of non-zero
-# weight; a NaN or infinite value there is an error that names the point. Outside the grid by more
-# than 1e-9 on any axis is an error naming the axis, the value and the grid's range. The inverse
-# lookups work on one VGS line (interpolated in L, VDS, VSB at each grid VGS) and take one crossing
-# of the target: gm/ID (which falls with VGS, but for the pfet not everywhere: the kit's models
-# give a small rise just below threshold) at its crossing of highest VGS, the strong-inversion
-# side; ID/W at its crossing of lowest VGS. Between the two grid points of the crossing VGS is
-# interpolated linearly in the logarithm of the line's value (in the value itself where it is not
-# positive). A target the line never reaches is an error naming the range the line gives.
+# The quantities are float32 arrays on the grid, of shape (len(l_um), len(vsb), len(vgs),
+# len(vds)), per unit of total width (W is the finger width times the fingers, one finger here):
+#   id_w    A/um   drain current per um of width
+#   gm_id   1/V    gm / ID
+#   gm_gds  1      gm / gds
+#   ft_hz   Hz     gm / (2 pi Cgg)
+#   vdsat   V
+#   vth     V
+#   cgg_w   F/um   Cgg per um
+#   cgd_w   F/um   Cgd per um, the gate's charge against the drain (-dQg/dVd), overlap included
+#   cdg_w   F/um   dQd/dVg per um, overlap included, the drain's transcapacitance (negative)
+# NaN marks a point with no value, never zero. Such a point was not simulated (an L whose finger
+# widths the models all refuse) or is not defined (gm_id and gm_gds where ID = 0, the VDS = 0 row).
+# Grids are stored as float32 and read rounded to 1e-6, so a request of L = 0.15 meets the stored
+# 0.15.
+#
+# The noise lines are taken at VDS = 0.75 V (VDD/2 at the 1.5 V sizing supply) and VSB = 0, one
+# line per L over the vgs grid, of shape (len(l_um), len(vgs)), in A^2/Hz per um:
+#   noise_th_w  drain thermal current noise PSD (white, at 100 MHz or the flat part), divided by W
+#   noise_fl_w  drain flicker current noise PSD at the frequency the header names
+#               (noise.flicker_hz), divided by W
+#
+# The header is a 0-d numpy string array holding JSON with these keys:
+#   generated_by     "riosize lut"
+#   device, model    nfet_01v8 and sky130_fd_pr__nfet_01v8, for example
+#   corner, process, res, cap
+#   finger_w_asked   the finger widths the request asked, um, in the order tried
+#   temp_c           a number
+#   grid             {l_um, vsb, vgs, vds}, as lists
+#   finger_w_um      {"L": width used} for each L
+#   refused          [{l_um, w_um, reason}], every (L, width) the models refused, with ngspice's
+#                    fatal line
+#   model_hash       sha256 over the bytes of every model and parameter file the deck includes,
+#                    in order
+#   model_files      those files, relative to $PDK_ROOT
+#   ngspice_version  the first line of `ngspice -v`
+#   quantities       {name: unit}
+#   noise            {vds: 0.75, vsb: 0, thermal_hz, flicker_hz}
+# A table is reused only if its header's device, corner, process, res, cap, temp_c, grid, finger
+# widths asked, model_hash, ngspice_version and quantities all equal the request. Otherwise the
+# builder rebuilds it and the reader refuses it.
+#
+# READER
+# load() reads every array at once and checks the keys, shapes and header. The grids are taken
+# as float64 rounded to 1e-6, because the float32 grids hold 0.15 as 0.15000000596.
+#
+# Lookups are multilinear in (vsb, vgs, vds) and linear in log L between grid lengths. A quantity
+# that is positive at every point of its stencil (all but vth, in practice) is interpolated as its
+# logarithm. A power of L (ID/W as 1/L, Cgg/W as L) and ID's exponential rise near threshold then
+# come out exact between grid points. Plain linear interpolation read ID 14 to 25% high at 0.1 V
+# off the VSB grid near threshold (the builder's check at tt). A point within 1e-9 of a grid value
+# is that grid value, and a stencil holds only the points of non-zero weight. A NaN or infinite
+# value in the stencil is an error that names the point. A point outside the grid by more than
+# 1e-9 on any axis is an error naming the axis, the value and the grid's range.
+#
+# The inverse lookups work on one VGS line, interpolated in L, VDS and VSB at each grid VGS, and
+# take one crossing of the target. gm/ID is taken at its crossing of highest VGS, the
+# strong-inversion side. It falls with VGS, but for the pfet not everywhere, since the kit's
+# models give a small rise just below threshold. ID/W is taken at its crossing of lowest VGS.
+# Between the two grid points of the crossing, VGS is interpolated linearly in the logarithm of
+# the line's value (in the value itself where it is not positive). A target the line never
+# reaches is an error naming the range the line gives.
 
 DEVICES = ("nfet_01v8", "pfet_01v8")
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
-AXES = ("l_um", "vsb", "vgs", "vds")  # the order of the axes of every quantity array
+AXES = ("l_um", "vsb", "vgs", "vds")  # axis order of every quantity array
 QUANTITIES = ("id_w", "gm_id", "gm_gds", "ft_hz", "vdsat", "vth", "cgg_w", "cgd_w", "cdg_w")
-NOISE = ("noise_th_w", "noise_fl_w")  # axes (l_um, vgs), at the header's noise vds and vsb
+NOISE = ("noise_th_w", "noise_fl_w")  # axes (l_um, vgs) at the header's noise vds and vsb
 HEADER_KEYS = ("generated_by", "device", "model", "corner", "process", "res", "cap", "temp_c",
                "grid", "finger_w_um", "refused", "model_hash", "model_files", "ngspice_version",
                "quantities", "noise")
-TOL = 1e-9  # a point this close to a grid value is on it; this far past an end is outside
-GRID_DIGITS = 6  # grids are rounded to 1e-6 on reading
-REL = 1e-6  # an inverse target this close (relative: ID/W is tiny) to the end of its run is on it
-HEADER_TOL = 1e-6  # numbers in the header compare equal to a request within this (float32 grids)
+TOL = 1e-9  # on a grid value within this, outside the grid beyond it
+GRID_DIGITS = 6  # grids rounded to 1e-6 on reading
+REL = 1e-6  # relative reach of an inverse target past a line's end (ID/W is tiny)
+HEADER_TOL = 1e-6  # header numbers against the request (float32 grids)
 
 
 def path_for(root, device: str, corner: str, temp_c) -> Path:
-    """ROOT/build/lut/DEVICE/CORNER_T.npz, T written m40, 27, 125."""
+    """ROOT/build/lut/DEVICE/CORNER_T.npz, with T written as m40, 27 or 125."""
     if device not in DEVICES:
         raise InputError(f"device {device!r}: not one of {', '.join(DEVICES)}")
     if corner not in CORNERS:
@@ -96,7 +118,7 @@ def path_for(root, device: str, corner: str, temp_c) -> Path:
 
 
 def _same(a, b) -> bool:
-    """Header value a equals request b: numbers within HEADER_TOL, lists and dicts item by item."""
+    """Header value a equals request b, numbers within HEADER_TOL and lists and dicts item by item."""
     num = (int, float)
     if isinstance(a, num) and isinstance(b, num) and not isinstance(a, bool) and not isinstance(b, bool):
         return abs(a - b) <= HEADER_TOL
@@ -108,7 +130,7 @@ def _same(a, b) -> bool:
 
 
 def _plain(value):
-    """A request value as JSON would hold it (NumPy arrays and numbers to lists and floats)."""
+    """A request value as JSON would hold it, NumPy arrays and numbers made lists and floats."""
     if isinstance(value, np.ndarray):
         return value.tolist()
     if isinstance(value, np.generic):
@@ -121,7 +143,7 @@ def _plain(value):
 
 
 def load(path, expect: dict | None = None) -> "Table":
-    """Read one table; every fault of the file or of its header against `expect` is an InputError."""
+    """Read one table. Every fault of the file, or of its header against EXPECT, is an InputError."""
     path = Path(path)
     if not path.is_file():
         raise InputError(f"{path}: no such table (build it with `riosize lut`)")
@@ -191,18 +213,18 @@ def load(path, expect: dict | None = None) -> "Table":
 
 
 class Table:
-    """One loaded table: `header` (dict), `grid` (axis -> float64 array), `data` (name -> array)."""
+    """One loaded table, with `header` (dict), `grid` (float64 array by axis) and `data` (array by name)."""
 
     def __init__(self, path: Path, header: dict, grid: dict, data: dict):
         self.path, self.header, self.grid, self.data = path, header, grid, data
 
     def _axis(self, axis: str, x) -> list:
-        """[(index, weight)] of the grid points that carry x (one if on a point, else the two around)."""
+        """[(index, weight)] of the grid points that carry x, one on a grid point and two elsewhere."""
         g = self.grid[axis]
         x = float(x)
         if not g[0] - TOL <= x <= g[-1] + TOL:  # NaN fails here too
             raise InputError(f"{self.path}: {axis} = {x:g} is outside the grid {g[0]:g}..{g[-1]:g}")
-        on = np.flatnonzero(np.abs(g - x) <= TOL)  # at most one: the grid steps are >= 1e-6
+        on = np.flatnonzero(np.abs(g - x) <= TOL)  # at most one, as grid steps are at least 1e-6
         if on.size:
             return [(int(on[0]), 1.0)]
         i = int(np.searchsorted(g, x)) - 1  # g[i] < x < g[i+1]
@@ -214,8 +236,8 @@ class Table:
         return [(i, 1.0 - t), (i + 1, t)]
 
     def _sum(self, name: str, axes: tuple, picks: list, point: str):
-        """Weighted sum over the stencil; picks[k] is [(index or slice, weight)] for axes[k].
-        Where every stencil value is positive the sum is taken over logarithms (see above)."""
+        """Weighted sum over the stencil, with picks[k] as [(index or slice, weight)] for axes[k].
+        The sum is taken over logarithms where every stencil value is positive."""
         if name not in self.data:
             raise InputError(f"{self.path}: no quantity {name!r}; the table has "
                              f"{', '.join(self.data)}")
@@ -241,7 +263,7 @@ class Table:
         return np.where(positive, logs, linear)
 
     def lookup(self, name: str, l_um, vgs, vds, vsb) -> float:
-        """One quantity at (L, VGS, VDS, VSB): multilinear in vsb, vgs, vds and log L (see above)."""
+        """One quantity at (L, VGS, VDS, VSB), multilinear in vsb, vgs, vds and log L."""
         point = f"l_um={l_um:g} vgs={vgs:g} vds={vds:g} vsb={vsb:g}"
         picks = [self._axis("l_um", l_um), self._axis("vsb", vsb),
                  self._axis("vgs", vgs), self._axis("vds", vds)]
@@ -262,8 +284,8 @@ class Table:
         return self._sum(name, AXES, picks, point)
 
     def _inverse(self, name: str, target, l_um, vds, vsb, falling: bool) -> float:
-        """The VGS where `name` crosses target: for a falling quantity (gm/ID) the crossing of
-        highest VGS, for a rising one (ID/W) the crossing of lowest VGS."""
+        """The VGS where NAME crosses TARGET. A falling quantity (gm/ID) takes its crossing of
+        highest VGS, and a rising one (ID/W) its crossing of lowest VGS."""
         y = np.asarray(self._line(name, l_um, vds, vsb), dtype=np.float64)
         g = self.grid["vgs"]
         target = float(target)
@@ -287,15 +309,15 @@ class Table:
         return float(g[k] + min(max(t, 0.0), 1.0) * (g[k + 1] - g[k]))
 
     def vgs_for_gm_id(self, gm_id, l_um, vds, vsb) -> float:
-        """VGS giving gm/ID (1/V): its crossing of highest VGS (the strong-inversion side)."""
+        """VGS giving gm/ID (1/V) at its crossing of highest VGS, the strong-inversion side."""
         return self._inverse("gm_id", gm_id, l_um, vds, vsb, falling=True)
 
     def vgs_for_id_w(self, id_w, l_um, vds, vsb) -> float:
-        """VGS giving ID/W (A/um): its crossing of lowest VGS."""
+        """VGS giving ID/W (A/um) at its crossing of lowest VGS."""
         return self._inverse("id_w", id_w, l_um, vds, vsb, falling=False)
 
     def at_gm_id(self, gm_id, l_um, vds, vsb) -> dict:
-        """Every quantity of the grid (and vgs) at the VGS that gives gm/ID."""
+        """Every quantity of the grid, and vgs, at the VGS that gives gm/ID."""
         vgs = self.vgs_for_gm_id(gm_id, l_um, vds, vsb)
         out = {"vgs": vgs}
         for name in QUANTITIES:

@@ -1,13 +1,17 @@
 from __future__ import annotations
 
 import concurrent.futures as cf
+import fcntl
 import hashlib
 import json
 import math
 import os
 import re
 import shutil
+import signal
 import subprocess
+import sys
+import threading
 import time
 from pathlib import Path
 
@@ -16,40 +20,7 @@ import numpy as np
 from . import corners, ngspice
 from .errors import InputError
 
-# Builds the lookup tables: `riosize lut`.
-#
-# One table per (device, corner, temperature), one ngspice process each, one thread each, one run
-# folder each (OUT/run/DEVICE_CORNER_T), up to JOBS at once. The format is the one written in
-# src/riosize/lut.py (the reader); this module writes it.
-#
-# The deck (a lab notebook page, written into the run folder as lut.sp):
-# - the corner header of riosize.corners (as signoff builds its corners) and .temp;
-# - one device per (L, VSB), 10 x 4 = 40 instances of one finger each (W = the layout's finger
-#   width, nf = 1), all gates on one source VG, all drains on one source VD, sources at ground,
-#   each VSB group's body on its own source. The sources hold every device, so the instances do
-#   not load each other and one nested sweep covers the whole grid;
-# - `dc VD 0 1.95 0.025 VG 0 1.95 0.025`, saving the op quantities of every instance (id, gm, gds,
-#   vdsat, vth, cgg, cgd, cdg and the overlap caps cgso, cgdo, cgbo) and writing them to sweep.raw;
-# - then VD at 0.75 V and, at each VGS of the grid, `.noise` of v(nz), where HN turns the current
-#   of VD into a voltage (1 V/A): ngspice's per-device contributions of the VSB = 0 instances give
-#   each one's drain current noise, its channel thermal part ('id') and its flicker part
-#   ('1overf'), both read at 1 Hz (noise.raw).
-# For the pfet the gate, drain and body sources are turned round, so each swept value is a
-# magnitude (VSG, VSD, VBS) as the format asks.
-#
-# Quantities (per um of W = finger width): ID/W; gm/ID (NaN where ID = 0, i.e. VDS = 0); gm/gds;
-# Cgg = cgg + cgso + cgdo + cgbo (ngspice's BSIM4 cgg holds the intrinsic part only; the overlap
-# caps are separate); Cgd = cgdo - cgd (cgd is dQg/dVd, so the intrinsic Cgd is its negative);
-# Cdg = cdg - cgdo, the drain charge's whole dQd/dVg (negative; in saturation far larger than -Cgd,
-# and the source of a right-half-plane zero near fT in a slow input pair);
-# fT = gm / (2 pi Cgg); VDSsat and VTH as magnitudes. gm and gds are BSIM4's own (at the internal
-# nodes, behind the small source and drain series resistance, about 16 Ohm for a 4 um finger).
-#
-# Refused widths: when the sweep deck stops on a model refusal (a BSIM4 'Fatal:' parameter check,
-# or 'could not find a valid modelname' for a width outside every bin), each L is probed alone
-# with an op deck, trying the asked width and then FALLBACK_W in turn; every refusal goes into the
-# header's `refused` list with ngspice's line, and `finger_w_um` says which width each L used.
-
+# GRID
 L_UM = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 4.0)
 VSB = (0.0, 0.2, 0.4, 0.6)
 STEP = 0.025
@@ -57,8 +28,10 @@ NV = 79                                   # 0 .. 1.95 V by 25 mV
 V = tuple(round(i * STEP, 4) for i in range(NV))
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPS = (-40, 27, 125)
-# Finger widths of the layout (design/buffer_2stage.sized.toml: every nfet w = 4.0, every pfet
-# w = 5.0; tests/test_lutbuild.py holds them equal).
+
+# DEVICES AND QUANTITIES
+# The widths are the layout's fingers (design/buffer_2stage.sized.toml has every nfet at
+# w = 4.0 and every pfet at w = 5.0, and tests/test_lutbuild.py holds them equal).
 DEVICES = {"nfet_01v8": ("n", 4.0), "pfet_01v8": ("p", 5.0)}
 FALLBACK_W = (5.0, 4.0, 3.0, 2.0, 1.0)
 NOISE_VDS = 0.75                          # VDD/2 at the 1.5 V sizing supply
@@ -68,7 +41,7 @@ QUANTITIES = {"id_w": "A/um", "gm_id": "1/V", "gm_gds": "1", "ft_hz": "Hz", "vds
 NOISE_Q = {"noise_th_w": "A^2/Hz/um", "noise_fl_w": "A^2/Hz/um"}
 OP = ("id", "gm", "gds", "vdsat", "vth", "cgg", "cgd", "cdg", "cgso", "cgdo", "cgbo")
 REFUSAL = re.compile(r"^\s*Fatal:.*|.*could not find a valid modelname.*", re.I | re.M)
-# Keys of the header that must equal the request for a table to be reused (format, lut.py).
+# header keys a reused table must match (the format is given in riosize.lut)
 MATCH = ("device", "corner", "process", "res", "cap", "temp_c", "grid", "finger_w_asked",
          "model_hash", "ngspice_version", "quantities")
 
@@ -107,12 +80,25 @@ def inst(name: str, i: int, j: int) -> str:
     return f"m.xl{i}b{j}.msky130_fd_pr__{name}"
 
 
-# ---------------------------------------------------------------------------- decks
+# DECKS
 
 def sweep_deck(device: str, corner: str, temp: int, widths: dict[int, float], head: str,
                bare: bool = False) -> str:
-    """The deck of one table. WIDTHS: {L index: finger width} (an L left out is not simulated).
-    BARE: the same analyses with no save and no write (the floor of the benchmark)."""
+    """The deck of one table, written into its run folder as lut.sp. WIDTHS maps an L index to
+    its finger width, and an L left out is not simulated. BARE gives the same analyses with no
+    save and no write, the floor of the benchmark."""
+    # The deck opens with the corner header of riosize.corners (the corner built as signoff
+    # builds it) and .temp. There is one finger (nf = 1) of the layout's width per (L, VSB),
+    # 10 x 4 = 40 instances, with every gate on VG, every drain on VD, the sources at ground and
+    # each VSB group's body on its own source. The sources hold every device, so the instances
+    # do not load each other and one nested dc sweep covers the whole grid. For the pfet the
+    # gate, drain and body sources are turned round, so each swept value is a magnitude (VSG,
+    # VSD, VBS).
+    #
+    # The noise part sets VD to NOISE_VDS and runs a .noise of v(nz) at each VGS of the grid.
+    # HN turns the current of VD into a voltage (1 V/A), so the contributions of each VSB = 0
+    # instance give its drain current noise, the channel thermal part ('id') and the flicker
+    # part ('1overf'), both read at 1 Hz.
     pol, _ = device_check(device)
     sign = 1 if pol == "n" else -1
     model = f"sky130_fd_pr__{device}"
@@ -162,7 +148,7 @@ def probe_deck(device: str, head: str, temp: int, l_um: float, w: float) -> str:
         ".control", "op", f"print @{inst(device, 0, 0)}[id]", ".endc", ".end"]) + "\n"
 
 
-# ---------------------------------------------------------------------------- raw files
+# RAW FILES
 
 def read_raw(path: Path) -> list[dict[str, np.ndarray]]:
     """Every plot of an ngspice binary raw file (real data), as {vector name: array}."""
@@ -203,10 +189,10 @@ def _vec(plot: dict, name: str, q: str, where: Path) -> np.ndarray:
     raise RuntimeError(f"{where}: {name}[{q}] missing from sweep.raw")
 
 
-# ---------------------------------------------------------------------------- one table
+# ONE TABLE
 
 class Request:
-    """What one table is asked to be: its header keys that a cached table must match."""
+    """One table as asked, with the header a cached table must match."""
 
     def __init__(self, device, corner, temp, width, limits, version):
         _, default_w = device_check(device)
@@ -255,6 +241,7 @@ def cached(req: Request, path: Path) -> str | None:
 
 
 def _probe(req: Request, folder: Path) -> tuple[dict[int, float], list[dict]]:
+    """Each L alone in an op deck, trying the asked width and then FALLBACK_W in turn."""
     widths, refused = {}, []
     for i, l_um in enumerate(L_UM):
         for w in req.asked:
@@ -275,11 +262,40 @@ def _probe(req: Request, folder: Path) -> tuple[dict[int, float], list[dict]]:
 
 
 def build(req: Request, out: Path) -> Path:
-    """Runs the deck of REQ in OUT/run/NAME and writes the table atomically."""
+    """Run the deck of REQ in OUT/run/NAME and write its table atomically."""
+    if ngspice.stopped():
+        raise ngspice.Interrupted(f"{req.name}: not started, interrupted")
     folder = out / "run" / req.name
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
+    try:
+        arrays, widths, refused = _simulate(req, folder)
+    except ngspice.Interrupted:
+        shutil.rmtree(folder, ignore_errors=True)
+        raise
+    for raw in ("sweep.raw", "noise.raw"):   # 20 MB a table once read, the deck and log stay
+        (folder / raw).unlink()
+
+    # WRITE
+    header = dict(req.header, finger_w_um={f"{L_UM[i]:g}": widths.get(i) for i in range(len(L_UM))},
+                  refused=refused)
+    path = req.path(out)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(path.name + ".tmp")
+    try:
+        with open(tmp, "wb") as f:
+            np.savez(f, header=np.array(json.dumps(header)),
+                     l_um=np.array(L_UM, np.float32), vsb=np.array(VSB, np.float32),
+                     vgs=np.array(V, np.float32), vds=np.array(V, np.float32), **arrays)
+        os.replace(tmp, path)
+    except BaseException:
+        tmp.unlink(missing_ok=True)
+        raise
+    return path
+
+
+def _simulate(req: Request, folder: Path):
     widths = {i: req.asked[0] for i in range(len(L_UM))}
     refused: list[dict] = []
     deck = folder / "lut.sp"
@@ -287,6 +303,10 @@ def build(req: Request, out: Path) -> Path:
     try:
         ngspice.run(deck, folder=folder)
     except RuntimeError:
+        # A model refusal is a BSIM4 'Fatal:' parameter check, or 'could not find a valid
+        # modelname' for a width outside every bin. Each L is then probed alone, the header's
+        # `refused` list takes every refusal with ngspice's line, and `finger_w_um` says which
+        # width each L used.
         log = (folder / "lut.log").read_text()
         if not REFUSAL.search(log):
             raise
@@ -296,20 +316,7 @@ def build(req: Request, out: Path) -> Path:
                                f"({refused[0]['reason']})") from None
         deck.write_text(sweep_deck(req.device, req.corner, req.temp, widths, req.head))
         ngspice.run(deck, folder=folder)
-    arrays = _arrays(req, folder, widths)
-    for raw in ("sweep.raw", "noise.raw"):   # 20 MB a table, read: the deck and log stay
-        (folder / raw).unlink()
-    header = dict(req.header, finger_w_um={f"{L_UM[i]:g}": widths.get(i) for i in range(len(L_UM))},
-                  refused=refused)
-    path = req.path(out)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(path.name + ".tmp")
-    with open(tmp, "wb") as f:
-        np.savez(f, header=np.array(json.dumps(header)),
-                 l_um=np.array(L_UM, np.float32), vsb=np.array(VSB, np.float32),
-                 vgs=np.array(V, np.float32), vds=np.array(V, np.float32), **arrays)
-    os.replace(tmp, path)
-    return path
+    return _arrays(req, folder, widths), widths, refused
 
 
 def _arrays(req: Request, folder: Path, widths: dict[int, float]) -> dict[str, np.ndarray]:
@@ -321,6 +328,13 @@ def _arrays(req: Request, folder: Path, widths: dict[int, float]) -> dict[str, n
     sweep = p.get("v(v-sweep)")
     if sweep is None or sweep.size != NV * NV or not np.allclose(sweep[:NV], V, atol=1e-9):
         raise RuntimeError(f"{raw}: the dc sweep is not the {NV} x {NV} grid")
+
+    # OPERATING POINT
+    # BSIM4's cgg in ngspice is the intrinsic part only, so the overlap caps are added. Its cgd
+    # is dQg/dVd, so the intrinsic Cgd is its negative. Cdg is the drain charge's whole dQd/dVg,
+    # negative, in saturation far larger than -Cgd, and the source of a right-half-plane zero near
+    # fT in a slow input pair. gm and gds are BSIM4's own, taken at the internal nodes behind the
+    # small source and drain series resistance (about 16 Ohm for a 4 um finger).
     shape = (len(L_UM), len(VSB), NV, NV)
     a = {k: np.full(shape, np.nan) for k in QUANTITIES}
     for i, w in widths.items():
@@ -340,6 +354,8 @@ def _arrays(req: Request, folder: Path, widths: dict[int, float]) -> dict[str, n
             a["cgd_w"][i, j] = (q["cgdo"] - q["cgd"]) / w
             a["cdg_w"][i, j] = (q["cdg"] - q["cgdo"]) / w
     out = {k: v.astype(np.float32) for k, v in a.items()}
+
+    # NOISE
     nraw = folder / "noise.raw"
     plots = read_raw(nraw)
     if len(plots) != NV:
@@ -365,7 +381,7 @@ def _arrays(req: Request, folder: Path, widths: dict[int, float]) -> dict[str, n
     return out
 
 
-# ---------------------------------------------------------------------------- many tables
+# MANY TABLES
 
 def parse_list(text: str, what: str, conv=str) -> list:
     items = [t.strip() for t in text.split(",")]
@@ -399,8 +415,8 @@ def requests(devices, corner_names, temps, widths, limits) -> list[Request]:
 
 
 def build_all(reqs: list[Request], out: Path, jobs: int, say=print) -> list[Path]:
-    """Builds every table whose header does not match; up to JOBS ngspice processes at once.
-    The first failure stops the tables not started; the ones done stay written."""
+    """Build every table whose header does not match, one ngspice process and one run folder
+    (OUT/run/DEVICE_CORNER_T) each, up to JOBS at once."""
     todo = []
     n = len(reqs)
     for r in reqs:
@@ -414,26 +430,58 @@ def build_all(reqs: list[Request], out: Path, jobs: int, say=print) -> list[Path
     if not todo:
         say(f"lut: all {n} tables up to date")
         return [r.path(out) for r in reqs]
+
+    # BUILD
+    # The first failure cancels the tables not started, and the tables done stay written. An
+    # interruption (ngspice.stop) also kills the runs under way, which leave no table and no
+    # run folder behind.
     say(f"lut: building {len(todo)} of {n} tables, {min(jobs, len(todo))} at a time, in {out}")
     done, first_error = 0, None
     t0 = time.monotonic()
     with cf.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futs = {pool.submit(build, r, out): r for r in todo}
-        for fut in cf.as_completed(futs):
-            r = futs[fut]
+        futures = {pool.submit(build, r, out): r for r in todo}
+        for future in cf.as_completed(futures):
+            r = futures[future]
             try:
-                path = fut.result()
-            except BaseException as e:
-                if first_error is None:
-                    first_error = e
-                    for f in futs:
-                        f.cancel()
+                path = future.result()
+            except Exception as e:
+                error = InputError(f"{e.filename or out}: {e.strerror or e}") if isinstance(e, OSError) else e
+                if first_error is None and not isinstance(e, (ngspice.Interrupted, cf.CancelledError)):
+                    first_error = error
+                for f in futures:
+                    f.cancel()
                 continue
             done += 1
             say(f"lut: [{done}/{len(todo)}] {r.name} -> {path} ({time.monotonic() - t0:.1f} s)")
+    if ngspice.stopped():
+        kept = n - len(todo) + done
+        raise ngspice.Interrupted(f"{kept} {'table' if kept == 1 else 'tables'} kept, "
+                                  f"{n - kept} not built")
     if first_error is not None:
         raise first_error
     return [r.path(out) for r in reqs]
+
+
+def lock_folder(out: Path) -> int:
+    """Create OUT if needed and hold an exclusive flock on OUT/.lock. The kernel drops it when the
+    process ends, however it ends."""
+    # The lock file is left in place, because removing it would let two runs lock two files.
+    try:
+        nearest = next(p for p in (out, *out.parents) if p.exists() or p == p.parent)
+        if not nearest.is_dir():
+            what = "a file" if nearest == out else f"its parent {nearest} is a file"
+            raise InputError(f"--out {out}: {what}, not a folder")
+        out.mkdir(parents=True, exist_ok=True)
+        fd = os.open(out / ".lock", os.O_RDWR | os.O_CREAT, 0o644)
+    except OSError as e:
+        raise InputError(f"--out {out}: cannot write there ({e.strerror or e})") from None
+    try:
+        fcntl.flock(fd, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except OSError:
+        os.close(fd)
+        raise InputError(f"--out {out}: folder in use by another riosize lut run "
+                         f"(its lock is {out / '.lock'})") from None
+    return fd
 
 
 def default_jobs() -> int:
@@ -444,6 +492,29 @@ def default_jobs() -> int:
 
 
 def main(args) -> int:
+    # SIGINT and SIGTERM kill the ngspice runs of this command, and the build then stops.
+    caught: list[int] = []
+
+    def on_signal(signum, frame):
+        caught.append(signum)
+        ngspice.stop()
+
+    previous = {}
+    if threading.current_thread() is threading.main_thread():
+        for s in (signal.SIGINT, signal.SIGTERM):
+            previous[s] = signal.getsignal(s)
+            signal.signal(s, on_signal)
+    try:
+        return _main(args)
+    except ngspice.Interrupted as e:
+        print(f"riosize lut: interrupted; {e}", file=sys.stderr, flush=True)
+        return 128 + (caught[0] if caught else signal.SIGINT)
+    finally:
+        for s, handler in previous.items():
+            signal.signal(s, handler if handler is not None else signal.SIG_DFL)
+
+
+def _main(args) -> int:
     devices = parse_list(args.devices, "--devices")
     corner_names = parse_list(args.corners, "--corners")
     temps = parse_list(args.temps, "--temps", int)
@@ -452,6 +523,11 @@ def main(args) -> int:
     if jobs < 1:
         raise InputError(f"--jobs: {jobs} is less than 1")
     reqs = requests(devices, corner_names, temps, widths, args.limits)
-    say = lambda s: print(s, flush=True)  # noqa: E731
-    build_all(reqs, Path(args.out), jobs, say)
+    out = Path(args.out)
+    lock = lock_folder(out)
+    try:
+        say = lambda s: print(s, flush=True)  # noqa: E731
+        build_all(reqs, out, jobs, say)
+    finally:
+        os.close(lock)
     return 0

@@ -1,11 +1,3 @@
-"""Runs one ngspice deck in batch, one thread, in its own run folder; reads its figures.
-
-A figure is a whole output line 'name = number' (a `meas` result or a `print` of a scalar).
-No wall-clock limit: a run is bounded by ngspice's own counts (the deck's iteration and point
-limits). Anything that goes wrong stops with an error naming the run folder (architecture,
-section 11): a non-zero exit, an ngspice error line, a failed measure, or a figure the caller
-asked for that is missing or not a finite number. Never a zero or a default.
-"""
 from __future__ import annotations
 
 import math
@@ -13,18 +5,42 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 from .errors import InputError
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")  # a meas result or a scalar print
 FAULT = re.compile(r"^\s*(error|fatal)\b|^\s*meas\b.*\bfailed|simulation interrupted|aborted"
                    r"|no simulations run", re.I)
 
+# RUNNING PROCESSES
+# stop() may be called from a signal handler on the thread that is starting a run, so the lock
+# must be re-entrant, and a run checks the flag again once its process is registered.
+_LOCK = threading.RLock()
+_STOPPED = threading.Event()
+_RUNNING: set[subprocess.Popen] = set()
+
+
+class Interrupted(Exception):
+    """A run stopped by stop(), kept apart from RuntimeError (a failed run)."""
+
+
+def stop() -> None:
+    """Kill every ngspice process that run() started and refuse new ones."""
+    _STOPPED.set()
+    with _LOCK:
+        for process in list(_RUNNING):
+            process.kill()
+
+
+def stopped() -> bool:
+    return _STOPPED.is_set()
+
 
 def run(deck: str | Path, want=(), folder: str | Path | None = None) -> dict[str, float]:
-    """Runs DECK with FOLDER (default: the deck's folder) as the working folder; returns every
-    figure printed, and raises unless each name in WANT is among them."""
+    """Run DECK in batch with one thread, in FOLDER (default: the deck's folder), and return every
+    figure it printed. Raises unless each name in WANT is among them."""
     deck = Path(deck).resolve()
     if not deck.is_file():
         raise InputError(f"{deck}: no such deck")
@@ -35,17 +51,46 @@ def run(deck: str | Path, want=(), folder: str | Path | None = None) -> dict[str
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    p = subprocess.run([exe, "-b", str(deck)], cwd=folder, env=env, capture_output=True, text=True)
+
+    # ngspice gets its own session, so a Ctrl-C at the terminal reaches only riosize, which then
+    # kills the runs it started. There is no wall-clock limit: a run is bounded by the deck's own
+    # iteration and point limits.
+    with _LOCK:
+        if _STOPPED.is_set():
+            raise Interrupted(f"ngspice run in {folder}: not started, interrupted")
+        process = subprocess.Popen([exe, "-b", str(deck)], cwd=folder, env=env, text=True,
+                                   stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                                   start_new_session=True)
+        _RUNNING.add(process)
+    try:
+        if _STOPPED.is_set():
+            process.kill()
+        stdout, stderr = process.communicate()
+    except BaseException:
+        process.kill()
+        process.wait()
+        raise
+    finally:
+        with _LOCK:
+            _RUNNING.discard(process)
+    if _STOPPED.is_set():
+        raise Interrupted(f"ngspice run in {folder}: killed, interrupted")
+
+    # FAULTS
     log = folder / f"{deck.stem}.log"
-    log.write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+    log.write_text(stdout + "\n--- stderr ---\n" + stderr)
     where = f"ngspice run in {folder} ({deck.name}; output in {log.name})"
-    faults = [ln.strip() for ln in (p.stdout + "\n" + p.stderr).splitlines() if FAULT.search(ln)]
-    if p.returncode != 0 or faults:
+    faults = [line.strip() for line in (stdout + "\n" + stderr).splitlines() if FAULT.search(line)]
+    if process.returncode != 0 or faults:
         first = faults[0] if faults else "no error line"
-        raise RuntimeError(f"{where}: exit {p.returncode}: {first}")
+        raise RuntimeError(f"{where}: exit {process.returncode}: {first}")
+
+    # FIGURES
+    # A figure that is missing, printed twice with two values, or not a finite number is an
+    # error naming the run folder, never a zero or a default.
     figures: dict[str, float] = {}
     bad: dict[str, str] = {}
-    for line in p.stdout.splitlines():
+    for line in stdout.splitlines():
         m = FIGURE.match(line)
         if not m:
             continue

@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import contextlib
 import hashlib
 import json
 import math
@@ -8,51 +9,56 @@ import tempfile
 from pathlib import Path
 
 from . import corners as corners_mod
+from . import design as design_mod
 from . import hand as hand_mod
 from . import lut, ngspice, smallsignal, tomlfile
 from . import spec as spec_mod
 from .errors import InputError, NeedError
-from .render import write_atomic
+from .render import render_cell, write_atomic
 
-# Sizing rules, `riosize size SPEC --vdd V`. Every need is held at every corner of the locked
-# [[corner]] table (process, temperature, res and cap), at the supply given:
+# SIZING RULES
+# Every need is held at every corner of the locked [[corner]] table (process, temperature, res
+# and cap) at the supply given. Each role takes the first L in its list that meets its need.
 #
-#   role            devices    gm/ID   L (um), first that meets the role's need
-#   bias            M8 M5 M7   18      1.0             one L, so the mirrors copy
+#   role            devices    gm/ID   L (um)          need
+#   bias            M8 M5 M7   18      1.0             one L so that the mirrors copy
 #   input pair      M1 M2      20..24  2.0 4.0         tail headroom VCM - VGS1 - VDSsat5
-#   second stage    M6         12.5    0.5 0.35 0.25   its gate within C1 and the pair saturated
+#   second stage    M6         12.5    0.5 0.35 0.25   gate within C1, the pair saturated
 #   sink            M7         (bias)  1.0             I6 from the gm2 need
 #   mirror load     M3 M4      (VSG6)  1.0 0.75 0.5    its pole above the crossing
 #
 # The pair sits in weak inversion for the least VGS at 1.5 V and the least current for its gm.
-# M6 is as short as its gate capacitance needs, since X1 = VDD - VSG6 decides whether M2 stays in
-# saturation when the pfet threshold is high (sf at -40 C). The mirror copies VSG6 at tt so that
-# the first stage is balanced, and is as long as its pole allows for matching.
+# M6 is kept as short as its gate capacitance needs, because X1 = VDD - VSG6 decides whether M2
+# stays in saturation when the pfet threshold is high (sf at -40 C). The mirror copies VSG6 at tt
+# so that the first stage is balanced, and it is as long as its pole allows, for matching.
 
-ROOT = Path(__file__).resolve().parents[2]
 NOMINAL = "tt"
+NFET, PFET = "nfet_01v8", "pfet_01v8"
 GM_ID = {"bias": 18.0, "m6": 12.5}
 PAIR_CHOICES = [(l, g) for l in (2.0, 4.0) for g in (20.0, 21.0, 22.0, 23.0, 24.0)]
 L_CHOICES = {"bias": [1.0], "m6": [0.5, 0.35, 0.25], "mirror": [1.0, 0.75, 0.5]}
+PAIR_VDS_GUESS_V = 0.25   # VDS1 before X1 is known
+TAIL_GUESS_V = 0.13       # VTAIL before the pair's VGS is known
 TAIL_MARGIN_V = 0.030     # M5's VDS over its VDSsat, V
 PAIR_MARGIN_V = 0.030     # M2's VDS over its VDSsat, V
-MIRROR_OVER_GBW = 3.0     # the mirror's pole gm3 / C_N1 over gm1 / Cc, at every corner
-K_SIGMA = 2.7             # nominal gain and PM clear their limits by this many mismatch sigmas
-PM_ALLOW_DEG = 2.0        # extraction's cost in PM on top (1 to 2 deg in the first sign-off)
-GAIN_ALLOW_DB = 1.0       # the tables' gain against the simulated one, on top
+MIRROR_OVER_GBW = 3.0     # mirror pole gm3 / C_N1 over gm1 / Cc, every corner
+K_SIGMA = 2.7             # mismatch sigmas between the nominal gain or PM and its limit
+PM_ALLOW_DEG = 2.0        # extraction's cost in PM, 1 to 2 deg in the first sign-off
+GAIN_ALLOW_DB = 1.0       # the tables' gain against the simulated one
 GBW_ALLOW = 0.15          # the model's crossing reads 13 to 33% above the extracted one
-RZ_MIN_L = 0.55           # the layout's shortest Rz body (src/riosize/layout/generate.py)
-ITER = 8                  # fixed-point passes for the op point's node voltages (a count, not a time)
-GRID = 0.01               # lengths and widths drawn on 10 nm (the layout's MOS grid)
-MAX_EXTRA = 200           # steps of the least-finger searches of the tail and M7 (a count, not a time)
+RZ_MIN_L = 0.55           # shortest Rz body of the layout (src/riosize/layout/generate.py)
+RZ_MAX_SEGMENTS = 20      # the design file's limit
+ITER = 8                  # fixed-point passes for the op point's node voltages
+GRID = 0.01               # the layout's MOS grid, um
+MAX_EXTRA = 200           # steps of the least-finger searches of the tail and M7
 LEVELS = ("nom", "low", "high")
 FAULTS = ("cc_halved", "m7_third", "rz_short")
 BASE_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
 
-# ------------------------------------------------------------------ inputs
+# INPUTS
 def locked(path: Path = corners_mod.LIMITS) -> dict:
-    """The corners and the limits that the sizer holds, from the locked limits file."""
+    """The corners and the limits the sizer holds, from the locked limits file."""
     rows = corners_mod.table(path)
     out = {}
     for name in rows:
@@ -63,8 +69,12 @@ def locked(path: Path = corners_mod.LIMITS) -> dict:
         out[name] = {"process": c["process"], "temp_c": temp, "res": c["res"], "cap": c["cap"]}
     if NOMINAL not in out:
         raise InputError(f"{path}: key corner: no corner named {NOMINAL!r}")
+
     doc = tomlfile.read(Path(path), "the locked limits file")
-    spec_rows = {r.get("name"): r for r in doc.get("spec", []) if isinstance(r, dict)}
+    spec_list = doc.get("spec", [])
+    if not isinstance(spec_list, list):
+        raise InputError(f"{path}: key spec: expected a list of [[spec]] rows")
+    spec_rows = {r.get("name"): r for r in spec_list if isinstance(r, dict)}
     limits = {}
     for key, row, bound, scale in (("gain_db", "dc_gain", "min", 1.0), ("gbw_hz", "gbw", "min", 1.0),
                                    ("pm_deg", "phase_margin", "min", 1.0), ("idd_a", "idd", "max", 1e-6)):
@@ -72,7 +82,8 @@ def locked(path: Path = corners_mod.LIMITS) -> dict:
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise InputError(f"{path}: key spec.{row}.{bound}: missing or not a number")
         limits[key] = value * scale
-    vdd = spec_rows["idd"].get("at", {}).get("vdd")
+    at = spec_rows["idd"].get("at", {})
+    vdd = at.get("vdd") if isinstance(at, dict) else None
     if isinstance(vdd, bool) or not isinstance(vdd, (int, float)):
         raise InputError(f"{path}: key spec.idd.at.vdd: missing or not a number")
     limits["idd_vdd"] = float(vdd)
@@ -80,10 +91,9 @@ def locked(path: Path = corners_mod.LIMITS) -> dict:
 
 
 def _tables(lut_root: Path, corners: dict) -> dict:
-    """{(device, corner): Table} for each locked corner's process and temperature; a missing or
-    stale table is an InputError."""
+    """{(device, corner): Table}. A missing or stale table is an InputError."""
     out, cache = {}, {}
-    for dev in ("nfet_01v8", "pfet_01v8"):
+    for dev in (NFET, PFET):
         for name, c in corners.items():
             key = (dev, c["process"], c["temp_c"])
             if key not in cache:
@@ -94,19 +104,30 @@ def _tables(lut_root: Path, corners: dict) -> dict:
     return out
 
 
-def _hand(path: Path) -> dict:
+def _hand(path: Path, spec: dict) -> dict:
+    rerun = f"rerun `riosize hand {spec['path']}`"
     try:
         h = json.loads(path.read_text(encoding="utf-8"))
     except OSError as e:
-        raise InputError(f"{path}: cannot read hand.json ({e.strerror}); run `riosize hand` first") from None
+        raise InputError(f"{path}: cannot read hand.json ({e.strerror}); run `riosize hand {spec['path']}` "
+                         "first") from None
     except (UnicodeDecodeError, json.JSONDecodeError) as e:
         raise InputError(f"{path}: garbled hand.json ({e})") from None
-    need = ("gbw_hz", "p2_over_gbw", "gm2_s", "cc_f", "cload_f", "c1_f", "rz_rule", "zero_over_p2", "rz_lhp_ohm")
     if not isinstance(h, dict):
         raise InputError(f"{path}: garbled hand.json (expected a table of figures)")
-    for key in need:
+
+    # stale hand.json
+    if "spec_sha256" not in h:
+        raise InputError(f"{path}: key spec_sha256: missing, so the spec it was made from is "
+                         f"unknown; {rerun}")
+    if h["spec_sha256"] != spec["sha256"]:
+        raise InputError(f"{path}: key spec_sha256: made from another spec than {spec['path']} "
+                         f"or from an older version of it; {rerun}")
+
+    for key in ("gbw_hz", "p2_over_gbw", "gm2_s", "cc_f", "cload_f", "c1_f", "rz_rule", "zero_over_p2",
+                "rz_lhp_ohm"):
         if key not in h:
-            raise InputError(f"{path}: key {key}: missing (rerun `riosize hand`)")
+            raise InputError(f"{path}: key {key}: missing; {rerun}")
     for key in ("gbw_hz", "p2_over_gbw", "gm2_s", "cc_f", "cload_f", "zero_over_p2"):
         _positive(path, key, h[key])
     _positive(path, "c1_f", h["c1_f"], zero_ok=True)
@@ -118,7 +139,7 @@ def _hand(path: Path) -> dict:
 
 
 def sigma(path: Path, corners) -> dict:
-    """{"gain_db": {corner: sigma}, "gbw_hz": {...}, "pm_deg": {...}} from a mismatch file (riosize sigma)."""
+    """{"gain_db": {corner: sigma}, "gbw_hz": {...}, "pm_deg": {...}} from a mismatch file."""
     doc = tomlfile.read(Path(path), "the mismatch file")
     out = {}
     for key in ("gain_db", "gbw_hz", "pm_deg"):
@@ -148,11 +169,11 @@ def _grid(x: float) -> float:
 
 
 def need_from_sigma(limit: float, sigma_value: float, sense: str = "min") -> float:
-    """The nominal figure that leaves K_SIGMA sigmas of mismatch to the limit."""
+    """The nominal figure that leaves K_SIGMA mismatch sigmas to the limit."""
     return limit + K_SIGMA * sigma_value if sense == "min" else limit - K_SIGMA * sigma_value
 
 
-# ------------------------------------------------------------------ device figures from the tables
+# DEVICE FIGURES FROM THE TABLES
 class Dev:
     """One device kind's tables at every corner, at one L."""
 
@@ -163,13 +184,18 @@ class Dev:
         key = f"{l_um:g}"
         if key not in fw:
             raise InputError(f"{self.t[NOMINAL].path}: key finger_w_um.{key}: no finger width at L = {key} um")
-        self.w = float(fw[key])      # the finger width the tables (and so the layout) use
+        self.w = float(fw[key])      # finger width of the tables and the layout
 
     def q(self, c, name, vgs, vds, vsb=0.0):
         return self.t[c].lookup(name, self.l, vgs, vds, vsb)
 
     def vgs_at_density(self, c, id_w, vds, vsb=0.0):
         return self.t[c].vgs_for_id_w(id_w, self.l, vds, vsb)
+
+    def reach(self, c, vds, vsb=0.0) -> tuple:
+        """ID/W at the lowest and the highest VGS of the tables."""
+        vgs = self.t[c].grid["vgs"]
+        return self.q(c, "id_w", vgs[0], vds, vsb), self.q(c, "id_w", vgs[-1], vds, vsb)
 
     def diode_vgs(self, c, id_w, vsb=0.0):
         """VGS of a diode (VDS = VGS) carrying ID/W."""
@@ -185,38 +211,16 @@ class Dev:
         return v
 
     def caps(self, c, w, vgs, vds, vsb=0.0):
-        """(Cgs, Cgd, Cm) of W um at the op point: Cgs taken as Cgg less Cgd, and Cm the drain's
-        transcapacitance beyond Cgd (dQd/dVg + Cgd)."""
+        """(Cgs, Cgd, Cm) of W um. Cgs is Cgg less Cgd, and Cm is the drain's transcapacitance
+        beyond Cgd (dQd/dVg + Cgd)."""
         cgg = w * self.q(c, "cgg_w", vgs, vds, vsb)
         cgd = w * self.q(c, "cgd_w", vgs, vds, vsb)
         return cgg - cgd, cgd, w * self.q(c, "cdg_w", vgs, vds, vsb) + cgd
 
 
-def _first_stage(pair, tail, f5, w1, vgb, vds1, vsb1, vcm, corners) -> dict:
-    """The first stage's op point at each corner with F5 tail fingers: the tail current from the
-    bias line, the pair's VGS at half of it, VTAIL = VCM - VGS1 (held at 0 or above for the
-    table: below 0 the pair cannot carry the current, which the headroom need then shows)."""
-    op = {}
-    for c in corners:
-        vtail = vsb1
-        v1c = vcm
-        for _ in range(ITER):
-            i5 = f5 * tail.w * tail.q(c, "id_w", vgb[c], vtail)
-            if i5 <= 0:        # no tail voltage, no tail current: the pair is starved
-                break
-            v1c = pair.vgs_at_density(c, i5 / 2 / w1, vds1, vtail)
-            vtail = max(vcm - v1c, 0.0)
-        op[c] = {"i5_a": i5, "id1_a": i5 / 2, "vgs1_v": v1c, "vtail_v": vtail,
-                 "vcm_less_vgs1_v": vcm - v1c,
-                 "vdsat5_v": tail.q(c, "vdsat", vgb[c], vtail),
-                 "gm1_s": i5 / 2 * pair.q(c, "gm_id", v1c, vds1, vtail)}
-    return op
-
-
 def _least(start: int, met) -> int:
-    """The least finger count k >= 1 with met(k), searched from START: down while met(k - 1),
-    else up until met(k). At most MAX_EXTRA steps; past them the count reached is returned and
-    the need it serves is checked again (and named) afterwards."""
+    """The least finger count k >= 1 with met(k), searched from START. Past MAX_EXTRA steps the
+    count reached is returned, and the need it serves is checked again afterwards."""
     k = max(1, start)
     if met(k):
         for _ in range(MAX_EXTRA):
@@ -237,13 +241,13 @@ def _fingers(width_um: float, finger_w: float, multiple: int = 1) -> int:
 
 
 def worst(values: dict, sense: str = "min"):
-    """(corner, value) of the least value (sense 'min') or the greatest ('max'); the first corner
-    in the dict's order wins a tie."""
+    """(corner, value) of the least value, or of the greatest with sense 'max'. The first
+    corner in the dict's order wins a tie."""
     c = (min if sense == "min" else max)(values, key=values.get)
     return c, values[c]
 
 
-# ------------------------------------------------------------------ R(L) and C(s) from ngspice
+# R(L) AND C(S) FROM NGSPICE
 def measure_rc(folder: Path) -> dict:
     """R(L) = r0 + r1 L of res_high_po_0p35 and C(s) = ca (s + dw)^2 of cap_mim_m3_2 at the res
     and cap levels nom, low and high, from two op points and two AC runs a level."""
@@ -295,9 +299,37 @@ def cc_of(rc: dict, level: str, side_um: float) -> float:
     return rc[level]["ca_f_um2"] * (side_um + rc[level]["dw_um"]) ** 2
 
 
-# ------------------------------------------------------------------ the second stage and the loop
+# OP POINT BY STAGE
+def _first_stage(pair, tail, f5, w1, vgb, vds1, vsb1, vcm, corners) -> dict:
+    """The first stage with F5 tail fingers at each corner. VTAIL = VCM - VGS1 is held at 0 or
+    above for the tables, and below 0 the headroom need shows the starved pair."""
+    op = {}
+    for c in corners:
+        vtail = vsb1
+        v1c = vcm
+        for _ in range(ITER):
+            i5 = f5 * tail.w * tail.q(c, "id_w", vgb[c], vtail)
+            if i5 <= 0:        # starved pair
+                break
+            try:
+                v1c = pair.vgs_at_density(c, i5 / 2 / w1, vds1, vtail)
+            except InputError:
+                # A tail current beyond the pair's reach in the tables stops the iteration, and
+                # the headroom need then fails on the op point reached so far.
+                low, high = pair.reach(c, vds1, vtail)
+                if low <= i5 / 2 / w1 <= high:
+                    raise
+                break
+            vtail = max(vcm - v1c, 0.0)
+        op[c] = {"i5_a": i5, "id1_a": i5 / 2, "vgs1_v": v1c, "vtail_v": vtail,
+                 "vcm_less_vgs1_v": vcm - v1c,
+                 "vdsat5_v": tail.q(c, "vdsat", vgb[c], vtail),
+                 "gm1_s": i5 / 2 * pair.q(c, "gm_id", v1c, vds1, vtail)}
+    return op
+
+
 def _second_stage(m6, bias, f6, f7, vgb, vdd, vout, corners) -> dict:
-    """M6 and M7 at each corner: I6 from the sink, VSG6 at M6's density, X1 = VDD - VSG6."""
+    """M6 and M7 at each corner, with I6 set by the sink and X1 = VDD - VSG6."""
     op = {}
     for c in corners:
         i6 = f7 * bias.w * bias.q(c, "id_w", vgb[c], vout)
@@ -312,18 +344,32 @@ def _second_stage(m6, bias, f6, f7, vgb, vdd, vout, corners) -> dict:
     return op
 
 
+def _mirror_op(m3, w3, st1, corners) -> dict:
+    op = {}
+    for c in corners:
+        vsg3 = m3.diode_vgs(c, st1[c]["id1_a"] / w3)
+        c_n1 = 2 * w3 * m3.q(c, "cgg_w", vsg3, vsg3)      # gates of M3 and M4
+        gm3 = st1[c]["id1_a"] * m3.q(c, "gm_id", vsg3, vsg3)
+        op[c] = {"vsg3_v": vsg3, "gm3_s": gm3, "c_n1_f": c_n1, "mirror_pole_hz": gm3 / (2 * math.pi * c_n1)}
+    return op
+
+
 def _small_signal(c, d, st1, st2, mir, cc, rz, c1, cl) -> dict:
-    """The nodal model's parameters at corner c (riosize.smallsignal) from the op point."""
+    """The nodal model's parameters (riosize.smallsignal) at corner c."""
     pair, tail, m6, m3 = d["pair"], d["tail"], d["m6"], d["mirror"]
     w1, w3, w5, w6 = d["w1"], d["w3"], d["w5"], d["w6"]
     vdd, vout = d["vdd"], d["vout"]
     vt, v1 = st1["vtail_v"], st1["vgs1_v"]
     vds1, vds2 = mir["n1_v"] - vt, st2["x1_v"] - vt
+
+    # input pair
     gm1 = st1["gm1_s"]
     gds1 = gm1 / pair.q(c, "gm_gds", v1, max(vds1, 0.0), vt)
     gds2 = gm1 / pair.q(c, "gm_gds", v1, max(vds2, 0.0), vt)
     cgs1, cgd1, cm1 = pair.caps(c, w1, v1, max(vds1, 0.0), vt)
     cgs2, cgd2, cm2 = pair.caps(c, w1, v1, max(vds2, 0.0), vt)
+
+    # mirror and second stage
     vsg3 = mir["vsg3_v"]
     gm3 = mir["gm3_s"]
     gds3 = gm3 / m3.q(c, "gm_gds", vsg3, vsg3)
@@ -331,10 +377,13 @@ def _small_signal(c, d, st1, st2, mir, cc, rz, c1, cl) -> dict:
     cgs3, _, cm3 = m3.caps(c, w3, vsg3, vsg3)
     cgs4, cgd4, cm4 = m3.caps(c, w3, vsg3, st2["vsg6_v"])
     cgs6, cgd6, cm6 = m6.caps(c, w6, st2["vsg6_v"], vdd - vout)
+
+    # tail
     i5 = st1["i5_a"]
     vgb = d["vgb"][c]
     gds5 = i5 * tail.q(c, "gm_id", vgb, vt) / tail.q(c, "gm_gds", vgb, vt)
     _, cgd5, _ = tail.caps(c, w5, vgb, vt)
+
     c_x1_devices = cgs6 + cgd2 + cgd4
     return {"gm1": gm1, "gds1": gds1, "gm2": gm1, "gds2": gds2, "gm3": gm3, "gds3": gds3,
             "gm4": gm3, "gds4": gds4, "gm6": st2["gm6_s"], "gds6": st2["gds6_s"], "gds5": gds5,
@@ -345,298 +394,349 @@ def _small_signal(c, d, st1, st2, mir, cc, rz, c1, cl) -> dict:
             "c_x1_devices": c_x1_devices}
 
 
-def _mirror(m3, w3, st1, corners) -> dict:
-    op = {}
-    for c in corners:
-        vsg3 = m3.diode_vgs(c, st1[c]["id1_a"] / w3)
-        c_n1 = 2 * w3 * m3.q(c, "cgg_w", vsg3, vsg3)      # the gates of M3 and M4
-        gm3 = st1[c]["id1_a"] * m3.q(c, "gm_id", vsg3, vsg3)
-        op[c] = {"vsg3_v": vsg3, "gm3_s": gm3, "c_n1_f": c_n1, "mirror_pole_hz": gm3 / (2 * math.pi * c_n1)}
-    return op
-
-
-def _loop(p: dict) -> dict:
-    f = smallsignal.figures(p)
+def _loop(p: dict, where: str) -> dict:
+    # The model refuses a loop without a crossing (ValueError), which only a design far from
+    # its needs gives, so that is a need not met rather than bad input.
+    try:
+        f = smallsignal.figures(p)
+    except ValueError as e:
+        raise NeedError(f"loop {where}: no phase margin to predict ({e})") from None
     return {"gain_db": f["dc_gain_db"], "ugf_hz": f["ugf_hz"], "pm_deg": f["pm_deg"]}
 
 
-# ------------------------------------------------------------------ a drawn design at every corner
+# A DRAWN DESIGN AT EVERY CORNER
 def analyse(devices: dict, rz_drawn: tuple, side: float, ctx: dict) -> dict:
     """The op point, the nodal model's parameters and the loop figures of DEVICES ({name: (w, l,
     fingers)}), Rz (l, segments) and a Cc square of SIDE um at every corner of ctx["corners"]."""
-    tables, rc, vdd, corners = ctx["tables"], ctx["rc"], ctx["vdd"], ctx["corners"]
-    names = list(corners)
+    tables, vdd = ctx["tables"], ctx["vdd"]
+    names = list(ctx["corners"])
     vcm = vout = vdd / 2
-    n, p = "nfet_01v8", "pfet_01v8"
-    pair = Dev(tables, n, devices["M1"][1], names)
-    bias = Dev(tables, n, devices["M8"][1], names)
-    m3 = Dev(tables, p, devices["M3"][1], names)
-    m6 = Dev(tables, p, devices["M6"][1], names)
+    pair = Dev(tables, NFET, devices["M1"][1], names)
+    bias = Dev(tables, NFET, devices["M8"][1], names)
+    m3 = Dev(tables, PFET, devices["M3"][1], names)
+    m6 = Dev(tables, PFET, devices["M6"][1], names)
     f1, f3, f5, f6, f7, f8 = (devices[k][2] for k in ("M1", "M3", "M5", "M6", "M7", "M8"))
     w1, w3 = f1 * pair.w, f3 * m3.w
     rho8 = ctx["ibias"] / (f8 * bias.w)
     vgb = {c: bias.diode_vgs(c, rho8) for c in names}
-    op1 = _first_stage(pair, bias, f5, w1, vgb, 0.25, 0.13, vcm, names)
+
+    op1 = _first_stage(pair, bias, f5, w1, vgb, PAIR_VDS_GUESS_V, TAIL_GUESS_V, vcm, names)
     op2 = _second_stage(m6, bias, f6, f7, vgb, vdd, vout, names)
-    opm = _mirror(m3, w3, op1, names)
+    opm = _mirror_op(m3, w3, op1, names)
     d = {"pair": pair, "tail": bias, "m6": m6, "mirror": m3, "w1": w1, "w3": w3, "w5": f5 * bias.w,
-         "w6": f6 * m6.w, "vdd": vdd, "vout": vout, "vgb": vgb}
+         "w6": f6 * m6.w, "vdd": vdd, "vout": vout, "vgb": vgb, "f5": f5, "f7": f7}
     op, ss = {}, {}
-    v2 = ctx["idd_vdd"]
     for c in names:
-        cc = cc_of(rc, corners[c]["cap"], side)
-        rz = rz_of(rc, corners[c]["res"], *rz_drawn)
-        opm[c]["n1_v"] = vdd - opm[c]["vsg3_v"]
-        vds2 = op2[c]["x1_v"] - op1[c]["vtail_v"]
-        op2[c].update(vds2_v=vds2, vdsat2_v=pair.q(c, "vdsat", op1[c]["vgs1_v"], max(vds2, 0.0), op1[c]["vtail_v"]))
-        op[c] = dict(op1[c], **op2[c], **opm[c])
-        ss[c] = _small_signal(c, d, op1[c], op2[c], opm[c], cc, rz, ctx["c1"], ctx["cl"])
-        a1 = ss[c]["gm1"] / (ss[c]["gds2"] + ss[c]["gds4"])
-        a2 = ss[c]["gm6"] / (ss[c]["gds6"] + ss[c]["gds7"])
-        vtail2 = max(v2 / 2 - op[c]["vgs1_v"], 0.0)
-        op[c].update(_loop(ss[c]), a1=a1, a2=a2, gds2_s=ss[c]["gds2"], gds4_s=ss[c]["gds4"], rz_ohm=rz,
-                     cc_f=cc, c_x1_devices_f=ss[c]["c_x1_devices"],
-                     tail_headroom_v=op1[c]["vcm_less_vgs1_v"] - op1[c]["vdsat5_v"],
-                     pair_saturation_v=vds2 - op2[c]["vdsat2_v"],
-                     # v(out) - v(inp): M4 sees VSD = VSG6 where M3 sees VSG3
-                     offset_sys_mv=1e3 * (opm[c]["vsg3_v"] - op2[c]["vsg6_v"]) / a1,
-                     # IDD at the idd row's supply: the reference, the tail and the sink there
-                     idd_a=ctx["ibias"] + f5 * bias.w * bias.q(c, "id_w", vgb[c], vtail2)
-                     + f7 * bias.w * bias.q(c, "id_w", vgb[c], v2 / 2))
+        op[c], ss[c] = _corner(c, d, op1[c], op2[c], opm[c], rz_drawn, side, ctx)
     return {"op": op, "small_signal": ss}
 
 
-# ------------------------------------------------------------------ the sizing
-def size(spec: dict, hand: dict, tables: dict, vdd: float, rc: dict, mismatch: dict, limits: dict,
-         corners: dict) -> dict:
-    names = list(corners)
-    vcm = vout = vdd / 2
-    ibias = spec["ibias_a"]
-    n, p = "nfet_01v8", "pfet_01v8"
-    cc_nom, cl, c1 = hand["cc_f"], hand["cload_f"], hand["c1_f"]
-    r: dict = {"vdd_v": vdd, "vcm_v": vcm, "corners": names}
+def _corner(c, d, st1, st2, mir, rz_drawn, side, ctx) -> tuple[dict, dict]:
+    """One corner's op point and loop figures, and its nodal model's parameters."""
+    rc, level = ctx["rc"], ctx["corners"][c]
+    pair, bias, vdd, vgb = d["pair"], d["tail"], d["vdd"], d["vgb"][c]
+    cc = cc_of(rc, level["cap"], side)
+    rz = rz_of(rc, level["res"], *rz_drawn)
+    mir["n1_v"] = vdd - mir["vsg3_v"]
+    vds2 = st2["x1_v"] - st1["vtail_v"]
+    st2.update(vds2_v=vds2, vdsat2_v=pair.q(c, "vdsat", st1["vgs1_v"], max(vds2, 0.0), st1["vtail_v"]))
+    op = dict(st1, **st2, **mir)
+    ss = _small_signal(c, d, st1, st2, mir, cc, rz, ctx["c1"], ctx["cl"])
 
-    # Cc: one MIM square at the nominal cap level; its value at each corner's level
+    a1 = ss["gm1"] / (ss["gds2"] + ss["gds4"])
+    a2 = ss["gm6"] / (ss["gds6"] + ss["gds7"])
+    v2 = ctx["idd_vdd"]
+    vtail2 = max(v2 / 2 - op["vgs1_v"], 0.0)
+    op.update(_loop(ss, f"at {c}"), a1=a1, a2=a2, gds2_s=ss["gds2"], gds4_s=ss["gds4"], rz_ohm=rz,
+              cc_f=cc, c_x1_devices_f=ss["c_x1_devices"],
+              tail_headroom_v=st1["vcm_less_vgs1_v"] - st1["vdsat5_v"],
+              pair_saturation_v=vds2 - st2["vdsat2_v"],
+              # v(out) - v(inp), because M4 sees VSD = VSG6 where M3 sees VSG3
+              offset_sys_mv=1e3 * (mir["vsg3_v"] - st2["vsg6_v"]) / a1,
+              # IDD at the idd row's supply is the reference, the tail and the sink there
+              idd_a=ctx["ibias"] + d["f5"] * bias.w * bias.q(c, "id_w", vgb, vtail2)
+              + d["f7"] * bias.w * bias.q(c, "id_w", vgb, v2 / 2))
+    return op, ss
+
+
+# SIZING STEPS
+def _cc_side(cc_nom: float, rc: dict) -> float:
     side = _grid(math.sqrt(cc_nom / rc["nom"]["ca_f_um2"]) - rc["nom"]["dw_um"] + GRID / 2)
     if not 2.0 <= side <= 30.0:
         raise NeedError(f"Cc = {cc_nom:.3g} F needs a MIM side of {side:g} um, outside the 2..30 um of one unit")
-    ccs = {c: cc_of(rc, corners[c]["cap"], side) for c in names}
+    return side
 
-    # gm1 for the GBW with each corner's Cc
-    gm1_need = {c: 2 * math.pi * hand["gbw_hz"] * ccs[c] for c in names}
 
-    # bias: M8 diode at gm/ID = 18 at tt; M5 and M7 copy its VGS
-    bias = Dev(tables, n, L_CHOICES["bias"][0], names)
+def _bias(tables, ibias: float, names) -> tuple:
+    """M8 as a diode at gm/ID 18 at tt, and the bias line it gives at each corner."""
+    bias = Dev(tables, NFET, L_CHOICES["bias"][0], names)
     vg_tt = bias.diode_vgs_at_gm_id(NOMINAL, GM_ID["bias"])
     rho_b = bias.q(NOMINAL, "id_w", vg_tt, vg_tt)
     f8 = _fingers(ibias / rho_b, bias.w)
     rho8 = ibias / (f8 * bias.w)                        # A/um as drawn
-    vgb = {c: bias.diode_vgs(c, rho8) for c in names}   # the bias line at each corner
+    vgb = {c: bias.diode_vgs(c, rho8) for c in names}
+    return bias, f8, vgb
 
-    # the input pair: its (L, gm/ID) choices in order, the first whose tail keeps its headroom
-    chosen = None
-    for l1, g1 in PAIR_CHOICES:
-        pair = Dev(tables, n, l1, names)
-        # the density that gives gm/ID = g1 at tt, at VDS1 = 0.25 V (a first guess: X1 sets the
-        # real VDS1, which the saturation need below checks) and VSB = VTAIL
-        vds1, vsb1 = 0.25, 0.13
+
+def _pair_density(pair, gm_id: float, vcm: float, names) -> tuple:
+    """ID/W that gives GM_ID at tt, with VSB = VTAIL, and the gm/ID it gives at each corner."""
+    vds1, vsb1 = PAIR_VDS_GUESS_V, TAIL_GUESS_V
+    for _ in range(ITER):
+        v1 = pair.t[NOMINAL].vgs_for_gm_id(gm_id, pair.l, vds1, vsb1)
+        vsb1 = max(vcm - v1, 0.0)
+    rho1 = pair.q(NOMINAL, "id_w", v1, vds1, vsb1)
+    gmid1 = {}
+    for c in names:
+        vsb = vsb1
         for _ in range(ITER):
-            v1 = pair.t[NOMINAL].vgs_for_gm_id(g1, l1, vds1, vsb1)
-            vsb1 = max(vcm - v1, 0.0)
-        rho1 = pair.q(NOMINAL, "id_w", v1, vds1, vsb1)
-        gmid1 = {}
-        for c in names:
-            vsb = vsb1
-            for _ in range(ITER):
-                v = pair.vgs_at_density(c, rho1, vds1, vsb)
-                vsb = max(vcm - v, 0.0)
-            gmid1[c] = pair.q(c, "gm_id", v, vds1, vsb)
-        id1 = max(gm1_need[c] / gmid1[c] for c in names)
-        f1 = _fingers(id1 / rho1, pair.w, multiple=4)
-        w1 = f1 * pair.w
-        tail = bias
-        if vcm - v1 <= 0:   # the pair's VGS alone takes all of VCM: the tail has no voltage
-            op = {c: {"vcm_less_vgs1_v": vcm - v1, "vdsat5_v": 0.0} for c in names}
-            head = {c: vcm - v1 for c in names}
-            continue
-        # the least tail that meets every corner: from the per-corner estimate, down while the
-        # needs still hold, up until they do
-        f5 = max(_fingers(2 * gm1_need[c] / gmid1[c] / tail.q(c, "id_w", vgb[c], vsb1), tail.w)
-                 for c in names)
+            v = pair.vgs_at_density(c, rho1, vds1, vsb)
+            vsb = max(vcm - v, 0.0)
+        gmid1[c] = pair.q(c, "gm_id", v, vds1, vsb)
+    return v1, vsb1, rho1, gmid1
 
-        def stage(k):
-            return _first_stage(pair, tail, k, w1, vgb, vds1, vsb1, vcm, names)
 
-        def gm1_met(o):
-            return all(o[c]["i5_a"] > 0 and o[c]["gm1_s"] >= gm1_need[c] for c in names)
-        f5 = _least(f5, lambda k: gm1_met(stage(k)))
-        op = stage(f5)
-        head = {c: op[c]["vcm_less_vgs1_v"] - op[c]["vdsat5_v"] for c in names}
-        if min(head.values()) >= TAIL_MARGIN_V:
-            chosen = (l1, g1, pair, f1, f5, op, head)
-            break
-    if chosen is None:
-        c, _ = worst(head)
-        raise NeedError(f"tail headroom at {vdd:g} V: VCM - VGS1 - VDSsat5 = {1e3 * head[c]:.1f} mV at "
-                        f"{c} with the pair at L = {l1:g} um and gm/ID = {g1:g}, below the {1e3 * TAIL_MARGIN_V:.0f} mV "
-                        f"margin (VCM - VGS1 {op[c]['vcm_less_vgs1_v']:.3f} V, VDSsat5 {op[c]['vdsat5_v']:.3f} V)")
-    l1, g1, pair, f1, f5, op1, head = chosen
-    r["pair_gm_id"] = g1
-    r["tail_headroom_v"] = head
+def _first_stage_trial(tables, bias, vgb, gm1_need, l1, g1, vcm, names) -> dict:
+    """The pair at (L1, G1) and the least tail that meets gm1 at every corner."""
+    pair = Dev(tables, NFET, l1, names)
+    v1, vsb1, rho1, gmid1 = _pair_density(pair, g1, vcm, names)
+    id1 = max(gm1_need[c] / gmid1[c] for c in names)
+    f1 = _fingers(id1 / rho1, pair.w, multiple=4)
+    w1 = f1 * pair.w
+    trial = {"l1": l1, "gm_id": g1, "pair": pair, "f1": f1, "f5": None}
+    if vcm - v1 <= 0:
+        # the pair's VGS alone takes all of VCM, so the tail has no voltage
+        trial["op"] = {c: {"vcm_less_vgs1_v": vcm - v1, "vdsat5_v": 0.0} for c in names}
+        trial["head"] = {c: vcm - v1 for c in names}
+        return trial
 
-    # gm2 for p2 at p2_over_gbw times each corner's own GBW, gm1 / (2 pi Cc): a pair in weak
-    # inversion has half as much gm again at -40 C as at 125 C
-    gm2_need = {c: hand_mod.gm2_for_p2(hand["p2_over_gbw"] * op1[c]["gm1_s"] / (2 * math.pi * ccs[c]),
-                                       ccs[c], c1, cl) for c in names}
-    r.update(gm1_need_s=gm1_need, gm2_need_s=gm2_need, cc_by_corner_f=ccs)
+    def stage(k):
+        return _first_stage(pair, bias, k, w1, vgb, PAIR_VDS_GUESS_V, vsb1, vcm, names)
 
-    # second stage: M6 at gm/ID 12.5 at tt, its L the first whose gate fits in C1 and whose VSG
-    # leaves the pair saturated; the least sink whose gm6 meets the gm2 need at every corner
-    chosen = None
+    def gm1_met(k):
+        o = stage(k)
+        return all(o[c]["i5_a"] > 0 and o[c]["gm1_s"] >= gm1_need[c] for c in names)
+
+    # from the estimate at each corner, down while the needs hold, up until they do
+    f5 = max(_fingers(2 * gm1_need[c] / gmid1[c] / bias.q(c, "id_w", vgb[c], vsb1), bias.w) for c in names)
+    f5 = _least(f5, gm1_met)
+    op = stage(f5)
+    trial.update(f5=f5, op=op, head={c: op[c]["vcm_less_vgs1_v"] - op[c]["vdsat5_v"] for c in names})
+    return trial
+
+
+def _first_stage_choice(tables, bias, vgb, gm1_need, vdd, names) -> dict:
+    """The first (L, gm/ID) of PAIR_CHOICES whose tail keeps its headroom."""
+    vcm = vdd / 2
+    for l1, g1 in PAIR_CHOICES:
+        trial = _first_stage_trial(tables, bias, vgb, gm1_need, l1, g1, vcm, names)
+        if trial["f5"] is not None and min(trial["head"].values()) >= TAIL_MARGIN_V:
+            return trial
+    head, op = trial["head"], trial["op"]
+    c, _ = worst(head)
+    raise NeedError(f"tail headroom at {vdd:g} V: VCM - VGS1 - VDSsat5 = {1e3 * head[c]:.1f} mV at "
+                    f"{c} with the pair at L = {l1:g} um and gm/ID = {g1:g}, below the {1e3 * TAIL_MARGIN_V:.0f} mV "
+                    f"margin (VCM - VGS1 {op[c]['vcm_less_vgs1_v']:.3f} V, VDSsat5 {op[c]['vdsat5_v']:.3f} V)")
+
+
+def _gm2_need(hand, op1, ccs, names) -> dict:
+    # p2 goes at p2_over_gbw times each corner's own GBW, gm1 / (2 pi Cc), because a pair in
+    # weak inversion has half as much gm again at -40 C as at 125 C
+    return {c: hand_mod.gm2_for_p2(hand["p2_over_gbw"] * op1[c]["gm1_s"] / (2 * math.pi * ccs[c]),
+                                   ccs[c], hand["c1_f"], hand["cload_f"]) for c in names}
+
+
+def _second_stage_trial(tables, bias, vgb, first, gm2_need, l6, vdd, names) -> dict:
+    """M6 at L6 and gm/ID 12.5 at tt, and the least sink whose gm6 meets gm2 at every corner."""
+    vout = vdd / 2
+    pair, op1 = first["pair"], first["op"]
+    m6 = Dev(tables, PFET, l6, names)
+    vsg6_tt = m6.t[NOMINAL].vgs_for_gm_id(GM_ID["m6"], l6, vdd - vout, 0.0)
+    rho6 = m6.q(NOMINAL, "id_w", vsg6_tt, vdd - vout)
+
+    def second(k):
+        i6_tt = k * bias.w * bias.q(NOMINAL, "id_w", vgb[NOMINAL], vout)
+        return _second_stage(m6, bias, _fingers(i6_tt / rho6, m6.w), k, vgb, vdd, vout, names)
+
+    gmid6 = {c: m6.q(c, "gm_id", m6.vgs_at_density(c, rho6, vdd - vout), vdd - vout) for c in names}
+    f7 = max(_fingers(gm2_need[c] / gmid6[c] / bias.q(c, "id_w", vgb[c], vout), bias.w) for c in names)
+    f7 = _least(f7, lambda k: all(second(k)[c]["gm6_s"] >= gm2_need[c] for c in names))
+    op2 = second(f7)
+    f6 = _fingers(op2[NOMINAL]["i6_a"] / rho6, m6.w)
+    gate = f6 * m6.w * m6.q(NOMINAL, "cgg_w", op2[NOMINAL]["vsg6_v"], vdd - vout)
+
+    sat = {}
+    for c in names:
+        vds2 = op2[c]["x1_v"] - op1[c]["vtail_v"]
+        vdsat2 = pair.q(c, "vdsat", op1[c]["vgs1_v"], max(vds2, 0.0), op1[c]["vtail_v"])
+        op2[c].update(vds2_v=vds2, vdsat2_v=vdsat2)
+        sat[c] = vds2 - vdsat2
+    return {"l6": l6, "m6": m6, "f6": f6, "f7": f7, "op": op2, "sat": sat, "gate": gate}
+
+
+def _second_stage_choice(tables, bias, vgb, first, gm2_need, c1, vdd, names) -> dict:
+    """The first L of M6 whose gate fits in C1 and whose VSG leaves the pair saturated."""
     for l6 in L_CHOICES["m6"]:
-        m6 = Dev(tables, p, l6, names)
-        vsg6_tt = m6.t[NOMINAL].vgs_for_gm_id(GM_ID["m6"], l6, vdd - vout, 0.0)
-        rho6 = m6.q(NOMINAL, "id_w", vsg6_tt, vdd - vout)
+        trial = _second_stage_trial(tables, bias, vgb, first, gm2_need, l6, vdd, names)
+        if trial["gate"] <= c1 and min(trial["sat"].values()) >= PAIR_MARGIN_V:
+            return trial
+    sat, gate, op2 = trial["sat"], trial["gate"], trial["op"]
+    c, _ = worst(sat)
+    if gate > c1:
+        raise NeedError(f"second stage: M6's gate at L = {l6:g} um is {1e15 * gate:.0f} fF, above the "
+                        f"spec's C1 of {1e15 * c1:.0f} fF, at every L tried")
+    raise NeedError(f"input pair saturation at {vdd:g} V: X1 - VTAIL - VDSsat2 = {1e3 * sat[c]:.1f} mV "
+                    f"at {c}, below the {1e3 * PAIR_MARGIN_V:.0f} mV margin (X1 {op2[c]['x1_v']:.3f} V, "
+                    f"VTAIL {first['op'][c]['vtail_v']:.3f} V)")
 
-        def second(k):
-            i6_tt = k * bias.w * bias.q(NOMINAL, "id_w", vgb[NOMINAL], vout)
-            return _second_stage(m6, bias, _fingers(i6_tt / rho6, m6.w), k, vgb, vdd, vout, names)
 
-        gmid6 = {c: m6.q(c, "gm_id", m6.vgs_at_density(c, rho6, vdd - vout), vdd - vout) for c in names}
-        f7 = max(_fingers(gm2_need[c] / gmid6[c] / bias.q(c, "id_w", vgb[c], vout), bias.w) for c in names)
-        f7 = _least(f7, lambda k: all(second(k)[c]["gm6_s"] >= gm2_need[c] for c in names))
-        op2 = second(f7)
-        i6_tt = op2[NOMINAL]["i6_a"]
-        f6 = _fingers(i6_tt / rho6, m6.w)
-        w6 = f6 * m6.w
-        c_gate = w6 * m6.q(NOMINAL, "cgg_w", op2[NOMINAL]["vsg6_v"], vdd - vout)
-        sat = {}
-        for c in names:
-            vds2 = op2[c]["x1_v"] - op1[c]["vtail_v"]
-            vdsat2 = pair.q(c, "vdsat", op1[c]["vgs1_v"], max(vds2, 0.0), op1[c]["vtail_v"])
-            op2[c].update(vds2_v=vds2, vdsat2_v=vdsat2)
-            sat[c] = vds2 - vdsat2
-        if c_gate <= c1 and min(sat.values()) >= PAIR_MARGIN_V:
-            chosen = (l6, m6, f6, f7, op2, sat, c_gate)
-            break
-    if chosen is None:
-        c, _ = worst(sat)
-        if c_gate > c1:
-            raise NeedError(f"second stage: M6's gate at L = {l6:g} um is {1e15 * c_gate:.0f} fF, above the "
-                            f"spec's C1 of {1e15 * c1:.0f} fF, at every L tried")
-        raise NeedError(f"input pair saturation at {vdd:g} V: X1 - VTAIL - VDSsat2 = {1e3 * sat[c]:.1f} mV "
-                        f"at {c}, below the {1e3 * PAIR_MARGIN_V:.0f} mV margin (X1 {op2[c]['x1_v']:.3f} V, "
-                        f"VTAIL {op1[c]['vtail_v']:.3f} V)")
-    l6, m6, f6, f7, op2, sat, c_gate = chosen
-    r.update(pair_saturation_v=sat, m6_gate_f=c_gate)
-
-    # the mirror: VSG3 = VSG6 at tt (a balanced first stage), as long as its pole allows
-    chosen = None
+def _mirror(tables, vsg6_tt, op1, ccs, names) -> dict:
+    """The longest mirror whose pole clears MIRROR_OVER_GBW, with VSG3 = VSG6 at tt."""
     for l3 in L_CHOICES["mirror"]:
-        m3 = Dev(tables, p, l3, names)
-        rho3 = m3.q(NOMINAL, "id_w", op2[NOMINAL]["vsg6_v"], op2[NOMINAL]["vsg6_v"])
+        m3 = Dev(tables, PFET, l3, names)
+        rho3 = m3.q(NOMINAL, "id_w", vsg6_tt, vsg6_tt)
         f3 = _fingers(op1[NOMINAL]["id1_a"] / rho3, m3.w, multiple=2)
-        w3 = f3 * m3.w
-        opm = _mirror(m3, w3, op1, names)
+        opm = _mirror_op(m3, f3 * m3.w, op1, names)
         ratio = {c: opm[c]["mirror_pole_hz"] / (op1[c]["gm1_s"] / (2 * math.pi * ccs[c])) for c in names}
         if min(ratio.values()) >= MIRROR_OVER_GBW:
-            chosen = (l3, m3, f3, opm, ratio)
-            break
-    if chosen is None:
-        c, v = worst(ratio)
-        raise NeedError(f"mirror pole: {v:.2f} times gm1/(2 pi Cc) at {c} with the mirror at L = {l3:g} um, "
-                        f"below {MIRROR_OVER_GBW:g}")
-    l3, m3, f3, opm, ratio = chosen
-    r["mirror_pole_over_gbw"] = ratio
+            return {"l3": l3, "m3": m3, "f3": f3, "ratio": ratio}
+    c, v = worst(ratio)
+    raise NeedError(f"mirror pole: {v:.2f} times gm1/(2 pi Cc) at {c} with the mirror at L = {l3:g} um, "
+                    f"below {MIRROR_OVER_GBW:g}")
 
-    # Rz by hand.json's rule at the sized gm6 at tt, drawn at the nominal res level
-    gm2 = op2[NOMINAL]["gm6_s"]
+
+def _rz(hand, gm2: float, rc: dict) -> tuple:
+    """Rz by hand.json's rule at the sized gm2, and its drawing (l, segments) at nominal res."""
     rule = hand["rz_rule"]
     if rule == "on_p2":
-        rz = hand_mod.rz_below_p2(gm2, cc_nom, c1, cl, hand["zero_over_p2"])
+        rz = hand_mod.rz_below_p2(gm2, hand["cc_f"], hand["c1_f"], hand["cload_f"], hand["zero_over_p2"])
     elif rule == "lhp":
-        rz = hand["rz_lhp_ohm"] * hand["gm2_s"] / gm2      # the spec's rz_gm2, at the sized gm2
+        rz = hand["rz_lhp_ohm"] * hand["gm2_s"] / gm2      # the spec's rz_gm2 at the sized gm2
     else:
         rz = 1.0 / gm2
+    r0, r1 = rc["nom"]["r0_ohm"], rc["nom"]["r1_ohm_um"]
     segments = 1
-    while (segments * rz - rc["nom"]["r0_ohm"]) / rc["nom"]["r1_ohm_um"] < RZ_MIN_L:
+    while (segments * rz - r0) / r1 < RZ_MIN_L:
         segments += 1
-        if segments > 20:
-            raise NeedError(f"Rz = {rz:.0f} Ohm needs more than 20 parallel res_high_po_0p35 segments")
-    rz_l = _grid((segments * rz - rc["nom"]["r0_ohm"]) / rc["nom"]["r1_ohm_um"])
+        if segments > RZ_MAX_SEGMENTS:
+            raise NeedError(f"Rz = {rz:.0f} Ohm needs more than {RZ_MAX_SEGMENTS} parallel "
+                            "res_high_po_0p35 segments")
+    return rz, (_grid((segments * rz - r0) / r1), segments)
 
-    # the whole op point and the loop at each corner
-    devices = {"M1": (pair.w, l1, f1), "M2": (pair.w, l1, f1), "M3": (m3.w, l3, f3), "M4": (m3.w, l3, f3),
-               "M5": (bias.w, bias.l, f5), "M6": (m6.w, m6.l, f6), "M7": (bias.w, bias.l, f7),
-               "M8": (bias.w, bias.l, f8)}
-    ctx = {"tables": tables, "rc": rc, "vdd": vdd, "corners": corners, "c1": c1, "cl": cl,
-           "ibias": ibias, "idd_vdd": limits["idd_vdd"]}
-    a = analyse(devices, (rz_l, segments), side, ctx)
-    op, ss = a["op"], a["small_signal"]
-    v2 = limits["idd_vdd"]
 
-    # the needs at every corner: gm, gain and PM above the limits by K_SIGMA mismatch sigmas
-    # plus the model's allowance, IDD under its limit
+def _needs(mismatch, limits, names) -> dict:
+    """Gain, PM and GBW at each corner: K_SIGMA mismatch sigmas and the model's allowance over
+    the limits."""
+    return {"gain_need_db": {c: need_from_sigma(limits["gain_db"], mismatch["gain_db"][c]) + GAIN_ALLOW_DB
+                             for c in names},
+            "pm_need_deg": {c: need_from_sigma(limits["pm_deg"], mismatch["pm_deg"][c]) + PM_ALLOW_DEG
+                            for c in names},
+            "gbw_need_hz": {c: need_from_sigma(limits["gbw_hz"], mismatch["gbw_hz"][c]) * (1 + GBW_ALLOW)
+                            for c in names}}
+
+
+def _check(op, r, limits, names) -> None:
+    """Every need at every corner. One NeedError names each that fails."""
     failed = []
-    gain_need = {c: need_from_sigma(limits["gain_db"], mismatch["gain_db"][c]) + GAIN_ALLOW_DB for c in names}
-    pm_need = {c: need_from_sigma(limits["pm_deg"], mismatch["pm_deg"][c]) + PM_ALLOW_DEG for c in names}
-    gbw_need = {c: need_from_sigma(limits["gbw_hz"], mismatch["gbw_hz"][c]) * (1 + GBW_ALLOW) for c in names}
-    r.update(gain_need_db=gain_need, pm_need_deg=pm_need, gbw_need_hz=gbw_need)
     for c in names:
         o = op[c]
-        if o["gm1_s"] < gm1_need[c] * (1 - 1e-9):
-            failed.append(f"gm1 at {c}: {1e6 * o['gm1_s']:.1f} uS below the need {1e6 * gm1_need[c]:.1f} uS")
-        if o["gm6_s"] < gm2_need[c] * (1 - 1e-9):
-            failed.append(f"gm2 at {c}: {1e3 * o['gm6_s']:.3f} mS below the need {1e3 * gm2_need[c]:.3f} mS")
-    slack = {c: op[c]["gain_db"] - gain_need[c] for c in names}
-    cg, s = worst(slack)
+        if o["gm1_s"] < r["gm1_need_s"][c] * (1 - 1e-9):
+            failed.append(f"gm1 at {c}: {1e6 * o['gm1_s']:.1f} uS below the need {1e6 * r['gm1_need_s'][c]:.1f} uS")
+        if o["gm6_s"] < r["gm2_need_s"][c] * (1 - 1e-9):
+            failed.append(f"gm2 at {c}: {1e3 * o['gm6_s']:.3f} mS below the need {1e3 * r['gm2_need_s'][c]:.3f} mS")
+    gain_need, pm_need, gbw_need = r["gain_need_db"], r["pm_need_deg"], r["gbw_need_hz"]
+    cg, s = worst({c: op[c]["gain_db"] - gain_need[c] for c in names})
     if s < 0:
         failed.append(f"gain at {cg}: {op[cg]['gain_db']:.1f} dB below the {gain_need[cg]:.2f} dB need "
                       f"(A1 {op[cg]['a1']:.1f}, A2 {op[cg]['a2']:.1f})")
-    slack = {c: op[c]["ugf_hz"] / gbw_need[c] - 1 for c in names}
-    cb, s = worst(slack)
+    cb, s = worst({c: op[c]["ugf_hz"] / gbw_need[c] - 1 for c in names})
     if s < 0:
         failed.append(f"GBW at {cb}: {op[cb]['ugf_hz'] / 1e6:.2f} MHz below the {gbw_need[cb] / 1e6:.2f} MHz need")
-    slack = {c: op[c]["pm_deg"] - pm_need[c] for c in names}
-    cp, s = worst(slack)
+    cp, s = worst({c: op[c]["pm_deg"] - pm_need[c] for c in names})
     if s < 0:
         failed.append(f"phase margin at {cp}: {op[cp]['pm_deg']:.1f} deg below the {pm_need[cp]:.2f} deg need")
     ci, i_max = worst({c: op[c]["idd_a"] for c in names}, "max")
     if i_max > limits["idd_a"]:
-        failed.append(f"IDD at {ci}, {v2:g} V: {1e6 * i_max:.1f} uA above the {1e6 * limits['idd_a']:.0f} uA limit")
+        failed.append(f"IDD at {ci}, {limits['idd_vdd']:g} V: {1e6 * i_max:.1f} uA above the "
+                      f"{1e6 * limits['idd_a']:.0f} uA limit")
     if failed:
         raise NeedError("; ".join(failed))
 
-    r.update(op=op, cc_f=cc_of(rc, "nom", side), rz_ohm=rz_of(rc, "nom", rz_l, segments), rz_target_ohm=rz,
+
+def _faults(devices, rz_drawn, side, ctx, ss) -> dict:
+    """Each fault's PM at the five process corners by the same model."""
+    base = [x for x in BASE_CORNERS if x in ctx["corners"]]
+    faults = {}
+    for name in FAULTS:
+        if name == "m7_third":
+            # same rounding of a third as the fault's patch (tests/faults/make_design_faults.py)
+            w7, l7, f7 = devices["M7"]
+            changed = dict(devices, M7=(w7, l7, max(1, round(f7 / 3))))
+            fa = analyse(changed, rz_drawn, side, dict(ctx, corners={x: ctx["corners"][x] for x in base}))
+            pm = {x: fa["op"][x]["pm_deg"] for x in base}
+        else:
+            key, scale = ("cc", 0.5) if name == "cc_halved" else ("rz", 0.0)
+            pm = {x: _loop(dict(ss[x], **{key: ss[x][key] * scale}), f"with {name} at {x}")["pm_deg"]
+                  for x in base}
+        faults[name] = {"pm_by_corner_deg": pm, "pm_worst": worst(pm)}
+    return faults
+
+
+def _drawn(bias, f8, first, second, mirror) -> dict:
+    """{name: (finger width, L, fingers)} of every device."""
+    pair, m3, m6 = first["pair"], mirror["m3"], second["m6"]
+    l1, f1 = first["l1"], first["f1"]
+    return {"M1": (pair.w, l1, f1), "M2": (pair.w, l1, f1),
+            "M3": (m3.w, mirror["l3"], mirror["f3"]), "M4": (m3.w, mirror["l3"], mirror["f3"]),
+            "M5": (bias.w, bias.l, first["f5"]), "M6": (m6.w, m6.l, second["f6"]),
+            "M7": (bias.w, bias.l, second["f7"]), "M8": (bias.w, bias.l, f8)}
+
+
+# THE SIZING
+def size(spec: dict, hand: dict, tables: dict, vdd: float, rc: dict, mismatch: dict, limits: dict,
+         corners: dict) -> dict:
+    names = list(corners)
+    vcm = vdd / 2
+    r: dict = {"vdd_v": vdd, "vcm_v": vcm, "corners": names}
+
+    # Cc and gm1
+    side = _cc_side(hand["cc_f"], rc)
+    ccs = {c: cc_of(rc, corners[c]["cap"], side) for c in names}
+    gm1_need = {c: 2 * math.pi * hand["gbw_hz"] * ccs[c] for c in names}
+
+    # bias, first stage, second stage, mirror
+    bias, f8, vgb = _bias(tables, spec["ibias_a"], names)
+    first = _first_stage_choice(tables, bias, vgb, gm1_need, vdd, names)
+    r.update(pair_gm_id=first["gm_id"], tail_headroom_v=first["head"])
+    gm2_need = _gm2_need(hand, first["op"], ccs, names)
+    r.update(gm1_need_s=gm1_need, gm2_need_s=gm2_need, cc_by_corner_f=ccs)
+    second = _second_stage_choice(tables, bias, vgb, first, gm2_need, hand["c1_f"], vdd, names)
+    r.update(pair_saturation_v=second["sat"], m6_gate_f=second["gate"])
+    mirror = _mirror(tables, second["op"][NOMINAL]["vsg6_v"], first["op"], ccs, names)
+    r["mirror_pole_over_gbw"] = mirror["ratio"]
+
+    # Rz at the sized gm6 at tt
+    rz, rz_drawn = _rz(hand, second["op"][NOMINAL]["gm6_s"], rc)
+
+    # the drawn design at every corner
+    devices = _drawn(bias, f8, first, second, mirror)
+    ctx = {"tables": tables, "rc": rc, "vdd": vdd, "corners": corners, "c1": hand["c1_f"],
+           "cl": hand["cload_f"], "ibias": spec["ibias_a"], "idd_vdd": limits["idd_vdd"]}
+    a = analyse(devices, rz_drawn, side, ctx)
+    op, ss = a["op"], a["small_signal"]
+    r.update(_needs(mismatch, limits, names))
+    _check(op, r, limits, names)
+
+    # predictions
+    r.update(op=op, cc_f=cc_of(rc, "nom", side), rz_ohm=rz_of(rc, "nom", *rz_drawn), rz_target_ohm=rz,
              rc=rc, mismatch=mismatch, limits=limits, small_signal=ss)
     r["gain_worst_corner"], r["gain_worst_db"] = worst({c: op[c]["gain_db"] for c in names})
     r["pm_worst_corner"], r["pm_worst_deg"] = worst({c: op[c]["pm_deg"] for c in names})
     r["devices"] = devices
-    r["RZ"] = (rz_l, segments)
+    r["RZ"] = rz_drawn
     r["CC"] = (side, side, 1)
-
-    # the faults at the five process corners, by the same model: Cc halved, M7 cut to a third,
-    # Rz shorted
-    base = [x for x in BASE_CORNERS if x in names]
-    faults = {}
-    for name in FAULTS:
-        if name == "m7_third":
-            # the fault's patch rounds a third of the fingers (tests/faults/make_design_faults.py)
-            fd = dict(devices, M7=(bias.w, bias.l, max(1, round(f7 / 3))))
-            fa = analyse(fd, (rz_l, segments), side, dict(ctx, corners={x: corners[x] for x in base}))
-            pm = {x: fa["op"][x]["pm_deg"] for x in base}
-        else:
-            change = {"cc": 0.5} if name == "cc_halved" else {"rz": 0.0}
-            pm = {}
-            for x in base:
-                q = dict(ss[x])
-                for key, scale in change.items():
-                    q[key] = q[key] * scale
-                pm[x] = _loop(q)["pm_deg"]
-        faults[name] = {"pm_by_corner_deg": pm, "pm_worst": worst(pm)}
-    r["faults"] = faults
-    # one input-pair finger of f1 removed: W2 falls by 1/f1 at the same current
-    r["offset_finger_fault_mv"] = 1e3 * (1.0 / f1) / (op[NOMINAL]["gm1_s"] / op[NOMINAL]["id1_a"])
+    r["faults"] = _faults(devices, rz_drawn, side, ctx, ss)
+    # one input-pair finger of f1 removed, so W2 falls by 1/f1 at the same current
+    r["offset_finger_fault_mv"] = 1e3 * (1.0 / first["f1"]) / (op[NOMINAL]["gm1_s"] / op[NOMINAL]["id1_a"])
     return r
 
 
@@ -649,98 +749,197 @@ ROLES = {"M1": "NMOS input pair, gate INN, diode side of the mirror",
 
 
 def devices_sha256(devices: dict, rz: tuple, cc: tuple) -> str:
-    """The hash of what is drawn: every device's w, l and fingers, Rz and Cc (not the notes); lengths
-    as floats and counts as whole numbers, so 4 and 4.0 hash alike."""
+    """The hash of what is drawn (w, l and fingers of every device, Rz and Cc), not of the notes.
+    Lengths hash as floats and counts as whole numbers, so 4 and 4.0 hash alike."""
     text = json.dumps({"devices": {k: [float(w), float(l), int(f)] for k, (w, l, f) in devices.items()},
                        "RZ": [float(rz[0]), int(rz[1])], "CC": [float(cc[0]), float(cc[1]), int(cc[2])]},
                       sort_keys=True)
     return hashlib.sha256(text.encode()).hexdigest()
 
 
+# DESIGN FILE
 def render(r: dict, cmd: str, spec_path: str, hand_path: str) -> str:
-    """The design file's text: first line says its generator; every figure it expects follows."""
-    op = r["op"]
-    names = r["corners"]
-    mm = r["mismatch"]
-    L = [f"# generated by `{cmd}`; do not edit: `make size` rewrites it.",
-         f"# Read: {spec_path}, {hand_path}, {mm['path']} and the tables in {r['lut_dir']}. Every later",
-         "# step (cells, layout, faults) starts from this committed file and never re-sizes.",
-         "#",
-         f"# Pair at gm/ID {r['pair_gm_id']:g} (tt), L {r['devices']['M1'][1]:g}; M6 at gm/ID {GM_ID['m6']:g} (tt), "
-         f"L {r['devices']['M6'][1]:g}, gate {1e15 * r['m6_gate_f']:.0f} fF; mirror at VSG6, L "
-         f"{r['devices']['M3'][1]:g}; bias at gm/ID {GM_ID['bias']:g}, L 1.",
-         f"# Expected at {r['vdd_v']:g} V (tables; op point of the unity-gain buffer at VCM = {r['vcm_v']:g} V; "
-         f"loop by the nodal model; IDD at {r['limits']['idd_vdd']:g} V):",
-         "#   corner     ID1 uA  gm1 uS  I6 uA  gm6 mS  tail mV  pair mV  gain dB  GBW MHz  PM deg  "
-         "IDD uA  offset mV  Rz Ohm  Cc pF"]
-    for c in names:
-        o = op[c]
-        L.append(f"#   {c:9s}  {1e6 * o['id1_a']:6.2f}  {1e6 * o['gm1_s']:6.1f}  {1e6 * o['i6_a']:5.1f}  "
-                 f"{1e3 * o['gm6_s']:6.3f}  {1e3 * r['tail_headroom_v'][c]:7.1f}  "
-                 f"{1e3 * r['pair_saturation_v'][c]:7.1f}  {o['gain_db']:7.1f}  {o['ugf_hz'] / 1e6:7.2f}  "
-                 f"{o['pm_deg']:6.1f}  {1e6 * o['idd_a']:6.1f}  {o['offset_sys_mv']:+9.3f}  "
-                 f"{o['rz_ohm']:6.0f}  {1e12 * o['cc_f']:5.3f}")
-    L += [f"# Needs at each corner: tail and pair margins {1e3 * TAIL_MARGIN_V:.0f} and {1e3 * PAIR_MARGIN_V:.0f} mV; gain, GBW and PM above their limits",
-          f"# ({r['limits']['gain_db']:g} dB, {r['limits']['gbw_hz'] / 1e6:g} MHz, {r['limits']['pm_deg']:g} deg) by "
-          f"{K_SIGMA:g} mismatch sigmas ({mm['samples']} samples, {mm['path']}),",
-          f"# then {GAIN_ALLOW_DB:g} dB, {100 * GBW_ALLOW:g}% and {PM_ALLOW_DEG:g} deg more for the model and extraction; "
-          f"IDD under {1e6 * r['limits']['idd_a']:.0f} uA;",
-          f"# the mirror's pole over {MIRROR_OVER_GBW:g} GBW; p2 at p2_over_gbw times each corner's GBW.",
-          "#   corner     sigma gain dB  need dB  sigma GBW MHz  need MHz  sigma PM deg  need deg"]
-    for c in names:
-        L.append(f"#   {c:9s}  {mm['gain_db'][c]:13.3f}  {r['gain_need_db'][c]:7.2f}  {mm['gbw_hz'][c] / 1e6:13.3f}  "
-                 f"{r['gbw_need_hz'][c] / 1e6:8.2f}  {mm['pm_deg'][c]:12.3f}  {r['pm_need_deg'][c]:8.2f}")
-    L += [f"#   least gain {r['gain_worst_db']:.1f} dB at {r['gain_worst_corner']}; least PM "
-          f"{r['pm_worst_deg']:.1f} deg at {r['pm_worst_corner']}",
-          "#   faults, least predicted PM over the five process corners: "
-          + ", ".join(f"{k} {v['pm_worst'][1]:.1f} deg at {v['pm_worst'][0]}" for k, v in r["faults"].items()),
-          f"#   finger fault (one pair finger removed): systematic offset about {r['offset_finger_fault_mv']:.2f} mV",
-          f"#   Rz {r['rz_ohm']:.0f} Ohm at nominal res (target {r['rz_target_ohm']:.0f}; R(L) = "
-          f"{r['rc']['nom']['r0_ohm']:.0f} + {r['rc']['nom']['r1_ohm_um']:.1f} L Ohm); Cc {1e12 * r['cc_f']:.4f} pF "
-          f"(C = {1e15 * r['rc']['nom']['ca_f_um2']:.4f} fF/um2 (s + {r['rc']['nom']['dw_um']:.4f})^2)",
-          'cell = "opamp_2stage"', ""]
-    for name, (w, l, f) in r["devices"].items():
-        L += [f"[{name}]", f'role = "{ROLES[name]}"', f"w = {w:g}", f"l = {l:g}", f"fingers = {f}", ""]
-    L += ["[RZ]", 'role = "nulling resistor, res_high_po_0p35, X1 to NZ"', f"l = {r['RZ'][0]:g}",
-          f"segments = {r['RZ'][1]}", "",
-          "[CC]", 'role = "Miller capacitor, cap_mim_m3_2, top plate on NZ, bottom on OUT"',
-          f"w = {r['CC'][0]:g}", f"l = {r['CC'][1]:g}", f"units = {r['CC'][2]}"]
-    return "\n".join(L) + "\n"
+    """The design file's text. Its first line names the command that generated it."""
+    dev = r["devices"]
+    lines = [f"# generated by `{cmd}` and rewritten by `make size`, do not edit.",
+             f"# Read from {spec_path}, {hand_path}, {r['mismatch']['path']} and the tables in {r['lut_dir']}.",
+             "# The cells, layout and faults start from this committed file and never re-size it.",
+             "#",
+             f"# The pair is at gm/ID {r['pair_gm_id']:g} (tt) and L {dev['M1'][1]:g}. M6 is at gm/ID "
+             f"{GM_ID['m6']:g} (tt) and L {dev['M6'][1]:g} with a {1e15 * r['m6_gate_f']:.0f} fF gate.",
+             f"# The mirror copies VSG6 at L {dev['M3'][1]:g}, and the bias is at gm/ID {GM_ID['bias']:g} "
+             f"and L {dev['M8'][1]:g}.",
+             "#"]
+    lines += _expected(r) + ["#"] + _needs_text(r) + ["#"] + _predictions(r)
+    lines += ['cell = "opamp_2stage"', ""]
+    for name, (w, l, f) in dev.items():
+        lines += [f"[{name}]", f'role = "{ROLES[name]}"', f"w = {w:g}", f"l = {l:g}", f"fingers = {f}", ""]
+    lines += ["[RZ]", 'role = "nulling resistor, res_high_po_0p35, X1 to NZ"', f"l = {r['RZ'][0]:g}",
+              f"segments = {r['RZ'][1]}", "",
+              "[CC]", 'role = "Miller capacitor, cap_mim_m3_2, top plate on NZ, bottom on OUT"',
+              f"w = {r['CC'][0]:g}", f"l = {r['CC'][1]:g}", f"units = {r['CC'][2]}"]
+    return "\n".join(lines) + "\n"
 
 
+def _expected(r: dict) -> list[str]:
+    lines = [f"# EXPECTED AT {r['vdd_v']:g} V",
+             f"# The op point is that of the unity-gain buffer at VCM = {r['vcm_v']:g} V, from the tables.",
+             f"# The loop is from the nodal model, and IDD is taken at {r['limits']['idd_vdd']:g} V.",
+             "#   corner     ID1 uA  gm1 uS  I6 uA  gm6 mS  tail mV  pair mV  gain dB  GBW MHz  PM deg  "
+             "IDD uA  offset mV  Rz Ohm  Cc pF"]
+    for c in r["corners"]:
+        o = r["op"][c]
+        lines.append(f"#   {c:9s}  {1e6 * o['id1_a']:6.2f}  {1e6 * o['gm1_s']:6.1f}  {1e6 * o['i6_a']:5.1f}  "
+                     f"{1e3 * o['gm6_s']:6.3f}  {1e3 * r['tail_headroom_v'][c]:7.1f}  "
+                     f"{1e3 * r['pair_saturation_v'][c]:7.1f}  {o['gain_db']:7.1f}  {o['ugf_hz'] / 1e6:7.2f}  "
+                     f"{o['pm_deg']:6.1f}  {1e6 * o['idd_a']:6.1f}  {o['offset_sys_mv']:+9.3f}  "
+                     f"{o['rz_ohm']:6.0f}  {1e12 * o['cc_f']:5.3f}")
+    return lines
+
+
+def _needs_text(r: dict) -> list[str]:
+    mm, limits = r["mismatch"], r["limits"]
+    lines = ["# NEEDS AT EACH CORNER",
+             f"# The tail and pair margins are {1e3 * TAIL_MARGIN_V:.0f} and {1e3 * PAIR_MARGIN_V:.0f} mV. "
+             f"Gain, GBW and PM must clear their limits",
+             f"# ({limits['gain_db']:g} dB, {limits['gbw_hz'] / 1e6:g} MHz, {limits['pm_deg']:g} deg) by "
+             f"{K_SIGMA:g} mismatch sigmas ({mm['samples']} samples, {mm['path']})",
+             f"# and then by {GAIN_ALLOW_DB:g} dB, {100 * GBW_ALLOW:g}% and {PM_ALLOW_DEG:g} deg more for the "
+             f"model and extraction. IDD must stay under {1e6 * limits['idd_a']:.0f} uA.",
+             f"# The mirror's pole must be over {MIRROR_OVER_GBW:g} GBW, and p2 is placed at p2_over_gbw "
+             "times each corner's GBW.",
+             "#   corner     sigma gain dB  need dB  sigma GBW MHz  need MHz  sigma PM deg  need deg"]
+    for c in r["corners"]:
+        lines.append(f"#   {c:9s}  {mm['gain_db'][c]:13.3f}  {r['gain_need_db'][c]:7.2f}  "
+                     f"{mm['gbw_hz'][c] / 1e6:13.3f}  {r['gbw_need_hz'][c] / 1e6:8.2f}  "
+                     f"{mm['pm_deg'][c]:12.3f}  {r['pm_need_deg'][c]:8.2f}")
+    return lines
+
+
+def _predictions(r: dict) -> list[str]:
+    rc = r["rc"]["nom"]
+    faults = ", ".join(f"{k} {v['pm_worst'][1]:.1f} deg at {v['pm_worst'][0]}" for k, v in r["faults"].items())
+    return ["# PREDICTIONS",
+            f"# The least gain is {r['gain_worst_db']:.1f} dB at {r['gain_worst_corner']}, and the least PM "
+            f"is {r['pm_worst_deg']:.1f} deg at {r['pm_worst_corner']}.",
+            f"# Least predicted PM of each fault over the five process corners: {faults}.",
+            "# With one pair finger removed (the finger fault), the systematic offset is about "
+            f"{r['offset_finger_fault_mv']:.2f} mV.",
+            f"# Rz is {r['rz_ohm']:.0f} Ohm at nominal res (target {r['rz_target_ohm']:.0f}) from R(L) = "
+            f"{rc['r0_ohm']:.0f} + {rc['r1_ohm_um']:.1f} L Ohm.",
+            f"# Cc is {1e12 * r['cc_f']:.4f} pF from C = {1e15 * rc['ca_f_um2']:.4f} fF/um2 "
+            f"(s + {rc['dw_um']:.4f})^2."]
+
+
+# COMMAND
 def main(args) -> int:
-    from . import design as design_mod
-    from .render import render_cell
     spec_path = Path(args.spec)
     spec = spec_mod.load(spec_path)
     vdd = args.vdd if args.vdd is not None else spec["vdd_v"][0]
     if not 1.0 <= vdd <= 1.95:
         raise InputError(f"--vdd {vdd:g}: outside 1.0..1.95 V")
     hand_path = Path(args.hand) if args.hand else Path("build") / spec["name"] / "hand.json"
-    hand = _hand(hand_path)
-    lock = locked(Path(args.limits))
     mismatch_path = Path(args.mismatch) if args.mismatch else Path("design") / f"{spec['name']}.mismatch.toml"
+    out = Path(args.out) if args.out else Path("design") / f"{spec['name']}.sized.toml"
+    cell = None if args.no_cells else Path("build") / spec["name"] / "cells" / "opamp_2stage.spice"
+
+    # outputs checked before any work
+    inputs = [("the spec file", spec_path), ("hand.json", hand_path), ("the mismatch file", mismatch_path),
+              ("the locked limits file", Path(args.limits))]
+    _refuse_overwrite(out, "--out", inputs)
+    _writable(out, "the design file (--out)")
+    if cell is not None:
+        _refuse_overwrite(cell, "the cell netlist", inputs + [("the design file (--out)", out)])
+        _writable(cell, "the cell netlist")
+
+    hand = _hand(hand_path, spec)
+    lock = locked(Path(args.limits))
     mismatch = sigma(mismatch_path, lock["corners"])
     lut_root = Path(args.lut_root)
     tables = _tables(lut_root, lock["corners"])
-    with tempfile.TemporaryDirectory(prefix="riosize-size-") as run:   # R(L), C(s): leaves nothing
+    with tempfile.TemporaryDirectory(prefix="riosize-size-") as run:
         rc = measure_rc(Path(run))
     r = size(spec, hand, tables, vdd, rc, mismatch, lock["limits"], lock["corners"])
-    cmd = f"riosize size {args.spec} --vdd {vdd:g}"
     r["lut_dir"] = os.path.normpath(lut_root / "build" / "lut")
-    text = render(r, cmd, str(args.spec), str(hand_path))
-    out = Path(args.out) if args.out else Path("design") / f"{spec['name']}.sized.toml"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_name(out.name + ".check")
-    tmp.write_text(text)
-    try:
-        design_mod.load(tmp)          # what we write must read back
-    finally:
-        tmp.unlink()
-    write_atomic(out, text)
+    text = render(r, f"riosize size {args.spec} --vdd {vdd:g}", str(args.spec), str(hand_path))
+    _publish(out, text, cell)
     print(f"size: wrote {out}")
-    if not args.no_cells:
-        cell = Path("build") / spec["name"] / "cells" / "opamp_2stage.spice"
-        render_cell(out, cell)
+    if cell is not None:
         print(f"size: wrote {cell}")
     return 0
+
+
+def _refuse_overwrite(path: Path, what: str, inputs) -> None:
+    for name, source in inputs:
+        if _same_file(path, source):
+            raise InputError(f"{path}: {what} would overwrite {name}")
+
+
+def _same_file(a: Path, b: Path) -> bool:
+    if os.path.realpath(a) == os.path.realpath(b):
+        return True
+    try:
+        return os.path.samefile(a, b)
+    except OSError:
+        return False
+
+
+def _writable(path: Path, what: str) -> None:
+    """Refuses a path that cannot take WHAT. The nearest existing folder is probed with a
+    nameless temporary file, because root passes os.access on a read-only folder."""
+    if path.is_dir():
+        raise InputError(f"{path}: cannot write {what} there, it is a folder")
+    folder = path.parent
+    while not os.path.lexists(folder):
+        folder = folder.parent
+    if not folder.is_dir():
+        raise InputError(f"{path}: cannot write {what}, {folder} is not a folder")
+    try:
+        tempfile.TemporaryFile(dir=folder).close()
+    except OSError as e:
+        raise InputError(f"{path}: cannot write {what} in {folder} ({e.strerror})") from None
+
+
+def _publish(out: Path, text: str, cell: Path | None) -> None:
+    """Writes the design file and then the cell netlist. A failed netlist puts the earlier
+    design file back, so the two never disagree."""
+    check = out.with_name(out.name + ".check")
+    try:
+        earlier = out.read_bytes() if out.is_file() else None
+        out.parent.mkdir(parents=True, exist_ok=True)
+        check.write_text(text)
+        design_mod.load(check)          # what we write must read back
+        write_atomic(out, text)
+    except OSError as e:
+        raise InputError(f"{out}: cannot write the design file ({e.strerror})") from None
+    finally:
+        _remove(check, out.with_name(out.name + ".tmp"))
+    if cell is None:
+        return
+
+    try:
+        render_cell(out, cell)
+    except (OSError, InputError) as e:
+        _remove(cell.with_name(cell.name + ".tmp"))
+        _put_back(out, earlier)
+        if isinstance(e, InputError):
+            raise
+        raise InputError(f"{cell}: cannot write the cell netlist ({e.strerror})") from None
+
+
+def _put_back(path: Path, earlier: bytes | None) -> None:
+    tmp = path.with_name(path.name + ".tmp")
+    try:
+        if earlier is None:
+            path.unlink()
+        else:
+            tmp.write_bytes(earlier)
+            os.replace(tmp, path)
+    except OSError:
+        _remove(tmp)
+
+
+def _remove(*paths: Path) -> None:
+    for path in paths:
+        with contextlib.suppress(OSError):
+            path.unlink(missing_ok=True)

@@ -10,7 +10,8 @@ PARAMS = ("gm1", "gds1", "gm2", "gds2", "gm3", "gds3", "gm4", "gds4", "gm6", "gd
           "gds7", "cgs1", "cgd1", "cgs2", "cgd2", "cgs3", "cgs4", "cgd4", "cgs6", "cgd6",
           "c_tail", "cc", "rz", "cl")
 OPTIONAL = ("c_n1", "c_x1", "c_out", "cm1", "cm2", "cm3", "cm4", "cm6")  # 0 when absent
-# cmN: M N's drain transcapacitance beyond its Cgd, dQd/dVg + Cgd (negative): i_d += jw cm v_gs
+# cmN is the drain transcapacitance of MN beyond its Cgd (dQd/dVg + Cgd, negative), so that
+# i_d gains jw cm v_gs
 SIGNED = ("cm1", "cm2", "cm3", "cm4", "cm6")
 GM_KEYS = ("gm1", "gm2", "gm3", "gm4", "gm6")
 BISECTIONS = 48  # halvings of one grid step in log f

@@ -1,13 +1,3 @@
-"""Writes the two design-file faults of signoff/buffer_2stage.toml from the committed design file.
-
-    python3 tests/faults/make_design_faults.py     (from the project root; after `make size`)
-
-tests/faults/cc_halved.patch halves Cc's area (its l), and tests/faults/m7_third.patch cuts the
-second-stage mirror M7 to a third of its fingers: each a unified diff of
-design/buffer_2stage.sized.toml for `patch -p1`, headed by lines that say it is a deliberate test
-bug and which generator wrote it. tests/test_faults.py holds the committed patches equal to a
-fresh run of this script, so a re-sizing that leaves them stale fails the tests.
-"""
 import difflib
 import re
 import sys
@@ -17,21 +7,24 @@ ROOT = Path(__file__).resolve().parents[2]
 DESIGN = "design/buffer_2stage.sized.toml"
 
 
-def _set(text: str, table: str, key: str, new: str) -> str:
+def _find(text: str, table: str, key: str) -> re.Match:
     m = re.search(rf"^\[{table}\]\n(?:(?!\[).*\n)*?{key} = (.*)$", text, flags=re.M)
     if m is None:
         raise SystemExit(f"{DESIGN}: key {table}.{key}: not found")
+    return m
+
+
+def _set(text: str, table: str, key: str, new: str) -> str:
+    m = _find(text, table, key)
     return text[:m.start(1)] + new + text[m.end(1):]
 
 
 def _value(text: str, table: str, key: str) -> str:
-    m = re.search(rf"^\[{table}\]\n(?:(?!\[).*\n)*?{key} = (.*)$", text, flags=re.M)
-    if m is None:
-        raise SystemExit(f"{DESIGN}: key {table}.{key}: not found")
-    return m.group(1).strip()
+    return _find(text, table, key).group(1).strip()
 
 
 def patches(text: str) -> dict[str, str]:
+    """The unified diffs of the design file for `patch -p1`, each under its own header."""
     cc_w, cc_l = float(_value(text, "CC", "w")), float(_value(text, "CC", "l"))
     m7 = int(_value(text, "M7", "fingers"))
     half_l = round(cc_l / 2, 3)
@@ -60,6 +53,8 @@ def patches(text: str) -> dict[str, str]:
     return out
 
 
+# Run from the project root after `make size`. The tests hold the committed patches equal to a
+# fresh run, so a re-sizing that leaves them stale fails there.
 def main() -> int:
     text = (ROOT / DESIGN).read_text()
     for name, body in patches(text).items():

@@ -12,7 +12,7 @@ cload_f = 5e-12
 # The Miller capacitor: given (cc_f), or as a share of the load (cc_over_cl), not both. The
 # reference's step 4 takes about 0.3 CL.
 # Where the second pole goes, as a multiple of GBW: the reference's step 2 asks 2.5; with the
-# zero on p2 (rz_rule = "on_p2", architecture section 2.1) it may sit lower.
+# zero on p2 (rz_rule = "on_p2") it may sit lower.
 p2_over_gbw = 2.0
 # The first-stage output node (gate of M6, drains of M2 and M4): p2 and the on-p2 Rz count it.
 c1_f = 0.45e-12

@@ -2,24 +2,48 @@
 
 riosize sizes a two-stage Miller op-amp (and, later, a folded cascode) on SKY130 1.8 V devices,
 lays it out, and signs it off after extraction, with proof of yield at a sagging 1.5 V supply.
-The plan is ../shared/architecture.md; its known faults are ../shared/design-review.md; the
-locked specification is signoff/buffer_2stage.limits.toml (an equal copy of ../shared/lock).
+The default design is the unity-gain buffer buffer_2stage (cell opamp_2stage). Its locked
+specification is signoff/buffer_2stage.limits.toml, an equal copy of the project's lock, and
+"riosize: architecture" is the plan.
 
 ## Two commands on a fresh machine
 
-    make          # the default spec (buffer_2stage) end to end, as far as it is built:
-                  # installs the package, renders the cell netlist and the benches, draws the
-                  # layout with Magic, and runs `signoff run signoff/buffer_2stage.toml`
-    make test     # what CI runs (.ci/run calls it): installs the package with its test extra,
-                  # builds every netlist and layout from source and the 30 lookup tables,
-                  # runs the tests, then `signoff run signoff/buffer_2stage.toml` whole
+    make          # the default spec end to end
+    make test     # what CI runs (.ci/run calls it)
 
-Both need these tools on the PATH (the machine has them; no registry does):
-- `signoff`, the project's sign-off command (`signoff help`). It judges; riosize builds. Its last
-  line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that
-  failed stands in signoff/pending; it is not a sign-off.
-- ngspice, Magic and Netgen (through signoff), KLayout's Python module, and the sky130A kit in
+`make` installs the package, renders the cell netlist and the benches, draws the layout with
+Magic, builds the 30 lookup tables, and runs `signoff run signoff/buffer_2stage.toml`. `make test`
+does the same with the test extra and runs the tests before sign-off. On a clean clone, `make`
+took 8.4 minutes on two cores (47 s of tables, the rest sign-off) while other jobs shared the
+machine (run K, the performance notes, part 11). Sign-off prints nothing for minutes while it
+simulates, so `make` says what runs next and how long it takes.
+
+Both commands need these tools on the PATH. The machine has them and no registry does.
+- `signoff`, the project's sign-off command (`signoff help`). It judges, and riosize builds. Its
+  last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all
+  that failed stands in signoff/pending, and it is not a sign-off.
+- ngspice, Magic and Netgen (run through signoff), KLayout's Python module, and the sky130A kit in
   $PDK_ROOT. Python 3.11 with Jinja2 and NumPy (installed by `make install`).
+
+## Reading the result
+
+Sign-off writes build/signoff/buffer_2stage/spec/table.md and build/signoff/buffer_2stage/report.json,
+and `make` names both when it ends. The table has one line for each row of the specification.
+
+| column | meaning |
+|---|---|
+| Row | what the row measures, in the specification's words |
+| Limit | the locked bound |
+| Worst | the worst figure over the row's corners, or for a mismatch row the worst of its statistic over the samples |
+| Where | the corner of the worst figure, with its supply, temperature or bias when the row steps one, or the statistic over the mismatch samples |
+| Least, Greatest | the range over the corners |
+| Status | met, or how the row failed, with "not measured" where no bench reads it and "(stretch)" for a row that does not bind |
+
+The first eight lines hold the binding rows at the five process corners (tt, ss, ff, sf, fs). The
+next eight are the same rows at the six crossings (ss_cold, ff_hot, ss_rclow, ff_rchigh, sf_cold,
+fs_hot), which the report names with the suffix `_crossings`. The stretch rows follow. A row not
+measured has no bench yet, and its riosize row in signoff/pending says so. report.json holds the
+same figures with every check and its items.
 
 ## What is built
 
@@ -27,58 +51,78 @@ Both need these tools on the PATH (the machine has them; no registry does):
 |---|---|---|
 | cell netlist | `make cells` (`riosize cells DESIGN --out FILE`) | build/buffer_2stage/cells/opamp_2stage.spice from design/buffer_2stage.sized.toml through templates/cells/opamp_2stage.spice.j2 |
 | benches | `make benches` (`riosize benches loop dc --out DIR`) | build/buffer_2stage/benches/loop.sp and dc.sp from templates/benches/ |
-| layout | `make layout` (`riosize layout DESIGN --out DIR`) | build/buffer_2stage/layout/opamp_2stage.tcl, .mag and .gds (Magic, the kit's device generators) |
-| hand flow | `riosize hand SPEC` | build/NAME/hand.json: the five steps' figures, the predicted PM of the design and of each fault |
-| lookup tables | `make lut` (`riosize lut --devices nfet_01v8,pfet_01v8 [--corners ...] [--temps ...] [--jobs N]`) | build/lut/DEVICE/CORNER_T.npz: 30 tables (2 devices x 5 corners x -40, 27, 125 C), about 17 s on eight cores and 52 s on two, 240 MB; a table whose header matches the request is not rebuilt. The format heads src/riosize/lut.py; its reader is `riosize.lut` |
-| sizing | `make size` (`riosize hand SPEC` then `riosize size SPEC --vdd 1.5`) | design/buffer_2stage.sized.toml, generated: each device's finger width, length and fingers picked from the tables at every locked corner (process, temperature, res and cap), Rz and Cc from ngspice at each res and cap level, and the figures it expects at each corner; then the cell netlist. A need it cannot meet stops it (exit 1) and it writes nothing. CI never runs it: a test holds a fresh run equal to the committed file |
-| mismatch sigmas | `make sigma` (`signoff sim ... loop --schematic`, then `riosize sigma LOG --design DESIGN --out FILE`) | design/buffer_2stage.mismatch.toml, generated: the sigma of gain, GBW and PM over 30 mismatch samples at each locked corner, measured on the committed design, which `riosize size` reads. After a re-sizing, run `make sigma` and `make size` again until the design file no longer changes |
-| sign-off | `make signoff` | build/signoff/buffer_2stage/report.json and the verdict line |
+| layout | `make layout` (`riosize layout DESIGN --out DIR`) | build/buffer_2stage/layout/opamp_2stage.tcl, .mag and .gds (Magic, the kit's device generators), moved into place only when Magic succeeds |
+| hand flow | `riosize hand SPEC` | build/NAME/hand.json: the five steps' figures, the predicted PM of the design and of each fault, and the hash of the spec it was made from |
+| lookup tables | `make lut` (`riosize lut --devices nfet_01v8,pfet_01v8 [--corners ...] [--temps ...] [--jobs N]`) | build/lut/DEVICE/CORNER_T.npz: 30 tables (2 devices x 5 corners x -40, 27, 125 C), 240 MB. A table whose header matches the request is not rebuilt. The format is described in src/riosize/lut.py, and `riosize.lut` reads it |
+| sizing | `make size` (`riosize hand SPEC` then `riosize size SPEC --vdd 1.5`) | design/buffer_2stage.sized.toml, then the cell netlist |
+| mismatch sigmas | `make sigma` (`signoff sim ... loop --schematic`, then `riosize sigma LOG --design DESIGN --out FILE`) | design/buffer_2stage.mismatch.toml |
+| sign-off | `make signoff` | build/signoff/buffer_2stage/spec/table.md, report.json and the verdict line |
 
-design/buffer_2stage.sized.toml is the sized design: each device's finger width, length and
-finger count, Rz's body length and Cc's size, with the figures the sizer expects. `make size`
-writes it; it is committed, and every later step (cells, layout, faults) starts from it and
-never re-sizes. After a re-sizing, `python3 tests/faults/make_design_faults.py` rewrites the two
-design-file faults. doc/study/first-sizing.md keeps the hand-worked first sizing, and
-doc/study/crossings.md the re-sizing for the eleven locked corners.
+Every command exits 0 on success, 1 on a design need that cannot be met or a failed run of
+ngspice or Magic (its run folder named), and 2 on bad input. Bad input gets one line naming the
+file and key, and no earlier output is lost. An output path equal to an input is refused. Ctrl-C
+stops `riosize lut` with exit 130 (SIGTERM with 143) and keeps only whole tables, and a second `riosize lut` into the
+same folder is refused while the first runs.
 
-The sizer holds each need at every corner of the locked [[corner]] table: the tail's and the
-pair's saturation margins (30 mV), the gm1 and gm2 needs, the gain, the loop's crossing and the
-phase margin of a nodal model of the unity-gain loop above the locked limits by 2.7 mismatch
-sigmas of design/buffer_2stage.mismatch.toml plus an allowance for the model and extraction
-(1 dB, 15% and 2 deg), and IDD at 1.95 V under 400 uA. The design file states each figure and
-each need at each corner.
+### The sized design
 
-The benches are plain ngspice decks that signoff runs at each corner: `loop` prints
-dc_gain_db, gbw_hz, pm_deg and pass (the loop gain of the unity-gain buffer by two injections
-at one break point), `dc` prints idd_ua and offset_mv. `signoff sim signoff/buffer_2stage.toml
-loop --corner ss --schematic` runs one while designing.
+design/buffer_2stage.sized.toml holds each device's finger width, length and finger count, Rz's
+body length and Cc's size, with the figures the sizer expects at each corner. `make size` writes
+it. It is committed, and every later step (cells, layout, faults) starts from it and never
+re-sizes. CI never runs the sizing, and a test holds a fresh run equal to the committed file.
+`riosize size` refuses a hand.json made from another spec. A need it cannot meet stops it (exit 1)
+and it writes nothing.
+
+The sizer picks each device from the tables at every corner of the locked [[corner]] table
+(process, temperature, res and cap) and reads Rz and Cc from ngspice at each res and cap level. It
+holds these needs at every corner:
+- the tail's and the pair's saturation margins (30 mV),
+- the gm1 and gm2 needs,
+- the gain, the loop's crossing and the phase margin of a nodal model of the unity-gain loop,
+  above the locked limits by 2.7 mismatch sigmas of design/buffer_2stage.mismatch.toml plus an
+  allowance for the model and extraction (1 dB, 15 % and 2 deg),
+- IDD at 1.95 V under 400 uA.
+
+design/buffer_2stage.mismatch.toml holds the sigma of gain, GBW and PM over 30 mismatch samples
+at each locked corner, measured on the committed design. After a re-sizing, run `make sigma` and
+`make size` again until the design file no longer changes, then
+`python3 tests/faults/make_design_faults.py` to rewrite the two design-file faults. The note
+"First sizing of the buffer" keeps the hand-worked first sizing, and the crossing study the
+re-sizing for the eleven locked corners.
+
+### Benches and hand flow
+
+The benches are plain ngspice decks that signoff runs at each corner. `loop` prints dc_gain_db,
+gbw_hz, pm_deg and pass (the loop gain of the unity-gain buffer by two injections at one break
+point), and `dc` prints idd_ua and offset_mv. `signoff sim signoff/buffer_2stage.toml loop
+--corner ss --schematic` runs one while designing.
 
 `riosize hand spec/buffer_2stage.toml` works the reference's five hand steps and writes
-build/buffer_2stage/hand.json; `riosize hand --doc-example` recomputes the reference's worked
-case (see "The spec file" below). Not built yet (each has its row in signoff/pending):
-`riosize sim`, `mc`, `pz` and `views` exit 2 and say so.
+build/buffer_2stage/hand.json. `riosize hand --doc-example` recomputes the reference's worked
+case (see "The spec file" below). `riosize sim`, `mc`, `pz` and `views` are not built yet. They
+exit 2 and say so, and each has its row in signoff/pending.
 
 ## The spec file
 
-A spec file (spec/NAME.toml, TOML, SI units) states what the design must do; `riosize hand`
-and `riosize size` read it. Every key is checked: a missing, unknown, out-of-range or
-wrongly typed key, a garbled file or a missing file stops with one line naming the file and the
-key, exit 2, and nothing earlier is overwritten.
+A spec file (spec/NAME.toml, TOML, SI units) states what the design must do, and `riosize hand`
+and `riosize size` read it. Every key is checked. A missing, unknown, duplicated, out-of-range or
+wrongly typed key, a garbled file or a missing file stops the command with one line naming the
+file and the key (exit 2), and nothing earlier is overwritten.
 
 | key | unit | meaning |
 |---|---|---|
-| `name` | | the design's name; it names the folder build/NAME (letters, digits, `_ . -`) |
+| `name` | | the design's name, which names the folder build/NAME (letters, digits, `_ . -`) |
 | `topology` | | `"two_stage_miller"` (the only one built) |
 | `cell` | | the cell that realises it (`"opamp_2stage"`) |
 | `gbw_hz` | Hz | the GBW target: gm1 / (2 pi Cc) at every corner (1 kHz to 1 GHz) |
 | `cload_f` | F | the load CL (1 fF to 1 nF) |
-| `cc_f` | F | the Miller capacitor Cc, given; or |
-| `cc_over_cl` | ratio | Cc as a share of CL (0.01 to 10); exactly one of `cc_f` and `cc_over_cl` |
-| `p2_over_gbw` | ratio | where the second pole goes, as a multiple of GBW (0.5 to 20); below 2.5 only with `rz_rule = "on_p2"`. `riosize size` holds it at each corner's own GBW |
-| `c1_f` | F | the first-stage output node (gate of M6), counted in p2 and in the Rz on p2; below `cload_f`. `riosize size` takes the longest M6 whose gate fits in it, and counts it in the loop model where the devices give less |
-| `rz_rule` | | `"infinite"` (Rz = 1/gm2), `"lhp"` (Rz = rz_gm2/gm2) or `"on_p2"` (the left-half-plane zero on p2; the default) |
-| `rz_gm2` | ratio | Rz times gm2, above 1 (up to 100); with `rz_rule = "lhp"` and only then |
-| `zero_over_p2` | ratio | with `rz_rule = "on_p2"` only: the zero at this share of p2 (0.3 to 1; default 1, on p2); below 1 it sits that far below p2, Rz = 1/gm2 + (Rz on p2 - 1/gm2) / zero_over_p2 |
+| `cc_f` | F | the Miller capacitor Cc, given (or `cc_over_cl`) |
+| `cc_over_cl` | ratio | Cc as a share of CL (0.01 to 10). Exactly one of `cc_f` and `cc_over_cl` is given |
+| `p2_over_gbw` | ratio | where the second pole goes, as a multiple of GBW (0.5 to 20), below 2.5 only with `rz_rule = "on_p2"`. `riosize size` holds it at each corner's own GBW |
+| `c1_f` | F | the first-stage output node (gate of M6), counted in p2 and in the Rz on p2, below `cload_f`. `riosize size` takes the longest M6 whose gate fits in it, and counts it in the loop model where the devices give less |
+| `rz_rule` | | `"infinite"` (Rz = 1/gm2), `"lhp"` (Rz = rz_gm2/gm2) or `"on_p2"` (the left-half-plane zero on p2, the default) |
+| `rz_gm2` | ratio | Rz times gm2, above 1 (up to 100), with `rz_rule = "lhp"` and only then |
+| `zero_over_p2` | ratio | with `rz_rule = "on_p2"` only, the zero at this share of p2 (0.3 to 1, default 1). Rz = 1/gm2 + (Rz on p2 - 1/gm2) / zero_over_p2 |
 | `vdd_v` | V | the supplies, a list, the sizing supply first (1.0 to 1.95 V each) |
 | `ibias_a` | A | the reference current into IBIAS (0.1 uA to 1 mA) |
 | `[cap_scale]` `tt ss ff sf fs` | ratio | Cc at each corner over its nominal value (0.5 to 2), every corner given |
@@ -105,24 +149,26 @@ The example, spec/buffer_2stage.toml (its comments left out here):
     sf = 1.0
     fs = 1.0
 
-The hand flow on it, the five steps of "Two-stage op-amp and folded cascode: pole positions
-before and after compensation", section 4.2, part 2 (architecture section 3):
+The hand flow on it follows the five steps of "Two-stage op-amp and folded cascode: pole
+positions before and after compensation", section 4.2, part 2:
 
     riosize hand spec/buffer_2stage.toml              # prints each step, writes build/buffer_2stage/hand.json
     riosize hand spec/buffer_2stage.toml --out FILE   # the same, written to FILE
-    riosize hand --doc-example                        # the reference's worked case; writes nothing
+    riosize hand --doc-example                        # the reference's worked case, writes nothing
 
-It exits 0 when every need is met, 1 when a design need fails (Cc below 0.3 CL, or p2 below
-2.5 GBW with a rule other than `on_p2`; the need and its figures are named and nothing is
-written), 2 on bad input. hand.json is written under a temporary name and then renamed; its
-first key names the command and the spec that made it. doc/study/zero-side.md holds the
-erratum to the reference's step 3 (the side of the zero against Rz) that the printout repeats.
+It exits 1 when a design need fails (Cc below 0.3 CL, or p2 below 2.5 GBW with a rule other
+than `on_p2`). The need and its figures are named and nothing is written. hand.json is written
+under a temporary name and then renamed. Its first key names the command and the spec that made
+it, and spec_sha256 is the hash of the spec's keys and values, which `riosize size` compares. The
+note "The side of the compensation zero" holds the erratum to the reference's step 3 (the side
+of the zero against Rz) that the printout repeats.
 
 ## Open items and faults
 
-signoff/pending lists every open item, one explicit row each, and every part of the
-specification not built yet (riosize:... rows); CI prints it. The planted faults are the
+signoff/pending lists every open item with one explicit row each, and every part of the
+specification not built yet (riosize:... rows). CI prints it. The planted faults are the
 [[fault]] entries of signoff/buffer_2stage.toml, patches under tests/faults/ that signoff
-applies to a copy of the project.
+applies to a copy of the project. The design review table (doc/design_review.rst) lists every
+finding of the reviews with its test or run, and the open ones with their pending rows.
 
-`make lock` copies ../shared/lock into the project; CI never runs it.
+`make lock` copies the project's lock (../shared/lock) into signoff/. CI never runs it.

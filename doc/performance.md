@@ -1,17 +1,24 @@
 # Performance and sign-off figures of riosize
 
-Summary. The committed design, re-sized by `riosize size` for the eleven locked corners (issue
-9), signs off: one whole `signoff run signoff/buffer_2stage.toml` takes 5.2 minutes on two cores,
-for 759 simulations of the specification's rows plus the planted faults' copies, and ends SIGNOFF
-PASS with every binding row and its crossing twin met after extraction (part 10, run H). The
-first sizing of issue 5 took 2.7 minutes on two cores at five corners (part 8, runs E and F).
-The first, hand-worked design of issue 2 signed off the same way (parts 1 to 5, runs A and B).
-The budget of architecture section 12 (CI within 60 minutes on 2 cores) holds with a wide
-margin. The 30 lookup tables take under a minute on two cores (part 6). Every figure below
+The committed design, re-sized by `riosize size` for the eleven locked corners, signs off after
+extraction. One whole `signoff run signoff/buffer_2stage.toml` takes 5.2 minutes on two cores and
+ends SIGNOFF PASS, with every binding row and its crossing twin met (part 10, run H). The run holds
+759 simulations of the specification's rows, and the planted faults add their own copies on top.
+
+The two earlier designs signed off the same way, and the lookup tables are timed alone:
+
+| design or step | commit | corners | runs | wall time on two cores | part |
+|---|---|---|---|---|---|
+| hand-worked first sizing | 9d2e69b | 5 | A, B | 168 s | 1 to 5 |
+| first design of `riosize size` | 2fed7f1 | 5 | E, F | 164 s (2.7 minutes) | 8 |
+| re-sized for the eleven locked corners | a07543f | 11 | G, H | 312 s (5.2 minutes) | 10 |
+| the 30 lookup tables | working tree on 1fe49ed | | L1 to L5 | 52 s | 6 |
+
+The CI budget of 60 minutes on two cores therefore holds with a wide margin. Every figure below
 names the run that made it.
 
-Parts 1 to 5 are the first pass (issue 2), on the hand-worked design that doc/study/first-sizing.md
-keeps.
+We keep parts 1 to 5 for the first pass, on the hand-worked design that the notes on the first
+sizing describe.
 
 ## 1. The runs
 
@@ -20,10 +27,11 @@ keeps.
 | A | `signoff run signoff/buffer_2stage.toml`, under `/usr/bin/time -v` | 8 cores, 24 GiB, 2026-12-25 | 9d2e69b |
 | B | `taskset -c 0,1 signoff run signoff/buffer_2stage.toml`, under `/usr/bin/time -v`, after A | the same, two cores | 9d2e69b |
 
-Both ran on the extracted netlist of the layout built by `make cells benches layout` at that
-commit (parasitics "c": Magic's capacitance, no wire resistance). During run B other engineers'
-ngspice runs started on the machine (load average 2.4 at its end), so its wall time may read a
-little high; an earlier pair of runs at commit 7f6bcac (Cc of 27 x 27 um) took 51 s and 180 s.
+Both runs used the extracted netlist of the layout that `make cells benches layout` built at that
+commit. The extraction was parasitics "c", which is Magic's capacitance without wire resistance.
+Other ngspice jobs started on the machine during run B (load average 2.4 at its end), so its wall
+time may read a little high. An earlier pair of runs at commit 7f6bcac, with Cc drawn at
+27 x 27 um, took 51 s and 180 s.
 
 ## 2. Time and size (DR-8)
 
@@ -36,16 +44,23 @@ little high; an earlier pair of runs at commit 7f6bcac (Cc of 27 x 27 um) took 5
 | faults check (four entries) | 8 s | 16 s |
 | drc, lvs, pex | | 5.5 s, 1.3 s, 1.1 s |
 
-Simulations in one run (run B, counted from its run folders under build/signoff/buffer_2stage):
-loop 175 (5 corners, 150 mismatch samples for mc_yield, 10 supply and 10 temperature points),
-dc 155 (5 at 1.95 V for idd, 150 mismatch samples shared by offset_sigma and offset_3sigma):
-330 for the specification. Each phase-margin fault adds 5 loop runs on its own copy (15 for
-three), and the Rz-short lvs fault an extraction. Architecture section 12 counted about 345 spec
-simulations and 165 for faults with the finger fault's 150, which is not built yet.
+The simulations of one run were counted from the run folders of run B under
+build/signoff/buffer_2stage:
+
+| bench | simulations | made up of |
+|---|---|---|
+| loop | 175 | 5 corners, 150 mismatch samples for mc_yield, 10 supply and 10 temperature points |
+| dc | 155 | 5 at 1.95 V for idd, 150 mismatch samples shared by offset_sigma and offset_3sigma |
+| specification in all | 330 | |
+
+Each phase-margin fault adds 5 loop runs on its own copy, so the three add 15. The Rz-short lvs
+fault adds an extraction. The budget in "riosize: architecture" (Budgets) counted about 345
+simulations for the specification and 165 for the faults, 150 of them for the finger fault,
+which is not built yet.
 
 One simulation on the extracted netlist costs about 1 CPU-second here (319 CPU-seconds over the
-whole run B, drc and extraction included), against the 0.25 s that the design review's trial
-saw on a schematic (T-2).
+whole of run B, drc and extraction included). The trial of the locked tables saw about 0.25
+CPU-seconds a simulation on a schematic (Design review of the plan, T-2).
 
 ## 3. The specification's rows on the extracted netlist (run B)
 
@@ -59,86 +74,120 @@ saw on a schematic (T-2).
 | offset_3sigma (30 samples) | within +-6 mV | ff | +2.75 mV | -2.29 to +2.75 |
 | mc_yield (30 samples) | >= 0.95 | all | 1 | 1 at every corner |
 
-Stretch rows (printed, gating nothing), run B: dc_gain_supply 76.19 dB worst (sf, 1.8 V);
-gbw_supply 30.34 MHz (fs, 1.8 V); phase_margin_supply 65.67 deg (ff, 1.8 V); dc_gain_temp
-63.57 dB (sf, -40 C); gbw_temp 21.19 MHz (ss, 125 C), the closest to its bound; phase_margin_temp
-65.11 deg (ff, -40 C); area 4722 um2 (limit 20000). swing, psrr and slew have no bench yet.
+The stretch rows are printed and gate nothing. Run B read:
+
+| stretch row | worst figure | where |
+|---|---|---|
+| dc_gain_supply | 76.19 dB | sf, 1.8 V |
+| gbw_supply | 30.34 MHz | fs, 1.8 V |
+| phase_margin_supply | 65.67 deg | ff, 1.8 V |
+| dc_gain_temp | 63.57 dB | sf, -40 C |
+| gbw_temp | 21.19 MHz, the closest to its bound | ss, 125 C |
+| phase_margin_temp | 65.11 deg | ff, -40 C |
+| area | 4722 um2 (limit 20000) | |
+
+swing, psrr and slew have no bench yet and were not measured.
 
 ## 4. The planted faults (run B)
 
 | fault | check | caught | figure |
 |---|---|---|---|
-| cc_halved | spec:phase_margin | yes | 32.5 deg at ff; all 5 corners below 55 |
-| m7_third | spec:phase_margin | yes | 44.1 deg at ff; 4 of 5 corners below 55 (ss 58.0) |
+| cc_halved | spec:phase_margin | yes | 32.5 deg at ff, all 5 corners below 55 |
+| m7_third | spec:phase_margin | yes | 44.1 deg at ff, 4 of 5 corners below 55 (ss 58.0) |
 | rz_short_lvs | lvs | yes | res_high_po: 0 in the layout, 1 in the schematic |
-| rz_short_pm | spec:phase_margin | yes | 38.4 deg at ff; all 5 corners below 55 |
+| rz_short_pm | spec:phase_margin | yes | 38.4 deg at ff, all 5 corners below 55 |
 
 ## 5. Schematic against extraction, phase margin at ff
 
-`signoff sim signoff/buffer_2stage.toml loop --corner ff --schematic` at commit 9d2e69b reads
-PM 66.9 deg at ff on the schematic (the sized design's notes, faults line); run B reads 65.2 deg
-after extraction: the wiring (488 fF in all, signoff's pex figure) costs about 2 deg.
+On the schematic, `signoff sim signoff/buffer_2stage.toml loop --corner ff --schematic` at commit
+9d2e69b reads a PM of 66.9 deg at ff (the faults line of the hand-worked design's notes). Run B
+reads 65.2 deg there after extraction. The wiring, 488 fF in all by signoff's pex figure, costs
+about 2 deg.
 
 ## 6. The lookup tables (DR-10)
 
-Summary. `riosize lut --devices nfet_01v8,pfet_01v8` builds the 30 tables (2 devices x 5
-corners x 3 temperatures) in 17 s on eight cores and 52 s on two, 119 and 102 CPU-seconds; they
-take 240 MB on disk, 8.0 MB a table. One table costs 2.1 times the bare ngspice run of its sweeps.
+`riosize lut --devices nfet_01v8,pfet_01v8` builds the 30 tables (2 devices x 5 corners x 3
+temperatures) in 17 s on eight cores and in 52 s on two, with 119 and 102 CPU-seconds. They take
+240 MB on disk, 8.0 MB a table. One table costs 2.1 times the bare ngspice run of its sweeps.
 
-Runs (all by `benchmarks/lut.sh`, 2026-12-25 10:45 UTC, on the 8-core, 24 GiB machine, load
-average 0.8 at the start; working tree on top of 1fe49ed; ngspice-45, one thread a run):
+Every run below was made by `benchmarks/lut.sh` on 2026-12-25 at 10:45 UTC, on the 8-core, 24 GiB
+machine with a load average of 0.8 at the start. The working tree sat on top of 1fe49ed, and
+ngspice-45 ran one thread a run.
 
 | run | command | cores |
 |---|---|---|
 | L1 | `riosize lut --devices nfet_01v8,pfet_01v8 --jobs 8 --out build/bench-lut/all8`, from nothing, under `/usr/bin/time -v` | 8 |
 | L2 | `taskset -c 0,1 riosize lut --devices nfet_01v8,pfet_01v8 --jobs 2 --out build/bench-lut/two2`, from nothing | 2 |
 | L3 | `riosize lut --devices nfet_01v8 --corners tt --temps 27 --jobs 1` (one table) | 1 |
-| L4 | `ngspice -b lut.sp` on L3's deck whole, and bare: the same analyses without its `save` and `write` lines | 1 |
-| L5 | `python3 benchmarks/lut_check.py`: builds the tt and ss tables of both devices at 27 C into a temporary folder (4 jobs) and prints tests/test_lut_sim.py's comparison for every case | 8 |
+| L4 | `ngspice -b lut.sp` on the deck of L3, whole, and bare (the same analyses without its `save` and `write` lines) | 1 |
+| L5 | `python3 benchmarks/lut_check.py`, which builds the tt and ss tables of both devices at 27 C into a temporary folder (4 jobs) and prints the comparison of tests/test_lut_sim.py for every case | 8 |
 
 | figure | L1 (8 cores) | L2 (2 cores) |
 |---|---|---|
 | wall time, 30 tables | 17.3 s | 51.8 s |
 | CPU time (user + system) | 118.8 s | 101.6 s |
 | largest single process (time -v) | 463 MB (riosize, holding 8 tables' arrays at once) | 136 MB |
-| peak of all processes at once (the process tree's RSS summed, sampled every 0.2 s) | 1.09 GB | 0.34 GB |
-| size on disk: tables / run folders (deck and log kept, raw files removed once read) | 240.2 MB / 1.4 MB | the same |
+| peak of all processes at once (RSS of the process tree summed, sampled every 0.2 s) | 1.09 GB | 0.34 GB |
+| size on disk, tables / run folders (deck and log kept, raw files removed once read) | 240.2 MB / 1.4 MB | the same |
 
-The floor (L3, L4, nfet_01v8 at tt, 27 C): the bare deck runs in 1.82 s; the whole deck in
-3.86 s (ratio 2.12: saving 400 op-point vectors at each of the 6241 points, and writing them,
-doubles ngspice's time); `riosize lut` for that table, reading and saving included, 3.82 s wall
-(ratio 2.09; 4.6 CPU-seconds in all, the table's reading and writing included).
+The floor was measured on one table, nfet_01v8 at tt and 27 C (runs L3 and L4):
 
-Size, by the formula: 10 L x 4 VSB x 79 VGS x 79 VDS = 249,640 points; x 8 quantities x 4 bytes
-(float32) = 7.99 MB; the noise lines add 2 x 10 x 79 x 4 bytes. 8.0 MB a table, 240 MB for 30
-(the architecture's estimate was about 10 MB a table).
+| run of that table | time | ratio to the bare deck |
+|---|---|---|
+| bare deck, without `save` and `write` | 1.82 s | 1 |
+| whole deck | 3.86 s | 2.12 |
+| `riosize lut`, reading and saving included | 3.82 s wall, 4.6 CPU-seconds | 2.09 |
 
-The deck. One ngspice run holds the whole table: 40 instances (10 L x 4 VSB) of one finger on
-shared gate and drain sources and a body source per VSB, so one nested `dc VD ... VG ...` sweeps
-every point at once (no `alterparam` and `reset` per L); then, at VDS = 0.75 V and each VGS of
-the grid, a `.noise` whose per-device contributions ('id' and '1overf' at 1 Hz) give each L's
-drain current noise. Pitfall: a `save` list, left in place, hides the noise vectors from the
-later `write` ("no writable vector found"); the deck clears it with `delete all` after the sweep.
+Saving 400 op-point vectors at each of the 6241 points, and writing them, doubles the time of
+ngspice.
 
-Against a second simulation (tests/test_lut_sim.py holds the bounds; the figures below are run
-L5, `python3 benchmarks/lut_check.py`, which prints that test's comparison for every case,
-2026-12-25, working tree on top of 1fe49ed): the reader's lookup against a direct op point and AC run of the same finger,
-same corner header. fT is held to gm / (2 pi Cgg), gm from the op point and Cgg from the AC gate
-current at 100 kHz; Cgg in the tables is ngspice's BSIM4 cgg plus the overlap caps cgso + cgdo +
-cgbo (cgg alone is the intrinsic part), and it meets the AC figure within 0.03% on the grid. The
+The size follows from the grid. 10 L x 4 VSB x 79 VGS x 79 VDS gives 249,640 points, and 8
+quantities of 4 bytes each (float32) give 7.99 MB. The noise lines add 2 x 10 x 79 x 4 bytes. That
+is 8.0 MB a table and 240 MB for 30, against an estimate of about 10 MB a table in
+"riosize: architecture" (Lookup tables).
+
+### The deck
+
+One ngspice run holds the whole table. The deck contains 40 instances (10 L x 4 VSB) of one finger
+on shared gate and drain sources, with a body source per VSB. One nested `dc VD ... VG ...` then
+sweeps every point at once, with no `alterparam` and `reset` per L. After the sweep, at
+VDS = 0.75 V and each VGS of the grid, a `.noise` run gives the drain current noise of each L from
+the per-device contributions ('id' and '1overf' at 1 Hz).
+
+The deck clears the `save` list with `delete all` after the sweep. Left in place, that list hides
+the noise vectors from the later `write`, which then fails with "no writable vector found".
+
+### Against a second simulation
+
+The lookup of the reader is compared with a direct op point and AC run of the same finger on the
+same corner header. tests/test_lut_sim.py holds the bounds, and the figures below come from run
+L5 (2026-12-25, working tree on top of 1fe49ed), which prints that test's comparison for every
+case.
+
+fT is held to gm / (2 pi Cgg), with gm from the op point and Cgg from the AC gate current at
+100 kHz. Cgg in the tables is the BSIM4 cgg of ngspice plus the overlap caps cgso + cgdo + cgbo,
+because cgg alone is the intrinsic part. It meets the AC figure within 0.03% on the grid. The
 frequency where the current gain falls to 1 reads 4 to 6% higher than gm / (2 pi Cgg) even on the
-grid (tt, nfet L = 0.5 at VGS 0.6, VDS 0.4 V: 5.9%; pfet at VSG 0.85 V: 3.7%), since the drain
-also takes the transcapacitance Cdg's current.
+grid, because the drain also takes the current of the transcapacitance Cdg. At tt it is 5.9% for
+the nfet at L = 0.5, VGS 0.6 V and VDS 0.4 V, and 3.7% for the pfet at VSG 0.85 V.
 
-The reader's first interpolation (linear in each voltage and in 1/L) read, at issue 4's example
-point near threshold (L = 0.6, VGS 0.6125 (pfet 0.8625), VDS 0.4125, VSB 0.1, tt), ID +13.7%
-(nfet) and +24.6% (pfet) off, gm +12.8% and +25.6%, gds +25.5% and +16.2% (ID is exponential in
-VGS there, about a factor 2 a 25 mV step, and VSB steps by 0.2 V); with L off the grid the
-pfet's gds 2.6 to 4.5% off between L = 1 and 1.5, and Cgg/W 4.2 to 4.6% high at L = 1.2 and 11%
-at L = 3 (Cgg grows as L). The reader now interpolates every positive quantity as its logarithm,
-linear in log L. With it:
+The first interpolation of the reader was linear in each voltage and in 1/L. Near threshold
+(L = 0.6, VGS 0.6125 V or VSG 0.8625 V for the pfet, VDS 0.4125 V, VSB 0.1 V, tt) it read:
 
-| point (L um, VGS, VDS, VSB, V; pfet magnitudes) | corner | ID | gm | gds | fT (bound 5%) |
+| quantity | nfet error | pfet error |
+|---|---|---|
+| ID | +13.7% | +24.6% |
+| gm | +12.8% | +25.6% |
+| gds | +25.5% | +16.2% |
+
+ID is exponential in VGS there, about a factor 2 for a 25 mV step, and VSB steps by 0.2 V. With L
+off the grid, the pfet's gds was 2.6 to 4.5% off between L = 1 and 1.5. Cgg/W read 4.2 to 4.6%
+high at L = 1.2 and 11% high at L = 3, since Cgg grows as L.
+
+The reader now interpolates every positive quantity as its logarithm, linear in log L. With it,
+run L5 reads:
+
+| point (L in um, then VGS, VDS and VSB in V, pfet as magnitudes) | corner | ID | gm | gds | fT (bound 5%) |
 |---|---|---|---|---|---|
 | nfet strong inversion 1.2, 1.0125, 0.6125, 0.1 | tt | -0.68% | -0.41% | +0.13% | -0.91% |
 | nfet | ss | -0.75% | -0.42% | +0.40% | -0.87% |
@@ -149,39 +198,57 @@ linear in log L. With it:
 | pfet near threshold 0.6, 0.8625, 0.4125, 0.1 | tt | +4.55% | +5.15% | +7.19% | +4.33% |
 | pfet | ss | +4.74% | +5.32% | +5.88% | +4.68% |
 
-The strong-inversion points meet the 2% bound on every axis off the grid. Near threshold the
-2% bound is still missed (gds most): a listed miss, riosize:lut-threshold; its four test cases
-stay in, marked as expected to fail (strict).
+The strong-inversion points meet the 2% bound on every axis off the grid. Near threshold the 2%
+bound is still missed, by gds most of all. This is a listed miss, riosize:lut-threshold, and its
+four test cases stay in, marked as expected to fail (strict).
 
-The noise lines against a second simulation (tests/test_lut_noise.py, run of 2026-12-25 on the
-tables of `make lut` at commit 4a5ae19's tree): one finger alone at tt, its drain current noise
-through 1 V/A, the total read at 1 GHz (thermal) and at 1 Hz less that (flicker at 1 Hz):
-nfet_01v8 at L = 1 um, VGS 0.8 V, VDS 0.75 V: thermal 7.296e-24 A^2/Hz in the table against
-7.393e-24 direct (-1.32%), flicker 3.474e-18 against 3.474e-18 (0.00%); pfet_01v8 at VSG 1.2 V:
-thermal 1.213e-24 against 1.214e-24 (-0.05%), flicker 1.759e-19 against 1.759e-19 (0.00%). The
-kit's flicker noise falls as about f^-0.84, not 1/f: at 100 MHz it is still 9% of the thermal
-part, so the thermal part is read at 1 GHz.
+### Noise lines
 
-gm/ID against VGS (`tests/test_lutbuild.py`, the 30 tables of L1's kind in build/lut): at VDS =
-0.75 V, VSB = 0, it never rises for nfet_01v8; for pfet_01v8 it rises on every table, a model
-feature (the finite difference of ln ID shows the same rise): at -40 C at every L, by 0.5 to 2.1
-1/V over about 0.1 V just below |VTH| (tt, L = 0.5: 20.78 at VSG 0.95 V to 21.65 at 1.05 V); at
-27 C at L = 0.15 and 0.18 (tt: +1.16 over VSG 0.425 to 0.65 V, +0.64 over 0.6 to 0.75 V) and by
-up to 0.08 at L = 2 and 4; at 125 C at L = 0.15 (+0.08 to +0.42; at ff also +0.01 at 0.18).
+tests/test_lut_noise.py compares the noise lines with a second simulation. It was run on
+2026-12-25 on the tables of `make lut` at the tree of commit 4a5ae19. One finger alone at tt has
+its drain current noise read through 1 V/A. The total at 1 GHz is taken as the thermal part, and
+the total at 1 Hz less that as the flicker part at 1 Hz.
 
-## 8. The re-sized buffer (issue 5)
+| device and bias | part | table (A^2/Hz) | direct (A^2/Hz) | error |
+|---|---|---|---|---|
+| nfet_01v8, L = 1 um, VGS 0.8 V, VDS 0.75 V | thermal | 7.296e-24 | 7.393e-24 | -1.32% |
+| nfet_01v8, the same | flicker at 1 Hz | 3.474e-18 | 3.474e-18 | 0.00% |
+| pfet_01v8, VSG 1.2 V | thermal | 1.213e-24 | 1.214e-24 | -0.05% |
+| pfet_01v8, the same | flicker at 1 Hz | 1.759e-19 | 1.759e-19 | 0.00% |
 
-Runs E and F, at commit 2fed7f1 (the design file written by `make size`: pair 20 fingers at
-gm/ID 21, M6 21, M7 91, Rz 2.71 um, Cc 27.24 um), on the 8-core machine, 2026-12-25:
+We read the thermal part at 1 GHz because the flicker noise of the kit falls as about f^-0.84,
+not 1/f, and at 100 MHz it is still 9% of the thermal part.
+
+### gm/ID against VGS
+
+tests/test_lutbuild.py checks gm/ID against VGS on the 30 tables of L1's kind in build/lut, at
+VDS = 0.75 V and VSB = 0. For nfet_01v8 it never rises. For pfet_01v8 it rises on every table,
+and the finite difference of ln ID shows the same rise, so it is a feature of the model. The
+rises are:
+
+- at -40 C, at every L, by 0.5 to 2.1 1/V over about 0.1 V just below |VTH| (at tt and L = 0.5,
+  from 20.78 at VSG 0.95 V to 21.65 at 1.05 V)
+- at 27 C, at L = 0.15 and 0.18 (at tt, +1.16 over VSG 0.425 to 0.65 V and +0.64 over 0.6 to
+  0.75 V), and by up to 0.08 at L = 2 and 4
+- at 125 C, at L = 0.15 (+0.08 to +0.42), and at ff also by +0.01 at L = 0.18
+
+This is listed as riosize:lut-pfet-gm-id.
+
+## 8. The re-sized buffer
+
+Runs E and F signed off the design file that `make size` wrote at commit 2fed7f1. It has a pair of
+20 fingers at gm/ID 21, M6 of 21 fingers, M7 of 91, Rz of 2.71 um and Cc of 27.24 um. Both ran on
+the 8-core machine on 2026-12-25.
 
 | run | command | cores | wall | CPU (user + system) | peak memory |
 |---|---|---|---|---|---|
 | E | `signoff run signoff/buffer_2stage.toml`, under `/usr/bin/time -v` | 8 | 53 s | 349 s | 0.41 GB |
 | F | `taskset -c 0,1 signoff run signoff/buffer_2stage.toml`, after E | 2 | 164 s | 306 s | 0.42 GB |
 
-During run F, `python3 benchmarks/size_check.py` (run S below) also ran for about half a minute,
-so F's wall time may read a little high. Run F's checks: lock, drc (5.0 s), lvs (1.6 s), pex
-(1.5 s, 503 fF of wiring), spec (142 s) and faults (21 s) passed; lef, rebuilt and goals N/A.
+Run S (`python3 benchmarks/size_check.py`, below) also ran for about half a minute during run F,
+so the wall time of F may read a little high. In run F the checks lock, drc (5.0 s), lvs (1.6 s),
+pex (1.5 s, 503 fF of wiring), spec (142 s) and faults (21 s) passed. lef, rebuilt and goals were
+N/A.
 
 The specification's rows on the extracted netlist (run F):
 
@@ -195,18 +262,29 @@ The specification's rows on the extracted netlist (run F):
 | offset_3sigma (30 samples) | within +-6 mV | sf | -3.10 mV | -3.10 to +3.02 |
 | mc_yield (30 samples) | >= 0.95 | all | 1 | 1 at every corner |
 
-Stretch rows, run F: dc_gain_supply 75.75 dB worst; gbw_supply 32.42 MHz; phase_margin_supply
-62.10 deg; dc_gain_temp 61.00 dB (the closest to its bound); gbw_temp 22.72 MHz;
-phase_margin_temp 60.49 deg; area 5059 um2.
+| stretch row (run F) | worst figure |
+|---|---|
+| dc_gain_supply | 75.75 dB |
+| gbw_supply | 32.42 MHz |
+| phase_margin_supply | 62.10 deg |
+| dc_gain_temp | 61.00 dB, the closest to its bound |
+| gbw_temp | 22.72 MHz |
+| phase_margin_temp | 60.49 deg |
+| area | 5059 um2 |
 
-The planted faults (run F): cc_halved caught, PM 28.4 deg at ff, all five corners below 55;
-m7_third caught, 41.2 deg at ff, all five below; rz_short_lvs caught (res_high_po: 0 in the
-layout, 1 in the schematic); rz_short_pm caught, 33.8 deg at ff, all five below.
+| planted fault (run F) | caught | figure |
+|---|---|---|
+| cc_halved | yes | PM 28.4 deg at ff, all five corners below 55 |
+| m7_third | yes | 41.2 deg at ff, all five corners below 55 |
+| rz_short_lvs | yes | res_high_po: 0 in the layout, 1 in the schematic |
+| rz_short_pm | yes | 33.8 deg at ff, all five corners below 55 |
 
-Against the sizer's own figures. The sizer's predictions at tt (tables and the hand flow's
-model with p3 and the mirror doublet) against ngspice on the committed design at tt, 1.5 V
-(run S: `python3 benchmarks/size_check.py`, 2026-12-25, commit 2fed7f1; tests/test_size_sim.py
-holds the bounds):
+### The sizer against ngspice
+
+The predictions of the sizer at tt come from the tables and from the hand flow's model with p3
+and the mirror doublet. Run S (`python3 benchmarks/size_check.py`, 2026-12-25, commit 2fed7f1)
+compares them with ngspice on the committed design at tt and 1.5 V, and tests/test_size_sim.py
+holds the bounds.
 
 | figure | predicted | ngspice | error | bound |
 |---|---|---|---|---|
@@ -218,15 +296,15 @@ holds the bounds):
 | the loop's 0 dB crossing (loop bench gbw_hz) | 34.57 MHz | 32.81 MHz | +5.37% | 10% |
 | PM (loop bench pm_deg) | 69.57 deg | 70.26 deg | -0.99% | 10% |
 
-Run S compares the schematic at tt only. The extracted PM at its worst corner, ff, is 61.5 deg
-in run F, 3.6 deg below the hand-worked design's 65.2 deg there (run B): the sizer's M6 and M7
-are the least that meet the gm2 need at every corner, where the hand design took 1.5 times a
-first pass.
+Run S compares the schematic at tt only. After extraction the worst PM, at ff, is 61.5 deg in
+run F. That is 3.6 deg below the 65.2 deg of the hand-worked design there (run B), because the
+sizer's M6 and M7 are the least that meet the gm2 need at every corner, whereas the hand design
+took 1.5 times a first pass.
 
-## 10. The eleven locked corners (issue 9)
+## 10. The eleven locked corners
 
 The lock added six crossings, twin rows and the bias parameter iref, and the buffer was re-sized
-for them (the crossing study beside these notes). Runs on the 8-core machine, 2026-12-25:
+for them (the crossing study). The runs were made on the 8-core machine on 2026-12-25.
 
 | run | command | commit | cores | wall | CPU (user + system) | peak memory |
 |---|---|---|---|---|---|---|
@@ -234,17 +312,22 @@ for them (the crossing study beside these notes). Runs on the 8-core machine, 20
 | H | `taskset -c 0,1 signoff run signoff/buffer_2stage.toml`, under `/usr/bin/time -v`, in a fresh clone | a07543f | 2 | 312 s | 596 s | 0.42 GB |
 | T | `python3 benchmarks/size_check.py` | a07543f | 8 | | | |
 
-Run G ended SIGNOFF FAIL on mc_yield_crossings (0.933 at sf_cold); every other row passed. Run H
-ended SIGNOFF PASS: lock, drc (4 s), lvs (1 s), pex (1 s, 664 fF of wiring), spec (296 s) and
-faults (16 s) passed; lef, rebuilt and goals N/A.
+Run G ended SIGNOFF FAIL on mc_yield_crossings (0.933 at sf_cold), and every other row passed.
+Run H ended SIGNOFF PASS. In run H the checks lock, drc (4 s), lvs (1 s), pex (1 s, 664 fF of
+wiring), spec (296 s) and faults (16 s) passed, and lef, rebuilt and goals were N/A.
 
-Simulations of the specification in run H, counted from its run folders: loop 407 (11 nominal,
-330 mismatch samples for mc_yield and its twin, 22 each for supply, temperature and bias), dc
-352 (11 at 1.5 V for offset_systematic, 11 at 1.95 V for idd, 330 mismatch samples shared by the
-sigma and 3-sigma rows): 759 in all, about 0.8 CPU-seconds each. The three phase-margin faults add
-15 loop runs. Architecture section 12 counted about 760.
+The simulations of the specification in run H were counted from its run folders:
 
-The rows of run H, worst corner of each:
+| bench | simulations | made up of |
+|---|---|---|
+| loop | 407 | 11 nominal, 330 mismatch samples for mc_yield and its twin, 22 each for supply, temperature and bias |
+| dc | 352 | 11 at 1.5 V for offset_systematic, 11 at 1.95 V for idd, 330 mismatch samples shared by the sigma and 3-sigma rows |
+| specification in all | 759 | about 0.8 CPU-seconds each |
+
+The three phase-margin faults add 15 loop runs. The budget in "riosize: architecture" (Budgets)
+counted about 760.
+
+The rows of run H, at the worst corner of each:
 
 | row | limit | worst corner | figure | twin at the crossings: worst corner, figure |
 |---|---|---|---|---|
@@ -257,25 +340,55 @@ The rows of run H, worst corner of each:
 | offset_3sigma (30 samples) | within +-6 mV | fs | +3.64 mV | fs_hot, +3.92 mV |
 | mc_yield (30 samples) | >= 0.95 | all | 1 | all, 1 |
 
-Stretch rows, run H: dc_gain_supply 72.29 dB worst (ff_hot, 1.8 V); gbw_supply 24.42 MHz (fs_hot,
-1.8 V); phase_margin_supply 60.67 deg (ss_rclow, 1.8 V); dc_gain_temp 68.44 dB (sf, -40 C);
-gbw_temp 22.80 MHz (ss, 125 C); phase_margin_temp 58.88 deg (sf_cold); dc_gain_bias 67.96 dB
-(sf_cold, 11 uA); gbw_bias 20.03 MHz (fs_hot, 9 uA), the closest to its bound; phase_margin_bias
-58.45 deg (sf_cold, 11 uA); area 6642 um2. swing, psrr and slew have no bench yet.
+| stretch row (run H) | worst figure | where |
+|---|---|---|
+| dc_gain_supply | 72.29 dB | ff_hot, 1.8 V |
+| gbw_supply | 24.42 MHz | fs_hot, 1.8 V |
+| phase_margin_supply | 60.67 deg | ss_rclow, 1.8 V |
+| dc_gain_temp | 68.44 dB | sf, -40 C |
+| gbw_temp | 22.80 MHz | ss, 125 C |
+| phase_margin_temp | 58.88 deg | sf_cold |
+| dc_gain_bias | 67.96 dB | sf_cold, 11 uA |
+| gbw_bias | 20.03 MHz, the closest to its bound | fs_hot, 9 uA |
+| phase_margin_bias | 58.45 deg | sf_cold, 11 uA |
+| area | 6642 um2 | |
 
-The planted faults (run H): cc_halved caught, 25.1 deg at ff, all five corners below 55;
-m7_third caught, 41.0 deg at ff, all five below (ss the highest, 54.76 deg); rz_short_lvs caught
-(res_high_po: 0 in the layout, 1 in the schematic); rz_short_pm caught, 40.1 deg at ff, all five
-below.
+swing, psrr and slew have no bench yet and were not measured.
 
-Run T holds the sizer's predictions against ngspice on the schematic at tt, sf_cold and fs_hot;
-its table is in the crossing study.
+| planted fault (run H) | caught | figure |
+|---|---|---|
+| cc_halved | yes | 25.1 deg at ff, all five corners below 55 |
+| m7_third | yes | 41.0 deg at ff, all five corners below 55 (ss the highest, 54.76 deg) |
+| rz_short_lvs | yes | res_high_po: 0 in the layout, 1 in the schematic |
+| rz_short_pm | yes | 40.1 deg at ff, all five corners below 55 |
 
-## 11. Key points
-- CI's sign-off fits 60 minutes on two cores by a factor of about 11 (5.2 minutes with eleven
-  corners, run H); the 30 tables add under a minute on two cores (run L2).
-- Time is the specification's 759 simulations; drc, lvs and extraction take under 10 s.
-- The sizer's op-point predictions meet ngspice within 1.4% and its PM within 1% at tt (run S).
-- Near threshold the tables' interpolation misses 2% (riosize:lut-threshold); the kit's pfet
-  gm/ID rises a little just below threshold (riosize:lut-pfet-gm-id).
-- Not measured yet: parasitics "rc" (wire resistance), mc-long.
+Run T holds the predictions of the sizer against ngspice on the schematic at tt, sf_cold and
+fs_hot. Its table is in the crossing study.
+
+## 11. `make` on a clean clone
+
+Run K is `taskset -c 6,7 make` under `/usr/bin/time -v` on a clean clone of fcb76fc with an empty
+HOME, on 2026-12-25. Five other jobs shared the machine's eight cores, so its wall time reads high.
+It built everything from source and ended SIGNOFF PASS.
+
+| figure | run K |
+|---|---|
+| wall time of `make` | 8 min 24 s |
+| the 30 lookup tables | 47 s |
+| CPU time (user + system) | 964 s |
+| peak resident memory | 0.42 GB |
+
+Sign-off prints nothing while the specification's rows are simulated, which took several minutes
+in run K. `make` now says before it starts what runs next and about how long it takes, and names
+the table and report at its end.
+
+## 12. Key points
+
+- The sign-off in CI fits 60 minutes on two cores by a factor of about 11 (5.2 minutes at eleven
+  corners, run H). The 30 tables add under a minute on two cores (run L2).
+- The time goes into the specification's 759 simulations. drc, lvs and extraction take under
+  10 s.
+- At tt the sizer's op-point predictions meet ngspice within 1.4%, and its PM within 1% (run S).
+- Near threshold the interpolation of the tables misses 2% (riosize:lut-threshold). The kit's
+  pfet gm/ID rises a little just below threshold (riosize:lut-pfet-gm-id).
+- Not measured yet: parasitics "rc" (wire resistance) and mc-long.
