@@ -19,7 +19,7 @@ cells:
 	$(RIOSIZE) cells $(DESIGN) --out $(BUILD)/cells/$(CELL).spice
 
 benches:
-	$(RIOSIZE) benches loop dc --cell $(CELL) --out $(BUILD)/benches
+	$(RIOSIZE) benches loop dc step psrr swing --cell $(CELL) --out $(BUILD)/benches
 
 layout:
 	$(RIOSIZE) layout $(DESIGN) --out $(BUILD)/layout

@@ -1,3 +1,4 @@
+import math
 import re
 import shutil
 from pathlib import Path
@@ -144,3 +145,142 @@ def test_ngspice_missing_tool_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(InputError, match="ngspice: not found"):
         ngspice.run(copy_case(tmp_path, "figures.sp"), ("va_v",))
+
+
+# OPENLOOP
+OPENLOOP = ("a0_db", "f3db_hz", "ugf_hz", "pm_ol_deg")
+
+
+def test_openloop_one_pole(tmp_path):
+    # amp_1pole open: A0 = 1000 (60.00 dB), f3db = p1 = 10.000 kHz, ugf = 9.99999 MHz and
+    #   PM = 90.057 deg, as in test_loop_one_pole. The servo's LC resonance at 0.16 mHz leaves INN at
+    #   AC ground from 1 Hz up.
+    f = run_bench(tmp_path, "openloop", "amp_1pole", OPENLOOP)
+    assert near(10 ** (f["a0_db"] / 20), 1000, 0.02), f
+    assert near(f["f3db_hz"], 10e3, 0.02), f
+    assert near(f["ugf_hz"], 9.99999e6, 0.02), f
+    assert near(f["pm_ol_deg"], 90.057, 0.02), f
+
+
+def test_openloop_two_poles(tmp_path):
+    # amp_2pole open: the crossing 7.8615 MHz and PM 51.90 deg of test_loop_two_poles. Halving p2
+    #   would give 6.25 MHz and 38.8 deg.
+    f = run_bench(tmp_path, "openloop", "amp_2pole", OPENLOOP)
+    assert near(f["ugf_hz"], 7.8615e6, 0.02), f
+    assert near(f["pm_ol_deg"], 51.90, 0.02), f
+
+
+def test_openloop_without_a_crossing_fails(tmp_path):
+    # amp_weak: A0 = 0.5, so ugf_hz has no crossing and the run must fail rather than read zero
+    with pytest.raises(RuntimeError, match="ugf_hz"):
+        run_bench(tmp_path, "openloop", "amp_weak", OPENLOOP)
+
+
+# STEP
+STEP = ("slew_rise_vus", "slew_fall_vus", "slew_vus", "overshoot_pct", "settle_ns")
+
+
+def slew_by_hand(limit, gm=1e-3, c=10e-12):
+    # dv/dt = (I / C) tanh(gm e / I), with e the input left across the pair, so the time from
+    #   e1 to e2 is (C / gm) (ln sinh(k e1) - ln sinh(k e2)) with k = gm / I. The bench times the
+    #   output from VDD/2 - 0.12 V to VDD/2 + 0.12 V of an input at VDD/2 + 0.2 V, e = 0.32 to 0.08 V.
+    k = gm / limit
+    t = c / gm * (math.log(math.sinh(k * 0.32)) - math.log(math.sinh(k * 0.08)))
+    return 0.24 / t * 1e-6
+
+
+@pytest.mark.parametrize("rise,fall", [(100e-6, 50e-6), (50e-6, 100e-6)])
+def test_step_slew_is_the_lesser_edge(tmp_path, rise, fall):
+    # 100 uA: 9.15 V/us, 50 uA: 4.95 V/us. Either edge may be the slower one.
+    f = run_bench(tmp_path, "step", "amp_slew", STEP, dut_irise=rise, dut_ifall=fall)
+    assert near(f["slew_rise_vus"], slew_by_hand(rise), 0.01), f
+    assert near(f["slew_fall_vus"], slew_by_hand(fall), 0.01), f
+    assert f["slew_vus"] == min(f["slew_rise_vus"], f["slew_fall_vus"]), f
+
+
+def test_step_settles_as_one_pole(tmp_path):
+    # amp_slew in its linear range (10 mV x 1 mS = 10 uA, a tenth of the limit). The output ends
+    #   10 mV / 1001 = 10 uV short of the input's 10 mV, so it reaches the 0.1 mV band about the
+    #   input after tau ln(9.99 mV / 90 uV) = 9.99 ns x 4.709 = 47.05 ns from the middle of the 1 ns
+    #   input edge, 46.55 ns from its end. It has no overshoot: its peak is the same 10 uV short,
+    #   -0.1 percent of the step.
+    f = run_bench(tmp_path, "step", "amp_slew", STEP, dut_irise=100e-6, dut_ifall=100e-6)
+    assert abs(f["overshoot_pct"] + 0.1) < 0.05, f
+    assert near(f["settle_ns"], 46.55, 0.02), f
+
+
+def test_step_overshoot_of_two_poles(tmp_path):
+    # amp_2pole as a buffer: s^2 + s (p1 + p2) + p1 p2 (1 + A0) with p1 = 2 pi 10 kHz, p2 = 2 pi
+    #   10 MHz, A0 = 1000: zeta = 10.01 MHz / (2 sqrt(1e11 x 1001) Hz) = 0.50025 and the overshoot
+    #   exp(-pi zeta / sqrt(1 - zeta^2)) = 16.29 % of the final 10 mV x 1000/1001, so the peak
+    #   reads 100 (1.16286 x 1000/1001 - 1) = 16.17 % over the input's 10 mV. Doubling p2 gives
+    #   zeta 0.707 and 4.3 %.
+    f = run_bench(tmp_path, "step", "amp_2pole", STEP)
+    assert near(f["overshoot_pct"], 16.17, 0.02), f
+
+
+def test_step_that_never_settles_fails(tmp_path):
+    # amp_slow: tau = 1 ms, so neither the settling nor the 80 percent points are reached
+    with pytest.raises(RuntimeError, match="t_settled|t_rise80|t_fall20"):
+        run_bench(tmp_path, "step", "amp_slow", STEP)
+
+
+# PSRR
+def test_psrr_deck_prints_the_noise_too(tmp_path):
+    # signoff runs only the benches that a row reads, so psrr carries the noise figures and swing
+    #   the open-loop ones. amp_noise's figures are those of test_noise_of_a_resistor.
+    f = run_bench(tmp_path, "psrr", "amp_noise", ("psrr_1k_db", "vn_1k_nv", "vn_int_uv"))
+    assert near(f["vn_1k_nv"], 12.875, 0.01), f
+    assert near(f["vn_int_uv"], 40.71, 0.03), f
+
+
+def test_swing_deck_prints_the_open_loop_figures_too(tmp_path):
+    # amp_clip at VDD/2 is amp_1pole: 60 dB, 10 kHz, 9.99999 MHz and 90.057 deg
+    f = run_bench(tmp_path, "swing", "amp_clip", SWING + OPENLOOP)
+    assert near(10 ** (f["a0_db"] / 20), 1000, 0.02), f
+    assert near(f["f3db_hz"], 10e3, 0.02), f
+    assert near(f["ugf_hz"], 9.99999e6, 0.02), f
+    assert near(f["pm_ol_deg"], 90.057, 0.02), f
+
+
+def test_psrr_of_the_half_supply_reference(tmp_path):
+    # amp_1pole's MID is VDD/2, so as a buffer vout (1 + A) = vdd/2 + A vin, and the rejection is
+    #   2 |A|: 2 x 1000 / sqrt(1 + 0.01) = 1990.1 (65.98 dB) at 1 kHz and 2 x 1000 / sqrt(101) =
+    #   199.0 (45.98 dB) at 100 kHz. The inverse ratio would read -65.98 dB.
+    f = run_bench(tmp_path, "psrr", "amp_1pole", ("psrr_1k_db", "psrr_100k_db"))
+    assert near(f["psrr_1k_db"], 65.98, 0.005), f
+    assert near(f["psrr_100k_db"], 45.98, 0.005), f
+
+
+# NOISE
+def test_noise_of_a_resistor(tmp_path):
+    # amp_noise: only RN = 10 k is noisy, at the input, so the input-referred density is
+    #   sqrt(4 k T R) = sqrt(4 x 1.380649e-23 x 300.15 x 1e4) = 12.875 nV/sqrt(Hz) at 27 C, and
+    #   12.875 nV x sqrt(1e7 - 1) = 40.71 uV over 1 Hz to 10 MHz. ngspice's integral over the
+    #   20-a-decade points reads 41.22 uV, 1.2 percent high.
+    f = run_bench(tmp_path, "noise", "amp_noise", ("vn_1k_nv", "vn_int_uv"))
+    assert near(f["vn_1k_nv"], 12.875, 0.01), f
+    assert near(f["vn_int_uv"], 40.71, 0.03), f
+
+
+# SWING
+SWING = ("swing_vpp", "in_low_v", "in_high_v")
+
+
+def test_swing_of_a_soft_clip(tmp_path):
+    # amp_clip: OUT = MID + 0.45 tanh(1000 e / 0.45), so the gain is 6 dB down where tanh = 0.7071,
+    #   at 0.75 +- 0.3182 V (0.6364 Vpp). As a buffer it follows within 2 mV while
+    #   0.45 tanh(1000 x 2 mV / 0.45) stays below its level: vin = 0.75 -+ (0.44987 + 0.002),
+    #   0.29813 and 1.20187 V.
+    f = run_bench(tmp_path, "swing", "amp_clip", SWING)
+    assert near(f["swing_vpp"], 0.6364, 0.01), f
+    assert abs(f["in_low_v"] - 0.29813) < 1e-3, f
+    assert abs(f["in_high_v"] - 1.20187) < 1e-3, f
+    assert abs(f["a0_db"] - 60.0) < 0.05, f
+
+
+def test_swing_without_a_gain_edge_fails(tmp_path):
+    # amp_1pole never clips, so the gain never falls 6 dB, the bench prints no figure and the run
+    #   must fail
+    with pytest.raises(RuntimeError, match="swing_vpp missing"):
+        run_bench(tmp_path, "swing", "amp_1pole", SWING)

@@ -212,7 +212,8 @@ def test_write_atomic_leaves_foreign_tmp_folder(tmp_path):
 def test_unknown_bench_refused(here, capsys):
     code, _, err = run(capsys, "benches", "loop", "nosuch", "--out", "benches")
     assert code == 2
-    assert one_line(err) == "riosize benches: error: bench 'nosuch': no such bench (there are dc, loop)"
+    assert one_line(err) == ("riosize benches: error: bench 'nosuch': no such bench "
+                             "(there are dc, loop, noise, openloop, psrr, step, swing)")
     assert not (here / "benches").exists()
 
 

@@ -5,10 +5,11 @@ from pathlib import Path
 
 import pytest
 from relbound import misses, off
+from simdeck import bench, head
 
-from riosize import corners, design, hand, ngspice, size
+from riosize import design, hand, ngspice, size
 from riosize import spec as spec_mod
-from riosize.render import render_bench, render_cell
+from riosize.render import render_cell
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec" / "buffer_2stage.toml"
@@ -54,15 +55,6 @@ def where(predicted, which):
 
 
 # DECKS
-# Every deck has the locked table's corner header (fet, resistors, capacitors), the
-# res_high_po_0p35 model file and the corner's temperature.
-def head(corner) -> str:
-    text, _ = corners.header(corner, models=("fet", "resistors", "capacitors"))
-    res = corners.pdk_root() / "sky130A/libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice"
-    assert res.is_file(), res
-    return f"{text}.include {res}\n.temp {corners.corner(corner)['temp']}\n"
-
-
 def op_deck(folder: Path, cell: Path, corner: str, figures=OP) -> dict:
     lets = "\n".join(f"let {k} = {expr}\nprint {k}" for k, (expr, _) in figures.items())
     deck = folder / "op.sp"
@@ -83,17 +75,6 @@ op
 .end
 """)
     return ngspice.run(deck, tuple(OP), folder=folder)
-
-
-def bench(folder: Path, cell: Path, name: str, corner: str, vdd: float, want, iref=10e-6) -> dict:
-    # wrapped as signoff wraps it, with .param vdd, cload, iref and the yield limits
-    folder.mkdir(parents=True, exist_ok=True)
-    body = render_bench(name, folder / f"{name}.body.sp", cell="opamp_2stage").read_text()
-    title, rest = body.split("\n", 1)
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"{title}\n.param vdd={vdd} cload=5e-12 iref={iref} yield_gain_min_db=60 "
-                    f"yield_gbw_min_hz=20e6 yield_pm_min_deg=55\n{head(corner)}.include {cell}\n{rest}")
-    return ngspice.run(deck, want, folder=folder)
 
 
 def table(sim, pred, errors) -> str:

@@ -785,11 +785,12 @@ def _expected(r: dict) -> list[str]:
     lines = [f"# EXPECTED AT {r['vdd_v']:g} V",
              f"# The op point is that of the unity-gain buffer at VCM = {r['vcm_v']:g} V, from the tables.",
              f"# The loop is from the nodal model, and IDD is taken at {r['limits']['idd_vdd']:g} V.",
-             "#   corner     ID1 uA  gm1 uS  I6 uA  gm6 mS  tail mV  pair mV  gain dB  GBW MHz  PM deg  "
-             "IDD uA  offset mV  Rz Ohm  Cc pF"]
+             "#   corner     ID1 uA  gm1 uS  gm3 uS  I6 uA  gm6 mS  tail mV  pair mV  gain dB  GBW MHz  "
+             "PM deg  IDD uA  offset mV  Rz Ohm  Cc pF"]
     for c in r["corners"]:
         o = r["op"][c]
-        lines.append(f"#   {c:9s}  {1e6 * o['id1_a']:6.2f}  {1e6 * o['gm1_s']:6.1f}  {1e6 * o['i6_a']:5.1f}  "
+        lines.append(f"#   {c:9s}  {1e6 * o['id1_a']:6.2f}  {1e6 * o['gm1_s']:6.1f}  {1e6 * o['gm3_s']:6.1f}  "
+                     f"{1e6 * o['i6_a']:5.1f}  "
                      f"{1e3 * o['gm6_s']:6.3f}  {1e3 * r['tail_headroom_v'][c]:7.1f}  "
                      f"{1e3 * r['pair_saturation_v'][c]:7.1f}  {o['gain_db']:7.1f}  {o['ugf_hz'] / 1e6:7.2f}  "
                      f"{o['pm_deg']:6.1f}  {1e6 * o['idd_a']:6.1f}  {o['offset_sys_mv']:+9.3f}  "

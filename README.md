@@ -50,7 +50,7 @@ same figures with every check and its items.
 | step | command | writes |
 |---|---|---|
 | cell netlist | `make cells` (`riosize cells DESIGN --out FILE`) | build/buffer_2stage/cells/opamp_2stage.spice from design/buffer_2stage.sized.toml through templates/cells/opamp_2stage.spice.j2 |
-| benches | `make benches` (`riosize benches loop dc --out DIR`) | build/buffer_2stage/benches/loop.sp and dc.sp from templates/benches/ |
+| benches | `make benches` (`riosize benches loop dc step psrr swing --out DIR`) | build/buffer_2stage/benches/NAME.sp from templates/benches/ |
 | layout | `make layout` (`riosize layout DESIGN --out DIR`) | build/buffer_2stage/layout/opamp_2stage.tcl, .mag and .gds (Magic, the kit's device generators), moved into place only when Magic succeeds |
 | hand flow | `riosize hand SPEC` | build/NAME/hand.json: the five steps' figures, the predicted PM of the design and of each fault, and the hash of the spec it was made from |
 | lookup tables | `make lut` (`riosize lut --devices nfet_01v8,pfet_01v8 [--corners ...] [--temps ...] [--jobs N]`) | build/lut/DEVICE/CORNER_T.npz: 30 tables (2 devices x 5 corners x -40, 27, 125 C), 240 MB. A table whose header matches the request is not rebuilt. The format is described in src/riosize/lut.py, and `riosize.lut` reads it |
@@ -92,10 +92,25 @@ re-sizing for the eleven locked corners.
 
 ### Benches and hand flow
 
-The benches are plain ngspice decks that signoff runs at each corner. `loop` prints dc_gain_db,
-gbw_hz, pm_deg and pass (the loop gain of the unity-gain buffer by two injections at one break
-point), and `dc` prints idd_ua and offset_mv. `signoff sim signoff/buffer_2stage.toml loop
---corner ss --schematic` runs one while designing.
+The benches are plain ngspice decks that signoff runs at each corner. Each prints its figures as
+"name = number", and a measure that finds no crossing fails the run rather than reading zero.
+
+| bench | figures | method |
+|---|---|---|
+| loop | dc_gain_db, gbw_hz, pm_deg, pass | loop gain of the unity-gain buffer by two injections at one break point |
+| dc | idd_ua, offset_mv | op point of the unity-gain buffer at VDD/2 |
+| openloop | a0_db, f3db_hz, ugf_hz, pm_ol_deg | open-loop AC, held at its op point by an LC servo that opens above 0.2 mHz |
+| step | overshoot_pct, settle_ns, slew_rise_vus, slew_fall_vus, slew_vus | a 10 mV step at VDD/2 (overshoot, settling to 1 %), then VDD/2 -+ 0.2 V (20 to 80 % slope, the lesser edge) |
+| psrr | psrr_1k_db, psrr_100k_db, and the noise figures | VDD ripple to the output over the input's gain, unity-gain buffer |
+| noise | vn_1k_nv, vn_int_uv | input-referred noise of the unity-gain buffer, at 1 kHz and over 1 Hz to 10 MHz |
+| swing | swing_vpp, out_low_v, out_high_v, in_low_v, in_high_v, and the openloop figures | output range within 6 dB of the open-loop gain at VDD/2, and the buffer's input range within 2 mV, each edge found by bisection |
+
+The rows slew, psrr and swing are stretch rows. Signoff prints them at every corner and they gate
+nothing. Signoff runs only the benches that a row reads, so the psrr deck also prints the noise
+figures and the swing deck the open-loop ones, from the same template parts as the noise and
+openloop decks.
+`signoff sim signoff/buffer_2stage.toml loop --corner ss --schematic` runs one bench while
+designing.
 
 `riosize hand spec/buffer_2stage.toml` works the reference's five hand steps and writes
 build/buffer_2stage/hand.json. `riosize hand --doc-example` recomputes the reference's worked
