@@ -40,6 +40,16 @@ def test_openloop_agrees_with_the_loop_bench(cell, tmp_path):
     assert abs(off(opened["ugf_hz"], loop["gbw_hz"])) <= 0.10, (opened, loop)
 
 
+def test_swing_deck_reads_the_open_loop_as_the_openloop_deck(cell, tmp_path):
+    # The swing deck holds two cells. Each must take the whole iref, or gm1 and the crossing halve.
+    figures = ("a0_db", "f3db_hz", "ugf_hz", "pm_ol_deg")
+    opened = bench(tmp_path / "ol", cell, "openloop", "tt", VDD, figures)
+    swing = bench(tmp_path / "sw", cell, "swing", "tt", VDD, figures)
+    assert abs(swing["a0_db"] - opened["a0_db"]) <= 0.05, (swing, opened)
+    for name in ("f3db_hz", "ugf_hz", "pm_ol_deg"):
+        assert abs(off(swing[name], opened[name])) <= 0.01, (name, swing, opened)
+
+
 # SLEW BY HAND
 def test_slew_agrees_with_the_tail_current_over_cc(cell, tmp_path, expected):
     # The first stage slews Cc with the tail current I5 = 2 ID1. The output stage's own limit,
