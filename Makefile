@@ -41,7 +41,7 @@ sigma: cells benches
 	signoff sim signoff/$(NAME).toml loop --schematic > $(BUILD)/sigma/loop.log
 	$(RIOSIZE) sigma $(BUILD)/sigma/loop.log --design $(DESIGN) --out design/$(NAME).mismatch.toml
 
-SIGNOFF_RUN = @echo "make: signoff run signoff/$(NAME).toml next (about 5 minutes on two cores, 3 on eight; silent for minutes)"; \
+SIGNOFF_RUN = @echo "make: signoff run signoff/$(NAME).toml next (about 12 minutes on two cores; silent for minutes)"; \
 	signoff run signoff/$(NAME).toml; status=$$?; \
 	echo "make: figures in build/signoff/$(NAME)/spec/table.md and build/signoff/$(NAME)/report.json"; \
 	exit $$status

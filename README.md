@@ -15,8 +15,10 @@ specification is signoff/buffer_2stage.limits.toml, an equal copy of the project
 Magic, builds the 30 lookup tables, and runs `signoff run signoff/buffer_2stage.toml`. `make test`
 does the same with the test extra and runs the tests before sign-off. On a clean clone, `make`
 took 8.4 minutes on two cores (47 s of tables, the rest sign-off) while other jobs shared the
-machine (run K, the performance notes, part 11). Sign-off prints nothing for minutes while it
-simulates, so `make` says what runs next and how long it takes.
+machine (run K, the performance notes, part 11). The step, psrr and swing benches came after run
+K, and with them one whole sign-off took 11.5 minutes on two cores (run N, part 12). Sign-off
+prints nothing for minutes while it simulates, so `make` says what runs next and how long it
+takes.
 
 Both commands need these tools on the PATH. The machine has them and no registry does.
 - `signoff`, the project's sign-off command (`signoff help`). It judges, and riosize builds. Its
@@ -108,7 +110,8 @@ The benches are plain ngspice decks that signoff runs at each corner. Each print
 The rows slew, psrr and swing are stretch rows. Signoff prints them at every corner and they gate
 nothing. Signoff runs only the benches that a row reads, so the psrr deck also prints the noise
 figures and the swing deck the open-loop ones, from the same template parts as the noise and
-openloop decks.
+openloop decks. Those figures are in each corner's run log
+(build/signoff/buffer_2stage/spec/BENCH/CORNER/run.log).
 `signoff sim signoff/buffer_2stage.toml loop --corner ss --schematic` runs one bench while
 designing.
 

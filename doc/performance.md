@@ -382,7 +382,55 @@ Sign-off prints nothing while the specification's rows are simulated, which took
 in run K. `make` now says before it starts what runs next and about how long it takes, and names
 the table and report at its end.
 
-## 12. Key points
+## 12. The stretch benches at the eleven corners (run N)
+
+Run N is `taskset -c 0,1 signoff run signoff/buffer_2stage.toml` under `/usr/bin/time -v` on a
+clean clone of 22f3bc8, on 2026-12-25, while helpers' ngspice jobs ran on the other six cores. It
+ended SIGNOFF PASS. The step, psrr and swing benches now run at every locked corner, and the psrr
+and swing decks also print the noise and open-loop figures.
+
+| figure | run N |
+|---|---|
+| wall time of the whole run | 11 min 29 s |
+| spec check | 667 s |
+| faults check | 22 s |
+| CPU time (user + system) | 1339 s |
+| peak resident memory | 1.04 GB |
+
+The stretch rows, on the extracted netlist:
+
+| row | limit | worst | where | range over the eleven corners |
+|---|---|---|---|---|
+| swing | at least 1 Vpp | 1.075 Vpp | fs_hot | 1.075 to 1.153 |
+| psrr | at least 60 dB | 52.36 dB, missed | sf_cold | 52.36 to 81.68 |
+| slew | at least 10 V/us | 11.48 V/us | fs_hot | 11.48 to 16.17 |
+
+The figures printed beside them, from each corner's run log:
+
+| corner | a0 dB | ugf MHz | PM open deg | in low V | in high V | vn 1 kHz nV/rtHz | vn 1 Hz-10 MHz uV | overshoot % | settle ns |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 71.93 | 32.87 | 72.4 | 0.410 | 1.044 | 108.0 | 52.33 | 0.60 | 18.9 |
+| ss | 72.17 | 31.63 | 78.6 | 0.432 | 1.022 | 108.3 | 53.04 | 0.40 | 27.1 |
+| ff | 71.66 | 34.45 | 65.4 | 0.388 | 1.092 | 107.7 | 51.72 | 1.99 | 24.5 |
+| sf | 70.44 | 33.78 | 71.3 | 0.392 | 0.934 | 107.3 | 51.79 | 0.54 | 18.9 |
+| fs | 72.55 | 31.85 | 72.7 | 0.429 | 1.188 | 108.5 | 52.89 | 0.64 | 19.2 |
+| ss_cold | 71.93 | 43.55 | 75.6 | 0.489 | 0.948 | 99.4 | 43.01 | 1.97 | 25.1 |
+| ff_hot | 70.90 | 26.41 | 65.7 | 0.296 | 1.315 | 123.1 | 67.28 | 1.33 | 30.7 |
+| ss_rclow | 72.17 | 32.67 | 63.5 | 0.432 | 1.022 | 108.3 | 52.38 | 3.94 | 26.2 |
+| ff_rchigh | 71.66 | 35.26 | 79.5 | 0.388 | 1.092 | 107.7 | 52.35 | 0.34 | 27.4 |
+| sf_cold | 68.43 | 43.75 | 59.8 | 0.451 | 0.859 | 98.3 | 41.54 | 8.78 | 22.6 |
+| fs_hot | 71.51 | 23.27 | 79.6 | 0.339 | 1.249 | 123.8 | 69.19 | 0.45 | 30.6 |
+
+- The open-loop crossing reads 3 % above the loop bench's at tt (32.87 against 31.83 MHz), and the
+  open-loop gain equals its dc_gain.
+- The psrr row misses at sf_cold only. It is a stretch row, so it is printed and gates nothing.
+- At sf_cold the buffer follows its input within 2 mV from 0.451 to 0.859 V at 1.5 V. The design
+  of 86ade38 followed from 0.465 to 0.798 V ("Design review of the plan", R-5).
+- An earlier run of this commit's parent, with the swing deck's two cells sharing one reference,
+  read the open-loop crossing at 15.2 MHz. A test now holds the swing deck's open-loop figures to
+  the openloop deck's.
+
+## 13. Key points
 
 - The sign-off in CI fits 60 minutes on two cores by a factor of about 11 (5.2 minutes at eleven
   corners, run H). The 30 tables add under a minute on two cores (run L2).
