@@ -7,7 +7,7 @@ PYTHON  ?= python3
 # An editable install would otherwise run the original tree's code.
 RIOSIZE := PYTHONPATH=src $(PYTHON) -m riosize.cli
 
-.PHONY: all install cells benches layout lut size sigma signoff test pytest lock clean
+.PHONY: all install cells benches layout lut size sigma signoff test pytest mc-long lock clean
 
 all: install cells benches layout lut signoff
 
@@ -57,6 +57,21 @@ test: install
 	$(MAKE) lut
 	$(MAKE) pytest
 	$(SIGNOFF_RUN)
+
+# 500 mismatch samples of the extracted netlist at one condition, by default sf_cold at 1.5 V, the
+# crossing with the least gain and phase margin at the lock's supply. Never run in CI (about 11
+# minutes on two cores). One deck of 5 extracted copies peaks at 1.2 GB (/usr/bin/time -v) and
+# larger decks take longer a sample, so decks of 5 run 2 at once, under 2.5 GB in all. The
+# extraction's logs go to a folder of their own, because signoff empties the one it is given.
+MC_LONG_CORNER ?= sf_cold
+MC_LONG_VDD    ?= 1.5
+MC_LONG_CHUNK  := 5
+MC_LONG_JOBS   := 2
+mc-long: cells benches layout
+	signoff extract signoff/$(NAME).toml --out $(BUILD)/extract
+	$(RIOSIZE) mc spec/$(NAME).toml --extracted --corners $(MC_LONG_CORNER) --vdd $(MC_LONG_VDD) \
+		--runs 500 --seed 1 --chunk $(MC_LONG_CHUNK) --jobs $(MC_LONG_JOBS) \
+		--out $(BUILD)/mc-long/$(MC_LONG_CORNER)_$(MC_LONG_VDD)V
 
 # Never run in CI
 lock:

@@ -38,7 +38,10 @@ Findings of the plan's review
      - high
      - The fault targets offset_systematic (R-3). ``riosize size`` predicts the shift, 1.41 mV
        for 32 fingers a side.
-     - Open: riosize:finger-fault.
+     - The [[fault]] entries finger_removed_lvs (XM2 W=124 against 128 um) and
+       finger_removed_offset (-1.38 to -1.58 mV at the five corners), both caught in a faults
+       run on a copy. tests/test_finger_fault.py holds the simulated shift at tt (-1.42 mV) within
+       10 % of the prediction.
    * - DR-3
      - The kit's plain ``.lib ss`` keeps res and cap nominal, so tables disagreed with
        sign-off's corners (22 MHz read as 19.6 MHz).
@@ -46,22 +49,27 @@ Findings of the plan's review
      - Each deck's header is built from the locked [[corner]] table (fet, res and cap
        parameter files and the continuous models).
      - tests/test_lut_sim.py (tables against a direct run on the same header) and
-       tests/test_rz.py. The comparison with ``signoff sim --corner ss`` is open:
-       riosize:sim.
+       tests/test_rz.py. tests/test_sim.py holds one figure of each bench of ``riosize sim`` at
+       ss and 1.5 V within 1 % of ``signoff sim --corner ss --schematic``.
    * - DR-4
      - ``alter`` of VDD leaves VCM and the step levels at their 1.5 V values, and
        ``set rndseed`` does not repeat mismatch draws.
      - high
      - Nominal decks step the supply by alterparam and reset. Monte Carlo decks hold one
        corner and one supply with ``.option seed``.
-     - Open: riosize:sim and riosize:mc.
+     - ``riosize sim`` steps the supply by alterparam and reset, and checks v(inp) = vdd/2 at
+       each supply in every run (tests/test_sim.py). ``riosize mc`` holds one corner, one supply
+       and one fixture in each deck with ``.option seed`` per chunk, and tests/test_mc.py shows
+       that the same seed gives the same numbers.
    * - DR-5
      - Near Rz = 1/gm2 the .pz study reads M6's Cgd zero and calls the side wrongly.
      - medium
-     - The zero of least magnitude is the compensation zero; the other is reported apart
-       (second review, case 1).
-     - Open: riosize:pz. tests/test_hand.py holds the side of the zero at 0.9, 1 and 1.1 /
-       gm2.
+     - ``riosize pz`` takes the zero of least magnitude of the quadratic's two roots as the
+       compensation zero and reports the other apart. It drops the holding inductor's zero at
+       the origin and the devices' own zeros explicitly.
+     - tests/test_pz.py. ``riosize pz`` at the five process corners: right up to 0.9/gm2, left
+       from 1.1 (1 + Cff/Cc)/gm2, the exchange at 1.079 to 1.100/gm2, .pz within 0.81 % of the
+       quadratic (the zero-side note, part 6).
    * - DR-6
      - Rz sized from the sheet resistance alone is 2.6 times off (0.70 um drawn for 640 Ohm
        simulates at 1.66 kOhm).
@@ -85,7 +93,8 @@ Findings of the plan's review
      - ``mc-long`` as one deck per corner needs about 24 GB a deck.
      - medium
      - Chunks of at most 50 copies under a memory bound.
-     - Open: riosize:mc-long.
+     - ``make mc-long``: 500 samples at sf_cold (1.5 V) in 10 min 39 s with 1.22 GB peak, and at
+       ss_cold (1.95 V), on the extracted netlist, 2026-12-25.
    * - DR-10
      - A noise analysis at every table point costs 4.4 CPU-hours and 4.4 GB.
      - medium
@@ -112,8 +121,8 @@ Findings of the plan's review
      - medium
      - The study takes the zero of least magnitude at each Rz: right at 0.9/gm2 (+3.22
        Grad/s) and left at 1.1/gm2 (-3.44 Grad/s).
-     - Open: riosize:pz:review-case-1. tests/cases/review/zero_side_case1.sp gives the four
-       roots (ngspice 45, 2026-12-25).
+     - tests/test_pz.py runs tests/cases/review/zero_side_case1.sp through the same reader and
+       classifier: right +3.221e9 rad/s at 0.9/gm2, left -3.443e9 rad/s at 1.1/gm2.
 
 Findings of the first sign-off's review
 ---------------------------------------
@@ -147,7 +156,8 @@ Findings of the first sign-off's review
      - high
      - offset_systematic (within 1 mV) is a locked binding row, and the finger fault targets
        it.
-     - Open: riosize:finger-fault. The row itself is met in run H (-0.285 mV at sf_cold).
+     - finger_removed_offset is caught at every process corner (worst -1.580 mV at sf). The row
+       itself is met in run H (-0.285 mV at sf_cold).
    * - R-4
      - The ideal 10 uA reference hides the bias spread (fs, 125 C: 17.7 MHz at 8 uA).
      - medium
@@ -158,7 +168,8 @@ Findings of the first sign-off's review
      - The buffer follows its input only from 0.465 to 0.798 V at sf and -40 C.
      - medium
      - The swing bench reads the buffer's own range at every corner.
-     - Open: riosize:swing.
+     - Run N: 0.451 to 0.859 V at sf_cold after extraction (the performance notes, part 12).
+       The datasheet that must state it is open: riosize:datasheet.
    * - R-6
      - The tail M5 has 75 mV of VDS against 63 mV of VDSsat at fs and -40 C.
      - high
@@ -181,12 +192,14 @@ Findings of the first sign-off's review
        not its 0.5 fF Cgd.
      - medium
      - The tables hold Cdg/W and the sizer's loop model stamps it for every device.
-     - tests/test_smallsignal.py. The study itself is open: riosize:pz.
+     - tests/test_smallsignal.py. ``riosize pz`` reads Cff from M6's drain current per gate
+       volt at 1 MHz (132.5 fF at tt against 1.6 fF from @m[cgd]), tests/test_pz.py.
    * - R-10
      - 500 failure-free samples give a 95 % lower bound of 99.40 %, not 99.5 %.
      - low
      - mc-long states the bound it reached.
-     - Open: riosize:mc-long.
+     - ``make mc-long`` at sf_cold (1.5 V) and ss_cold (1.95 V): 500 of 500 samples pass, a
+       one-sided 95 % lower bound of 99.40 % at each.
    * - R-11
      - Nominal checks pass a design whose mismatch yield fails.
      - high

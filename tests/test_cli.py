@@ -304,7 +304,7 @@ def test_bug_keeps_traceback(here, monkeypatch, bug):
         cli.main(["cells", "d.toml", "--out", "x.spice"])
 
 
-@pytest.mark.parametrize("cmd", ["sim", "mc", "pz", "views"])
+@pytest.mark.parametrize("cmd", ["views"])
 def test_not_built_exits_2(capsys, cmd):
     code, _, err = run(capsys, cmd)
     assert code == 2

@@ -1,4 +1,5 @@
 import importlib.util
+import json
 import os
 import re
 import shutil
@@ -16,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 FAULTS = Path(__file__).parent / "faults"
 DESIGN = ROOT / "design" / "buffer_2stage.sized.toml"
 DESIGN_FAULTS = ("cc_halved", "m7_third")
-ALL_FAULTS = DESIGN_FAULTS + ("rz_short",)
+ALL_FAULTS = DESIGN_FAULTS + ("rz_short", "finger_removed")
 
 
 def generator():
@@ -130,3 +131,104 @@ def test_rz_short_adds_one_met1_strap_from_x1_end_to_nz_end(tmp_path):
         added.remove(line)
     rz = plan(design.load(DESIGN)).rz
     assert added == [f"    rect m1 {um(rz.x - 200)} {um(rz.y_nz)} {um(rz.x + 200)} {um(rz.y_x1)}"]
+
+
+# FINGER REMOVED
+PLANNED_ROWS = """
+import json, sys
+from riosize import design
+from riosize.layout.plan import plan
+floorplan = plan(design.load(sys.argv[1]))
+print(json.dumps([[dict(name=s.name, devs=s.devs, gates=s.gates, regions=s.regions, tie=s.tie,
+                        fingers=[s.finger_x(k) for k in range(s.nf)],
+                        region_xs=[s.region_x(j) for j in range(s.nf + 1)],
+                        diffusion_top=s.ydb + s.w, gate_y=s.gate_y)
+                   for s in row.segs]
+                  for column in floorplan.columns for block in column.blocks
+                  for row in block.rows]))
+"""
+
+
+def patched_copy(tmp_path: Path, name: str) -> Path:
+    copy = copy_project(tmp_path / "main")
+    p = subprocess.run(["patch", "-p1", "-i", str(FAULTS / f"{name}.patch")], cwd=copy,
+                       capture_output=True, text=True)
+    assert applies(p), p.stdout + p.stderr
+    return copy
+
+
+def planned_rows(root: Path) -> list:
+    p = subprocess.run([sys.executable, "-c", PLANNED_ROWS, "design/buffer_2stage.sized.toml"],
+                       cwd=root, env={**os.environ, "PYTHONPATH": str(root / "src")},
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    return json.loads(p.stdout)
+
+
+def layout_script(root: Path, out: Path) -> list[str]:
+    p = subprocess.run([sys.executable, "-m", "riosize.cli", "layout",
+                        "design/buffer_2stage.sized.toml", "--out", str(out), "--script-only"],
+                       cwd=root, env={**os.environ, "PYTHONPATH": str(root / "src")},
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    return (out / "opamp_2stage.tcl").read_text().splitlines()
+
+
+def count(rows: list, dev: str) -> int:
+    return sum(s["devs"].count(dev) for row in rows for s in row)
+
+
+def test_finger_removed_moves_one_m2_finger_into_its_rows_right_dummy(tmp_path):
+    product = planned_rows(ROOT)
+    faulty = planned_rows(patched_copy(tmp_path, "finger_removed"))
+    assert [len(row) for row in faulty] == [len(row) for row in product]
+    assert count(faulty, "M2") == count(product, "M2") - 1
+    assert count(faulty, "M1") == count(product, "M1")
+    assert count(faulty, "dummy") == count(product, "dummy") + 1
+
+    changed = [(a, b) for ra, rb in zip(product, faulty) for a, b in zip(ra, rb) if a != b]
+    assert len(changed) == 2, changed
+    (pair, pair_faulty), (dummy, dummy_faulty) = changed
+
+    # last finger off the pair, every other finger in place
+    assert pair["devs"][-1] == "M2"
+    assert pair_faulty["devs"] == pair["devs"][:-1]
+    assert pair_faulty["gates"] == pair["gates"][:-1]
+    assert pair_faulty["regions"] == pair["regions"][:-1]
+    assert pair_faulty["fingers"] == pair["fingers"][:-1]
+
+    # a second dummy finger on VSS, beside the old one, which stays in place
+    assert dummy["tie"] == dummy_faulty["tie"] == "right"
+    assert dummy_faulty["devs"] == ["dummy"] * 2
+    assert dummy_faulty["gates"] == ["VSS"] * 2
+    assert dummy_faulty["regions"] == ["VSS"] * 3
+    assert dummy_faulty["fingers"][1:] == dummy["fingers"]
+    assert pair["fingers"][-1] < dummy_faulty["fingers"][0] < dummy["fingers"][0]
+
+
+def test_finger_removed_changes_only_its_rows_devices_and_first_metal(tmp_path):
+    copy = patched_copy(tmp_path, "finger_removed")
+    product = layout_script(ROOT, tmp_path / "product")
+    faulty = layout_script(copy, tmp_path / "faulty")
+    removed, added = list(product), list(faulty)
+    for line in product:
+        if line in added:
+            added.remove(line)
+            removed.remove(line)
+
+    devices = [ln.split() for ln in removed + added if ln.lstrip().startswith("device ")]
+    nf = {(words[1], words[words.index("nf") + 1]) for words in devices}
+    pair, dummy = sorted({name for name, _ in nf})
+    assert dummy.endswith("_dummyR")
+    assert nf == {(pair, "32"), (pair, "31"), (dummy, "1"), (dummy, "2")}
+
+    # the device comments list the runs and change with them
+    shapes = [ln.split()[1] for ln in removed + added
+              if not ln.lstrip().startswith(("device ", "# "))]
+    assert set(shapes) <= {"m1", "via1"}, shapes
+
+    # a met1 stripe from each of the dummy's three regions up to its gate bar
+    (segment,) = [s for row in planned_rows(copy) for s in row if s["name"] == dummy]
+    y0, y1 = um(segment["diffusion_top"] - 100), um(segment["gate_y"])
+    for x in segment["region_xs"]:
+        assert f"    rect m1 {um(x - 115)} {y0} {um(x + 115)} {y1}" in faulty, x

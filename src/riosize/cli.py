@@ -11,9 +11,6 @@ LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "buffer_2stage.limits
 
 # Steps that are not built yet say so and exit 2
 NOT_BUILT = {
-    "sim": "the 15-condition simulation (riosize:sim)",
-    "mc": "the Monte Carlo runs (riosize:mc)",
-    "pz": "the .pz study of the zero side (riosize:pz)",
     "views": "the views (riosize:views)",
 }
 
@@ -108,6 +105,21 @@ def _sigma(args) -> int:
     return sigma.main(args)
 
 
+def _pz(args) -> int:
+    from . import pz
+    return pz.main(args)
+
+
+def _sim(args) -> int:
+    from . import sim
+    return sim.main(args)
+
+
+def _mc(args) -> int:
+    from . import mc
+    return mc.main(args)
+
+
 def parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(
         prog="riosize", description="Sizes the two-stage Miller op-amp, renders its netlist and "
@@ -167,6 +179,68 @@ def parser() -> argparse.ArgumentParser:
     sg.add_argument("--out", required=True, help="mismatch file to write")
     sg.add_argument("--limits", default=str(LIMITS), help="locked limits file with the corners")
     sg.set_defaults(func=_sigma)
+
+    pz = sub.add_parser("pz", help="run ngspice .pz on the second stage at each process corner over "
+                        "a sweep of an ideal Rz, and hold the side of the compensation zero")
+    pz.add_argument("spec", help="spec/NAME.toml")
+    pz.add_argument("--design", default=None, help="design file (default design/NAME.sized.toml)")
+    pz.add_argument("--out", default=None, help="folder for table.md, table.csv and the runs "
+                    "(default build/NAME/pz)")
+    pz.add_argument("--corners", default=None, help="comma list of names from the locked [[corner]] "
+                    "table (default tt,ss,ff,sf,fs)")
+    pz.add_argument("--limits", default=str(LIMITS), help="locked limits file with the corners")
+    pz.set_defaults(func=_pz)
+
+    sm = sub.add_parser("sim", help="run every bench over the corners and the spec's supplies, one "
+                        "ngspice process per corner, and write table.csv, table.md and plots",
+                        description="Runs the loop, dc, openloop, step, psrr, noise and swing "
+                        "benches at each corner and at each of the spec's supplies (vdd_v), the "
+                        "crossings too, as the lock's supply rows are held there. Each corner is "
+                        "one ngspice process, in which each bench is a circuit loaded once and "
+                        "taken through the supplies by alterparam and reset. Exit 0 when every "
+                        "binding row is met, 1 when one is missed or a run fails (its corner, "
+                        "supply and folder named, the earlier table kept), 2 on bad input.")
+    sm.add_argument("spec", help="spec/NAME.toml")
+    sm.add_argument("--corners", default=None, help="'all' for every [[corner]] of the lock, or a "
+                    "comma list of its names (default tt,ss,ff,sf,fs)")
+    sm.add_argument("--extracted", action="store_true", help="simulate the extracted netlist, the "
+                    "newer of build/signoff/NAME/netlists/CELL.spice and build/extracted/CELL.spice, "
+                    "in place of build/NAME/cells/CELL.spice")
+    sm.add_argument("--jobs", type=int, help="ngspice processes at once (default the cores)")
+    sm.add_argument("--out", default=None, help="folder of the tables, plots and run folders "
+                    "(default build/NAME/sim)")
+    sm.add_argument("--limits", default=str(LIMITS), help="locked limits file with the corners "
+                    "and the specification's rows")
+    sm.set_defaults(func=_sim)
+
+    mc = sub.add_parser("mc", help="run the loop and dc benches under mismatch over the corners and "
+                        "the spec's supplies, and write the yield and offset tables",
+                        description="Runs the loop and dc fixtures under the kit's mismatch at each "
+                        "corner and each of the spec's supplies (vdd_v). A deck holds up to 50 "
+                        "copies of the buffer at one corner and supply, one ngspice process each, "
+                        "with its seed fixed by --seed and the chunk's place. Writes the yield on "
+                        "gain, GBW and PM with its one-sided 95 %% Clopper-Pearson lower bound, the "
+                        "offset's mean and sigma with the sigma's 95 %% interval, and histograms of "
+                        "the worst condition. Exit 0 when every deck ran, 1 when one fails (its "
+                        "seed and folder named, the earlier tables kept), 2 on bad input.")
+    mc.add_argument("spec", help="spec/NAME.toml")
+    mc.add_argument("--runs", type=int, required=True, help="samples at each condition")
+    mc.add_argument("--seed", type=int, required=True, help="seed of the run; each chunk's ngspice "
+                    "seed is drawn from it and the chunk's place")
+    mc.add_argument("--corners", default=None, help="'all' for every [[corner]] of the lock, or a "
+                    "comma list of its names (default tt,ss,ff,sf,fs)")
+    mc.add_argument("--vdd", default=None, help="comma list of the spec's supplies, V (default all "
+                    "of vdd_v)")
+    mc.add_argument("--extracted", action="store_true", help="simulate the extracted netlist, the "
+                    "newer of build/signoff/NAME/netlists/CELL.spice and build/extracted/CELL.spice, "
+                    "in place of build/NAME/cells/CELL.spice")
+    mc.add_argument("--chunk", type=int, default=None, help="copies in one deck, 1 to 50 (default "
+                    "50, and 5 with --extracted, as one extracted copy takes about 0.24 GB in ngspice)")
+    mc.add_argument("--jobs", type=int, help="ngspice processes at once (default the cores)")
+    mc.add_argument("--out", default=None, help="folder of the tables, histograms and run folders "
+                    "(default build/NAME/mc)")
+    mc.add_argument("--limits", default=str(LIMITS), help="locked limits file with the corners")
+    mc.set_defaults(func=_mc)
 
     lu = sub.add_parser("lut", help="build the lookup tables, one ngspice run per device, corner "
                         "and temperature",

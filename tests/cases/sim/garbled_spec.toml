@@ -1,0 +1,2 @@
+name = "buffer_2stage"
+topology = "two_stage_miller

@@ -117,8 +117,21 @@ designing.
 
 `riosize hand spec/buffer_2stage.toml` works the reference's five hand steps and writes
 build/buffer_2stage/hand.json. `riosize hand --doc-example` recomputes the reference's worked
-case (see "The spec file" below). `riosize sim`, `mc`, `pz` and `views` are not built yet. They
-exit 2 and say so, and each has its row in signoff/pending.
+case (see "The spec file" below). `riosize views` is not built yet. It exits 2 and says so, and
+its rows stand in signoff/pending.
+
+### Characterisation and the zero study
+
+| command | does | writes |
+|---|---|---|
+| `riosize sim SPEC [--corners all] [--extracted]` | every bench at tt, ss, ff, sf and fs (and the six crossings with `--corners all`), each at the spec's supplies, one ngspice process per corner that steps the supply by alterparam and reset | build/NAME/sim/table.csv, table.md (each figure against the specification's rows) and Bode and step plots at tt and at each row's worst condition |
+| `riosize pz SPEC` | ngspice .pz of the second stage at the five process corners, with an ideal Rz swept from 0 to (1 + CL/Cc)/gm2 and the design's own Rz, Cff read from M6's drain current per gate volt | build/NAME/pz/table.md and table.csv: the two zeros, the compensation zero (the lesser of the two) and its side, where they exchange roles |
+
+`riosize sim` exits 1 when a binding row is missed or a run fails, naming the corner, supply and
+run folder and keeping the earlier table. `riosize pz` exits 1 when the compensation zero lies on
+the wrong side (right up to 0.9/gm2, left from 1.1 (1 + Cff/Cc)/gm2), when .pz leaves the
+quadratic by more than 20 %, or when a .pz run fails. The zero-side note records the study, and
+the performance notes the time that `riosize sim` takes against separate runs.
 
 ## The spec file
 

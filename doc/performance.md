@@ -430,7 +430,61 @@ The figures printed beside them, from each corner's run log:
   read the open-loop crossing at 15.2 MHz. A test now holds the swing deck's open-loop figures to
   the openloop deck's.
 
-## 13. Key points
+## 13. The characterisation by `riosize sim`
+
+`riosize sim spec/buffer_2stage.toml` runs the seven benches (loop, dc, openloop, step, psrr, noise
+and swing) at tt, ss, ff, sf and fs, each at 1.5, 1.8 and 1.95 V. Each corner is one ngspice
+process with signoff's start-up lines, and each bench is a circuit of its own in that process. A
+circuit is loaded once and taken through the three supplies by `alterparam vdd` and `reset`, so
+the input source follows VDD/2 as the supply does. The models are therefore read seven times for
+each corner, once for each bench.
+
+We tried two ways of reading them once. In one circuit that holds every fixture, each analysis
+solves every amplifier, and the step bench alone took 0.42 s against 2.65 s beside seven idle
+buffers (run C1). A `.if` block around each fixture would leave one in the circuit at a time, but
+ngspice-45 then keeps every model card of the files it reads. models_resistors.spice names 53
+parameters that the corner's model files do not define (rrdl and crdlm1 among them), and the deck
+stops with "Undefined parameter".
+
+| run | command | cores | load average at the start |
+|---|---|---|---|
+| C1, C2, C3 | `taskset -c 6,7 python3 benchmarks/sim_bench.py`, three times in a row on 2026-12-25 from 16:16 UTC, working tree on top of cd727ee | 2 | 1.7, 2.1, 2.3 |
+| C0 | the same on cores 4 and 5 at 15:59, on an earlier working tree that drew every plot after the last corner had ended | 2 | 2.7 |
+| X | `taskset -c 4,5 riosize sim spec/buffer_2stage.toml --corners all --extracted` into a scratch folder, from 16:05, working tree on top of 22f3bc8 | 2 | about 6 (15-minute average at its end) |
+
+The benchmark times three things on the same two cores, each waited for in full. They are
+`riosize sim` over the fifteen conditions, the same 105 bench runs as one ngspice process each
+(with the same added lines and start-up file), and five decks that only load a corner's models
+and run `op` on a resistor. The analyses are the separate runs' CPU time less 105 model loads,
+and the floor is the analyses plus five loads, shared evenly over the two cores.
+
+| figure | C1 | C2 | C3 |
+|---|---|---|---|
+| `riosize sim`, wall | 10.80 s | 10.50 s | 11.29 s |
+| `riosize sim`, CPU (user + system) | 19.33 s | 18.75 s | 20.59 s |
+| 105 separate runs, wall | 11.60 s | 11.07 s | 12.26 s |
+| 105 separate runs, CPU | 22.62 s | 21.51 s | 24.00 s |
+| one model load, CPU | 0.069 s | 0.068 s | 0.079 s |
+| analyses, CPU | 15.35 s | 14.37 s | 15.71 s |
+| floor, wall on two cores | 7.85 s | 7.35 s | 8.05 s |
+| `riosize sim` over the floor, wall | 1.38 | 1.43 | 1.40 |
+| `riosize sim` over the floor, CPU | 1.23 | 1.27 | 1.28 |
+| separate runs over the floor, wall | 1.48 | 1.50 | 1.52 |
+
+The goal of 1.5 times the floor is met in C1 to C3, by a small margin. Most of what is left is the
+division of five corners over two cores. They run in three rounds, and in the last one a core has
+nothing to run for the length of one corner. The six extra model loads of a corner cost about
+0.4 s of CPU time. The rest of the CPU time, about 1.6 s in C1, goes to the resets between
+supplies and to Python, which also draws ten plots. The plots are drawn while the last corners
+run, for the worst conditions found so far, because in run C0, where they were drawn after the
+last corner, `riosize sim` took 12.79 s, 1.86 times the floor.
+
+On the extracted netlist the fingers are separate devices, and run X took 10 min 58 s on two
+cores (20 min of CPU time) for eleven corners at three supplies. Its worst figures equal those of
+run H for every binding row and its twin, and for the three supply rows, to the digits given in
+part 10. It also gives run N's stretch figures, with psrr missed at sf_cold (52.36 dB).
+
+## 14. Key points
 
 - The sign-off in CI fits 60 minutes on two cores by a factor of about 11 (5.2 minutes at eleven
   corners, run H). The 30 tables add under a minute on two cores (run L2).
@@ -439,4 +493,6 @@ The figures printed beside them, from each corner's run log:
 - At tt the sizer's op-point predictions meet ngspice within 1.4%, and its PM within 1% (run S).
 - Near threshold the interpolation of the tables misses 2% (riosize:lut-threshold). The kit's
   pfet gm/ID rises a little just below threshold (riosize:lut-pfet-gm-id).
+- `riosize sim` runs the fifteen conditions in about 11 s on two cores, 1.4 times the floor
+  of five model loads and the analyses (runs C1 to C3).
 - Not measured yet: parasitics "rc" (wire resistance) and mc-long.
