@@ -31,8 +31,9 @@ def main() -> int:
     p.add_argument("--subset", default="tt:1.5,sf:1.95,ff:1.8", help="corner:vdd pairs of the "
                    "one-process-a-sample runs")
     p.add_argument("--singles", type=int, default=8, help="samples at each pair of the subset")
-    p.add_argument("--compare", type=int, default=200, help="offsets at tt and 1.5 V drawn both "
-                   "ways, in decks of 50 and one deck a sample (0 leaves the comparison out)")
+    p.add_argument("--decks", type=int, default=20, help="decks of 50 offsets at tt and 1.5 V "
+                   "compared with single-DUT decks (0 leaves the comparison out)")
+    p.add_argument("--singles-compared", type=int, default=200, help="single-DUT decks in that comparison")
     p.add_argument("--out", default="build/bench-mc")
     args = p.parse_args()
     os.chdir(ROOT)
@@ -86,12 +87,15 @@ def main() -> int:
           f"{single_cpu / single_samples * samples / mc_cpu:.2f} in CPU time")
 
     # THE SAME DRAWS BOTH WAYS
-    if args.compare:
+    # Offsets at tt and 1.5 V from decks of 50 copies against single-DUT decks of seeds 1 to N, as
+    # signoff draws them, and the spread of the decks' means against sigma / sqrt(50), which a
+    # draw shared by the copies of a deck would widen.
+    if args.decks:
         condition = mc.conditions(mc.pick_corners("tt", mc.LIMITS), [1.5])[0]
-        chunked = []
-        for k, copies in enumerate(mc.chunk_sizes(args.compare, mc.CHUNK)):
-            chunk = mc.Chunk(condition, "dc", k, 1 + mc.CHUNK * k, copies, mc.seed(args.seed, k))
-            chunked += [c["offset_mv"] for c in mc.run_chunk(chunk, out / "compare", cell.resolve(), spec["cell"])]
+
+        def deck_of(k):
+            chunk = mc.Chunk(condition, "dc", k, 1 + mc.CHUNK * k, mc.CHUNK, mc.seed(args.seed, k))
+            return [c["offset_mv"] for c in mc.run_chunk(chunk, out / "compare", cell.resolve(), spec["cell"])]
 
         def single(seed_value):
             text = mc.run_deck(out / "compare" / f"single_{seed_value}",
@@ -99,13 +103,18 @@ def main() -> int:
             return float(re.search(r"^offset_mv = (\S+)", text, re.M)[1])
 
         with ThreadPoolExecutor(args.jobs) as pool:
-            singles = list(pool.map(single, range(1, args.compare + 1)))
-        low, high = mc.sigma_ratio_bounds(args.compare, args.compare)
+            decks = list(pool.map(deck_of, range(args.decks)))
+            singles = list(pool.map(single, range(1, args.singles_compared + 1)))
+        chunked = [v for d in decks for v in d]
+        within = statistics.fmean(statistics.variance(d) for d in decks) ** 0.5
+        low, high = mc.sigma_ratio_bounds(len(chunked), len(singles))
         ratio = statistics.stdev(chunked) / statistics.stdev(singles)
-        print(f"mc_bench: offset at tt 1.5 V, {args.compare} samples: sigma {statistics.stdev(chunked):.4f} mV "
-              f"(mean {statistics.fmean(chunked):+.4f}) in decks of 50 from seed {args.seed}, "
-              f"{statistics.stdev(singles):.4f} mV (mean {statistics.fmean(singles):+.4f}) one deck a "
-              f"sample with seeds 1 to {args.compare}; ratio {ratio:.3f}, 95 % range {low:.3f} to {high:.3f}")
+        print(f"mc_bench: offset at tt 1.5 V: sigma {statistics.stdev(chunked):.4f} mV (mean "
+              f"{statistics.fmean(chunked):+.4f}) from {len(chunked)} samples in decks of {mc.CHUNK} from seed "
+              f"{args.seed}, {statistics.stdev(singles):.4f} mV (mean {statistics.fmean(singles):+.4f}) from "
+              f"single decks of seeds 1 to {len(singles)}; ratio {ratio:.3f}, 95 % range {low:.3f} to {high:.3f}")
+        print(f"mc_bench: sigma of the {len(decks)} deck means {statistics.stdev(statistics.fmean(d) for d in decks):.4f} mV "
+              f"against {within / mc.CHUNK ** 0.5:.4f} mV for independent copies")
     return 0
 
 

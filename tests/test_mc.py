@@ -109,11 +109,11 @@ def test_margin_is_the_least_over_the_bounds():
 
 # CHUNK OUTPUT
 def test_good_output_reads():
-    copies = mc.read_output((CASES / "good_loop.log").read_text(), "loop", 3, "here")
+    copies = mc.read_output((CASES / "good_loop.out").read_text(), "loop", 3, "here")
     assert [c["pass"] for c in copies] == [1.0, 1.0, 1.0]
     assert copies[1]["pm_deg"] == 72.2478
     assert copies[2]["gbw_hz"] == 3.614667e7
-    dc = mc.read_output((CASES / "good_dc.log").read_text(), "dc", 3, "here")
+    dc = mc.read_output((CASES / "good_dc.out").read_text(), "dc", 3, "here")
     assert dc[1]["offset_mv"] == -1.08202169
 
 
@@ -130,7 +130,7 @@ def test_good_output_reads():
 ])
 def test_bad_output_fails(case, fixture, message):
     with pytest.raises(RuntimeError) as caught:
-        mc.read_output((CASES / f"{case}.log").read_text(), fixture, 3, "chunk x")
+        mc.read_output((CASES / f"{case}.out").read_text(), fixture, 3, "chunk x")
     assert "\n" not in str(caught.value)
     assert re.match(r"chunk x: " + message, str(caught.value)), str(caught.value)
 
@@ -142,7 +142,7 @@ def test_empty_output_fails():
 
 def test_missing_chunk_fails_the_tables():
     chunks = mc.plan([tt()], 3, SEED, 50)
-    results = {(tt().tag, "loop", 0): mc.read_output((CASES / "good_loop.log").read_text(), "loop", 3, "x")}
+    results = {(tt().tag, "loop", 0): mc.read_output((CASES / "good_loop.out").read_text(), "loop", 3, "x")}
     with pytest.raises(KeyError):
         mc.samples_of(results, chunks, [tt()])
 

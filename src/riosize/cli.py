@@ -219,8 +219,8 @@ def parser() -> argparse.ArgumentParser:
                         "corner and each of the spec's supplies (vdd_v). A deck holds up to 50 "
                         "copies of the buffer at one corner and supply, one ngspice process each, "
                         "with its seed fixed by --seed and the chunk's place. Writes the yield on "
-                        "gain, GBW and PM with its one-sided 95 %% Clopper-Pearson lower bound, the "
-                        "offset's mean and sigma with the sigma's 95 %% interval, and histograms of "
+                        "gain, GBW and PM with its one-sided 95 % Clopper-Pearson lower bound, the "
+                        "offset's mean and sigma with the sigma's 95 % interval, and histograms of "
                         "the worst condition. Exit 0 when every deck ran, 1 when one fails (its "
                         "seed and folder named, the earlier tables kept), 2 on bad input.")
     mc.add_argument("spec", help="spec/NAME.toml")

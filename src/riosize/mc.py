@@ -5,6 +5,7 @@ import csv
 import datetime
 import fcntl
 import hashlib
+import importlib.util
 import io
 import math
 import os
@@ -761,7 +762,7 @@ def main(args) -> int:
         return _main(args)
     except (Interrupted, KeyboardInterrupt) as e:
         stop()
-        print(f"riosize mc: interrupted; {e or 'Ctrl-C'}", file=sys.stderr, flush=True)
+        print(f"riosize mc: interrupted; {str(e) or 'Ctrl-C, no table written'}", file=sys.stderr, flush=True)
         return 128 + (caught[0] if caught else signal.SIGINT)
     finally:
         _STOPPED.clear()
@@ -777,6 +778,8 @@ def _main(args) -> int:
     netlist_path = netlist(spec, args.extracted)
     ngspice()
     corners_mod.pdk_root()
+    if importlib.util.find_spec("matplotlib") is None:
+        raise InputError("matplotlib: not installed, and the histograms need it (pip install -e .)")
     out = Path(args.out) if args.out else Path("build") / spec["name"] / "mc"
     chunks = plan(conds, args.runs, args.seed, chunk)
     seeds = sorted({c.index: c.seed for c in chunks}.items())

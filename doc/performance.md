@@ -484,7 +484,150 @@ cores (20 min of CPU time) for eleven corners at three supplies. Its worst figur
 run H for every binding row and its twin, and for the three supply rows, to the digits given in
 part 10. It also gives run N's stretch figures, with psrr missed at sf_cold (52.36 dB).
 
-## 14. Key points
+## 14. Monte Carlo under mismatch
+
+`riosize mc` runs the loop and dc fixtures under the kit's mismatch, at each corner and each of
+the spec's supplies. A deck holds up to 50 copies of the buffer at one corner, one supply and one
+fixture, and each copy has its own sources and nodes. ngspice draws every copy's mismatch when it
+reads the deck and draws it again at a `reset`, so a deck never steps its supply. The models are
+read as signoff reads them for a sample, from the kit's section PROCESS_mm with the passive
+corner's files swapped in. Chunk k of a run has a seed made from --seed and k. It is the same at
+every condition and in both fixtures, so sample n is one draw of the devices, measured by the loop
+and the dc deck alike. Each deck is one ngspice process with one thread and signoff's start-up
+lines.
+
+A sample passes when its gain, GBW and PM all meet the corner's yield parameters. We give the
+yield with its one-sided 95 % Clopper-Pearson lower bound, found by bisection on the binomial sum,
+and the offset sigma with its two-sided 95 % chi-square interval. The worst condition has the least
+yield, and among equal yields the least mean margin over the three bounds. The yield is a score
+and gates nothing, so the command exits 1 only when a deck fails.
+
+| run | command | start, UTC | cores |
+|---|---|---|---|
+| M1, M2 | `taskset -c 4,5 python3 benchmarks/mc_bench.py`, twice in a row | 17:17, 17:18 | 2 |
+| M3 | `taskset -c 4,5 riosize mc spec/buffer_2stage.toml --runs 40 --seed 1 --corners all --jobs 2`, under `/usr/bin/time -v` | 16:46 | 2 |
+| M4 | `taskset -c 4-7 make mc-long`, under `/usr/bin/time -v` | 17:05 | 2 jobs |
+| M5 | `taskset -c 4-7 make mc-long MC_LONG_CORNER=ss_cold MC_LONG_VDD=1.95`, under `/usr/bin/time -v` | 16:49 | 2 jobs |
+| M6 | `taskset -c 4 riosize mc spec/buffer_2stage.toml --runs 10 --seed 1 --corners sf_cold --vdd 1.5 --extracted --chunk C --jobs 1` for C = 2, 5 and 10, under `/usr/bin/time -v` | 16:30 | 1 |
+| R | `ngspice -b` on one core, with `rusage all` added at the end of the loop and dc decks that M2 left at tt and 1.5 V (40 copies) and of its single-DUT decks there | 17:19 | 1 |
+
+Every run was made on 2026-12-25 on the 8-core, 24 GiB machine, shared with other jobs (load
+average 2.6 to 2.9 at the start of M1 and M2), with the working tree on top of cd727ee and
+ngspice-45. M3, M5 and M6 ran before edits that change no figure: a deck now includes the netlist by a
+relative path, the parameters are written to 12 digits, and table.md lists the seeds only for up
+to ten chunks. The extracted netlist of M4 to M6 is the one `signoff extract` wrote
+from the layout of `make cells benches layout`.
+
+### Against one process a sample (M1, M2)
+
+The benchmark times `riosize mc spec/buffer_2stage.toml --runs 40 --seed 1 --jobs 2` over the
+fifteen conditions (600 samples, 30 decks). On the same two cores it then runs the loop and dc
+benches of `riosize benches` as one ngspice process a sample, with the same header and start-up
+file, for 8 samples each at tt 1.5 V, sf 1.95 V and ff 1.8 V, and scales that time to 600 samples.
+
+| figure | M1 | M2 |
+|---|---|---|
+| `riosize mc`, 600 samples, wall | 25.8 s | 25.2 s |
+| `riosize mc`, CPU (user + system) | 49.5 s | 48.5 s |
+| one process a sample, wall a sample (24 samples) | 288 ms | 210 ms |
+| one process a sample, scaled to 600 samples, wall | 173.0 s | 125.8 s |
+| ratio in wall time | 6.69 | 5.00 |
+| ratio in CPU time | 6.74 | 5.03 |
+
+The goal was 20 times, and `riosize mc` is 5 to 6.7 times faster. The single runs are few, so
+their time moves with the load. Run R shows where the time goes:
+
+| step, by ngspice's `rusage all` | loop, 1 copy | loop, 40 copies | dc, 1 copy | dc, 40 copies |
+|---|---|---|---|---|
+| reading the deck and the model files | 0.18 s | 0.16 s | 0.15 s | 0.16 s |
+| subcircuit and parameter expansion | 0.018 s | 0.52 s | 0.018 s | 0.52 s |
+| parsing | 0.005 s | 0.20 s | 0.005 s | 0.20 s |
+| analyses | 0.014 s | 0.92 s | 0.005 s | 0.28 s |
+| whole run, wall | 0.22 s | 1.95 s | 0.18 s | 1.05 s |
+
+A copy costs 49 ms in the loop deck against 220 ms alone, and 26 ms in the dc deck against 180 ms,
+so a deck of 40 cannot be more than about 5 times faster. Only the reading of the model files is
+shared. The kit's subcircuits are expanded for every device (the nfet_01v8 subcircuit holds some
+5,300 lines of binned models), and the analyses cost 1.6 times as much a copy in the loop deck of
+40 as alone. Every op point needs gmin stepping, about 500 iterations. KLU in place of Sparse 1.3
+took the analyses of the 40-copy loop deck from 0.92 s to 0.87 s, so we kept the default solver.
+
+### The worst condition (M3)
+
+All 33 conditions (eleven corners at 1.5, 1.8 and 1.95 V) on the schematic took 55 s on two
+cores, with 108 CPU-seconds and 0.32 GB for the largest process. Every condition passed 40 of 40
+except ss_cold at 1.95 V, which passed 39 (lower bound 88.68 %). Its failing sample read a PM of
+54.85 deg at a GBW of 78.7 MHz. At ss_cold the PM spreads more as the supply rises:
+
+| ss_cold, schematic, 40 samples | 1.5 V | 1.8 V | 1.95 V |
+|---|---|---|---|
+| PM mean | 74.92 deg | 70.17 deg | 68.53 deg |
+| PM sigma | 2.10 deg | 4.63 deg | 5.33 deg |
+| least PM | 69.25 deg | 57.96 deg | 54.85 deg |
+
+At 1.5 V, the lock's supply for the crossings, sf_cold has the least mean margin (0.102 of the
+bounds, then ss_rclow at 0.151), with a least gain of 68.09 dB and a least PM of 59.49 deg. Its
+PM sigma is 0.53 deg.
+
+### mc-long (M4, M5)
+
+`make mc-long` runs 500 samples of the extracted netlist at sf_cold and 1.5 V. We chose sf_cold
+from the lock's crossings because it had the least gain and PM in the sign-off runs (68.44 dB and
+58.88 deg in run H) and the least mean margin at 1.5 V in M3. We ran ss_cold at 1.95 V as well,
+because it was the only condition of M3 to lose a sample. No other corner was run with 500
+samples.
+
+| figure | sf_cold, 1.5 V (M4) | ss_cold, 1.95 V (M5) |
+|---|---|---|
+| samples passed | 500 of 500 | 500 of 500 |
+| yield, one-sided 95 % lower bound | 100 %, 99.40 % | 100 %, 99.40 % |
+| gain, mean and least | 68.44 dB, 68.04 dB | 74.90 dB, 74.87 dB |
+| GBW, mean and least | 39.83 MHz, 36.51 MHz | 50.19 MHz, 40.85 MHz |
+| PM, mean, sigma and least | 58.76, 0.65 and 57.19 deg | 69.01, 2.99 and 57.80 deg |
+| offset mean and sigma (95 % interval) | -0.330 mV, 1.058 mV (0.996 to 1.128) | -0.142 mV, 1.048 mV (0.987 to 1.118) |
+| greatest IDD | 386.5 uA | 395.5 uA |
+| wall time of `make mc-long`, of which `riosize mc` | 9 min 29 s, 565 s | 11 min 40 s, 695 s |
+| CPU time (user + system) | 1131 s | 1394 s |
+| peak memory of one ngspice process (time -v) | 1.22 GB | 1.22 GB |
+| peak of all ngspice processes at once (RSS summed, sampled every 0.5 s) | 2.43 GB | 2.43 GB |
+
+Both keep every sample. 500 samples without a failure give a lower bound of 99.40 %, and 598
+would be needed for 99.5 %. On the extracted netlist the PM of ss_cold at 1.95 V spreads less than
+on the schematic (sigma 2.99 deg against 5.33 deg in M3's 40 samples). M4 repeated, sample for
+sample, an earlier run with the same seed at 16:35 UTC.
+
+A copy of the extracted netlist holds 273 devices, and each carries its own copy of the kit's
+binned models. M6 measured 10 samples at sf_cold with one deck at a time:
+
+| copies a deck | wall a sample | peak memory |
+|---|---|---|
+| 2 | 2.76 s | 0.50 GB |
+| 5 | 2.70 s | 1.22 GB |
+| 10 | 3.64 s | 2.41 GB |
+
+A deck of 50 such copies would need about 12 GB and run no faster a sample. `riosize mc
+--extracted` therefore takes decks of 5 by default, and mc-long runs two at once under 2.5 GB.
+
+### Against a second simulation
+
+- Copy 0 of a deck gives the figures of the bench alone. tests/test_mc.py runs the loop and dc
+  decks of `riosize benches` with one DUT and a chunk's seed, and holds all six figures equal
+  within 1e-7. At tt and 1.5 V, sample 1 of M2 read 71.93428 dB, 33.01129 MHz, 72.7266 deg,
+  357.944 uA and 1.38674 mV.
+- The copies of a deck draw as single decks do. M1 and M2 read an offset sigma of 1.0479 mV from
+  1000 samples in 20 decks of 50 at tt and 1.5 V, and 1.0948 mV from single-DUT decks of seeds 1
+  to 200, as signoff draws them. The ratio, 0.957, lies in the 95 % range of 0.901 to 1.118 that
+  the F distribution gives. The 20 deck means spread by 0.133 mV, against 0.149 mV for independent
+  copies, so the copies of a deck share no draw. tests/test_mc.py holds the same comparison for
+  100 samples each way.
+- tests/test_mc.py holds the offset sigma of 40 samples at tt and 1.5 V (chunk 1 of seed 1,
+  0.879 mV) against signoff's offset_sigma at tt on the schematic (30 samples of seeds 1 to 30,
+  1.2296 mV). For two sample sigmas of one population, the 95 % range of their ratio is 0.714 to
+  1.426 (the square root of F(39, 29)). The ratio is 0.715, inside by 0.001. Both are draws of
+  about 1.05 to 1.10 mV, as M1 shows, with the first 40 samples of seed 1 on the low side and
+  signoff's 30 on the high side.
+
+## 15. Key points
 
 - The sign-off in CI fits 60 minutes on two cores by a factor of about 11 (5.2 minutes at eleven
   corners, run H). The 30 tables add under a minute on two cores (run L2).
@@ -495,4 +638,9 @@ part 10. It also gives run N's stretch figures, with psrr missed at sf_cold (52.
   pfet gm/ID rises a little just below threshold (riosize:lut-pfet-gm-id).
 - `riosize sim` runs the fifteen conditions in about 11 s on two cores, 1.4 times the floor
   of five model loads and the analyses (runs C1 to C3).
-- Not measured yet: parasitics "rc" (wire resistance) and mc-long.
+- `riosize mc` runs 600 samples of the loop and dc decks in about 25 s on two cores, 5 to 6.7
+  times faster than one ngspice process a sample, short of the goal of 20 (runs M1 and M2).
+- 500 mismatch samples of the extracted netlist pass at sf_cold and 1.5 V and at ss_cold and
+  1.95 V, a lower bound of 99.40 % each (runs M4 and M5). On the schematic, ss_cold at 1.95 V lost
+  one sample of 40 to a PM of 54.85 deg (run M3).
+- Not measured yet: parasitics "rc" (wire resistance).
