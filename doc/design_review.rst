@@ -93,8 +93,8 @@ Findings of the plan's review
      - ``mc-long`` as one deck per corner needs about 24 GB a deck.
      - medium
      - Chunks of at most 50 copies under a memory bound.
-     - ``make mc-long``: 500 samples at sf_cold (1.5 V) in 10 min 39 s with 1.22 GB peak, and at
-       ss_cold (1.95 V), on the extracted netlist, 2026-12-25.
+     - ``make mc-long`` (run M4): 500 samples at sf_cold (1.5 V) on the extracted netlist in decks
+       of 5, 9 min 29 s, 1.22 GB a process and 2.43 GB summed (the performance notes, part 14).
    * - DR-10
      - A noise analysis at every table point costs 4.4 CPU-hours and 4.4 GB.
      - medium
