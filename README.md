@@ -120,11 +120,13 @@ build/buffer_2stage/hand.json. `riosize hand --doc-example` recomputes the refer
 case (see "The spec file" below). `riosize views` is not built yet. It exits 2 and says so, and
 its rows stand in signoff/pending.
 
-### Characterisation and the zero study
+### Characterisation, Monte Carlo and the zero study
 
 | command | does | writes |
 |---|---|---|
 | `riosize sim SPEC [--corners all] [--extracted]` | every bench at tt, ss, ff, sf and fs (and the six crossings with `--corners all`), each at the spec's supplies, one ngspice process per corner that steps the supply by alterparam and reset | build/NAME/sim/table.csv, table.md (each figure against the specification's rows) and Bode and step plots at tt and at each row's worst condition |
+| `riosize mc SPEC --runs N --seed S [--corners all] [--extracted]` | the loop and dc benches under mismatch at each condition, each deck one corner, one supply and one fixture with up to 50 copies and a seed fixed per chunk | build/NAME/mc/table.md and table.csv: the yield with its one-sided 95 % Clopper-Pearson lower bound, the offset's mean and sigma with the sigma's interval, and histograms at the worst condition |
+| `make mc-long` | `riosize mc` with 500 samples at sf_cold and 1.5 V on the extracted netlist, in decks of 5 under a stated memory bound (never in CI) | build/buffer_2stage/mc-long/ |
 | `riosize pz SPEC` | ngspice .pz of the second stage at the five process corners, with an ideal Rz swept from 0 to (1 + CL/Cc)/gm2 and the design's own Rz, Cff read from M6's drain current per gate volt | build/NAME/pz/table.md and table.csv: the two zeros, the compensation zero (the lesser of the two) and its side, where they exchange roles |
 
 `riosize sim` exits 1 when a binding row is missed or a run fails, naming the corner, supply and
