@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from riosize import cli, corners, design, lutbuild
+from riosize import cli, corners, design, lutbuild, runfolder
 from riosize.lut import load as read_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -302,8 +302,8 @@ def test_blocked_device_folder_exits_2(capsys, tmp_path):
 # The lock is taken on OUT/.lock with flock, so a second run into the folder is refused while the
 # first lives, and the kernel releases it however the first ends.
 
-HOLD = ("import sys; from pathlib import Path; from riosize import lutbuild; "
-        "lutbuild.lock_folder(Path(sys.argv[1])); print('locked', flush=True); sys.stdin.read()")
+HOLD = ("import sys; from pathlib import Path; from riosize import runfolder; "
+        "runfolder.lock_folder(Path(sys.argv[1]), 'lut'); print('locked', flush=True); sys.stdin.read()")
 
 
 def python(*args, **kw):
@@ -327,12 +327,12 @@ def test_second_run_into_a_locked_folder_is_refused(capsys, tmp_path):
     finally:
         holder.kill()
         holder.wait()
-    fd = lutbuild.lock_folder(out)                    # free again once the holder is killed
+    fd = runfolder.lock_folder(out, "lut")           # free again once the holder is killed
     os.close(fd)
 
 
 def test_lock_is_exclusive_within_one_process(tmp_path):
-    fd = lutbuild.lock_folder(tmp_path)
+    fd = runfolder.lock_folder(tmp_path, "lut")
     try:
         other = os.open(tmp_path / ".lock", os.O_RDWR)
         with pytest.raises(BlockingIOError):

@@ -1,7 +1,6 @@
 from __future__ import annotations
 
 import concurrent.futures as cf
-import fcntl
 import hashlib
 import json
 import math
@@ -17,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corners, ngspice
+from . import corners, ngspice, runfolder
 from .errors import InputError
 
 # GRID
@@ -462,35 +461,6 @@ def build_all(reqs: list[Request], out: Path, jobs: int, say=print) -> list[Path
     return [r.path(out) for r in reqs]
 
 
-def lock_folder(out: Path) -> int:
-    """Create OUT if needed and hold an exclusive flock on OUT/.lock. The kernel drops it when the
-    process ends, however it ends."""
-    # The lock file is left in place, because removing it would let two runs lock two files.
-    try:
-        nearest = next(p for p in (out, *out.parents) if p.exists() or p == p.parent)
-        if not nearest.is_dir():
-            what = "a file" if nearest == out else f"its parent {nearest} is a file"
-            raise InputError(f"--out {out}: {what}, not a folder")
-        out.mkdir(parents=True, exist_ok=True)
-        fd = os.open(out / ".lock", os.O_RDWR | os.O_CREAT, 0o644)
-    except OSError as e:
-        raise InputError(f"--out {out}: cannot write there ({e.strerror or e})") from None
-    try:
-        fcntl.flock(fd, fcntl.LOCK_EX | fcntl.LOCK_NB)
-    except OSError:
-        os.close(fd)
-        raise InputError(f"--out {out}: folder in use by another riosize lut run "
-                         f"(its lock is {out / '.lock'})") from None
-    return fd
-
-
-def default_jobs() -> int:
-    try:
-        return len(os.sched_getaffinity(0))
-    except AttributeError:
-        return os.cpu_count() or 1
-
-
 def main(args) -> int:
     # SIGINT and SIGTERM kill the ngspice runs of this command, and the build then stops.
     caught: list[int] = []
@@ -519,12 +489,12 @@ def _main(args) -> int:
     corner_names = parse_list(args.corners, "--corners")
     temps = parse_list(args.temps, "--temps", int)
     widths = parse_list(args.widths, "--widths", float) if args.widths else None
-    jobs = args.jobs if args.jobs is not None else default_jobs()
+    jobs = args.jobs if args.jobs is not None else runfolder.default_jobs()
     if jobs < 1:
         raise InputError(f"--jobs: {jobs} is less than 1")
     reqs = requests(devices, corner_names, temps, widths, args.limits)
     out = Path(args.out)
-    lock = lock_folder(out)
+    lock = runfolder.lock_folder(out, "lut")
     try:
         say = lambda s: print(s, flush=True)  # noqa: E731
         build_all(reqs, out, jobs, say)

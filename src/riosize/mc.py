@@ -3,7 +3,6 @@ from __future__ import annotations
 import concurrent.futures as cf
 import csv
 import datetime
-import fcntl
 import hashlib
 import importlib.util
 import io
@@ -13,7 +12,6 @@ import re
 import shutil
 import signal
 import statistics
-import subprocess
 import sys
 import threading
 import time
@@ -21,15 +19,14 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import corners as corners_mod
-from . import render
+from . import ngspice, render, runfolder
 from . import spec as spec_mod
 from .errors import InputError
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "buffer_2stage.limits.toml"
 LIBRARY = Path("sky130A/libs.tech/combined/sky130.lib.spice")     # relative to $PDK_ROOT
-SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
-             "set ngbehavior=hsa")
+SPICEINIT = ngspice.SIGNOFF_SPICEINIT
 PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 FIXTURES = ("loop", "dc")
 FIGURES = {"loop": ("dc_gain_db", "gbw_hz", "pm_deg", "pass"), "dc": ("idd_ua", "offset_mv")}
@@ -412,24 +409,7 @@ def read_output(text: str, fixture: str, copies: int, where: str) -> list[dict]:
 
 
 # RUNNING
-class Interrupted(Exception):
-    """The runs were stopped by Ctrl-C or SIGTERM, kept apart from a failed run."""
-
-
-# stop() can run in a signal handler while the main thread holds the lock
-_LOCK = threading.RLock()
-_STOPPED = threading.Event()
-_RUNNING: set[subprocess.Popen] = set()
-
-
-def stop() -> None:
-    _STOPPED.set()
-    with _LOCK:
-        for process in list(_RUNNING):
-            process.kill()
-
-
-def ngspice() -> str:
+def find_ngspice() -> str:
     exe = shutil.which("ngspice")
     if exe is None:
         raise InputError("ngspice: not found on PATH")
@@ -440,8 +420,8 @@ def run_deck(folder: Path, text: str, name: str = "deck") -> str:
     """Run the deck TEXT in batch, in FOLDER (emptied first), with one thread and signoff's
     start-up settings, and return its printout. Raises naming FOLDER when ngspice exits
     non-zero."""
-    if _STOPPED.is_set():
-        raise Interrupted(f"{folder}: not started")
+    if ngspice.stopped():
+        raise ngspice.Interrupted(f"{folder}: not started")
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -449,26 +429,11 @@ def run_deck(folder: Path, text: str, name: str = "deck") -> str:
     (folder / f"{name}.sp").write_text(text)
     env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
 
-    # ngspice gets its own session, so a Ctrl-C at the terminal reaches only riosize, which then
-    # kills the runs it started. No run has a clock limit.
-    with _LOCK:
-        if _STOPPED.is_set():
-            raise Interrupted(f"{folder}: not started")
-        process = subprocess.Popen([ngspice(), "-b", f"{name}.sp"], cwd=folder, env=env, text=True,
-                                   errors="replace", stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                                   start_new_session=True)
-        _RUNNING.add(process)
-    try:
-        stdout, stderr = process.communicate()
-    finally:
-        with _LOCK:
-            _RUNNING.discard(process)
-    if _STOPPED.is_set():
-        raise Interrupted(f"{folder}: killed")
+    returncode, stdout, stderr = ngspice.spawn([find_ngspice(), "-b", f"{name}.sp"], folder, env)
     (folder / f"{name}.log").write_text(stdout + "\n--- stderr ---\n" + stderr)
-    if process.returncode != 0:
+    if returncode != 0:
         fault = first_fault(stdout + "\n" + stderr) or "no error line"
-        raise RuntimeError(f"ngspice exit {process.returncode}: {fault}")
+        raise RuntimeError(f"ngspice exit {returncode}: {fault}")
     return stdout + "\n" + stderr
 
 
@@ -510,13 +475,6 @@ def run_chunk(chunk: Chunk, runs_folder: Path, netlist_path: Path, cell: str) ->
     return read_output(output, chunk.fixture, chunk.copies, where)
 
 
-def default_jobs() -> int:
-    try:
-        return len(os.sched_getaffinity(0))
-    except AttributeError:
-        return os.cpu_count() or 1
-
-
 def run_all(chunks: list[Chunk], runs_folder: Path, netlist_path: Path, cell: str, jobs: int,
             say=print) -> dict:
     """{(condition tag, fixture, chunk index): figures of each copy}. The first failure cancels
@@ -531,7 +489,7 @@ def run_all(chunks: list[Chunk], runs_folder: Path, netlist_path: Path, cell: st
                 c = futures[future]
                 try:
                     results[(c.condition.tag, c.fixture, c.index)] = future.result()
-                except (cf.CancelledError, Interrupted):
+                except (cf.CancelledError, ngspice.Interrupted):
                     continue
                 except Exception as e:
                     if first_error is None:
@@ -542,12 +500,12 @@ def run_all(chunks: list[Chunk], runs_folder: Path, netlist_path: Path, cell: st
                 say(f"mc: [{len(results)}/{len(chunks)}] {c.label}: done at "
                     f"{time.monotonic() - start:.1f} s")
         except BaseException:
-            stop()
+            ngspice.stop()
             for f in futures:
                 f.cancel()
             raise
-    if _STOPPED.is_set():
-        raise Interrupted(f"{len(results)} of {len(chunks)} chunks done, no table written")
+    if ngspice.stopped():
+        raise ngspice.Interrupted(f"{len(results)} of {len(chunks)} chunks done, no table written")
     if first_error is not None:
         raise first_error
     return results
@@ -693,20 +651,6 @@ def draw(path: Path, condition: Condition, samples: list[dict]) -> None:
 
 
 # COMMAND
-def lock_folder(out: Path) -> int:
-    try:
-        out.mkdir(parents=True, exist_ok=True)
-        fd = os.open(out / ".lock", os.O_RDWR | os.O_CREAT, 0o644)
-    except OSError as e:
-        raise InputError(f"--out {out}: cannot write there ({e.strerror or e})") from None
-    try:
-        fcntl.flock(fd, fcntl.LOCK_EX | fcntl.LOCK_NB)
-    except OSError:
-        os.close(fd)
-        raise InputError(f"--out {out}: folder in use by another riosize mc run") from None
-    return fd
-
-
 def swap_folder(new: Path, final: Path) -> None:
     old = final.with_name(final.name + ".old")
     if old.exists():
@@ -741,7 +685,7 @@ def check_numbers(args) -> tuple[int, int]:
         chunk = EXTRACTED_CHUNK if args.extracted else CHUNK
     if not 1 <= chunk <= CHUNK:
         raise InputError(f"--chunk: {chunk} is outside 1..{CHUNK}")
-    jobs = default_jobs() if args.jobs is None else args.jobs
+    jobs = runfolder.default_jobs() if args.jobs is None else args.jobs
     if not 1 <= jobs <= MOST_JOBS:
         raise InputError(f"--jobs: {jobs} is outside 1..{MOST_JOBS}")
     return chunk, jobs
@@ -752,7 +696,7 @@ def main(args) -> int:
 
     def on_signal(signum, frame):
         caught.append(signum)
-        stop()
+        ngspice.stop()
 
     previous = {}
     if threading.current_thread() is threading.main_thread():
@@ -760,12 +704,12 @@ def main(args) -> int:
         signal.signal(signal.SIGTERM, on_signal)
     try:
         return _main(args)
-    except (Interrupted, KeyboardInterrupt) as e:
-        stop()
+    except (ngspice.Interrupted, KeyboardInterrupt) as e:
+        ngspice.stop()
         print(f"riosize mc: interrupted; {str(e) or 'Ctrl-C, no table written'}", file=sys.stderr, flush=True)
         return 128 + (caught[0] if caught else signal.SIGINT)
     finally:
-        _STOPPED.clear()
+        ngspice.reset()
         for s, handler in previous.items():
             signal.signal(s, handler if handler is not None else signal.SIG_DFL)
 
@@ -776,7 +720,7 @@ def _main(args) -> int:
     limits = Path(args.limits)
     conds = conditions(pick_corners(args.corners, limits), pick_supplies(args.vdd, spec))
     netlist_path = netlist(spec, args.extracted)
-    ngspice()
+    find_ngspice()
     corners_mod.pdk_root()
     if importlib.util.find_spec("matplotlib") is None:
         raise InputError("matplotlib: not installed, and the histograms need it (pip install -e .)")
@@ -784,7 +728,7 @@ def _main(args) -> int:
     chunks = plan(conds, args.runs, args.seed, chunk)
     seeds = sorted({c.index: c.seed for c in chunks}.items())
 
-    lock = lock_folder(out)
+    lock = runfolder.lock_folder(out, "mc")
     try:
         # The runs go to runs.new, which replaces runs only once the tables are written, so a
         # failed run leaves the earlier tables and their runs as they were.
@@ -796,7 +740,7 @@ def _main(args) -> int:
         shutil.copyfile(netlist_path, copied)
         print(f"mc: {len(conds)} conditions x {args.runs} samples in {len(chunks)} decks on "
               f"{netlist_path}, {min(jobs, len(chunks))} at a time, in {out}", flush=True)
-        _STOPPED.clear()
+        ngspice.reset()
         results = run_all(chunks, runs_new, copied.resolve(), spec["cell"], jobs,
                           say=lambda s: print(s, flush=True))
 

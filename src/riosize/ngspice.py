@@ -13,6 +13,9 @@ from .errors import InputError
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")  # a meas result or a scalar print
 FAULT = re.compile(r"^\s*(error|fatal)\b|^\s*meas\b.*\bfailed|simulation interrupted|aborted"
                    r"|no simulations run", re.I)
+# signoff's start-up lines for sky130, which sim and mc use so that both simulate alike
+SIGNOFF_SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+                     "set ngbehavior=hsa")
 
 # RUNNING PROCESSES
 # stop() may be called from a signal handler on the thread that is starting a run, so the lock
@@ -38,6 +41,38 @@ def stopped() -> bool:
     return _STOPPED.is_set()
 
 
+def reset() -> None:
+    """Allow runs again once a command has ended its stopped runs."""
+    _STOPPED.clear()
+
+
+def spawn(command: list[str], folder: Path, env: dict, merge: bool = False) -> tuple[int, str, str]:
+    """Run COMMAND in FOLDER in a session of its own, registered so that stop() kills it, and
+    return its exit code, stdout and stderr (stderr in stdout with MERGE)."""
+    with _LOCK:
+        if _STOPPED.is_set():
+            raise Interrupted(f"{folder}: not started")
+        process = subprocess.Popen(command, cwd=folder, env=env, text=True, errors="replace",
+                                   stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT if merge else subprocess.PIPE,
+                                   start_new_session=True)
+        _RUNNING.add(process)
+    try:
+        if _STOPPED.is_set():
+            process.kill()
+        stdout, stderr = process.communicate()
+    except BaseException:
+        process.kill()
+        process.wait()
+        raise
+    finally:
+        with _LOCK:
+            _RUNNING.discard(process)
+    if _STOPPED.is_set():
+        raise Interrupted(f"{folder}: killed")
+    return process.returncode, stdout, stderr or ""
+
+
 def run(deck: str | Path, want=(), folder: str | Path | None = None) -> dict[str, float]:
     """Run DECK in batch with one thread, in FOLDER (default: the deck's folder), and return every
     figure it printed. Raises unless each name in WANT is among them."""
@@ -55,35 +90,19 @@ def run(deck: str | Path, want=(), folder: str | Path | None = None) -> dict[str
     # ngspice gets its own session, so a Ctrl-C at the terminal reaches only riosize, which then
     # kills the runs it started. There is no wall-clock limit: a run is bounded by the deck's own
     # iteration and point limits.
-    with _LOCK:
-        if _STOPPED.is_set():
-            raise Interrupted(f"ngspice run in {folder}: not started, interrupted")
-        process = subprocess.Popen([exe, "-b", str(deck)], cwd=folder, env=env, text=True,
-                                   stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                                   start_new_session=True)
-        _RUNNING.add(process)
     try:
-        if _STOPPED.is_set():
-            process.kill()
-        stdout, stderr = process.communicate()
-    except BaseException:
-        process.kill()
-        process.wait()
-        raise
-    finally:
-        with _LOCK:
-            _RUNNING.discard(process)
-    if _STOPPED.is_set():
-        raise Interrupted(f"ngspice run in {folder}: killed, interrupted")
+        returncode, stdout, stderr = spawn([exe, "-b", str(deck)], folder, env)
+    except Interrupted as e:
+        raise Interrupted(f"ngspice run in {e}, interrupted") from None
 
     # FAULTS
     log = folder / f"{deck.stem}.log"
     log.write_text(stdout + "\n--- stderr ---\n" + stderr)
     where = f"ngspice run in {folder} ({deck.name}; output in {log.name})"
     faults = [line.strip() for line in (stdout + "\n" + stderr).splitlines() if FAULT.search(line)]
-    if process.returncode != 0 or faults:
+    if returncode != 0 or faults:
         first = faults[0] if faults else "no error line"
-        raise RuntimeError(f"{where}: exit {process.returncode}: {first}")
+        raise RuntimeError(f"{where}: exit {returncode}: {first}")
 
     # FIGURES
     # A figure that is missing, printed twice with two values, or not a finite number is an

@@ -2,20 +2,18 @@ from __future__ import annotations
 
 import concurrent.futures as cf
 import csv
-import fcntl
 import io
 import math
 import os
 import re
 import shutil
 import signal
-import subprocess
 import sys
 import threading
 import time
 from pathlib import Path
 
-from . import corners, render, spec as spec_mod, tomlfile
+from . import corners, ngspice, render, runfolder, spec as spec_mod, tomlfile
 from .errors import InputError, NeedError
 
 # BENCHES AND FIGURES
@@ -43,12 +41,10 @@ PARAMS = ("cload", "iref", "yield_gain_min_db", "yield_gbw_min_hz", "yield_pm_mi
 PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 RES_MODEL = "sky130A/libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice"
 
-# Signoff's own start-up lines for sky130, so that both simulations take the same options
-SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
-             "set ngbehavior=hsa")
+SPICEINIT = ngspice.SIGNOFF_SPICEINIT
 
 MARK = re.compile(r"^riosize-sim (begin|end) (\w+) (\S+)$")
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+FIGURE = ngspice.FIGURE
 # Signoff's error lines, with a failed measure and a run that never started
 FAULT = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|^\s*meas\b.*\bfailed|simulation\(s\) aborted"
                    r"|simulation interrupted|interrupted due to error|timestep too small"
@@ -278,23 +274,6 @@ def read_trace(path: Path, names: tuple[str, str]) -> dict[str, list[float]]:
 
 
 # RUNS
-class Interrupted(Exception):
-    """The runs were stopped by a signal, kept apart from a failed run."""
-
-
-# stop() can run in a signal handler while the main thread holds the lock
-_LOCK = threading.RLock()
-_STOPPED = threading.Event()
-_RUNNING: set[subprocess.Popen] = set()
-
-
-def stop() -> None:
-    _STOPPED.set()
-    with _LOCK:
-        for process in list(_RUNNING):
-            process.kill()
-
-
 def tools() -> list[str]:
     found = []
     for name, why in (("stdbuf", "it keeps ngspice's messages in order"), ("ngspice", "")):
@@ -309,8 +288,8 @@ def run_corner(corner: dict, vdds: list[float], cell_path: Path, cell: str, limi
                out: Path) -> dict:
     """Run one corner's decks in OUT/CORNER and return its figures by (vdd, bench)."""
     name = corner["name"]
-    if _STOPPED.is_set():
-        raise Interrupted(f"corner {name}: not started")
+    if ngspice.stopped():
+        raise ngspice.Interrupted(f"corner {name}: not started")
     folder = out / name
     if folder.exists():
         shutil.rmtree(folder)
@@ -323,38 +302,22 @@ def run_corner(corner: dict, vdds: list[float], cell_path: Path, cell: str, limi
     # Messages on stderr go into the same stream, line by line, so each lands in the section of
     # the bench that made it.
     env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))
-    with _LOCK:
-        if _STOPPED.is_set():
-            raise Interrupted(f"corner {name}: not started")
-        process = subprocess.Popen([stdbuf, "-oL", "-eL", exe, "-b", "sim.sp"], cwd=folder, env=env,
-                                   text=True, errors="replace", stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, start_new_session=True)
-        _RUNNING.add(process)
     try:
-        text, _ = process.communicate()
-    finally:
-        with _LOCK:
-            _RUNNING.discard(process)
-    if _STOPPED.is_set():
-        raise Interrupted(f"corner {name}: killed")
+        returncode, text, _ = ngspice.spawn([stdbuf, "-oL", "-eL", exe, "-b", "sim.sp"], folder, env,
+                                            merge=True)
+    except ngspice.Interrupted:
+        raise ngspice.Interrupted(f"corner {name}: killed") from None
     (folder / "sim.log").write_text(text)
-    if process.returncode != 0:
+    if returncode != 0:
         begun = [m for m in map(MARK.match, text.splitlines()) if m and m.group(1) == "begin"]
         at = f"{float(begun[-1].group(3)):g} V ({begun[-1].group(2)})" if begun else f"{vdds[0]:g} V"
-        raise RuntimeError(f"corner {name} at {at}: ngspice exit {process.returncode}; "
+        raise RuntimeError(f"corner {name} at {at}: ngspice exit {returncode}; "
                            f"see {folder / 'sim.log'}")
     figures = read_log(text, name, vdds, folder)
     for vdd in vdds:
         for kind, names in TRACES.items():
             read_trace(folder / f"{kind}_{vtag(vdd)}", names)
     return figures
-
-
-def default_jobs() -> int:
-    try:
-        return len(os.sched_getaffinity(0))
-    except AttributeError:
-        return os.cpu_count() or 1
 
 
 def run_all(picked: list[dict], vdds, cell_path, cell, limits, out, jobs, say=print,
@@ -372,7 +335,7 @@ def run_all(picked: list[dict], vdds, cell_path, cell, limits, out, jobs, say=pr
                 c = futures[future]
                 try:
                     results[c["name"]] = future.result()
-                except (cf.CancelledError, Interrupted):
+                except (cf.CancelledError, ngspice.Interrupted):
                     continue
                 except Exception as e:
                     if first_error is None:
@@ -385,12 +348,12 @@ def run_all(picked: list[dict], vdds, cell_path, cell, limits, out, jobs, say=pr
                 if first_error is None and len(results) < len(picked):
                     finished(results)
         except BaseException:
-            stop()
+            ngspice.stop()
             for f in futures:
                 f.cancel()
             raise
-    if _STOPPED.is_set():
-        raise Interrupted(f"{len(results)} of {len(picked)} corners done, no table written")
+    if ngspice.stopped():
+        raise ngspice.Interrupted(f"{len(results)} of {len(picked)} corners done, no table written")
     if first_error is not None:
         raise first_error
     return results
@@ -704,26 +667,12 @@ def swap_folder(new: Path, final: Path) -> None:
 
 
 # COMMAND
-def lock_folder(out: Path) -> int:
-    try:
-        out.mkdir(parents=True, exist_ok=True)
-        fd = os.open(out / ".lock", os.O_RDWR | os.O_CREAT, 0o644)
-    except OSError as e:
-        raise InputError(f"--out {out}: cannot write there ({e.strerror or e})") from None
-    try:
-        fcntl.flock(fd, fcntl.LOCK_EX | fcntl.LOCK_NB)
-    except OSError:
-        os.close(fd)
-        raise InputError(f"--out {out}: folder in use by another riosize sim run") from None
-    return fd
-
-
 def main(args) -> int:
     caught: list[int] = []
 
     def on_signal(signum, frame):
         caught.append(signum)
-        stop()
+        ngspice.stop()
 
     previous = {}
     if threading.current_thread() is threading.main_thread():
@@ -731,7 +680,7 @@ def main(args) -> int:
         signal.signal(signal.SIGTERM, on_signal)
     try:
         return _main(args)
-    except Interrupted as e:
+    except ngspice.Interrupted as e:
         print(f"riosize sim: interrupted; {e}", file=sys.stderr, flush=True)
         return 128 + (caught[0] if caught else signal.SIGINT)
     finally:
@@ -744,7 +693,7 @@ def _main(args) -> int:
     limits = Path(args.limits)
     picked = pick_corners(args.corners or default_corners(limits), limits)
     rows = spec_rows(limits)
-    jobs = args.jobs if args.jobs is not None else default_jobs()
+    jobs = args.jobs if args.jobs is not None else runfolder.default_jobs()
     if jobs < 1:
         raise InputError(f"--jobs: {jobs} is less than 1")
     cell_path = netlist(spec, args.extracted)
@@ -754,11 +703,11 @@ def _main(args) -> int:
         raise InputError(f"{spec['path']}: key vdd_v: a supply is given twice")
     out = Path(args.out) if args.out else Path("build") / spec["name"] / "sim"
 
-    lock = lock_folder(out)
+    lock = runfolder.lock_folder(out, "sim")
     try:
         print(f"sim: {len(picked)} corners x {len(vdds)} supplies on {cell_path}, "
               f"{min(jobs, len(picked))} at a time, in {out}", flush=True)
-        _STOPPED.clear()
+        ngspice.reset()
         drawing = Plots(out, rows, picked, vdds)
         results = run_all(picked, vdds, cell_path, spec["cell"], limits, out, jobs,
                           say=lambda s: print(s, flush=True), finished=drawing.update)
