@@ -7,10 +7,7 @@ import math
 import os
 import re
 import shutil
-import signal
 import subprocess
-import sys
-import threading
 import time
 from pathlib import Path
 
@@ -462,26 +459,7 @@ def build_all(reqs: list[Request], out: Path, jobs: int, say=print) -> list[Path
 
 
 def main(args) -> int:
-    # SIGINT and SIGTERM kill the ngspice runs of this command, and the build then stops.
-    caught: list[int] = []
-
-    def on_signal(signum, frame):
-        caught.append(signum)
-        ngspice.stop()
-
-    previous = {}
-    if threading.current_thread() is threading.main_thread():
-        for s in (signal.SIGINT, signal.SIGTERM):
-            previous[s] = signal.getsignal(s)
-            signal.signal(s, on_signal)
-    try:
-        return _main(args)
-    except ngspice.Interrupted as e:
-        print(f"riosize lut: interrupted; {e}", file=sys.stderr, flush=True)
-        return 128 + (caught[0] if caught else signal.SIGINT)
-    finally:
-        for s, handler in previous.items():
-            signal.signal(s, handler if handler is not None else signal.SIG_DFL)
+    return runfolder.interruptible("lut", _main, args)
 
 
 def _main(args) -> int:

@@ -10,10 +10,7 @@ import math
 import os
 import re
 import shutil
-import signal
 import statistics
-import sys
-import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -692,26 +689,7 @@ def check_numbers(args) -> tuple[int, int]:
 
 
 def main(args) -> int:
-    caught: list[int] = []
-
-    def on_signal(signum, frame):
-        caught.append(signum)
-        ngspice.stop()
-
-    previous = {}
-    if threading.current_thread() is threading.main_thread():
-        previous[signal.SIGTERM] = signal.getsignal(signal.SIGTERM)
-        signal.signal(signal.SIGTERM, on_signal)
-    try:
-        return _main(args)
-    except (ngspice.Interrupted, KeyboardInterrupt) as e:
-        ngspice.stop()
-        print(f"riosize mc: interrupted; {str(e) or 'Ctrl-C, no table written'}", file=sys.stderr, flush=True)
-        return 128 + (caught[0] if caught else signal.SIGINT)
-    finally:
-        ngspice.reset()
-        for s, handler in previous.items():
-            signal.signal(s, handler if handler is not None else signal.SIG_DFL)
+    return runfolder.interruptible("mc", _main, args)
 
 
 def _main(args) -> int:

@@ -2,8 +2,12 @@ from __future__ import annotations
 
 import fcntl
 import os
+import signal
+import sys
+import threading
 from pathlib import Path
 
+from . import ngspice
 from .errors import InputError
 
 
@@ -36,3 +40,30 @@ def default_jobs() -> int:
         return os.cpu_count() or 1
 
 
+
+
+def interruptible(command: str, body, args) -> int:
+    """BODY(ARGS), with Ctrl-C and SIGTERM killing every ngspice run it started. A stopped command
+    prints one line and exits 128 plus the signal's number."""
+    caught: list[int] = []
+
+    def on_signal(signum, frame):
+        caught.append(signum)
+        ngspice.stop()
+
+    previous = {}
+    if threading.current_thread() is threading.main_thread():
+        for s in (signal.SIGINT, signal.SIGTERM):
+            previous[s] = signal.getsignal(s)
+            signal.signal(s, on_signal)
+    try:
+        return body(args)
+    except (ngspice.Interrupted, KeyboardInterrupt) as e:
+        ngspice.stop()
+        print(f"riosize {command}: interrupted; {str(e) or 'no table written'}", file=sys.stderr,
+              flush=True)
+        return 128 + (caught[0] if caught else signal.SIGINT)
+    finally:
+        ngspice.reset()
+        for s, handler in previous.items():
+            signal.signal(s, handler if handler is not None else signal.SIG_DFL)

@@ -7,9 +7,6 @@ import math
 import os
 import re
 import shutil
-import signal
-import sys
-import threading
 import time
 from pathlib import Path
 
@@ -668,24 +665,7 @@ def swap_folder(new: Path, final: Path) -> None:
 
 # COMMAND
 def main(args) -> int:
-    caught: list[int] = []
-
-    def on_signal(signum, frame):
-        caught.append(signum)
-        ngspice.stop()
-
-    previous = {}
-    if threading.current_thread() is threading.main_thread():
-        previous[signal.SIGTERM] = signal.getsignal(signal.SIGTERM)
-        signal.signal(signal.SIGTERM, on_signal)
-    try:
-        return _main(args)
-    except ngspice.Interrupted as e:
-        print(f"riosize sim: interrupted; {e}", file=sys.stderr, flush=True)
-        return 128 + (caught[0] if caught else signal.SIGINT)
-    finally:
-        for s, handler in previous.items():
-            signal.signal(s, handler if handler is not None else signal.SIG_DFL)
+    return runfolder.interruptible("sim", _main, args)
 
 
 def _main(args) -> int:
