@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 import sys
@@ -29,6 +30,11 @@ SPEC = ROOT / "spec" / "buffer_2stage.toml"
     ("pair_fingers", "M1.fingers"),
     ("duplicate_key", "M4.w"),
     ("duplicate_table", "M3"),
+    ("connect_missing", "RZ.connect"),
+    ("connect_garbled", "RZ.connect"),
+    ("connect_wrong_type", "RZ.connect"),
+    ("series_even", "RZ.segments"),
+    ("series_past_limit", "RZ.segments"),
 ])
 def test_bad_key_names_file_and_key(case, key):
     path = CASES / f"{case}.toml"
@@ -36,7 +42,7 @@ def test_bad_key_names_file_and_key(case, key):
         design.load(path)
 
 
-@pytest.mark.parametrize("case,line", [("duplicate_key", 25), ("duplicate_table", 63)])
+@pytest.mark.parametrize("case,line", [("duplicate_key", 25), ("duplicate_table", 64)])
 def test_duplicate_key_names_key_and_line(case, line):
     path = CASES / f"{case}.toml"
     with pytest.raises(InputError, match=r": given twice \(garbled TOML: .*at line %d," % line):
@@ -72,6 +78,24 @@ def test_committed_design_loads():
     assert design.load(COMMITTED)["cell"] == "opamp_2stage"
 
 
+@pytest.mark.parametrize("case,segments,connect", [("series_at_limit", 19, "series"),
+                                                   ("parallel_at_limit", 20, "parallel")])
+def test_rz_at_the_segment_limit_loads(case, segments, connect):
+    rz = design.load(CASES / f"{case}.toml")["RZ"]
+    assert (rz["segments"], rz["connect"]) == (segments, connect)
+
+
+def test_connect_errors_say_what_is_allowed():
+    path = CASES / "connect_garbled.toml"
+    with pytest.raises(InputError, match=re.escape(
+            f"{path}: key RZ.connect: expected \"parallel\" or \"series\", got 'serial'")):
+        design.load(path)
+    path = CASES / "series_even.toml"
+    with pytest.raises(InputError, match=re.escape(
+            f"{path}: key RZ.segments: a series Rz needs an odd count") + ".*got 20$"):
+        design.load(path)
+
+
 def riosize_cells(design_path, out):
     return subprocess.run([sys.executable, "-m", "riosize.cli", "cells", str(design_path),
                            "--out", str(out)], capture_output=True, text=True)
@@ -88,6 +112,48 @@ def test_cells_keeps_good_output_on_bad_design(tmp_path):
     assert f"{bad}: key M4.w" in p.stderr
     assert out.read_bytes() == good
     assert sorted(x.name for x in tmp_path.iterdir()) == [out.name]
+
+
+# RZ IN THE NETLIST
+def rz_lines(netlist: Path) -> list[str]:
+    return [ln for ln in netlist.read_text().splitlines() if ln.startswith("XRZ")]
+
+
+def test_series_rz_is_one_instance_a_segment_from_x1_to_nz(tmp_path):
+    out = tmp_path / "opamp_2stage.spice"
+    p = riosize_cells(CASES / "series_at_limit.toml", out)
+    assert p.returncode == 0, p.stderr
+    lines = rz_lines(out)
+    assert len(lines) == 19
+    assert lines[0] == "XRZ1 X1 RZ1 VSS sky130_fd_pr__res_high_po_0p35 L=1.55 mult=1 m=1"
+    assert lines[1] == "XRZ2 RZ1 RZ2 VSS sky130_fd_pr__res_high_po_0p35 L=1.55 mult=1 m=1"
+    assert lines[-1] == "XRZ19 RZ18 NZ VSS sky130_fd_pr__res_high_po_0p35 L=1.55 mult=1 m=1"
+
+
+def test_parallel_rz_is_one_instance_with_m(tmp_path):
+    out = tmp_path / "opamp_2stage.spice"
+    p = riosize_cells(CASES / "parallel_at_limit.toml", out)
+    assert p.returncode == 0, p.stderr
+    assert rz_lines(out) == ["XRZ X1 NZ VSS sky130_fd_pr__res_high_po_0p35 L=1.55 mult=20 m=20"]
+
+
+def test_one_segment_in_series_writes_the_parallel_netlist(tmp_path):
+    # same file name in two folders, since the first line names the design file
+    text = COMMITTED.read_text()
+    assert 'connect = "parallel"' in text
+    env = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+    nets = []
+    for connect in ("parallel", "series"):
+        folder = tmp_path / connect
+        folder.mkdir()
+        (folder / "one.sized.toml").write_text(text.replace('connect = "parallel"',
+                                                            f'connect = "{connect}"'))
+        p = subprocess.run([sys.executable, "-m", "riosize.cli", "cells", "one.sized.toml",
+                            "--out", "opamp_2stage.spice"], cwd=folder, env=env,
+                           capture_output=True, text=True)
+        assert p.returncode == 0, p.stderr
+        nets.append((folder / "opamp_2stage.spice").read_bytes())
+    assert nets[0] == nets[1]
 
 
 def test_spec_file_given_as_design_says_which_file_is_expected(tmp_path):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from riosize import cli, pz
+from riosize import cli, design, pz
 from riosize.errors import NeedError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -207,6 +207,17 @@ def test_review_case_1_through_the_classifier(tmp_path):
     assert found["0.9"][0] == "right" and found["0.9"][1] == pytest.approx(3.22e9, rel=2e-3)
     assert found["1.1"][0] == "left" and found["1.1"][1] == pytest.approx(-3.44e9, rel=2e-3)
     assert found["0.5"][0] == "right" and found["2"][0] == "left"
+
+
+# RZ OF THE OP DECK
+def test_series_rz_is_chained_in_the_op_deck(tmp_path):
+    d = design.load(Path(__file__).parent / "cases" / "design" / "series_at_limit.toml")
+    deck = pz._render("op.sp.j2", tmp_path / "op.sp", freq=pz.MEASURE_HZ, name="series",
+                      corner="tt", head="", d=d, vdd=1.5, vout=0.75, iref=10e-6).read_text()
+    rz = [ln.split()[:4] for ln in deck.splitlines() if ln.startswith("XRZ")]
+    assert len(rz) == 19
+    assert rz[0] == ["XRZ1", "r", "rz1", "0"] and rz[-1] == ["XRZ19", "rz18", "0", "0"]
+    assert all(" mult=1 m=1" in ln for ln in deck.splitlines() if ln.startswith("XRZ"))
 
 
 # COMMAND

@@ -7,7 +7,8 @@ from .errors import InputError
 
 # KEYS
 # Each device has a finger width w (um), length l (um) and finger count. Rz is one or more
-# parallel res_high_po_0p35 segments of body length l, and Cc is a count of MIM units of w x l.
+# res_high_po_0p35 segments of body length l, joined in parallel or in series (connect), and Cc is
+# a count of MIM units of w x l.
 MOS = {"M1": "nfet", "M2": "nfet", "M3": "pfet", "M4": "pfet", "M5": "nfet",
        "M6": "pfet", "M7": "nfet", "M8": "nfet"}
 MOS_KEYS = {"role", "w", "l", "fingers"}
@@ -21,6 +22,7 @@ LIMITS = {
     "CC.w": (2.0, 30.0), "CC.l": (2.0, 30.0), "CC.units": (1, 40),
 }
 GRID = 0.005  # the kit's manufacturing grid, um
+RZ_CONNECT = ("parallel", "series")
 
 
 def _num(path: Path, key: str, value, lo, hi, integer=False):
@@ -78,12 +80,24 @@ def load(path: str | Path) -> dict:
         dev = data[name]
         if not isinstance(dev, dict):
             raise InputError(f"{path}: key {name}: expected a table")
-        for k in sorted(set(dev) - set(keys) - {"role"}):
+        extra = {"role", "connect"} if name == "RZ" else {"role"}
+        for k in sorted(set(dev) - set(keys) - extra):
             raise InputError(f"{path}: key {name}.{k}: unknown key")
         for k, integer in keys.items():
             if k not in dev:
                 raise InputError(f"{path}: key {name}.{k}: missing")
             _num(path, f"{name}.{k}", dev[k], *LIMITS[f"{name}.{k}"], integer=integer)
+
+    # Rz segments in parallel or in series
+    rz = data["RZ"]
+    if "connect" not in rz:
+        raise InputError(f"{path}: key RZ.connect: missing")
+    if rz["connect"] not in RZ_CONNECT:
+        raise InputError(f"{path}: key RZ.connect: expected \"parallel\" or \"series\", "
+                         f"got {rz['connect']!r}")
+    if rz["connect"] == "series" and rz["segments"] % 2 == 0:
+        raise InputError(f"{path}: key RZ.segments: a series Rz needs an odd count, so that its NZ "
+                         f"end lies at the bottom beside Cc, got {rz['segments']}")
 
     # input pair
     if data["M1"]["fingers"] != data["M2"]["fingers"] or data["M1"]["w"] != data["M2"]["w"] \

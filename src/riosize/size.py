@@ -775,7 +775,7 @@ def render(r: dict, cmd: str, spec_path: str, hand_path: str) -> str:
     for name, (w, l, f) in dev.items():
         lines += [f"[{name}]", f'role = "{ROLES[name]}"', f"w = {w:g}", f"l = {l:g}", f"fingers = {f}", ""]
     lines += ["[RZ]", 'role = "nulling resistor, res_high_po_0p35, X1 to NZ"', f"l = {r['RZ'][0]:g}",
-              f"segments = {r['RZ'][1]}", "",
+              f"segments = {r['RZ'][1]}", 'connect = "parallel"', "",
               "[CC]", 'role = "Miller capacitor, cap_mim_m3_2, top plate on NZ, bottom on OUT"',
               f"w = {r['CC'][0]:g}", f"l = {r['CC'][1]:g}", f"units = {r['CC'][2]}"]
     return "\n".join(lines) + "\n"

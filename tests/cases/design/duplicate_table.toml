@@ -1,4 +1,4 @@
-# test case duplicate_table.toml: the committed design with the table [M3] declared a second time (line 63).
+# test case duplicate_table.toml: the committed design with the table [M3] declared a second time (line 64).
 cell = "opamp_2stage"
 
 [M1]
@@ -53,6 +53,7 @@ fingers = 4
 role = "nulling resistor, res_high_po_0p35, X1 to NZ"
 l = 1.55
 segments = 1
+connect = "parallel"
 
 [CC]
 role = "Miller capacitor, cap_mim_m3_2, top plate on NZ, bottom on OUT"

@@ -53,3 +53,4 @@ fingers = 2
 role = "nulling resistor, res_high_po_0p35, X1 to NZ"
 l = 1.7
 segments = 1
+connect = "parallel"

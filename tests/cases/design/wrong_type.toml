@@ -53,6 +53,7 @@ fingers = 2
 role = "nulling resistor, res_high_po_0p35, X1 to NZ"
 l = 1.7
 segments = 1
+connect = "parallel"
 
 [CC]
 role = "Miller capacitor, cap_mim_m3_2, top plate on NZ, bottom on OUT"

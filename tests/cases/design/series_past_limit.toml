@@ -1,0 +1,62 @@
+# test case series_past_limit.toml: the committed design with Rz as 21 segments in series, one above the limit of 20.
+cell = "opamp_2stage"
+
+[M1]
+role = "NMOS input pair, gate INN, diode side of the mirror"
+w = 4
+l = 2
+fingers = 32
+
+[M2]
+role = "NMOS input pair, gate INP, drives the first-stage output X1"
+w = 4
+l = 2
+fingers = 32
+
+[M3]
+role = "PMOS mirror load, diode"
+w = 5
+l = 0.75
+fingers = 8
+
+[M4]
+role = "PMOS mirror load, output side"
+w = 5
+l = 0.75
+fingers = 8
+
+[M5]
+role = "NMOS tail"
+w = 4
+l = 1
+fingers = 12
+
+[M6]
+role = "PMOS common-source second stage"
+w = 5
+l = 0.35
+fingers = 42
+
+[M7]
+role = "NMOS sink of the second stage (the second-stage mirror)"
+w = 4
+l = 1
+fingers = 129
+
+[M8]
+role = "NMOS bias diode, takes IBIAS"
+w = 4
+l = 1
+fingers = 4
+
+[RZ]
+role = "nulling resistor, res_high_po_0p35, X1 to NZ"
+l = 1.55
+segments = 21
+connect = "series"
+
+[CC]
+role = "Miller capacitor, cap_mim_m3_2, top plate on NZ, bottom on OUT"
+w = 27.24
+l = 27.24
+units = 1
