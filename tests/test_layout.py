@@ -9,9 +9,11 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from riosize import cli
+from riosize import cli, design
 from riosize.errors import InputError
 from riosize.layout import generate
+from riosize.layout.draw import draw
+from riosize.layout.plan import TRUNK_HW, plan
 from riosize.render import render_cell
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -156,6 +158,93 @@ def test_design_past_a_drawing_limit_is_refused(tmp_path, case, key):
 def test_design_at_a_drawing_limit_is_drawn(tmp_path, case):
     paths = generate.build(LAYOUT_CASES / f"{case}.toml", tmp_path / "out")
     assert all(p.stat().st_size for p in paths)
+
+
+# RZ IN SERIES AND IN PARALLEL
+def rz_design(tmp_path: Path, segments: int, connect: str) -> Path:
+    path = tmp_path / f"rz_{connect}_{segments}.sized.toml"
+    patch_design(DESIGN, path, {("RZ", "l"): 12, ("RZ", "segments"): segments,
+                                ("RZ", "connect"): f'"{connect}"'})
+    return path
+
+
+def shapes(cv, layer):
+    return [r[1:] for r in cv.rects if r[0] == layer]
+
+
+def centred(rects, x, y):
+    return [r for r in rects if (r[0] + r[2]) // 2 == x and (r[1] + r[3]) // 2 == y]
+
+
+@pytest.mark.parametrize("segments", [3, 5, 19])
+def test_series_ends_are_joined_in_turn_from_x1_to_nz(tmp_path, segments):
+    rz = plan(design.load(rz_design(tmp_path, segments, "series"))).rz
+    top, bottom = rz.y_x1, rz.y_nz
+    assert rz.series and len(rz.segments_x) == segments
+    if segments == 5:
+        assert rz.jumpers == [(0, 1, bottom), (1, 2, top), (2, 3, bottom), (3, 4, top)]
+
+    # every end is used once: X1 on the first top, NZ on the last bottom, the rest by jumpers
+    ends = [(0, top), (segments - 1, bottom)]
+    for first, second, y in rz.jumpers:
+        assert second == first + 1
+        ends += [(first, y), (second, y)]
+    assert sorted(ends) == sorted((i, y) for i in range(segments) for y in (top, bottom))
+
+
+@pytest.mark.parametrize("segments", [3, 19])
+def test_series_drawing_takes_x1_at_the_first_top_and_nz_at_the_last_bottom(tmp_path, segments):
+    fp = plan(design.load(rz_design(tmp_path, segments, "series")))
+    rz, cv = fp.rz, draw(fp)
+    xs = rz.segments_x
+    assert rz.x_nz == xs[-1] != rz.x
+
+    # met1 jumpers over each joined pair of ends
+    m1 = shapes(cv, "m1")
+    for first, second, y in rz.jumpers:
+        assert (xs[first] - 125, y - 600, xs[second] + 125, y + 600) in m1
+
+    # via1 only at the two outer ends; the NZ stack and its met5 at the last segment
+    rz_via1 = [r for r in shapes(cv, "via1") if xs[0] - 500 <= r[0] <= xs[-1] + 500
+               and r[1] <= rz.y_x1 + 500 and r[3] >= rz.y_nz - 500]
+    assert sorted(rz_via1) == sorted(centred(rz_via1, xs[0], rz.y_x1)
+                                     + centred(rz_via1, xs[-1], rz.y_nz))
+    assert len(rz_via1) == 2
+    via4 = shapes(cv, "via4")
+    assert len(via4) == 1 and centred(via4, xs[-1], rz.y_nz) == via4
+    assert any(r[0] == xs[-1] - 800 and r[2] == fp.cc.centre for r in shapes(cv, "m5"))
+
+    # the X1 met2 from the trunk reaches the first segment only
+    x1 = [r for r in shapes(cv, "m2") if r[0] == rz.trunk_x - TRUNK_HW and r[1] < rz.y_x1 < r[3]]
+    assert max(r[2] for r in x1) == xs[0] + 160
+
+
+def test_parallel_drawing_joins_every_segment_at_both_ends(tmp_path):
+    fp = plan(design.load(rz_design(tmp_path, 4, "parallel")))
+    rz, cv = fp.rz, draw(fp)
+    xs = rz.segments_x
+    assert not rz.series and rz.jumpers == [] and rz.x_nz == rz.x
+    m1 = shapes(cv, "m1")
+    via1 = shapes(cv, "via1")
+    for y in (rz.y_x1, rz.y_nz):
+        assert (xs[0] - 125, y - 600, xs[-1] + 125, y + 600) in m1
+        assert all(len(centred(via1, x, y)) == 1 for x in xs)
+    assert centred(shapes(cv, "via4"), rz.x, rz.y_nz)
+
+
+def test_one_segment_in_series_draws_the_parallel_layout(tmp_path):
+    scripts = []
+    for connect in ("parallel", "series"):
+        text = generate.script(rz_design(tmp_path, 1, connect))
+        scripts.append(text.split("\n", 1)[1])
+    assert scripts[0] == scripts[1]
+
+
+def test_series_rz_at_the_segment_limit_is_drawn(tmp_path):
+    paths = generate.build(DESIGN_CASES / "series_at_limit.toml", tmp_path / "out")
+    assert all(p.stat().st_size for p in paths)
+    ly = read_gds(tmp_path / "out" / f"{CELL}.gds")
+    assert ly.cell(f"{CELL}_RZ") is not None
 
 
 # OUTPUT FOLDER

@@ -172,6 +172,9 @@ def draw_rz(cv, rz):
     cv.insts.append(dict(
         name=f"{CELL}_RZ", gen="sky130_fd_pr__res_high_po_0p35", x=um(rz.x), y=um(rz.y),
         params=f"w 0.35 l {um(rz.l)} nx {len(rz.segments_x)} m 1 guard 1", devs="RZ"))
+    if rz.series:
+        draw_rz_series(cv, rz)
+        return
     xs = rz.segments_x
     cv.note("Rz: segments joined at each end on met1; X1 end (top) on met2 to its trunk, "
             "NZ end (bottom) up to met5")
@@ -192,13 +195,36 @@ def draw_rz(cv, rz):
     cv.via4(rz.x, rz.y_nz)
 
 
+def draw_rz_series(cv, rz):
+    xs = rz.segments_x
+    cv.note("Rz: segments in series, their ends joined in turn by met1 jumpers; X1 at the first "
+            "segment's top on met2 to its trunk, NZ at the last segment's bottom up to met5")
+    for first, second, y in rz.jumpers:
+        cv.rect("m1", xs[first] - 125, y - 600, xs[second] + 125, y + 600)
+
+    # X1 end left to its trunk
+    x, y = xs[0], rz.y_x1
+    cv.rect("m1", x - 200, y - 600, x + 200, y + 600)
+    cv.via1(x, y)
+    cv.rect("m2", rz.trunk_x - TRUNK_HW, y - BUS_HW, x + 160, y + BUS_HW)
+
+    # NZ end up to met5
+    x, y = rz.x_nz, rz.y_nz
+    cv.rect("m1", x - 200, y - 600, x + 200, y + 600)
+    cv.via1(x, y)
+    cv.via2(x, y)
+    cv.rect("m3", x - 300, y - 300, x + 300, y + 300)
+    cv.via3(x, y)
+    cv.via4(x, y)
+
+
 def draw_cc(cv, cc, rz):
     cv.insts.append(dict(
         name=f"{CELL}_CC", gen="sky130_fd_pr__cap_mim_m3_2", x=um(cc.x), y=um(cc.y),
         params=f"w {um(cc.w)} l {um(cc.l)} nx 1 ny {cc.units} tconnect 1 bconnect 1",
         devs="CC"))
     cv.note("NZ: met5 from Rz's bottom end onto Cc's top plate")
-    cv.rect("m5", rz.x - 800, rz.y_nz - 800, cc.centre, rz.y_nz + 800)
+    cv.rect("m5", rz.x_nz - 800, rz.y_nz - 800, cc.centre, rz.y_nz + 800)
 
 
 # STRAPS, TRUNKS AND PORTS

@@ -466,6 +466,13 @@ class Resistor:
     y_x1: int             # centre of the X1 end (top)
     y_nz: int             # centre of the NZ end (bottom), also of its met4 and met5 pads
     trunk_x: int          # the X1 trunk of column 3, left of Rz
+    series: bool = False
+    jumpers: list = field(default_factory=list)   # (segment, next segment, y of the joined ends)
+
+    @property
+    def x_nz(self):
+        """Where NZ climbs to met5: the middle of the row, or the last segment in series."""
+        return self.segments_x[-1] if self.series else self.x
 
 
 @dataclass
@@ -507,10 +514,16 @@ def place_rz(d, trunk_x, y_out):
     y_nz = y_out + STRAP_HW + 500 + 800
     y = y_nz + l // 2 + RZ_END_CENTRE
     y -= y % 10
-    return Resistor(x=x, y=y, l=l, half=half,
-                    segments_x=[x + (2 * i - (count - 1)) * RZ_PITCH // 2 for i in range(count)],
-                    y_x1=y + l // 2 + RZ_END_CENTRE, y_nz=y - l // 2 - RZ_END_CENTRE,
-                    trunk_x=trunk_x)
+    rz = Resistor(x=x, y=y, l=l, half=half,
+                  segments_x=[x + (2 * i - (count - 1)) * RZ_PITCH // 2 for i in range(count)],
+                  y_x1=y + l // 2 + RZ_END_CENTRE, y_nz=y - l // 2 - RZ_END_CENTRE,
+                  trunk_x=trunk_x)
+
+    # series jumpers: bottoms of 0 and 1, tops of 1 and 2, and so on down to NZ
+    if d["RZ"]["connect"] == "series" and count > 1:
+        rz.series = True
+        rz.jumpers = [(i, i + 1, rz.y_x1 if i % 2 else rz.y_nz) for i in range(count - 1)]
+    return rz
 
 
 def place_cc(d, rz, y_out):

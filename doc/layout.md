@@ -24,6 +24,27 @@ plate, and OUT comes in on met4 to Cc's bottom plate.
 Where a row would lie more than 12 um from its ring, a tap strip joined to the ring is placed
 between two rows. Magic's LU.2 and LU.3 ask for under 15 um from diffusion to tap.
 
+## Rz and Cc
+
+Rz is one call of the kit's generator with RZ.segments bodies side by side (nx) at a 0.83 um
+pitch, inside the generator's own guard ring. RZ.connect in the design file says how we join them.
+
+- In parallel, one met1 bar joins every top end and another every bottom end. X1 comes in on
+  met2 over all the top ends, and NZ climbs to met5 from the middle of the bottom bar.
+- In series, met1 jumpers join the ends in turn: the bottoms of bodies 1 and 2, the tops of 2 and
+  3, and so on. X1 comes in on met2 to the top of the first body only. NZ climbs to met5 from
+  the bottom of the last body, and its via stack sits at that end rather than under the middle
+  of the row.
+
+A single segment is drawn the same way in both cases. The netlist gives a series Rz as one
+instance per body (XRZ1 from X1 to RZ1, XRZ2 from RZ1 to RZ2, and so on, the last on NZ). LVS
+merges the chain and compares its total length, so a series drawing against a parallel netlist
+fails.
+
+Cc units of one size are stacked in one column by the generator (ny), which joins their top plates
+and their bottom plates itself. The NZ run on met5 reaches the top plate and the OUT strap the
+bottom plate of the lowest unit.
+
 ## Wiring
 
 In each transistor row the gates are joined on met1 over their contacts and reach met2 buses
@@ -83,3 +104,4 @@ A design that asks for more than the drawing can follow is refused as bad input,
 | w and l of M1 to M8 | on a 0.01 um grid | the generator centres each finger, and draws l = 0.505 as 0.51 |
 | l of M1 to M8 | at least 0.26 um | below it the generator staggers the gate contacts, which this wiring does not follow |
 | RZ.l | at least 0.55 um | Magic's full DRC flags P+poly.1a on the generator's own 0.5 um body |
+| RZ.segments in series | odd | the last body's bottom end carries NZ to Cc |
