@@ -1,13 +1,22 @@
 NAME    ?= buffer_2stage
 CELL    ?= opamp_2stage
+SPEC    := spec/$(NAME).toml
 DESIGN  := design/$(NAME).sized.toml
+MISMATCH := design/$(NAME).mismatch.toml
+LIMITS  := signoff/$(NAME).limits.toml
 BUILD   := build/$(NAME)
 PYTHON  ?= python3
+# The grid of six specs beside the default: spec/grid/NAME.toml, design/grid/NAME.sized.toml and
+# signoff/grid/NAME.toml, each made with NAME=grid/NAME
+GRID    := cl1p_40mhz cl2p_30mhz cl5p_10mhz cl10p_13mhz cl25p_8mhz cl5p_40mhz
+# No sizing of these meets every need, so their design files hold the nearest miss
+UNMET   := grid/cl5p_40mhz
 # Signoff plants faults in a copy of the project, so the copy's own source must come first.
 # An editable install would otherwise run the original tree's code.
 RIOSIZE := PYTHONPATH=src $(PYTHON) -m riosize.cli
 
-.PHONY: all install cells benches layout lut size sigma signoff test pytest mc-long lock clean
+.PHONY: all install cells benches layout lut size sigma signoff test pytest mc-long lock clean \
+	grid grid-signoff grid-size grid-configs
 
 all: install cells benches layout lut signoff
 
@@ -26,20 +35,27 @@ layout:
 
 # Rewrites the committed design file. CI never runs it, and a test holds a fresh run equal to it.
 size: lut
-	$(RIOSIZE) hand spec/$(NAME).toml
-	$(RIOSIZE) size spec/$(NAME).toml --vdd 1.5
+	$(RIOSIZE) hand $(SPEC) --out $(BUILD)/hand.json
+	$(RIOSIZE) size $(SPEC) --vdd 1.5 --hand $(BUILD)/hand.json --mismatch $(MISMATCH) --limits $(LIMITS) \
+		--out $(DESIGN) --no-cells $(if $(filter $(NAME),$(UNMET)),--write-unmet > $(BUILD)/size.out; \
+		status=$$?; cat $(BUILD)/size.out; [ $$status -eq 0 ] || \
+		{ [ $$status -eq 1 ] && grep -q "^size: wrote $(DESIGN)$$" $(BUILD)/size.out; })
 
 # 2 devices x 5 corners x 3 temperatures, one ngspice run each. A table whose header matches is kept.
 lut:
 	@echo "make: the 30 lookup tables next (build/lut; under a minute on two cores, seconds when up to date)"
 	$(RIOSIZE) lut --devices nfet_01v8,pfet_01v8 --out build/lut
 
-# Mismatch sigmas for `make size`, from 30 samples of the loop bench on the schematic. After a
-# re-sizing, run sigma and size again until the design file no longer changes. CI never runs it.
+# Mismatch sigmas for `make size`, from 30 samples of the loop bench on the schematic at every
+# corner. After a re-sizing, run sigma and size again until the design file no longer changes.
+# signoff sim exits 1 where a row is missed, which a sigma may still use, and riosize sigma refuses
+# a printout that lacks a corner's mismatch line. CI never runs it.
 sigma: cells benches
 	mkdir -p $(BUILD)/sigma
-	signoff sim signoff/$(NAME).toml loop --schematic > $(BUILD)/sigma/loop.log
-	$(RIOSIZE) sigma $(BUILD)/sigma/loop.log --design $(DESIGN) --out design/$(NAME).mismatch.toml
+	for corner in $$(sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p}' $(LIMITS)); do \
+		signoff sim signoff/$(NAME).toml loop --schematic --corner $$corner --samples 30; \
+	done > $(BUILD)/sigma/loop.log || true
+	$(RIOSIZE) sigma $(BUILD)/sigma/loop.log --design $(DESIGN) --out $(MISMATCH) --limits $(LIMITS) --samples 30
 
 SIGNOFF_RUN = @echo "make: signoff run signoff/$(NAME).toml next (about 12 minutes on two cores; silent for minutes)"; \
 	signoff run signoff/$(NAME).toml; status=$$?; \
@@ -57,6 +73,25 @@ test: install
 	$(MAKE) lut
 	$(MAKE) pytest
 	$(SIGNOFF_RUN)
+	$(MAKE) grid-signoff
+
+# THE GRID
+grid:
+	for name in $(GRID); do $(MAKE) --no-print-directory cells benches layout NAME=grid/$$name || exit 1; done
+
+# Every grid design is signed off even when one fails, and the target fails if any did
+grid-signoff: grid
+	status=0; for name in $(GRID); do \
+		echo "make: signoff run signoff/grid/$$name.toml next (about 2 minutes on two cores)"; \
+		signoff run signoff/grid/$$name.toml || status=1; \
+	done; exit $$status
+
+# Rewrite the committed grid designs and configurations. CI never runs them.
+grid-size: grid-configs
+	for name in $(GRID); do $(MAKE) --no-print-directory size NAME=grid/$$name || exit 1; done
+
+grid-configs:
+	$(PYTHON) signoff/grid/generate.py
 
 # 500 mismatch samples of the extracted netlist at one condition, by default sf_cold at 1.5 V, the
 # crossing with the least gain and phase margin at the lock's supply. Never run in CI (about 11

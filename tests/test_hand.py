@@ -464,3 +464,14 @@ def test_random_valid_specs_run_the_flow_without_a_crash(tmp_path):
         except Exception as e:
             crashes.append(f"draw {i}: {e!r}\n{text}")
     assert crashes == [], f"{len(crashes)} of 500 crashed; the first:\n{crashes[0]}"
+
+
+# C1 LEFT TO THE SIZER
+def test_hand_takes_c1_as_a_share_of_cc_when_the_spec_gives_none():
+    s = spec.load(ROOT / "spec" / "grid" / "cl25p_8mhz.toml")
+    assert s["c1_f"] is None
+    r = hand.flow(s)
+    assert r["c1_counted"] and r["c1_f"] == pytest.approx(hand.C1_GUESS_OVER_CC * r["cc_f"])
+    assert "the sizer counts it from M6" in hand.report(r, s)
+    given = hand.flow(spec.load(ROOT / "spec" / "buffer_2stage.toml"))
+    assert not given["c1_counted"] and given["c1_f"] == 0.45e-12

@@ -80,7 +80,13 @@ def loose(monkeypatch, lock):
     for name in ("GAIN_ALLOW_DB", "PM_ALLOW_DEG"):
         monkeypatch.setattr(size, name, -1e3)
     monkeypatch.setattr(size, "GBW_ALLOW", -0.99)
-    return dict(lock["limits"], idd_a=1.0)
+    return dict(lock["limits"], idd_a=1.0, offset_sigma_mv=1e3)
+
+
+@pytest.fixture
+def first_only(monkeypatch):
+    """The first choices alone, so that a need just past shows as the first sizing's refusal."""
+    monkeypatch.setattr(size, "_moves", lambda kinds: [])
 
 
 def with_sigma(mismatch, key, corner, value):
@@ -183,7 +189,7 @@ def test_mirror_pole_just_past(monkeypatch, run, first):
 @pytest.mark.parametrize("figure,allow,key,word", [
     ("gain_db", "GAIN_ALLOW_DB", "gain_need_db", "gain"),
     ("pm_deg", "PM_ALLOW_DEG", "pm_need_deg", "phase margin")])
-def test_gain_and_pm_needs_just_past(monkeypatch, run, first, figure, allow, key, word):
+def test_gain_and_pm_needs_just_past(monkeypatch, run, first, first_only, figure, allow, key, word):
     slack = {c: first["op"][c][figure] - first[key][c] for c in first["corners"]}
     c, s = size.worst(slack)
     base = getattr(size, allow)
@@ -194,7 +200,7 @@ def test_gain_and_pm_needs_just_past(monkeypatch, run, first, figure, allow, key
     run()
 
 
-def test_gbw_need_just_past(monkeypatch, run, first):
+def test_gbw_need_just_past(monkeypatch, run, first, first_only):
     ratio = {c: first["op"][c]["ugf_hz"] / first["gbw_need_hz"][c] for c in first["corners"]}
     c, k = size.worst(ratio)
     base = 1 + size.GBW_ALLOW
@@ -205,7 +211,7 @@ def test_gbw_need_just_past(monkeypatch, run, first):
     run()
 
 
-def test_idd_just_past(run, first, lock):
+def test_idd_just_past(run, first, lock, first_only):
     c, i_max = size.worst({x: first["op"][x]["idd_a"] for x in first["corners"]}, "max")
     with pytest.raises(NeedError, match=f"IDD at {c}, 1.95 V: {1e6 * i_max:.1f} uA above"):
         run(limits=dict(lock["limits"], idd_a=i_max * (1 - STEP)))
@@ -248,7 +254,7 @@ def test_worst(values, sense, want):
 
 @pytest.mark.parametrize("key,word", [("gain_db", "gain"), ("pm_deg", "phase margin")])
 @pytest.mark.parametrize("big,small", [("ss_cold", "ff_hot"), ("ff_hot", "ss_cold")])
-def test_the_corner_of_the_larger_sigma_is_named(run, first, mismatch, key, word, big, small):
+def test_the_corner_of_the_larger_sigma_is_named(run, first, mismatch, first_only, key, word, big, small):
     # Sigmas that leave both corners short, the larger at BIG: the need fails at BIG, whichever
     # of the two comes first in the table.
     figure = first["op"]
@@ -668,17 +674,212 @@ def test_every_case_differs_from_the_committed_spec_and_names_its_change():
 
 
 # THE REVIEW'S TRIAL SPEC
-def test_trial_40mhz_stops_on_its_needs(tables, rc, mismatch, lock, monkeypatch):
+def test_trial_40mhz_stops_on_its_needs(tables, rc, mismatch, lock):
     # The first sign-off's sizer took a 40 MHz, 5 pF spec, exited 0, and the design then simulated
-    # 50.5 deg at ff and drew 432 uA. It must stop on a need now: the mirror's pole first, and
-    # with that need held off, the phase margin and IDD.
+    # 50.5 deg at ff and drew 432 uA. Against the lock's limits it must stop on a need. With its
+    # C1 of 0.45 pF the second stage stops it: M6's gate for the gm2 need does not fit in C1.
     s = spec_mod.load(CASES / "trial_40mhz.toml")
     h = json.loads(hand.to_json(hand.flow(s)))
+    with pytest.raises(NeedError, match=r"^second stage: M6's gate at L = [\d.]+ um is \d+ fF, above the spec's C1"):
+        size.size(s, h, tables, VDD, rc, mismatch, lock["limits"], lock["corners"])
+
+
+# MOVES AFTER A NEED MISSED
+def test_pm_just_past_takes_a_pm_move(monkeypatch, run, first):
+    slack = {c: first["op"][c]["pm_deg"] - first["pm_need_deg"][c] for c in first["corners"]}
+    _, least = size.worst(slack)
+    monkeypatch.setattr(size, "PM_ALLOW_DEG", size.PM_ALLOW_DEG + least - STEP)
+    assert run().get("move") is None
+    monkeypatch.setattr(size, "PM_ALLOW_DEG", size.PM_ALLOW_DEG + 2 * STEP)
+    r = run()
+    assert r["move"][0].startswith("phase margin at ")
+    # With the zero at half of p2, a higher p2 takes its zero's lead along, so the committed
+    # design takes a shorter pair rather than a higher p2
+    assert r["move"][1] in [words for words, _ in size._moves({"pm"})]
+    assert all(r["op"][c]["pm_deg"] >= r["pm_need_deg"][c] for c in r["corners"])
+
+
+def test_gain_just_past_takes_a_gain_step(monkeypatch, first):
+    # At the committed design the least gain is at sf_cold, where A2 is set by the short M6 and no
+    # gain step reaches it, so the case is the 5 pF, 10 MHz grid design's, whose M7 at L 2 lifts A2.
+    s = spec_mod.load(ROOT / "spec" / "grid" / "cl5p_10mhz.toml")
+    h = json.loads(hand.to_json(hand.flow(s)))
+    grid = size.locked(ROOT / "signoff" / "grid" / "cl5p_10mhz.limits.toml")
+    m = size.sigma(ROOT / "design" / "grid" / "cl5p_10mhz.mismatch.toml", grid["corners"])
+    tables = size._tables(ROOT, grid["corners"])
 
     def sized():
-        return size.size(s, h, tables, VDD, rc, mismatch, lock["limits"], lock["corners"])
-    with pytest.raises(NeedError, match="^mirror pole: "):
-        sized()
-    monkeypatch.setattr(size, "MIRROR_OVER_GBW", 0.0)
-    with pytest.raises(NeedError, match=r"phase margin at \w+: .*; IDD at \w+, 1.95 V: "):
-        sized()
+        return size.size(s, h, tables, VDD, first["rc"], m, grid["limits"], grid["corners"])
+    base = sized()
+    assert base.get("move") is None
+    slack = {c: base["op"][c]["gain_db"] - base["gain_need_db"][c] for c in base["corners"]}
+    _, least = size.worst(slack)
+    allow = size.GAIN_ALLOW_DB
+    monkeypatch.setattr(size, "GAIN_ALLOW_DB", allow + least - STEP)
+    assert sized().get("move") is None
+    monkeypatch.setattr(size, "GAIN_ALLOW_DB", allow + least + STEP)
+    r = sized()
+    assert r["move"][0].startswith("gain at sf_cold: ")
+    assert r["move"][1] in [words for _, _, words in size.GAIN_STEPS]
+    assert r["devices"]["M7"][1] > base["devices"]["M7"][1] or r["devices"]["M1"][1] > base["devices"]["M1"][1]
+    assert all(r["op"][c]["gain_db"] >= r["gain_need_db"][c] for c in r["corners"])
+
+
+def test_idd_just_past_lowers_p2(run, first, lock):
+    c, i_max = size.worst({x: first["op"][x]["idd_a"] for x in first["corners"]}, "max")
+    assert run(limits=dict(lock["limits"], idd_a=i_max * (1 + STEP))).get("move") is None
+    r = run(limits=dict(lock["limits"], idd_a=i_max * (1 - STEP)))
+    assert r["move"][0].startswith(f"IDD at {c}, 1.95 V: ")
+    assert r["move"][1] in [words for words, _ in size._moves({"idd"})]
+    assert max(r["op"][x]["idd_a"] for x in r["corners"]) <= i_max * (1 - STEP)
+
+
+def test_no_move_is_refused_with_the_nearest_miss(run, lock):
+    with pytest.raises(NeedError, match=r"^IDD at .*; no move met every need \(\d+ tried: .*\), and the "
+                                        r"nearest \(.*\) missed: "):
+        run(limits=dict(lock["limits"], idd_a=100e-6))
+
+
+def test_write_unmet_returns_the_nearest_miss(spec, hand0, tables, rc, mismatch, lock):
+    r = size.size(spec, hand0, tables, VDD, rc, mismatch, dict(lock["limits"], idd_a=100e-6),
+                  lock["corners"], write_unmet=True)
+    assert "no move met every need" in r["refusal"]
+    assert r["unmet_kinds"] == ["idd"]
+    assert "faults" in r and "fault_args" not in r
+    text = size.render(dict(r, lut_dir="build/lut"), "riosize size x --write-unmet", "x", "y")
+    assert "# UNMET NEEDS" in text and "# The move taken" not in text
+
+
+@pytest.mark.parametrize("near,far", [(["idd"], ["pm"]), (["idd", "gain"], ["gbw"]), (["pm"], ["pm", "idd"]),
+                                      (["gbw"], ["fingers"])])
+def test_the_nearest_miss_fails_the_mildest_needs(near, far):
+    assert size._rank({"unmet_kinds": near}) < size._rank({"unmet_kinds": far})
+    assert not size._rank({"unmet_kinds": far}) < size._rank({"unmet_kinds": near})
+
+
+@pytest.mark.parametrize("kinds,want", [({"gm1"}, 0), ({"pm", "gm2"}, 0), ({"pm"}, None), ({"gain"}, None)])
+def test_only_the_needs_a_move_turns_take_moves(kinds, want):
+    moves = size._moves(kinds)
+    assert (len(moves) == 0) == (want == 0)
+
+
+def test_fingers_above_the_design_limit_are_a_need(run, first, monkeypatch):
+    f7 = first["devices"]["M7"][2]
+    monkeypatch.setattr(size, "FINGERS_MAX", f7 - 1)
+    monkeypatch.setattr(size, "_moves", lambda kinds: [])
+    with pytest.raises(NeedError, match=f"M7: {f7} fingers, above the design file's {f7 - 1}"):
+        run()
+    monkeypatch.setattr(size, "FINGERS_MAX", f7)
+    run()
+
+
+# CC IN UNITS AND RZ IN SERIES
+def side_of(rc, cc, units=1):
+    return math.sqrt(cc / units / rc["nom"]["ca_f_um2"]) - rc["nom"]["dw_um"]
+
+
+def test_cc_units_just_past_one_unit(rc):
+    cc30 = size.cc_of(rc, "nom", 30.0)
+    assert size._cc_drawn(cc30 * (1 - 1e-4), rc)[1] == 1
+    side, units = size._cc_drawn(cc30 * (1 + 1e-4), rc)
+    assert units == 2 and side == pytest.approx(side_of(rc, cc30 * (1 + 1e-4), 2), abs=0.01)
+    assert size.cc_of(rc, "nom", side, units) == pytest.approx(cc30, rel=2e-3)
+
+
+def test_cc_units_just_past_the_design_limit(rc):
+    cc30 = size.cc_of(rc, "nom", 30.0)
+    assert size._cc_drawn(cc30 * size.CC_MAX_UNITS * (1 - 1e-4), rc)[1] == size.CC_MAX_UNITS
+    with pytest.raises(NeedError, match=f"needs more than {size.CC_MAX_UNITS} MIM units of 30 um"):
+        size._cc_drawn(cc30 * size.CC_MAX_UNITS * (1 + 1e-4), rc)
+
+
+def test_cc_below_the_least_side(rc):
+    with pytest.raises(NeedError, match="below the 2 um of one unit"):
+        size._cc_drawn(size.cc_of(rc, "nom", 1.5), rc)
+
+
+def rz_hand(rz, rc):
+    # rz_rule "infinite" gives Rz = 1/gm2
+    return {"rz_rule": "infinite"}, 1.0 / rz
+
+
+def test_rz_just_past_one_body_goes_in_series(rc):
+    r0, r1 = rc["nom"]["r0_ohm"], rc["nom"]["r1_ohm_um"]
+    longest = r0 + r1 * size.RZ_MAX_L
+    h, gm2 = rz_hand(longest * (1 - 1e-6), rc)
+    assert size._rz(h, gm2, rc, 0.0)[1] == (size.RZ_MAX_L, 1, "parallel")
+    h, gm2 = rz_hand(longest * (1 + 1e-6), rc)
+    rz, (l, segments, connect) = size._rz(h, gm2, rc, 0.0)
+    assert (segments, connect) == (3, "series")
+    assert size.rz_of(rc, "nom", l, segments, connect) == pytest.approx(rz, abs=3 * r1 * 0.005)
+
+
+def test_rz_series_just_past_the_segment_limit(rc):
+    r0, r1 = rc["nom"]["r0_ohm"], rc["nom"]["r1_ohm_um"]
+    odd = size.RZ_MAX_SEGMENTS - 1 + size.RZ_MAX_SEGMENTS % 2
+    most = odd * (r0 + r1 * size.RZ_MAX_L)
+    h, gm2 = rz_hand(most * (1 - 1e-6), rc)
+    assert size._rz(h, gm2, rc, 0.0)[1][1:] == (odd, "series")
+    h, gm2 = rz_hand(most * (1 + 1e-6), rc)
+    with pytest.raises(NeedError, match=f"needs more than {odd} series res_high_po_0p35 bodies"):
+        size._rz(h, gm2, rc, 0.0)
+
+
+@pytest.mark.parametrize("connect,segments,want", [("parallel", 2, 0.5), ("series", 3, 3.0), ("parallel", 1, 1.0)])
+def test_rz_of_parallel_and_series(rc, connect, segments, want):
+    one = size.rz_of(rc, "nom", 4.0, 1)
+    assert size.rz_of(rc, "nom", 4.0, segments, connect) == pytest.approx(want * one)
+
+
+def test_series_rz_hashes_apart_from_parallel():
+    devices = {"M1": (4, 2, 32)}
+    cc = (27.24, 27.24, 1)
+    parallel = size.devices_sha256(devices, (12.0, 3, "parallel"), cc)
+    assert parallel == size.devices_sha256(devices, (12.0, 3), cc)
+    assert parallel != size.devices_sha256(devices, (12.0, 3, "series"), cc)
+
+
+# C1 COUNTED FROM THE DEVICES
+@pytest.fixture(scope="module")
+def counted(spec, tables, rc, mismatch, lock):
+    s = dict(spec, c1_f=None)
+    h = json.loads(hand.to_json(hand.flow(s)))
+    return s, h, size.size(s, h, tables, VDD, rc, mismatch, lock["limits"], lock["corners"])
+
+
+def test_c1_counted_from_m6_gate(counted):
+    _, h, r = counted
+    assert h["c1_counted"] and h["c1_f"] == pytest.approx(hand.C1_GUESS_OVER_CC * h["cc_f"])
+    cgd2 = r["c1_f"] - r["m6_gate_f"] - size.C1_WIRE_F
+    assert 0 < cgd2 < 0.2 * r["m6_gate_f"]
+    text = size.render(dict(r, lut_dir="build/lut"), "x", "x", "y")
+    assert f"# C1 is {1e15 * r['c1_f']:.0f} fF, counted from M6's gate" in text
+
+
+def test_counted_c1_just_past_its_share_of_cc_takes_a_shorter_m6(monkeypatch, counted, tables, rc, mismatch, lock,
+                                                                 loose):
+    s, h, _ = counted
+    monkeypatch.setattr(size, "_moves", lambda kinds: [])
+
+    def sized():
+        return size.size(s, h, tables, VDD, rc, mismatch, loose, lock["corners"])
+    r = sized()
+    share = r["c1_f"] / r["cc_by_corner_f"]["tt"]
+    l6 = r["devices"]["M6"][1]
+    monkeypatch.setattr(size, "C1_OVER_CC_MAX", share * (1 + 1e-6))
+    assert sized()["devices"]["M6"][1] == l6
+    monkeypatch.setattr(size, "C1_OVER_CC_MAX", share * (1 - 1e-6))
+    try:
+        after = sized()["devices"]["M6"][1]
+    except NeedError as e:
+        assert "C1 counted from M6's gate" in str(e)
+    else:
+        assert size.L_CHOICES["m6"].index(after) > size.L_CHOICES["m6"].index(l6)
+
+
+@pytest.mark.parametrize("near,far", [(2.0, 8.0), (0.5, 0.6)])
+def test_of_two_misses_of_one_kind_the_nearer_falls_shorter(near, far):
+    a = {"unmet_kinds": ["pm", "idd"], "unmet_short": {"pm": near, "idd": 50.0}}
+    b = {"unmet_kinds": ["pm"], "unmet_short": {"pm": far}}
+    assert size._rank(a) < size._rank(b) and not size._rank(b) < size._rank(a)
+    assert size._rank({"unmet_kinds": ["c1"], "stopped": True}) > size._rank(b)

@@ -87,7 +87,7 @@ def test_predictions_are_of_the_committed_design(predicted):
     d = design.load(DESIGN)
     for name, (w, l, f) in predicted["devices"].items():
         assert (d[name]["w"], d[name]["l"], d[name]["fingers"]) == (w, l, f), name
-    assert (d["RZ"]["l"], d["RZ"]["segments"]) == predicted["RZ"]
+    assert (d["RZ"]["l"], d["RZ"]["segments"], d["RZ"]["connect"]) == predicted["RZ"]
     assert (d["CC"]["w"], d["CC"]["l"], d["CC"]["units"]) == predicted["CC"]
 
 

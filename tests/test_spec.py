@@ -1,6 +1,7 @@
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -134,3 +135,13 @@ def test_every_case_differs_from_the_committed_spec_and_names_its_change():
         lines = path.read_bytes().splitlines()
         assert lines[0].startswith(f"# test case {path.name}: ".encode()), path
         assert lines[1:] != committed, path
+
+
+# C1 LEFT TO THE SIZER
+def test_spec_without_c1_loads_with_c1_counted(tmp_path):
+    text = (ROOT / "spec" / "buffer_2stage.toml").read_text()
+    path = tmp_path / "no_c1.toml"
+    path.write_text(re.sub(r"^c1_f = .*\n", "", text, flags=re.M))
+    s = spec.load(path)
+    assert s["c1_f"] is None
+    assert spec.identity(tomllib.loads(path.read_text())) == s["sha256"]

@@ -166,6 +166,8 @@ def parser() -> argparse.ArgumentParser:
     sz.add_argument("--lut-root", default=".", help="folder holding build/lut (default .)")
     sz.add_argument("--out", default=None, help="design file (default design/NAME.sized.toml)")
     sz.add_argument("--no-cells", action="store_true", help="do not render the cell netlist")
+    sz.add_argument("--write-unmet", action="store_true", help="where no sizing meets every need, "
+                    "write the nearest miss with its misses in its header, and still exit 1")
     sz.add_argument("--mismatch", default=None, help="mismatch sigmas by corner, from `riosize "
                     "sigma` (default design/NAME.mismatch.toml)")
     sz.add_argument("--limits", default=str(LIMITS), help="locked limits file with the corners "
@@ -178,6 +180,8 @@ def parser() -> argparse.ArgumentParser:
     sg.add_argument("--design", required=True, help="design file that was simulated")
     sg.add_argument("--out", required=True, help="mismatch file to write")
     sg.add_argument("--limits", default=str(LIMITS), help="locked limits file with the corners")
+    sg.add_argument("--samples", type=int, default=None, help="samples a corner in the printout "
+                    "(default the mc_yield row's)")
     sg.set_defaults(func=_sigma)
 
     pz = sub.add_parser("pz", help="run ngspice .pz on the second stage at each process corner over "

@@ -12,6 +12,7 @@ TWO_PI = 2.0 * math.pi
 NOMINAL = "tt"          # the design point's corner
 P2_RULE = 2.5           # the reference's step 2, p2 >= 2.5 GBW
 CC_FLOOR = 0.3          # the reference's step 4, Cc of about 0.3 CL
+C1_GUESS_OVER_CC = 0.3  # C1 where the spec leaves it to the sizer to count
 REL = 1e-9              # tolerance at the two limits and at Rz = 1/gm2 (decimal inputs)
 OS_RULE_PM_DEG = 60.0   # the reference's step 5, "60 degrees gives about 10% overshoot"
 OS_RULE_PCT = 10.0
@@ -233,9 +234,12 @@ def flow(spec: dict) -> dict:
     # Cc scales by corner, CL and C1 are held
     ccs = {c: spec["cc_f"] * spec["cap_scale"][c] for c in CORNERS}
     cc = ccs[NOMINAL]
+    if c1 is None:
+        c1 = C1_GUESS_OVER_CC * cc
     r: dict = {"generated_by": f"riosize hand from {spec['path']} (do not edit; rerun the command)",
                "spec": spec["path"], "spec_sha256": spec["sha256"], "name": spec["name"],
-               "gbw_hz": gbw, "cload_f": cl, "c1_f": c1, "cc_f": cc, "cc_by_corner_f": ccs,
+               "gbw_hz": gbw, "cload_f": cl, "c1_f": c1, "c1_counted": spec["c1_f"] is None,
+               "cc_f": cc, "cc_by_corner_f": ccs,
                "nominal_corner": NOMINAL}
 
     # step 1, gm1 at the largest Cc
@@ -345,7 +349,8 @@ def report(r: dict, spec: dict) -> str:
     L = [f"riosize hand: {r['spec']} ({r['name']}, {spec['topology']})",
          'The five steps of "Two-stage op-amp and folded cascode: pole positions before and after',
          'compensation", section 4.2, part 2.',
-         f"  GBW = {eng(g, 'Hz')}, CL = {eng(cl, 'F')}, C1 = {eng(c1, 'F')}, Cc = {eng(cc, 'F')} "
+         f"  GBW = {eng(g, 'Hz')}, CL = {eng(cl, 'F')}, C1 = {eng(c1, 'F')}"
+         f"{' (0.3 Cc; the sizer counts it from M6)' if r.get('c1_counted') else ''}, Cc = {eng(cc, 'F')} "
          f"({ccgiven}), p2_over_gbw = {r['p2_over_gbw']:g}, rz_rule = {r['rz_rule']}",
          "  Cc by corner (cc_f x cap_scale): "
          + ", ".join(f"{c} {eng(ccs[c], 'F')}" for c in CORNERS),

@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 import contextlib
+import functools
 import hashlib
 import json
 import math
@@ -23,9 +24,9 @@ from .render import render_cell, write_atomic
 #   role            devices    gm/ID   L (um)          need
 #   bias            M8 M5 M7   18      1.0             one L so that the mirrors copy
 #   input pair      M1 M2      20..24  2.0 4.0         tail headroom VCM - VGS1 - VDSsat5
-#   second stage    M6         12.5    0.5 0.35 0.25   gate within C1, the pair saturated
+#   second stage    M6         12.5    0.5 0.35        gate within C1, the pair saturated
 #   sink            M7         (bias)  1.0             I6 from the gm2 need
-#   mirror load     M3 M4      (VSG6)  1.0 0.75 0.5    its pole above the crossing
+#   mirror load     M3 M4      (VSG6)  1.0 0.75 0.5 0.35  its pole above the crossing
 #
 # The pair sits in weak inversion for the least VGS at 1.5 V and the least current for its gm.
 # M6 is kept as short as its gate capacitance needs, because X1 = VDD - VSG6 decides whether M2
@@ -36,7 +37,7 @@ NOMINAL = "tt"
 NFET, PFET = "nfet_01v8", "pfet_01v8"
 GM_ID = {"bias": 18.0, "m6": 12.5}
 PAIR_CHOICES = [(l, g) for l in (2.0, 4.0) for g in (20.0, 21.0, 22.0, 23.0, 24.0)]
-L_CHOICES = {"bias": [1.0], "m6": [0.5, 0.35, 0.25], "mirror": [1.0, 0.75, 0.5]}
+L_CHOICES = {"bias": [1.0], "m6": [0.5, 0.35], "mirror": [1.0, 0.75, 0.5, 0.35]}
 PAIR_VDS_GUESS_V = 0.25   # VDS1 before X1 is known
 TAIL_GUESS_V = 0.13       # VTAIL before the pair's VGS is known
 TAIL_MARGIN_V = 0.030     # M5's VDS over its VDSsat, V
@@ -47,10 +48,23 @@ PM_ALLOW_DEG = 2.0        # extraction's cost in PM, 1 to 2 deg in the first sig
 GAIN_ALLOW_DB = 1.0       # the tables' gain against the simulated one
 GBW_ALLOW = 0.15          # the model's crossing reads 13 to 33% above the extracted one
 RZ_MIN_L = 0.55           # shortest Rz body of the layout (src/riosize/layout/generate.py)
+RZ_MAX_L = 25.0           # longest Rz body; a longer Rz is split into series bodies
 RZ_MAX_SEGMENTS = 20      # the design file's limit
+CC_MAX_SIDE = 30.0        # cap_mim_m3_2's largest side; a larger Cc is split into units
+CC_MIN_SIDE = 2.0
+CC_MAX_UNITS = 40         # the design file's limit
+C1_WIRE_F = 30e-15        # X1's wiring beyond the devices, where C1 is counted
+C1_PASSES = 30            # passes of the counted C1, and its tolerance
+C1_TOL_F = 0.1e-15
+C1_OVER_CC_MAX = 0.5      # a counted C1 above this share of Cc takes the next, shorter M6
 ITER = 8                  # fixed-point passes for the op point's node voltages
 GRID = 0.01               # the layout's MOS grid, um
 MAX_EXTRA = 200           # steps of the least-finger searches of the tail and M7
+FINGERS_MAX = 200         # the design file's limit
+# Pelgrom coefficients of the difference between two equal diodes at equal current under the
+# kit's mismatch at tt, mV um, from 60 seeds each at L 0.5 to 2 um (the performance notes, part 16)
+AVT_MV_UM = {NFET: 5.0, PFET: 8.1}
+OFFSET_MARGIN = 1.25      # the predicted offset sigma times this must stay under the limit
 LEVELS = ("nom", "low", "high")
 FAULTS = ("cc_halved", "m7_third", "rz_short")
 BASE_CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -82,6 +96,10 @@ def locked(path: Path = corners_mod.LIMITS) -> dict:
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise InputError(f"{path}: key spec.{row}.{bound}: missing or not a number")
         limits[key] = value * scale
+    value = spec_rows.get("offset_sigma", {}).get("max")
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise InputError(f"{path}: key spec.offset_sigma.max: missing or not a number")
+    limits["offset_sigma_mv"] = float(value)
     at = spec_rows["idd"].get("at", {})
     vdd = at.get("vdd") if isinstance(at, dict) else None
     if isinstance(vdd, bool) or not isinstance(vdd, (int, float)):
@@ -291,12 +309,13 @@ print c30_f
     return out
 
 
-def rz_of(rc: dict, level: str, l_um: float, segments: int) -> float:
-    return (rc[level]["r0_ohm"] + rc[level]["r1_ohm_um"] * l_um) / segments
+def rz_of(rc: dict, level: str, l_um: float, segments: int, connect: str = "parallel") -> float:
+    body = rc[level]["r0_ohm"] + rc[level]["r1_ohm_um"] * l_um
+    return body * segments if connect == "series" else body / segments
 
 
-def cc_of(rc: dict, level: str, side_um: float) -> float:
-    return rc[level]["ca_f_um2"] * (side_um + rc[level]["dw_um"]) ** 2
+def cc_of(rc: dict, level: str, side_um: float, units: int = 1) -> float:
+    return units * rc[level]["ca_f_um2"] * (side_um + rc[level]["dw_um"]) ** 2
 
 
 # OP POINT BY STAGE
@@ -405,9 +424,9 @@ def _loop(p: dict, where: str) -> dict:
 
 
 # A DRAWN DESIGN AT EVERY CORNER
-def analyse(devices: dict, rz_drawn: tuple, side: float, ctx: dict) -> dict:
+def analyse(devices: dict, rz_drawn: tuple, cc_drawn: tuple, ctx: dict) -> dict:
     """The op point, the nodal model's parameters and the loop figures of DEVICES ({name: (w, l,
-    fingers)}), Rz (l, segments) and a Cc square of SIDE um at every corner of ctx["corners"]."""
+    fingers)}), Rz (l, segments, connect) and Cc (side, units) at every corner of ctx["corners"]."""
     tables, vdd = ctx["tables"], ctx["vdd"]
     names = list(ctx["corners"])
     vcm = vout = vdd / 2
@@ -427,15 +446,15 @@ def analyse(devices: dict, rz_drawn: tuple, side: float, ctx: dict) -> dict:
          "w6": f6 * m6.w, "vdd": vdd, "vout": vout, "vgb": vgb, "f5": f5, "f7": f7}
     op, ss = {}, {}
     for c in names:
-        op[c], ss[c] = _corner(c, d, op1[c], op2[c], opm[c], rz_drawn, side, ctx)
+        op[c], ss[c] = _corner(c, d, op1[c], op2[c], opm[c], rz_drawn, cc_drawn, ctx)
     return {"op": op, "small_signal": ss}
 
 
-def _corner(c, d, st1, st2, mir, rz_drawn, side, ctx) -> tuple[dict, dict]:
+def _corner(c, d, st1, st2, mir, rz_drawn, cc_drawn, ctx) -> tuple[dict, dict]:
     """One corner's op point and loop figures, and its nodal model's parameters."""
     rc, level = ctx["rc"], ctx["corners"][c]
     pair, bias, vdd, vgb = d["pair"], d["tail"], d["vdd"], d["vgb"][c]
-    cc = cc_of(rc, level["cap"], side)
+    cc = cc_of(rc, level["cap"], *cc_drawn)
     rz = rz_of(rc, level["res"], *rz_drawn)
     mir["n1_v"] = vdd - mir["vsg3_v"]
     vds2 = st2["x1_v"] - st1["vtail_v"]
@@ -460,16 +479,24 @@ def _corner(c, d, st1, st2, mir, rz_drawn, side, ctx) -> tuple[dict, dict]:
 
 
 # SIZING STEPS
-def _cc_side(cc_nom: float, rc: dict) -> float:
-    side = _grid(math.sqrt(cc_nom / rc["nom"]["ca_f_um2"]) - rc["nom"]["dw_um"] + GRID / 2)
-    if not 2.0 <= side <= 30.0:
-        raise NeedError(f"Cc = {cc_nom:.3g} F needs a MIM side of {side:g} um, outside the 2..30 um of one unit")
-    return side
+def _cc_drawn(cc_nom: float, rc: dict) -> tuple:
+    """(side, units): the fewest square MIM units of at most CC_MAX_SIDE that make Cc."""
+    for units in range(1, CC_MAX_UNITS + 1):
+        side = _grid(math.sqrt(cc_nom / units / rc["nom"]["ca_f_um2"]) - rc["nom"]["dw_um"] + GRID / 2)
+        if side <= CC_MAX_SIDE:
+            break
+    else:
+        raise NeedError(f"Cc = {cc_nom:.3g} F needs more than {CC_MAX_UNITS} MIM units of "
+                        f"{CC_MAX_SIDE:g} um, the design file's limit")
+    if side < CC_MIN_SIDE:
+        raise NeedError(f"Cc = {cc_nom:.3g} F needs a MIM side of {side:g} um, below the "
+                        f"{CC_MIN_SIDE:g} um of one unit")
+    return side, units
 
 
-def _bias(tables, ibias: float, names) -> tuple:
+def _bias(tables, ibias: float, names, l_um: float | None = None) -> tuple:
     """M8 as a diode at gm/ID 18 at tt, and the bias line it gives at each corner."""
-    bias = Dev(tables, NFET, L_CHOICES["bias"][0], names)
+    bias = Dev(tables, NFET, L_CHOICES["bias"][0] if l_um is None else l_um, names)
     vg_tt = bias.diode_vgs_at_gm_id(NOMINAL, GM_ID["bias"])
     rho_b = bias.q(NOMINAL, "id_w", vg_tt, vg_tt)
     f8 = _fingers(ibias / rho_b, bias.w)
@@ -509,6 +536,7 @@ def _first_stage_trial(tables, bias, vgb, gm1_need, l1, g1, vcm, names) -> dict:
         trial["head"] = {c: vcm - v1 for c in names}
         return trial
 
+    @functools.cache
     def stage(k):
         return _first_stage(pair, bias, k, w1, vgb, PAIR_VDS_GUESS_V, vsb1, vcm, names)
 
@@ -524,10 +552,10 @@ def _first_stage_trial(tables, bias, vgb, gm1_need, l1, g1, vcm, names) -> dict:
     return trial
 
 
-def _first_stage_choice(tables, bias, vgb, gm1_need, vdd, names) -> dict:
-    """The first (L, gm/ID) of PAIR_CHOICES whose tail keeps its headroom."""
+def _first_stage_choice(tables, bias, vgb, gm1_need, vdd, names, choices=None) -> dict:
+    """The first (L, gm/ID) of CHOICES (PAIR_CHOICES) whose tail keeps its headroom."""
     vcm = vdd / 2
-    for l1, g1 in PAIR_CHOICES:
+    for l1, g1 in choices or PAIR_CHOICES:
         trial = _first_stage_trial(tables, bias, vgb, gm1_need, l1, g1, vcm, names)
         if trial["f5"] is not None and min(trial["head"].values()) >= TAIL_MARGIN_V:
             return trial
@@ -538,21 +566,22 @@ def _first_stage_choice(tables, bias, vgb, gm1_need, vdd, names) -> dict:
                     f"margin (VCM - VGS1 {op[c]['vcm_less_vgs1_v']:.3f} V, VDSsat5 {op[c]['vdsat5_v']:.3f} V)")
 
 
-def _gm2_need(hand, op1, ccs, names) -> dict:
+def _gm2_need(hand, op1, ccs, c1, names) -> dict:
     # p2 goes at p2_over_gbw times each corner's own GBW, gm1 / (2 pi Cc), because a pair in
     # weak inversion has half as much gm again at -40 C as at 125 C
     return {c: hand_mod.gm2_for_p2(hand["p2_over_gbw"] * op1[c]["gm1_s"] / (2 * math.pi * ccs[c]),
-                                   ccs[c], hand["c1_f"], hand["cload_f"]) for c in names}
+                                   ccs[c], c1, hand["cload_f"]) for c in names}
 
 
-def _second_stage_trial(tables, bias, vgb, first, gm2_need, l6, vdd, names) -> dict:
-    """M6 at L6 and gm/ID 12.5 at tt, and the least sink whose gm6 meets gm2 at every corner."""
+def _second_stage_trial(tables, bias, vgb, first, gm2_need, l6, vdd, names, m6_gm_id=GM_ID["m6"]) -> dict:
+    """M6 at L6 and M6_GM_ID at tt, and the least sink whose gm6 meets gm2 at every corner."""
     vout = vdd / 2
     pair, op1 = first["pair"], first["op"]
     m6 = Dev(tables, PFET, l6, names)
-    vsg6_tt = m6.t[NOMINAL].vgs_for_gm_id(GM_ID["m6"], l6, vdd - vout, 0.0)
+    vsg6_tt = m6.t[NOMINAL].vgs_for_gm_id(m6_gm_id, l6, vdd - vout, 0.0)
     rho6 = m6.q(NOMINAL, "id_w", vsg6_tt, vdd - vout)
 
+    @functools.cache
     def second(k):
         i6_tt = k * bias.w * bias.q(NOMINAL, "id_w", vgb[NOMINAL], vout)
         return _second_stage(m6, bias, _fingers(i6_tt / rho6, m6.w), k, vgb, vdd, vout, names)
@@ -573,20 +602,54 @@ def _second_stage_trial(tables, bias, vgb, first, gm2_need, l6, vdd, names) -> d
     return {"l6": l6, "m6": m6, "f6": f6, "f7": f7, "op": op2, "sat": sat, "gate": gate}
 
 
-def _second_stage_choice(tables, bias, vgb, first, gm2_need, c1, vdd, names) -> dict:
-    """The first L of M6 whose gate fits in C1 and whose VSG leaves the pair saturated."""
+def _second_stage_choice(tables, bias, vgb, first, hand, ccs, counted, vdd, names, m6_gm_id) -> dict:
+    """The first L of M6 whose gate fits in C1 and whose VSG leaves the pair saturated. A spec
+    without c1_f has C1 counted from the devices (_counted_c1), and the gate must then leave C1
+    within C1_OVER_CC_MAX of Cc."""
+    c1 = hand["c1_f"]
     for l6 in L_CHOICES["m6"]:
-        trial = _second_stage_trial(tables, bias, vgb, first, gm2_need, l6, vdd, names)
-        if trial["gate"] <= c1 and min(trial["sat"].values()) >= PAIR_MARGIN_V:
+        if counted:
+            trial = _counted_c1(tables, bias, vgb, first, hand, ccs, l6, vdd, names, m6_gm_id)
+            fits = trial["c1"] <= C1_OVER_CC_MAX * ccs[NOMINAL]
+        else:
+            trial = _second_stage_trial(tables, bias, vgb, first, _gm2_need(hand, first["op"], ccs, c1, names),
+                                        l6, vdd, names, m6_gm_id)
+            trial.update(c1=c1, gm2_need=_gm2_need(hand, first["op"], ccs, c1, names))
+            fits = trial["gate"] <= c1
+        if fits and min(trial["sat"].values()) >= PAIR_MARGIN_V:
             return trial
     sat, gate, op2 = trial["sat"], trial["gate"], trial["op"]
     c, _ = worst(sat)
-    if gate > c1:
+    if counted and not fits:
+        error = NeedError(f"second stage: C1 counted from M6's gate at L = {l6:g} um is {1e15 * trial['c1']:.0f} fF, "
+                          f"above {C1_OVER_CC_MAX:g} Cc = {1e15 * C1_OVER_CC_MAX * ccs[NOMINAL]:.0f} fF, at every L tried")
+        error.kinds = ["c1"]
+        raise error
+    if not counted and gate > c1:
         raise NeedError(f"second stage: M6's gate at L = {l6:g} um is {1e15 * gate:.0f} fF, above the "
                         f"spec's C1 of {1e15 * c1:.0f} fF, at every L tried")
     raise NeedError(f"input pair saturation at {vdd:g} V: X1 - VTAIL - VDSsat2 = {1e3 * sat[c]:.1f} mV "
                     f"at {c}, below the {1e3 * PAIR_MARGIN_V:.0f} mV margin (X1 {op2[c]['x1_v']:.3f} V, "
                     f"VTAIL {first['op'][c]['vtail_v']:.3f} V)")
+
+
+def _counted_c1(tables, bias, vgb, first, hand, ccs, l6, vdd, names, m6_gm_id) -> dict:
+    """The second stage at L6 with C1 = M6's gate + Cgd2 + C1_WIRE_F at tt, passed until C1 holds
+    still. A C1 that grows past C1_OVER_CC_MAX of Cc ends the passes."""
+    pair, op1 = first["pair"], first["op"][NOMINAL]
+    w1 = first["f1"] * pair.w
+    cgd2 = w1 * pair.q(NOMINAL, "cgd_w", op1["vgs1_v"], PAIR_VDS_GUESS_V, op1["vtail_v"])
+    c1 = hand["c1_f"]
+    for _ in range(C1_PASSES):
+        need = _gm2_need(hand, first["op"], ccs, c1, names)
+        trial = _second_stage_trial(tables, bias, vgb, first, need, l6, vdd, names, m6_gm_id)
+        counted = trial["gate"] + cgd2 + C1_WIRE_F
+        settled = abs(counted - c1) < C1_TOL_F
+        c1 = counted
+        if settled or counted > C1_OVER_CC_MAX * ccs[NOMINAL]:
+            break
+    trial.update(c1=c1, gm2_need=_gm2_need(hand, first["op"], ccs, c1, names), c1_cgd2_f=cgd2)
+    return trial
 
 
 def _mirror(tables, vsg6_tt, op1, ccs, names) -> dict:
@@ -604,23 +667,31 @@ def _mirror(tables, vsg6_tt, op1, ccs, names) -> dict:
                     f"below {MIRROR_OVER_GBW:g}")
 
 
-def _rz(hand, gm2: float, rc: dict) -> tuple:
-    """Rz by hand.json's rule at the sized gm2, and its drawing (l, segments) at nominal res."""
+def _rz(hand, gm2: float, rc: dict, c1: float) -> tuple:
+    """Rz by hand.json's rule at the sized gm2, and its drawing (l, segments, connect) at nominal
+    res. Bodies shorter than RZ_MIN_L go in parallel and longer than RZ_MAX_L in series, an odd
+    count so that the NZ end stays at the bottom beside Cc."""
     rule = hand["rz_rule"]
     if rule == "on_p2":
-        rz = hand_mod.rz_below_p2(gm2, hand["cc_f"], hand["c1_f"], hand["cload_f"], hand["zero_over_p2"])
+        rz = hand_mod.rz_below_p2(gm2, hand["cc_f"], c1, hand["cload_f"], hand["zero_over_p2"])
     elif rule == "lhp":
         rz = hand["rz_lhp_ohm"] * hand["gm2_s"] / gm2      # the spec's rz_gm2 at the sized gm2
     else:
         rz = 1.0 / gm2
     r0, r1 = rc["nom"]["r0_ohm"], rc["nom"]["r1_ohm_um"]
+    if (rz - r0) / r1 > RZ_MAX_L:
+        for segments in range(3, RZ_MAX_SEGMENTS + 1, 2):
+            if (rz / segments - r0) / r1 <= RZ_MAX_L:
+                return rz, (_grid((rz / segments - r0) / r1), segments, "series")
+        raise NeedError(f"Rz = {rz:.0f} Ohm needs more than {RZ_MAX_SEGMENTS - 1 + RZ_MAX_SEGMENTS % 2} "
+                        f"series res_high_po_0p35 bodies of {RZ_MAX_L:g} um")
     segments = 1
     while (segments * rz - r0) / r1 < RZ_MIN_L:
         segments += 1
         if segments > RZ_MAX_SEGMENTS:
             raise NeedError(f"Rz = {rz:.0f} Ohm needs more than {RZ_MAX_SEGMENTS} parallel "
                             "res_high_po_0p35 segments")
-    return rz, (_grid((segments * rz - r0) / r1), segments)
+    return rz, (_grid((segments * rz - r0) / r1), segments, "parallel")
 
 
 def _needs(mismatch, limits, names) -> dict:
@@ -634,35 +705,65 @@ def _needs(mismatch, limits, names) -> dict:
                             for c in names}}
 
 
+def offset_sigma_mv(devices: dict, gm1: float, gm3: float) -> float:
+    """The input-referred offset sigma of the buffer by Pelgrom's rule: the pair's VGS difference
+    and the mirror's VSG difference times gm3 / gm1."""
+    def delta(name, dev):
+        w, l, fingers = devices[name]
+        return AVT_MV_UM[dev] / math.sqrt(w * l * fingers)
+    return math.hypot(delta("M1", NFET), gm3 / gm1 * delta("M3", PFET))
+
+
 def _check(op, r, limits, names) -> None:
-    """Every need at every corner. One NeedError names each that fails."""
-    failed = []
+    """Every need at every corner. One NeedError names each that fails, and its kinds attribute
+    holds their kinds (gm1, gm2, gain, gbw, pm, idd, fingers)."""
+    failed, kinds = [], []
     for c in names:
         o = op[c]
         if o["gm1_s"] < r["gm1_need_s"][c] * (1 - 1e-9):
             failed.append(f"gm1 at {c}: {1e6 * o['gm1_s']:.1f} uS below the need {1e6 * r['gm1_need_s'][c]:.1f} uS")
+            kinds.append("gm1")
         if o["gm6_s"] < r["gm2_need_s"][c] * (1 - 1e-9):
             failed.append(f"gm2 at {c}: {1e3 * o['gm6_s']:.3f} mS below the need {1e3 * r['gm2_need_s'][c]:.3f} mS")
+            kinds.append("gm2")
     gain_need, pm_need, gbw_need = r["gain_need_db"], r["pm_need_deg"], r["gbw_need_hz"]
     cg, s = worst({c: op[c]["gain_db"] - gain_need[c] for c in names})
     if s < 0:
         failed.append(f"gain at {cg}: {op[cg]['gain_db']:.1f} dB below the {gain_need[cg]:.2f} dB need "
                       f"(A1 {op[cg]['a1']:.1f}, A2 {op[cg]['a2']:.1f})")
+        kinds.append("gain")
     cb, s = worst({c: op[c]["ugf_hz"] / gbw_need[c] - 1 for c in names})
     if s < 0:
         failed.append(f"GBW at {cb}: {op[cb]['ugf_hz'] / 1e6:.2f} MHz below the {gbw_need[cb] / 1e6:.2f} MHz need")
+        kinds.append("gbw")
     cp, s = worst({c: op[c]["pm_deg"] - pm_need[c] for c in names})
     if s < 0:
         failed.append(f"phase margin at {cp}: {op[cp]['pm_deg']:.1f} deg below the {pm_need[cp]:.2f} deg need")
+        kinds.append("pm")
     ci, i_max = worst({c: op[c]["idd_a"] for c in names}, "max")
     if i_max > limits["idd_a"]:
         failed.append(f"IDD at {ci}, {limits['idd_vdd']:g} V: {1e6 * i_max:.1f} uA above the "
                       f"{1e6 * limits['idd_a']:.0f} uA limit")
+        kinds.append("idd")
+    if "offset_sigma_mv" in limits and r["offset_sigma_mv"] * OFFSET_MARGIN > limits["offset_sigma_mv"]:
+        failed.append(f"offset sigma at tt: {r['offset_sigma_mv']:.2f} mV predicted, above the "
+                      f"{limits['offset_sigma_mv'] / OFFSET_MARGIN:.2f} mV need (the {limits['offset_sigma_mv']:g} mV "
+                      f"limit over {OFFSET_MARGIN:g})")
+        kinds.append("offset")
+    for name, (_, _, fingers) in r.get("devices", {}).items():
+        if fingers > FINGERS_MAX:
+            failed.append(f"{name}: {fingers} fingers, above the design file's {FINGERS_MAX}")
+            kinds.append("fingers")
     if failed:
-        raise NeedError("; ".join(failed))
+        error = NeedError("; ".join(failed))
+        error.kinds = kinds
+        # how far each kind falls short, in its own unit, for ranking the misses of one kind
+        error.shortfall = {"gain": gain_need[cg] - op[cg]["gain_db"], "pm": pm_need[cp] - op[cp]["pm_deg"],
+                           "gbw": 1 - op[cb]["ugf_hz"] / gbw_need[cb], "idd": 1e6 * (i_max - limits["idd_a"])}
+        raise error
 
 
-def _faults(devices, rz_drawn, side, ctx, ss) -> dict:
+def _faults(devices, rz_drawn, cc_drawn, ctx, ss) -> dict:
     """Each fault's PM at the five process corners by the same model."""
     base = [x for x in BASE_CORNERS if x in ctx["corners"]]
     faults = {}
@@ -671,7 +772,7 @@ def _faults(devices, rz_drawn, side, ctx, ss) -> dict:
             # same rounding of a third as the fault's patch (tests/faults/make_design_faults.py)
             w7, l7, f7 = devices["M7"]
             changed = dict(devices, M7=(w7, l7, max(1, round(f7 / 3))))
-            fa = analyse(changed, rz_drawn, side, dict(ctx, corners={x: ctx["corners"][x] for x in base}))
+            fa = analyse(changed, rz_drawn, cc_drawn, dict(ctx, corners={x: ctx["corners"][x] for x in base}))
             pm = {x: fa["op"][x]["pm_deg"] for x in base}
         else:
             key, scale = ("cc", 0.5) if name == "cc_halved" else ("rz", 0.0)
@@ -693,48 +794,193 @@ def _drawn(bias, f8, first, second, mirror) -> dict:
 
 # THE SIZING
 def size(spec: dict, hand: dict, tables: dict, vdd: float, rc: dict, mismatch: dict, limits: dict,
-         corners: dict) -> dict:
+         corners: dict, write_unmet: bool = False) -> dict:
+    """The sizing at the first choices. A design that falls short only in gain, GBW, phase
+    margin, IDD or M7's fingers goes on through the moves of _moves, and the first that meets
+    every need is taken. Failing those, it is refused with the first sizing's needs and the
+    nearest miss. With WRITE_UNMET the nearest miss is returned instead, its "unmet" key set."""
+    firsts: dict = {}
+
+    def step(pairs=PAIR_CHOICES, bias_l=L_CHOICES["bias"][0], p2_scale=1.0, m6_gm_id=GM_ID["m6"], gbw_scale=1.0):
+        return _size_step(spec, dict(hand, p2_over_gbw=hand["p2_over_gbw"] * p2_scale,
+                                     gbw_hz=hand["gbw_hz"] * gbw_scale), tables, vdd, rc,
+                          mismatch, limits, corners, pairs, bias_l, m6_gm_id, firsts)
+
+    try:
+        first = step()
+    except NeedError as e:
+        # a counted C1 too large for Cc stops the sizing early, and a lower p2 can still mend it
+        if getattr(e, "kinds", None) != ["c1"]:
+            raise
+        first = {"unmet": str(e), "unmet_kinds": e.kinds, "stopped": True}
+    if not first.get("unmet"):
+        return _finish(first)
+    moves = _moves(set(first["unmet_kinds"]))
+    nearest = ("the first choices", first)
+    for words, choices in moves:
+        try:
+            r = step(**choices)
+        except NeedError as e:
+            if getattr(e, "kinds", None) != ["c1"]:
+                continue
+            r = {"unmet": str(e), "unmet_kinds": e.kinds, "stopped": True}
+        if not r.get("unmet"):
+            r["move"] = (first["unmet"], words)
+            return _finish(r)
+        if _rank(r) < _rank(nearest[1]):
+            nearest = (words, r)
+    tried = f"; no move met every need ({len(moves)} tried: {_tried(moves)})" if moves else ""
+    words, r = nearest
+    message = f"{first['unmet']}{tried}"
+    if moves:
+        message += f", and the nearest ({words}) missed: {r['unmet']}"
+    if write_unmet and "fingers" not in r["unmet_kinds"] and not r.get("stopped"):
+        r["move"] = (first["unmet"], words) if r is not first else None
+        r["refusal"] = message
+        return _finish(r)
+    raise NeedError(message)
+
+
+def _finish(r: dict) -> dict:
+    """The fault predictions, made for the sizing that is kept only."""
+    r["faults"] = _faults(*r.pop("fault_args"))
+    return r
+
+
+# The nearest miss fails the mildest kinds of need, and the fewest of them: IDD before gain, GBW
+# and phase margin, so that a design written with --write-unmet is stable before it is frugal.
+SEVERITY = {"idd": 1, "gain": 2, "gbw": 3, "pm": 4, "fingers": 5}
+
+
+def _rank(r: dict) -> tuple:
+    """Severity of the worst kind missed, then how far that kind falls short, then the count."""
+    kinds = set(r["unmet_kinds"])
+    if r.get("stopped"):
+        return (9, 0.0, len(kinds))
+    severity, kind = max((SEVERITY.get(k, 9), k) for k in kinds)
+    return (severity, r.get("unmet_short", {}).get(kind, 0.0), len(kinds))
+
+
+def _moves(kinds: set) -> list:
+    """The moves that a shortfall of KINDS takes, in order, as (words, choices of step): first
+    those that turn one choice, then those that turn two."""
+    if not kinds <= KINDS:
+        return []
+    idd = bool(kinds & {"idd", "fingers", "c1"})
+    one, two = [], []
+    if "gbw" in kinds:
+        one += [(f"gm1 for {g:g} times the GBW target", {"gbw_scale": g}) for g in GBW_STEPS]
+    if "pm" in kinds:
+        one += [(f"p2 at {k:g} times", {"p2_scale": k}) for k in P2_STEPS]
+    if idd:
+        one += [(f"p2 at {k:g} times", {"p2_scale": k}) for k in P2_DOWN]
+        two += [(f"the pair at L 1 or 0.5, p2 at {k:g} times", {"pairs": SHORT_PAIR, "p2_scale": k})
+                for k in P2_DOWN]
+    if kinds == {"gain"}:
+        one += [(words, {"pairs": pairs, "bias_l": bias_l}) for pairs, bias_l, words in GAIN_STEPS]
+    if kinds & {"pm", "gbw"}:
+        two += [(f"the pair at L 1 or 0.5, p2 at {k:g} times, gm1 for {g:g} times the GBW target",
+                 {"pairs": SHORT_PAIR, "p2_scale": k, "gbw_scale": g})
+                for k in (1.0, 1.2, 1.4) for g in (1.0,) + GBW_STEPS[:2]]
+    if "gbw" in kinds:
+        ks = (P2_DOWN if idd else ()) + (P2_STEPS if "pm" in kinds else ())
+        two += [(f"gm1 for {g:g} times the GBW target, p2 at {k:g} times", {"gbw_scale": g, "p2_scale": k})
+                for g in GBW_STEPS[:2] for k in ks]
+    if idd:
+        two += [(f"M6 at gm/ID {g:g} with p2 at {k:g} times", {"m6_gm_id": g, "p2_scale": k})
+                for g in M6_GM_ID_STEPS for k in P2_DOWN[::-1] + (1.0,) + P2_STEPS]
+    return one + two
+
+
+def _tried(moves: list) -> str:
+    words = [w for w, _ in moves]
+    return "; ".join(words) if len(words) <= 8 else "; ".join(words[:3]) + f"; ... {words[-1]}"
+
+
+# A shortfall in phase margin alone raises p2 over each corner's GBW by these factors, at the
+# cost of I6. One in IDD or M7's fingers first lowers p2 while the phase margin holds, and then
+# takes M6 to a higher gm/ID, which cuts I6 for the same gm6 and adds gate to C1, at p2 from
+# the lowest factor up.
+KINDS = {"gain", "gbw", "pm", "idd", "fingers", "c1"}     # needs that a move can turn
+P2_STEPS = (1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.8, 2.0)
+P2_DOWN = (0.9, 0.8, 0.7, 0.6, 0.5)
+GBW_STEPS = (1.05, 1.1, 1.2, 1.3)
+
+# A shorter pair has less gate on OUT, which the unity-gain buffer's INN puts in parallel with CL,
+# and less Cgd2 in C1. It is tried where the phase margin or GBW falls short, at some cost in
+# offset and gain.
+SHORT_PAIR = [(l, g) for l in (1.0, 0.5) for g in (20.0, 21.0, 22.0, 23.0, 24.0)]
+M6_GM_ID_STEPS = (14.0, 16.0, 18.0, 20.0)
+
+# A shortfall in gain alone takes these in turn: a longer pair, a longer second-stage mirror
+# (M7 with M5 and M8) and a lower pair gm/ID, which gives M2 more VDS when X1 is low (sf).
+LONG_PAIR = [(4.0, g) for g in (20.0, 21.0, 22.0, 23.0, 24.0)]
+LOW_GM_ID = [(l, g) for l in (2.0, 4.0) for g in (18.0, 16.0)]
+GAIN_STEPS = [
+    (LONG_PAIR, 1.0, "the pair at L 4"),
+    (PAIR_CHOICES, 2.0, "M7 at L 2"),
+    (LONG_PAIR, 2.0, "the pair at L 4 with M7 at L 2"),
+    (LOW_GM_ID, 1.0, "the pair at gm/ID 18 and 16"),
+    (LOW_GM_ID, 2.0, "the pair at gm/ID 18 and 16 with M7 at L 2"),
+]
+
+
+def _size_step(spec, hand, tables, vdd, rc, mismatch, limits, corners, pairs, bias_l, m6_gm_id,
+               firsts: dict | None = None) -> dict:
     names = list(corners)
     vcm = vdd / 2
-    r: dict = {"vdd_v": vdd, "vcm_v": vcm, "corners": names}
+    counted = spec.get("c1_f") is None
+    r: dict = {"vdd_v": vdd, "vcm_v": vcm, "corners": names, "c1_counted": counted,
+               "p2_over_gbw": hand["p2_over_gbw"], "m6_gm_id": m6_gm_id}
 
     # Cc and gm1
-    side = _cc_side(hand["cc_f"], rc)
-    ccs = {c: cc_of(rc, corners[c]["cap"], side) for c in names}
+    cc_drawn = _cc_drawn(hand["cc_f"], rc)
+    ccs = {c: cc_of(rc, corners[c]["cap"], *cc_drawn) for c in names}
     gm1_need = {c: 2 * math.pi * hand["gbw_hz"] * ccs[c] for c in names}
 
-    # bias, first stage, second stage, mirror
-    bias, f8, vgb = _bias(tables, spec["ibias_a"], names)
-    first = _first_stage_choice(tables, bias, vgb, gm1_need, vdd, names)
+    # bias, first stage, second stage, mirror; the moves that keep the first stage share it
+    key = (tuple(pairs), bias_l, hand["gbw_hz"])
+    if firsts is None or key not in firsts:
+        bias, f8, vgb = _bias(tables, spec["ibias_a"], names, bias_l)
+        found = (bias, f8, vgb, _first_stage_choice(tables, bias, vgb, gm1_need, vdd, names, pairs))
+        if firsts is not None:
+            firsts[key] = found
+    bias, f8, vgb, first = found if firsts is None else firsts[key]
     r.update(pair_gm_id=first["gm_id"], tail_headroom_v=first["head"])
-    gm2_need = _gm2_need(hand, first["op"], ccs, names)
-    r.update(gm1_need_s=gm1_need, gm2_need_s=gm2_need, cc_by_corner_f=ccs)
-    second = _second_stage_choice(tables, bias, vgb, first, gm2_need, hand["c1_f"], vdd, names)
+    second = _second_stage_choice(tables, bias, vgb, first, hand, ccs, counted, vdd, names, m6_gm_id)
+    c1 = second["c1"]
+    r.update(gm1_need_s=gm1_need, gm2_need_s=second["gm2_need"], cc_by_corner_f=ccs, c1_f=c1)
     r.update(pair_saturation_v=second["sat"], m6_gate_f=second["gate"])
     mirror = _mirror(tables, second["op"][NOMINAL]["vsg6_v"], first["op"], ccs, names)
     r["mirror_pole_over_gbw"] = mirror["ratio"]
 
     # Rz at the sized gm6 at tt
-    rz, rz_drawn = _rz(hand, second["op"][NOMINAL]["gm6_s"], rc)
+    rz, rz_drawn = _rz(hand, second["op"][NOMINAL]["gm6_s"], rc, c1)
 
     # the drawn design at every corner
     devices = _drawn(bias, f8, first, second, mirror)
-    ctx = {"tables": tables, "rc": rc, "vdd": vdd, "corners": corners, "c1": hand["c1_f"],
+    ctx = {"tables": tables, "rc": rc, "vdd": vdd, "corners": corners, "c1": c1,
            "cl": hand["cload_f"], "ibias": spec["ibias_a"], "idd_vdd": limits["idd_vdd"]}
-    a = analyse(devices, rz_drawn, side, ctx)
+    a = analyse(devices, rz_drawn, cc_drawn, ctx)
     op, ss = a["op"], a["small_signal"]
     r.update(_needs(mismatch, limits, names))
-    _check(op, r, limits, names)
+    r["devices"] = devices
+    r["offset_sigma_mv"] = offset_sigma_mv(devices, op[NOMINAL]["gm1_s"], op[NOMINAL]["gm3_s"])
+    try:
+        _check(op, r, limits, names)
+    except NeedError as e:
+        if not getattr(e, "kinds", None):
+            raise
+        r.update(unmet=str(e), unmet_kinds=e.kinds, unmet_short=getattr(e, "shortfall", {}))
 
     # predictions
-    r.update(op=op, cc_f=cc_of(rc, "nom", side), rz_ohm=rz_of(rc, "nom", *rz_drawn), rz_target_ohm=rz,
+    r.update(op=op, cc_f=cc_of(rc, "nom", *cc_drawn), rz_ohm=rz_of(rc, "nom", *rz_drawn), rz_target_ohm=rz,
              rc=rc, mismatch=mismatch, limits=limits, small_signal=ss)
     r["gain_worst_corner"], r["gain_worst_db"] = worst({c: op[c]["gain_db"] for c in names})
     r["pm_worst_corner"], r["pm_worst_deg"] = worst({c: op[c]["pm_deg"] for c in names})
-    r["devices"] = devices
     r["RZ"] = rz_drawn
-    r["CC"] = (side, side, 1)
-    r["faults"] = _faults(devices, rz_drawn, side, ctx, ss)
+    r["CC"] = (cc_drawn[0], cc_drawn[0], cc_drawn[1])
+    r["fault_args"] = (devices, rz_drawn, cc_drawn, ctx, ss)
     # one input-pair finger of f1 removed, so W2 falls by 1/f1 at the same current
     r["offset_finger_fault_mv"] = 1e3 * (1.0 / first["f1"]) / (op[NOMINAL]["gm1_s"] / op[NOMINAL]["id1_a"])
     return r
@@ -750,9 +996,11 @@ ROLES = {"M1": "NMOS input pair, gate INN, diode side of the mirror",
 
 def devices_sha256(devices: dict, rz: tuple, cc: tuple) -> str:
     """The hash of what is drawn (w, l and fingers of every device, Rz and Cc), not of the notes.
-    Lengths hash as floats and counts as whole numbers, so 4 and 4.0 hash alike."""
+    Lengths hash as floats and counts as whole numbers, so 4 and 4.0 hash alike. A series Rz adds
+    its connection, so a parallel one hashes as before the key existed."""
+    rz_key = [float(rz[0]), int(rz[1])] + (["series"] if len(rz) > 2 and rz[2] == "series" else [])
     text = json.dumps({"devices": {k: [float(w), float(l), int(f)] for k, (w, l, f) in devices.items()},
-                       "RZ": [float(rz[0]), int(rz[1])], "CC": [float(cc[0]), float(cc[1]), int(cc[2])]},
+                       "RZ": rz_key, "CC": [float(cc[0]), float(cc[1]), int(cc[2])]},
                       sort_keys=True)
     return hashlib.sha256(text.encode()).hexdigest()
 
@@ -766,19 +1014,36 @@ def render(r: dict, cmd: str, spec_path: str, hand_path: str) -> str:
              "# The cells, layout and faults start from this committed file and never re-size it.",
              "#",
              f"# The pair is at gm/ID {r['pair_gm_id']:g} (tt) and L {dev['M1'][1]:g}. M6 is at gm/ID "
-             f"{GM_ID['m6']:g} (tt) and L {dev['M6'][1]:g} with a {1e15 * r['m6_gate_f']:.0f} fF gate.",
+             f"{r['m6_gm_id']:g} (tt) and L {dev['M6'][1]:g} with a {1e15 * r['m6_gate_f']:.0f} fF gate.",
              f"# The mirror copies VSG6 at L {dev['M3'][1]:g}, and the bias is at gm/ID {GM_ID['bias']:g} "
              f"and L {dev['M8'][1]:g}.",
              "#"]
+    if r.get("refusal"):
+        lines += ["# UNMET NEEDS",
+                  "# No sizing met every need, and `riosize size --write-unmet` wrote the nearest miss:",
+                  *_wrapped(r["refusal"] + "."), "#"]
+    elif r.get("move"):
+        missed, words = r["move"]
+        lines += [f"# The first choices missed: {missed}.", f"# The move taken: {words}.", "#"]
     lines += _expected(r) + ["#"] + _needs_text(r) + ["#"] + _predictions(r)
     lines += ['cell = "opamp_2stage"', ""]
     for name, (w, l, f) in dev.items():
         lines += [f"[{name}]", f'role = "{ROLES[name]}"', f"w = {w:g}", f"l = {l:g}", f"fingers = {f}", ""]
     lines += ["[RZ]", 'role = "nulling resistor, res_high_po_0p35, X1 to NZ"', f"l = {r['RZ'][0]:g}",
-              f"segments = {r['RZ'][1]}", 'connect = "parallel"', "",
+              f"segments = {r['RZ'][1]}", f'connect = "{r["RZ"][2]}"', "",
               "[CC]", 'role = "Miller capacitor, cap_mim_m3_2, top plate on NZ, bottom on OUT"',
               f"w = {r['CC'][0]:g}", f"l = {r['CC'][1]:g}", f"units = {r['CC'][2]}"]
     return "\n".join(lines) + "\n"
+
+
+def _wrapped(text: str, width: int = 98) -> list[str]:
+    lines, line = [], "#"
+    for word in text.split():
+        if len(line) + 1 + len(word) > width and line != "#":
+            lines.append(line)
+            line = "#"
+        line += " " + word
+    return lines + [line]
 
 
 def _expected(r: dict) -> list[str]:
@@ -807,8 +1072,10 @@ def _needs_text(r: dict) -> list[str]:
              f"{K_SIGMA:g} mismatch sigmas ({mm['samples']} samples, {mm['path']})",
              f"# and then by {GAIN_ALLOW_DB:g} dB, {100 * GBW_ALLOW:g}% and {PM_ALLOW_DEG:g} deg more for the "
              f"model and extraction. IDD must stay under {1e6 * limits['idd_a']:.0f} uA.",
-             f"# The mirror's pole must be over {MIRROR_OVER_GBW:g} GBW, and p2 is placed at p2_over_gbw "
-             "times each corner's GBW.",
+             f"# The offset sigma predicted at tt must stay under {limits['offset_sigma_mv'] / OFFSET_MARGIN:.2g} mV, "
+             f"the {limits['offset_sigma_mv']:g} mV limit over {OFFSET_MARGIN:g}.",
+             f"# The mirror's pole must be over {MIRROR_OVER_GBW:g} GBW, and p2 is placed at "
+             f"{r['p2_over_gbw']:.4g} times each corner's GBW.",
              "#   corner     sigma gain dB  need dB  sigma GBW MHz  need MHz  sigma PM deg  need deg"]
     for c in r["corners"]:
         lines.append(f"#   {c:9s}  {mm['gain_db'][c]:13.3f}  {r['gain_need_db'][c]:7.2f}  "
@@ -824,12 +1091,31 @@ def _predictions(r: dict) -> list[str]:
             f"# The least gain is {r['gain_worst_db']:.1f} dB at {r['gain_worst_corner']}, and the least PM "
             f"is {r['pm_worst_deg']:.1f} deg at {r['pm_worst_corner']}.",
             f"# Least predicted PM of each fault over the five process corners: {faults}.",
+            f"# The offset sigma at tt is {r['offset_sigma_mv']:.2f} mV by Pelgrom's rule (pair "
+            f"{AVT_MV_UM[NFET]:g}, mirror {AVT_MV_UM[PFET]:g} mV um).",
             "# With one pair finger removed (the finger fault), the systematic offset is about "
             f"{r['offset_finger_fault_mv']:.2f} mV.",
             f"# Rz is {r['rz_ohm']:.0f} Ohm at nominal res (target {r['rz_target_ohm']:.0f}) from R(L) = "
-            f"{rc['r0_ohm']:.0f} + {rc['r1_ohm_um']:.1f} L Ohm.",
+            f"{rc['r0_ohm']:.0f} + {rc['r1_ohm_um']:.1f} L Ohm{_bodies(r)}.",
             f"# Cc is {1e12 * r['cc_f']:.4f} pF from C = {1e15 * rc['ca_f_um2']:.4f} fF/um2 "
-            f"(s + {rc['dw_um']:.4f})^2."]
+            f"(s + {rc['dw_um']:.4f})^2{_units(r)}."] + _c1_text(r)
+
+
+def _bodies(r: dict) -> str:
+    l, segments, connect = r["RZ"]
+    return "" if segments == 1 else f" a body, {segments} bodies of L = {l:g} um in {connect}"
+
+
+def _units(r: dict) -> str:
+    side, _, units = r["CC"]
+    return "" if units == 1 else f" a unit, {units} units of {side:g} um"
+
+
+def _c1_text(r: dict) -> list[str]:
+    if not r.get("c1_counted"):
+        return []
+    return [f"# C1 is {1e15 * r['c1_f']:.0f} fF, counted from M6's gate, Cgd2 and {1e15 * C1_WIRE_F:.0f} fF "
+            "of wiring (the spec gives no c1_f)."]
 
 
 # COMMAND
@@ -860,13 +1146,17 @@ def main(args) -> int:
     tables = _tables(lut_root, lock["corners"])
     with tempfile.TemporaryDirectory(prefix="riosize-size-") as run:
         rc = measure_rc(Path(run))
-    r = size(spec, hand, tables, vdd, rc, mismatch, lock["limits"], lock["corners"])
+    r = size(spec, hand, tables, vdd, rc, mismatch, lock["limits"], lock["corners"],
+             write_unmet=getattr(args, "write_unmet", False))
     r["lut_dir"] = os.path.normpath(lut_root / "build" / "lut")
-    text = render(r, f"riosize size {args.spec} --vdd {vdd:g}", str(args.spec), str(hand_path))
+    flags = " --write-unmet" if getattr(args, "write_unmet", False) else ""
+    text = render(r, f"riosize size {args.spec} --vdd {vdd:g}{flags}", str(args.spec), str(hand_path))
     _publish(out, text, cell)
     print(f"size: wrote {out}")
     if cell is not None:
         print(f"size: wrote {cell}")
+    if r.get("refusal"):
+        raise NeedError(f"{r['refusal']} (the nearest miss written to {out} by --write-unmet)")
     return 0
 
 

@@ -28,9 +28,9 @@ NUMBERS = {
 }
 VDD = (1.0, 1.95)
 CAP_SCALE = (0.5, 2.0)
-REQUIRED = ("name", "topology", "cell", "gbw_hz", "cload_f", "p2_over_gbw", "c1_f", "vdd_v",
+REQUIRED = ("name", "topology", "cell", "gbw_hz", "cload_f", "p2_over_gbw", "vdd_v",
             "ibias_a", "cap_scale")
-OPTIONAL = ("cc_f", "cc_over_cl", "rz_rule", "rz_gm2", "zero_over_p2")
+OPTIONAL = ("cc_f", "cc_over_cl", "c1_f", "rz_rule", "rz_gm2", "zero_over_p2")
 DESIGN_KEYS = ("M1", "RZ", "CC")      # tables of a sized design file
 
 
@@ -99,7 +99,9 @@ def load(path: str | Path) -> dict:
         raise InputError(f"{path}: key cc_f: give the Miller capacitor as cc_f or as cc_over_cl, one of the two")
     if "cc_over_cl" in spec:
         spec["cc_f"] = spec["cc_over_cl"] * spec["cload_f"]
-    if spec["c1_f"] >= spec["cload_f"]:
+    # Without c1_f the sizer counts C1 from M6's gate
+    spec.setdefault("c1_f", None)
+    if spec["c1_f"] is not None and spec["c1_f"] >= spec["cload_f"]:
         raise InputError(f"{path}: key c1_f: {spec['c1_f']:g} F is not below cload_f")
 
     # Rz rule

@@ -1,0 +1,222 @@
+import concurrent.futures
+import difflib
+import json
+import importlib.util
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from riosize import design, size
+
+ROOT = Path(__file__).resolve().parents[1]
+GRID = sorted(p.stem for p in (ROOT / "spec" / "grid").glob("*.toml"))
+LOCK = ROOT / "signoff" / "buffer_2stage.limits.toml"
+MISMATCH_ROWS = ("offset_sigma", "offset_3sigma", "mc_yield")
+
+
+def generator():
+    spec = importlib.util.spec_from_file_location("grid_generate", ROOT / "signoff" / "grid" / "generate.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def load(path: Path) -> dict:
+    return tomllib.loads(path.read_text())
+
+
+# THE SIX SPECS
+def test_the_grid_holds_the_six_specs():
+    want = {(1e-12, 40e6), (2e-12, 30e6), (5e-12, 10e6), (10e-12, 13e6), (25e-12, 8e6), (5e-12, 40e6)}
+    got = {(load(ROOT / "spec" / "grid" / f"{n}.toml")["cload_f"], load(ROOT / "spec" / "grid" / f"{n}.toml")["gbw_hz"])
+           for n in GRID}
+    assert got == want
+
+
+def test_makefile_names_every_grid_spec():
+    text = (ROOT / "Makefile").read_text()
+    listed = re.search(r"^GRID +:= (.*)$", text, re.M).group(1).split()
+    assert sorted(listed) == GRID
+
+
+# THE CONFIGURATIONS
+@pytest.mark.parametrize("name", GRID)
+def test_committed_configurations_equal_a_fresh_run(name, tmp_path):
+    root = tmp_path / "root"
+    for rel in ("signoff/buffer_2stage.limits.toml", f"spec/grid/{name}.toml"):
+        (root / rel).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / rel, root / rel)
+    (root / "signoff" / "grid").mkdir()
+    assert generator().main(root) == 0
+    for suffix in ("limits.toml", "toml"):
+        fresh = (root / "signoff" / "grid" / f"{name}.{suffix}").read_text()
+        committed = (ROOT / "signoff" / "grid" / f"{name}.{suffix}").read_text()
+        assert fresh == committed, f"signoff/grid/{name}.{suffix} is stale: rerun make grid-configs"
+
+
+@pytest.mark.parametrize("name", GRID)
+def test_limits_follow_the_lock_with_the_grid_load_and_gbw(name):
+    lock, grid = load(LOCK), load(ROOT / "signoff" / "grid" / f"{name}.limits.toml")
+    spec = load(ROOT / "spec" / "grid" / f"{name}.toml")
+    gbw_min = spec["gbw_hz"] / 1.3
+    assert [c["name"] for c in grid["corner"]] == [c["name"] for c in lock["corner"]]
+    for c in grid["corner"]:
+        assert c["params"]["cload"] == spec["cload_f"]
+        assert c["params"]["yield_gbw_min_hz"] == pytest.approx(gbw_min)
+    rows = {r["name"]: r for r in grid["spec"]}
+    for row in lock["spec"]:
+        if row["name"].endswith("_crossings") and row.get("samples"):
+            assert row["name"] not in rows
+            continue
+        got = rows[row["name"]]
+        if row["figure"] == "loop.gbw_hz":
+            assert got["min"] == pytest.approx(gbw_min)
+        elif row.get("samples"):
+            assert (got["samples"], got["corners"]) == (10, ["tt"])
+        else:
+            assert {k: v for k, v in got.items() if k != "out_of_reach"} == row
+    assert grid["kind"] == lock["kind"] and grid["kit"] == lock["kit"]
+
+
+def test_a_spec_named_apart_from_its_file_is_refused(tmp_path):
+    root = tmp_path / "root"
+    (root / "spec" / "grid").mkdir(parents=True)
+    (root / "signoff" / "grid").mkdir(parents=True)
+    shutil.copy(LOCK, root / "signoff" / "buffer_2stage.limits.toml")
+    text = (ROOT / "spec" / "grid" / f"{GRID[0]}.toml").read_text()
+    (root / "spec" / "grid" / "other.toml").write_text(text)
+    with pytest.raises(SystemExit, match=f"spec/grid/other.toml: key name: '{GRID[0]}' differs"):
+        generator().main(root)
+    assert list((root / "signoff" / "grid").iterdir()) == []
+
+
+@pytest.mark.parametrize("edit,key", [(lambda t: re.sub(r"^cload_f = .*\n", "", t, flags=re.M), "cload_f"),
+                                      (lambda t: re.sub(r"^gbw_hz = .*$", 'gbw_hz = "fast"', t, flags=re.M),
+                                       "gbw_hz")])
+def test_a_spec_without_its_numbers_is_refused(tmp_path, edit, key):
+    root = tmp_path / "root"
+    (root / "spec" / "grid").mkdir(parents=True)
+    (root / "signoff" / "grid").mkdir(parents=True)
+    shutil.copy(LOCK, root / "signoff" / "buffer_2stage.limits.toml")
+    text = (ROOT / "spec" / "grid" / f"{GRID[0]}.toml").read_text()
+    (root / "spec" / "grid" / f"{GRID[0]}.toml").write_text(edit(text))
+    with pytest.raises(SystemExit, match=f"key {key}: missing or not a number"):
+        generator().main(root)
+
+
+# THE DESIGNS
+def size_fresh(name: str, work: Path) -> tuple:
+    """A fresh hand and size of spec/grid/NAME.toml in WORK, as `make size NAME=grid/NAME` runs them."""
+    (work / "build").mkdir(parents=True)
+    (work / "build" / "lut").symlink_to(ROOT / "build" / "lut")
+    for rel in ("spec", "signoff", "design"):
+        (work / rel).symlink_to(ROOT / rel)
+    env = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+    hand_json = f"build/grid/{name}/hand.json"
+    unmet = f"grid/{name}" in re.search(r"^UNMET +:= (.*)$", (ROOT / "Makefile").read_text(), re.M).group(1).split()
+    runs = (["hand", f"spec/grid/{name}.toml", "--out", hand_json],
+            ["size", f"spec/grid/{name}.toml", "--vdd", "1.5", "--hand", hand_json,
+             "--mismatch", f"design/grid/{name}.mismatch.toml", "--limits", f"signoff/grid/{name}.limits.toml",
+             "--out", str(work / "sized.toml"), "--no-cells"] + (["--write-unmet"] if unmet else []))
+    codes = []
+    for args in runs:
+        p = subprocess.run([sys.executable, "-m", "riosize.cli", *args], cwd=work, env=env,
+                           capture_output=True, text=True)
+        codes.append(p.returncode)
+    return (work / "sized.toml").read_text() if (work / "sized.toml").exists() else "", codes, p.stderr, unmet
+
+
+@pytest.fixture(scope="module")
+def fresh(tmp_path_factory):
+    # Two at a time, as CI has two cores
+    base = tmp_path_factory.mktemp("grid")
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        jobs = {n: pool.submit(size_fresh, n, base / n) for n in GRID}
+        return {n: job.result() for n, job in jobs.items()}
+
+
+@pytest.mark.parametrize("name", GRID)
+def test_fresh_size_equals_the_committed_grid_design(fresh, name):
+    text, codes, err, unmet = fresh[name]
+    assert codes == [0, 1 if unmet else 0], err
+    committed = (ROOT / "design" / "grid" / f"{name}.sized.toml").read_text()
+    if text != committed:
+        diff = difflib.unified_diff(committed.splitlines(), text.splitlines(), f"design/grid/{name}.sized.toml",
+                                    "a fresh riosize size", n=0, lineterm="")
+        pytest.fail("a fresh run differs from the committed design file:\n" + "\n".join(list(diff)[:12]))
+
+
+# The nearest miss of cl5p_40mhz and the sigmas measured on it do not settle (riosize:grid-sigma-cycle)
+CYCLE = pytest.mark.xfail(strict=True, reason="riosize:grid-sigma-cycle")
+
+
+@pytest.mark.parametrize("name", [pytest.param(n, marks=CYCLE) if n == "cl5p_40mhz" else n for n in GRID])
+def test_committed_mismatch_file_was_measured_on_the_committed_design(name):
+    d = design.load(ROOT / "design" / "grid" / f"{name}.sized.toml")
+    devices = {k: (d[k]["w"], d[k]["l"], d[k]["fingers"]) for k in design.MOS}
+    digest = size.devices_sha256(devices, (d["RZ"]["l"], d["RZ"]["segments"], d["RZ"]["connect"]),
+                                 (d["CC"]["w"], d["CC"]["l"], d["CC"]["units"]))
+    assert load(ROOT / "design" / "grid" / f"{name}.mismatch.toml")["devices_sha256"] == digest
+
+
+def test_only_the_listed_unmet_design_holds_unmet_needs():
+    unmet = re.search(r"^UNMET +:= (.*)$", (ROOT / "Makefile").read_text(), re.M).group(1).split()
+    for name in GRID:
+        text = (ROOT / "design" / "grid" / f"{name}.sized.toml").read_text()
+        assert ("# UNMET NEEDS" in text) == (f"grid/{name}" in unmet), name
+
+
+# THE GRID TABLE
+def table():
+    spec = importlib.util.spec_from_file_location("grid_table", ROOT / "signoff" / "grid" / "table.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+@pytest.mark.parametrize("figures,keys,pick,want", [
+    ({"a": 1.0, "b": 2.0}, ("a", "b"), min, 1.0), ({"a": 2.0, "b": 1.0}, ("a", "b"), min, 1.0),
+    ({"a": 1.0, "b": 2.0}, ("a", "b"), max, 2.0), ({"a": 2.0, "b": 1.0}, ("a", "b"), max, 2.0),
+    ({"a": 3.0, "b": None}, ("a", "b"), min, 3.0)])
+def test_table_worst_in_both_orders(figures, keys, pick, want):
+    assert table().worst(figures, keys, pick) == want
+
+
+def test_table_worst_of_no_figure_fails():
+    with pytest.raises(SystemExit, match="no figure of spec.gbw"):
+        table().worst({"spec.idd": 1.0}, ("spec.gbw",), min)
+
+
+@pytest.mark.parametrize("body", [None, "{not json", '{"verdict": "PASS"}'])
+def test_table_refuses_a_missing_or_garbled_report(tmp_path, body):
+    report = tmp_path / "report.json"
+    if body is not None:
+        report.write_text(body)
+    with pytest.raises(SystemExit, match=f"{report}: cannot read the sign-off report"):
+        table().read(report)
+
+
+def test_table_figure_of_merit_by_hand(tmp_path, monkeypatch):
+    # 10 MHz x 5 pF / 0.2 mA = 250 MHz pF / mA, from the least GBW and the greatest IDD
+    mod = table()
+    root = tmp_path / "root"
+    (root / "spec" / "grid").mkdir(parents=True)
+    (root / "doc").mkdir()
+    (root / "spec" / "buffer_2stage.toml").write_text('cload_f = 5e-12\ngbw_hz = 22e6\n')
+    report = {"verdict": "PASS", "checks": {"spec": {"items": [{"name": "gbw", "status": "pass"}]}},
+              "figures": {"opamp_2stage.area_um2": {"value": 1000.0}, "spec.gbw": {"value": 12e6},
+                          "spec.gbw_crossings": {"value": 10e6}, "spec.idd": {"value": 150.0},
+                          "spec.idd_crossings": {"value": 200.0}}}
+    (root / "build" / "signoff" / "buffer_2stage").mkdir(parents=True)
+    (root / "build" / "signoff" / "buffer_2stage" / "report.json").write_text(json.dumps(report))
+    monkeypatch.setattr(mod, "ROOT", root)
+    assert mod.main("run T") == 0
+    text = (root / "doc" / "grid-table.md").read_text()
+    assert "| buffer_2stage | 5 | 22 | PASS | 1000 | 200.0 | 10.00 | 250 |" in text
+    assert text.startswith("<!-- generated by `python3 signoff/grid/table.py run T`")

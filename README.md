@@ -13,7 +13,8 @@ specification is signoff/buffer_2stage.limits.toml, an equal copy of the project
 
 `make` installs the package, renders the cell netlist and the benches, draws the layout with
 Magic, builds the 30 lookup tables, and runs `signoff run signoff/buffer_2stage.toml`. `make test`
-does the same with the test extra and runs the tests before sign-off. On a clean clone, `make`
+does the same with the test extra and runs the tests before sign-off, and then builds and signs
+off the six grid designs (`make grid-signoff`, below). On a clean clone, `make`
 took 8.4 minutes on two cores (47 s of tables, the rest sign-off) while other jobs shared the
 machine (run K, the performance notes, part 11). The step, psrr and swing benches came after run
 K, and with them one whole sign-off took 11.5 minutes on two cores (run N, part 12). Sign-off
@@ -59,6 +60,8 @@ same figures with every check and its items.
 | sizing | `make size` (`riosize hand SPEC` then `riosize size SPEC --vdd 1.5`) | design/buffer_2stage.sized.toml, then the cell netlist |
 | mismatch sigmas | `make sigma` (`signoff sim ... loop --schematic`, then `riosize sigma LOG --design DESIGN --out FILE`) | design/buffer_2stage.mismatch.toml |
 | sign-off | `make signoff` | build/signoff/buffer_2stage/spec/table.md, report.json and the verdict line |
+| grid designs | `make grid` (cells, benches and layout of each), `make grid-signoff` (then `signoff run signoff/grid/NAME.toml` for each) | build/grid/NAME/ and build/signoff/NAME/ |
+| grid sizing | `make grid-size` (`make grid-configs`, then `make size NAME=grid/NAME` for each), `make sigma NAME=grid/NAME` | design/grid/NAME.sized.toml and .mismatch.toml, signoff/grid/NAME.toml and .limits.toml. CI never runs them |
 
 Every command exits 0 on success, 1 on a design need that cannot be met or a failed run of
 ngspice or Magic (its run folder named), and 2 on bad input. Bad input gets one line naming the
@@ -83,7 +86,19 @@ holds these needs at every corner:
 - the gain, the loop's crossing and the phase margin of a nodal model of the unity-gain loop,
   above the locked limits by 2.7 mismatch sigmas of design/buffer_2stage.mismatch.toml plus an
   allowance for the model and extraction (1 dB, 15 % and 2 deg),
-- IDD at 1.95 V under 400 uA.
+- IDD at 1.95 V under 400 uA,
+- the offset sigma at tt, predicted by Pelgrom's rule from the pair's and the mirror's area,
+  under the locked limit over 1.25,
+- at most 200 fingers a device, the design file's limit.
+
+Cc larger than one 30 um MIM unit is drawn as several equal units, and an Rz body longer than 25 um
+is split into an odd count of series bodies (`connect = "series"`). A spec without `c1_f` has C1
+counted from M6's own gate, Cgd2 and 30 fF of wiring, with M6 at the longest L that keeps C1 under
+half of Cc. A sizing that misses only gain, GBW, phase margin, IDD, fingers or C1 goes on through
+a fixed list of moves (p2 up or down, gm1 up, a shorter or longer pair, M7 longer, M6 at a higher
+gm/ID) and takes the first that meets every need; the design file's header names the move. When
+none does, it is refused (exit 1) with the nearest miss named. With `--write-unmet` that nearest
+miss is written with its misses in its header, and the exit stays 1.
 
 design/buffer_2stage.mismatch.toml holds the sigma of gain, GBW and PM over 30 mismatch samples
 at each locked corner, measured on the committed design. After a re-sizing, run `make sigma` and
@@ -152,7 +167,7 @@ file and the key (exit 2), and nothing earlier is overwritten.
 | `cc_f` | F | the Miller capacitor Cc, given (or `cc_over_cl`) |
 | `cc_over_cl` | ratio | Cc as a share of CL (0.01 to 10). Exactly one of `cc_f` and `cc_over_cl` is given |
 | `p2_over_gbw` | ratio | where the second pole goes, as a multiple of GBW (0.5 to 20), below 2.5 only with `rz_rule = "on_p2"`. `riosize size` holds it at each corner's own GBW |
-| `c1_f` | F | the first-stage output node (gate of M6), counted in p2 and in the Rz on p2, below `cload_f`. `riosize size` takes the longest M6 whose gate fits in it, and counts it in the loop model where the devices give less |
+| `c1_f` | F | the first-stage output node (gate of M6), counted in p2 and in the Rz on p2, below `cload_f`. `riosize size` takes the longest M6 whose gate fits in it, and counts it in the loop model where the devices give less. Without it, `riosize hand` takes 0.3 Cc and `riosize size` counts C1 from the devices |
 | `rz_rule` | | `"infinite"` (Rz = 1/gm2), `"lhp"` (Rz = rz_gm2/gm2) or `"on_p2"` (the left-half-plane zero on p2, the default) |
 | `rz_gm2` | ratio | Rz times gm2, above 1 (up to 100), with `rz_rule = "lhp"` and only then |
 | `zero_over_p2` | ratio | with `rz_rule = "on_p2"` only, the zero at this share of p2 (0.3 to 1, default 1). Rz = 1/gm2 + (Rz on p2 - 1/gm2) / zero_over_p2 |
@@ -203,5 +218,8 @@ specification not built yet (riosize:... rows). CI prints it. The planted faults
 [[fault]] entries of signoff/buffer_2stage.toml, patches under tests/faults/ that signoff
 applies to a copy of the project. The design review table (doc/design_review.rst) lists every
 finding of the reviews with its test or run, and the open ones with their pending rows.
+
+The grid designs plant the layout generator's faults (rz_short twice, finger_removed) through
+their own configurations. The grid notes (doc/grid.md) give each grid spec's choices and results.
 
 `make lock` copies the project's lock (../shared/lock) into signoff/. CI never runs it.
