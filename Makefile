@@ -79,11 +79,17 @@ test: install
 grid:
 	for name in $(GRID); do $(MAKE) --no-print-directory cells benches layout NAME=grid/$$name || exit 1; done
 
-# Every grid design is signed off even when one fails, and the target fails if any did
+# Every grid design is signed off even when one fails, and the target fails if any did. A design
+# with listed misses (GRID_MISSES, each a riosize row of signoff/pending, as the lock's pending
+# list takes no rows of the grid's configurations) is not signed off, and expect.py fails it
+# unless it fails exactly those items.
+GRID_MISSES := cl5p_40mhz:spec:idd cl5p_40mhz:spec:idd_crossings
 grid-signoff: grid
 	status=0; for name in $(GRID); do \
 		echo "make: signoff run signoff/grid/$$name.toml next (about 2 minutes on two cores)"; \
-		signoff run signoff/grid/$$name.toml || status=1; \
+		misses=$$(for m in $(GRID_MISSES); do case $$m in $$name:*) echo $${m#$$name:};; esac; done); \
+		if [ -z "$$misses" ]; then signoff run signoff/grid/$$name.toml || status=1; \
+		else signoff run signoff/grid/$$name.toml; $(PYTHON) signoff/grid/expect.py $$name $$misses || status=1; fi; \
 	done; exit $$status
 
 # Rewrite the committed grid designs and configurations. CI never runs them.

@@ -22,20 +22,6 @@ FAULTS = [
 ]
 
 
-# ROWS OUT OF REACH
-# Rows that no sizing of the design meets, each with its three recorded attempts (the grid notes)
-ATTEMPTS = [
-    "1: the spec's first choices (Cc 0.3 CL, zero at 0.5 p2) sized to PM -18.5 deg at ss_cold and "
-    "734 uA by the nodal model, and every move missed",
-    "2: Cc 0.4 CL, zero on p2, the pair at L 1 and p2 at 0.6 times: 416.8 uA at sf and 417.5 uA at "
-    "ff_hot after extraction, every other row met (the sign-off of that design, grid notes)",
-    "3: the same spec with the mismatch sigmas measured on attempt 2: the nearest miss, the pair at "
-    "L 1 and p2 at 0.8 times, draws 578.5 uA (run G); a GBW x CL of 200 MHz pF needs I6 near "
-    "400 uA at 125 C before the tail and the 1.95 V rise",
-]
-OUT_OF_REACH = {"cl5p_40mhz": {"idd": ATTEMPTS, "idd_crossings": ATTEMPTS}}
-
-
 def value(v) -> str:
     if isinstance(v, bool):
         return "true" if v else "false"
@@ -78,8 +64,6 @@ def limits(lock: dict, spec: dict, spec_path: str) -> str:
                        reason=f"the grid's mismatch rows hold {SAMPLES} samples at tt only")
         if row["figure"] == GBW_FIGURE:
             row["min"] = gbw_min
-        if row["name"] in OUT_OF_REACH.get(spec["name"], {}):
-            row["out_of_reach"] = OUT_OF_REACH[spec["name"]][row["name"]]
         lines += table("spec", row)
     return "\n".join(lines)
 

@@ -62,7 +62,7 @@ GRID = 0.01               # the layout's MOS grid, um
 MAX_EXTRA = 200           # steps of the least-finger searches of the tail and M7
 FINGERS_MAX = 200         # the design file's limit
 # Pelgrom coefficients of the difference between two equal diodes at equal current under the
-# kit's mismatch at tt, mV um, from 60 seeds each at L 0.5 to 2 um (the performance notes, part 16)
+# kit's mismatch at tt, mV um, from 60 seeds each at L 0.5 to 2 um (the performance notes, part 15)
 AVT_MV_UM = {NFET: 5.0, PFET: 8.1}
 OFFSET_MARGIN = 1.25      # the predicted offset sigma times this must stay under the limit
 LEVELS = ("nom", "low", "high")

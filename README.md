@@ -221,5 +221,7 @@ finding of the reviews with its test or run, and the open ones with their pendin
 
 The grid designs plant the layout generator's faults (rz_short twice, finger_removed) through
 their own configurations. The grid notes (doc/grid.md) give each grid spec's choices and results.
+cl5p_40mhz is not signed off: its IDD is out of reach, and `make grid-signoff` holds its sign-off
+to failing exactly its listed misses (GRID_MISSES in the Makefile, riosize:grid-cl5p_40mhz-idd).
 
 `make lock` copies the project's lock (../shared/lock) into signoff/. CI never runs it.

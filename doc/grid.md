@@ -11,7 +11,7 @@ its own load and GBW target:
 | cl5p_10mhz | 5 pF | 10 MHz | 7.7 MHz | 0.3 | 0.5 | SIGNOFF PASS |
 | cl10p_13mhz | 10 pF | 13 MHz | 10 MHz | 0.5 | 0.5 | SIGNOFF PASS |
 | cl25p_8mhz | 25 pF | 8 MHz | 6.2 MHz | 0.3 | 0.5 | SIGNOFF PASS |
-| cl5p_40mhz | 5 pF | 40 MHz | 30.8 MHz | 0.4 | 1.0 | SIGNOFF OPEN, IDD out of reach |
+| cl5p_40mhz | 5 pF | 40 MHz | 30.8 MHz | 0.4 | 1.0 | SIGNOFF FAIL on IDD alone, out of reach |
 
 The worst figure of every row, the area, IDD and the figure of merit of each design are in the
 generated grid table (doc/grid-table.md), from run G.
@@ -52,7 +52,7 @@ tests/test_size.py holds a case just past each limit.
 Two needs came in with the grid. At 30 and 40 MHz into 1 and 2 pF the mirror is short and small,
 and the first designs signed off with an offset sigma of 2.06 mV (cl2p_30mhz, 10 samples), over
 the 2 mV limit. The sizer now predicts the offset sigma by Pelgrom's rule from the pair's and the
-mirror's area, with coefficients measured on the kit (the performance notes, part 16), and holds
+mirror's area, with coefficients measured on the kit (the performance notes, part 15), and holds
 it under the limit over 1.25. More first-stage current lowers the mirror's share, so these specs
 take a larger Cc. The layout draws no gate shorter than 0.26 um, so M6's L 0.25 was dropped from
 the sizer's choices.
@@ -70,12 +70,15 @@ three attempts:
 | 2 | Cc 0.4 CL, zero on p2, the pair at L 1 and p2 at 0.6 times, sized with sigmas scaled from cl5p_10mhz | 416.8 uA at sf and 417.5 uA at ff_hot after extraction, every other row met (run G0) |
 | 3 | the same spec with the sigmas measured on attempt 2 | the nearest miss (the pair at L 1, p2 at 0.8 times) draws 578.5 uA, every other row met (run G) |
 
-The committed design is attempt 3, written by `riosize size --write-unmet`, and its two IDD rows
-stand in signoff/pending with attempt 2's figure as the best. The same three records are the
-rows' out_of_reach lists in its limits. The mismatch sigmas of this design do not settle: each of
-four rounds of `make sigma` and `make size` gave another nearest miss (riosize:grid-sigma-cycle).
+The committed design is attempt 3, written by `riosize size --write-unmet`. It is not signed off.
+The lock's pending list takes no rows of the grid's own configurations, so its two IDD rows stand
+as one riosize row (riosize:grid-cl5p_40mhz-idd) with attempt 2's figure as the best. CI still
+signs off cl5p_40mhz whole, and signoff/grid/expect.py fails CI unless spec:idd and
+spec:idd_crossings are exactly the items that failed. The mismatch sigmas of this design do not
+settle: each of four rounds of `make sigma` and `make size` gave another nearest miss
+(riosize:grid-sigma-cycle).
 
 ## Time in CI
 
 Run G is the whole of .ci/run on a clean clone on two cores, with the default design and the six
-grid designs signed off in turn (the performance notes, part 17).
+grid designs signed off in turn (the performance notes, part 16).

@@ -627,7 +627,36 @@ A deck of 50 such copies would need about 12 GB and run no faster a sample. `rio
   about 1.05 to 1.10 mV, as M1 shows, with the first 40 samples of seed 1 on the low side and
   signoff's 30 on the high side.
 
-## 15. Key points
+## 15. Pelgrom coefficients of the offset need
+
+The sizer predicts the buffer's offset sigma at tt as the pair's VGS difference and the mirror's
+VSG difference times gm3 / gm1, each A / sqrt(W L) of one device. A is measured on the kit as the
+difference of two equal diodes at equal current, under the kit's mismatch at tt. Run P1 gave these,
+from 60 seeds a geometry, one ngspice process a seed (the deck of tests/test_offset.py):
+
+| device | W x L x fingers | current | sigma of the difference | A, mV um |
+|---|---|---|---|---|
+| nfet_01v8 | 4 x 2 um x 32 | 13.7 uA | 0.307 mV | 4.92 |
+| nfet_01v8 | 4 x 1 um x 20 | 8 uA | 0.567 mV | 5.07 |
+| pfet_01v8 | 5 x 0.75 um x 8 | 13.7 uA | 1.489 mV | 8.16 |
+| pfet_01v8 | 5 x 0.5 um x 4 | 8 uA | 2.555 mV | 8.08 |
+| pfet_01v8 | 5 x 1 um x 8 | 8 uA | 1.293 mV | 8.18 |
+
+The sizer takes 5.0 and 8.1 mV um. A test measures both again at 20 seeds and holds them within
+35 %, which catches a factor of 2.
+
+The prediction against the sign-off's own sigma:
+
+| design | predicted | measured | samples | run |
+|---|---|---|---|---|
+| buffer_2stage, schematic | 1.06 mV | 1.048 mV | 1000 at tt | M1 (part 14) |
+| buffer_2stage, extracted, sf_cold | 1.06 mV (tt) | 1.058 mV | 500 | M4 (part 14) |
+| cl2p_30mhz before the offset need (pair L 1 x 20, mirror L 0.5 x 4), extracted | 1.77 mV | 2.06 mV | 10 at tt | G0 (part 16) |
+
+The mirror gives most of the sigma wherever its pole keeps it short. The need holds the prediction
+under the 2 mV limit over 1.25, because ten samples read a sigma within about 24 %.
+
+## 17. Key points
 
 - The sign-off in CI fits 60 minutes on two cores by a factor of about 11 (5.2 minutes at eleven
   corners, run H). The 30 tables add under a minute on two cores (run L2).
