@@ -20,11 +20,16 @@ LOCK = ROOT / "signoff" / "buffer_2stage.limits.toml"
 MISMATCH_ROWS = ("offset_sigma", "offset_3sigma", "mc_yield")
 
 
-def generator():
-    spec = importlib.util.spec_from_file_location("grid_generate", ROOT / "signoff" / "grid" / "generate.py")
+def script(name: str):
+    """signoff/grid/NAME.py as a module."""
+    spec = importlib.util.spec_from_file_location(f"grid_{name}", ROOT / "signoff" / "grid" / f"{name}.py")
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
     return mod
+
+
+def generator():
+    return script("generate")
 
 
 def load(path: Path) -> dict:
@@ -174,10 +179,7 @@ def test_only_the_listed_unmet_design_holds_unmet_needs():
 
 # THE GRID TABLE
 def table():
-    spec = importlib.util.spec_from_file_location("grid_table", ROOT / "signoff" / "grid" / "table.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    return script("table")
 
 
 @pytest.mark.parametrize("figures,keys,pick,want", [
@@ -224,10 +226,7 @@ def test_table_figure_of_merit_by_hand(tmp_path, monkeypatch):
 
 # A GRID DESIGN HELD TO ITS LISTED MISSES
 def expect():
-    spec = importlib.util.spec_from_file_location("grid_expect", ROOT / "signoff" / "grid" / "expect.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    return script("expect")
 
 
 def report(tmp_path, monkeypatch, failed=("idd", "idd_crossings"), not_run=(), lock="pass", body=None):

@@ -612,9 +612,9 @@ def _second_stage_choice(tables, bias, vgb, first, hand, ccs, counted, vdd, name
             trial = _counted_c1(tables, bias, vgb, first, hand, ccs, l6, vdd, names, m6_gm_id)
             fits = trial["c1"] <= C1_OVER_CC_MAX * ccs[NOMINAL]
         else:
-            trial = _second_stage_trial(tables, bias, vgb, first, _gm2_need(hand, first["op"], ccs, c1, names),
-                                        l6, vdd, names, m6_gm_id)
-            trial.update(c1=c1, gm2_need=_gm2_need(hand, first["op"], ccs, c1, names))
+            need = _gm2_need(hand, first["op"], ccs, c1, names)
+            trial = _second_stage_trial(tables, bias, vgb, first, need, l6, vdd, names, m6_gm_id)
+            trial.update(c1=c1, gm2_need=need)
             fits = trial["gate"] <= c1
         if fits and min(trial["sat"].values()) >= PAIR_MARGIN_V:
             return trial
@@ -806,24 +806,27 @@ def size(spec: dict, hand: dict, tables: dict, vdd: float, rc: dict, mismatch: d
                                      gbw_hz=hand["gbw_hz"] * gbw_scale), tables, vdd, rc,
                           mismatch, limits, corners, pairs, bias_l, m6_gm_id, firsts)
 
-    try:
-        first = step()
-    except NeedError as e:
-        # a counted C1 too large for Cc stops the sizing early, and a lower p2 can still mend it
-        if getattr(e, "kinds", None) != ["c1"]:
-            raise
-        first = {"unmet": str(e), "unmet_kinds": e.kinds, "stopped": True}
+    def attempt(choices, first_choices=False):
+        """A sizing, or None where a need stops it. A counted C1 too large for Cc also stops the
+        sizing early, and a lower p2 can still mend it, so that stop is kept as a miss."""
+        try:
+            return step(**choices)
+        except NeedError as e:
+            if getattr(e, "kinds", None) == ["c1"]:
+                return {"unmet": str(e), "unmet_kinds": e.kinds, "stopped": True}
+            if first_choices:
+                raise
+            return None
+
+    first = attempt({}, first_choices=True)
     if not first.get("unmet"):
         return _finish(first)
     moves = _moves(set(first["unmet_kinds"]))
     nearest = ("the first choices", first)
     for words, choices in moves:
-        try:
-            r = step(**choices)
-        except NeedError as e:
-            if getattr(e, "kinds", None) != ["c1"]:
-                continue
-            r = {"unmet": str(e), "unmet_kinds": e.kinds, "stopped": True}
+        r = attempt(choices)
+        if r is None:
+            continue
         if not r.get("unmet"):
             r["move"] = (first["unmet"], words)
             return _finish(r)
