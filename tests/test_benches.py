@@ -263,20 +263,31 @@ def test_noise_of_a_resistor(tmp_path):
     assert near(f["vn_int_uv"], 40.71, 0.03), f
 
 
-# SWING
-SWING = ("swing_vpp", "in_low_v", "in_high_v")
+# SWING AND INPUT RANGE
+SWING = ("swing_vpp", "out_low_v", "out_high_v")
 
 
 def test_swing_of_a_soft_clip(tmp_path):
     # amp_clip: OUT = MID + 0.45 tanh(1000 e / 0.45), so the gain is 6 dB down where tanh = 0.7071,
-    #   at 0.75 +- 0.3182 V (0.6364 Vpp). As a buffer it follows within 2 mV while
-    #   0.45 tanh(1000 x 2 mV / 0.45) stays below its level: vin = 0.75 -+ (0.44987 + 0.002),
-    #   0.29813 and 1.20187 V.
+    #   at 0.75 +- 0.3182 V (0.6364 Vpp)
     f = run_bench(tmp_path, "swing", "amp_clip", SWING)
     assert near(f["swing_vpp"], 0.6364, 0.01), f
-    assert abs(f["in_low_v"] - 0.29813) < 1e-3, f
-    assert abs(f["in_high_v"] - 1.20187) < 1e-3, f
     assert abs(f["a0_db"] - 60.0) < 0.05, f
+
+
+def test_inrange_of_a_soft_clip(tmp_path):
+    # amp_clip as a buffer follows within 2 mV while 0.45 tanh(1000 x 2 mV / 0.45) stays below its
+    #   level: vin = 0.75 -+ (0.44987 + 0.002), 0.29813 and 1.20187 V, read within 3 mV after eight
+    #   halvings of 0.745 V
+    f = run_bench(tmp_path, "inrange", "amp_clip", ("in_low_v", "in_high_v"))
+    assert abs(f["in_low_v"] - 0.29813) < 3e-3, f
+    assert abs(f["in_high_v"] - 1.20187) < 3e-3, f
+
+
+def test_inrange_without_an_edge_fails(tmp_path):
+    # amp_1pole follows its input over the whole supply, so no edge lies inside and the run fails
+    with pytest.raises(RuntimeError, match="in_low_v missing"):
+        run_bench(tmp_path, "inrange", "amp_1pole", ("in_low_v", "in_high_v"))
 
 
 def test_swing_without_a_gain_edge_fails(tmp_path):

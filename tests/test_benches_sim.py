@@ -41,7 +41,7 @@ def test_openloop_agrees_with_the_loop_bench(cell, tmp_path):
 
 
 def test_swing_deck_reads_the_open_loop_as_the_openloop_deck(cell, tmp_path):
-    # The swing deck holds two cells. Each must take the whole iref, or gm1 and the crossing halve.
+    # The swing deck prints the open-loop figures beside its own, from the same template part.
     figures = ("a0_db", "f3db_hz", "ugf_hz", "pm_ol_deg")
     opened = bench(tmp_path / "ol", cell, "openloop", "tt", VDD, figures)
     swing = bench(tmp_path / "sw", cell, "swing", "tt", VDD, figures)

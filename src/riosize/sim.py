@@ -14,7 +14,7 @@ from . import corners, ngspice, render, runfolder, spec as spec_mod, tomlfile
 from .errors import InputError, NeedError
 
 # BENCHES AND FIGURES
-BENCHES = ("loop", "dc", "openloop", "step", "psrr", "noise", "swing")
+BENCHES = ("loop", "dc", "openloop", "step", "psrr", "noise", "swing", "inrange")
 FIGURES = {
     "loop": ("dc_gain_db", "gbw_hz", "pm_deg", "pass"),
     "dc": ("idd_ua", "offset_mv", "supply_v", "input_v"),
@@ -22,7 +22,8 @@ FIGURES = {
     "step": ("overshoot_pct", "settle_ns", "slew_rise_vus", "slew_fall_vus", "slew_vus"),
     "psrr": ("psrr_1k_db", "psrr_100k_db"),
     "noise": ("vn_1k_nv", "vn_int_uv"),
-    "swing": ("out_low_v", "out_high_v", "swing_vpp", "in_low_v", "in_high_v"),
+    "swing": ("out_low_v", "out_high_v", "swing_vpp"),
+    "inrange": ("in_low_v", "in_high_v"),
 }
 COLUMNS = [f"{bench}.{name}" for bench in BENCHES for name in FIGURES[bench]]
 

@@ -120,12 +120,14 @@ The benches are plain ngspice decks that signoff runs at each corner. Each print
 | step | overshoot_pct, settle_ns, slew_rise_vus, slew_fall_vus, slew_vus | a 10 mV step at VDD/2 (overshoot, settling to 1 %), then VDD/2 -+ 0.2 V (20 to 80 % slope, the lesser edge) |
 | psrr | psrr_1k_db, psrr_100k_db, and the noise figures | VDD ripple to the output over the input's gain, unity-gain buffer |
 | noise | vn_1k_nv, vn_int_uv | input-referred noise of the unity-gain buffer, at 1 kHz and over 1 Hz to 10 MHz |
-| swing | swing_vpp, out_low_v, out_high_v, in_low_v, in_high_v, and the openloop figures | output range within 6 dB of the open-loop gain at VDD/2, and the buffer's input range within 2 mV, each edge found by bisection |
+| swing | swing_vpp, out_low_v, out_high_v, and the openloop figures | output range within 6 dB of the open-loop gain at VDD/2, each edge found by bisection |
+| inrange | in_low_v, in_high_v | the unity-gain buffer's input range, where it follows its input within 2 mV, each edge found by bisection |
 
 The rows slew, psrr and swing are stretch rows. Signoff prints them at every corner and they gate
 nothing. Signoff runs only the benches that a row reads, so the psrr deck also prints the noise
 figures and the swing deck the open-loop ones, from the same template parts as the noise and
-openloop decks. Those figures are in each corner's run log
+openloop decks. No row reads the input range, so signoff never runs inrange, and `riosize sim`
+runs it with the rest. Those figures are in each corner's run log
 (build/signoff/buffer_2stage/spec/BENCH/CORNER/run.log).
 `signoff sim signoff/buffer_2stage.toml loop --corner ss --schematic` runs one bench while
 designing.
