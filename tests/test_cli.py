@@ -213,7 +213,7 @@ def test_unknown_bench_refused(here, capsys):
     code, _, err = run(capsys, "benches", "loop", "nosuch", "--out", "benches")
     assert code == 2
     assert one_line(err) == ("riosize benches: error: bench 'nosuch': no such bench "
-                             "(there are dc, loop, noise, openloop, psrr, step, swing)")
+                             "(there are dc, inrange, loop, noise, openloop, psrr, step, swing)")
     assert not (here / "benches").exists()
 
 
