@@ -57,7 +57,7 @@ sigma: cells benches
 	done > $(BUILD)/sigma/loop.log || true
 	$(RIOSIZE) sigma $(BUILD)/sigma/loop.log --design $(DESIGN) --out $(MISMATCH) --limits $(LIMITS) --samples 30
 
-SIGNOFF_RUN = @echo "make: signoff run signoff/$(NAME).toml next (about 12 minutes on two cores; silent for minutes)"; \
+SIGNOFF_RUN = @echo "make: signoff run signoff/$(NAME).toml next (about 8 minutes on two cores; silent for minutes)"; \
 	signoff run signoff/$(NAME).toml; status=$$?; \
 	echo "make: figures in build/signoff/$(NAME)/spec/table.md and build/signoff/$(NAME)/report.json"; \
 	exit $$status
@@ -86,7 +86,7 @@ grid:
 GRID_MISSES := cl5p_40mhz:spec:idd cl5p_40mhz:spec:idd_crossings
 grid-signoff: grid
 	status=0; for name in $(GRID); do \
-		echo "make: signoff run signoff/grid/$$name.toml next (about 2 minutes on two cores)"; \
+		echo "make: signoff run signoff/grid/$$name.toml next (1.5 to 4 minutes on two cores)"; \
 		misses=$$(for m in $(GRID_MISSES); do case $$m in $$name:*) echo $${m#$$name:};; esac; done); \
 		if [ -z "$$misses" ]; then signoff run signoff/grid/$$name.toml || status=1; \
 		else signoff run signoff/grid/$$name.toml; $(PYTHON) signoff/grid/expect.py $$name $$misses || status=1; fi; \

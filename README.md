@@ -14,7 +14,8 @@ specification is signoff/buffer_2stage.limits.toml, an equal copy of the project
 `make` installs the package, renders the cell netlist and the benches, draws the layout with
 Magic, builds the 30 lookup tables, and runs `signoff run signoff/buffer_2stage.toml`. `make test`
 does the same with the test extra and runs the tests before sign-off, and then builds and signs
-off the six grid designs (`make grid-signoff`, below). On a clean clone, `make`
+off the six grid designs (`make grid-signoff`, below). The whole of .ci/run took 25.6 minutes on
+two cores (run G4, the performance notes, part 16). On a clean clone, `make`
 took 8.4 minutes on two cores (47 s of tables, the rest sign-off) while other jobs shared the
 machine (run K, the performance notes, part 11). The step, psrr and swing benches came after run
 K, and with them one whole sign-off took 11.5 minutes on two cores (run N, part 12). Sign-off
@@ -222,7 +223,7 @@ applies to a copy of the project. The design review table (doc/design_review.rst
 finding of the reviews with its test or run, and the open ones with their pending rows.
 
 The grid designs plant the layout generator's faults (rz_short twice, finger_removed) through
-their own configurations. The grid notes (doc/grid.md) give each grid spec's choices and results.
+their own configurations. The notes "The grid of six specs" give each grid spec's choices and results.
 cl5p_40mhz is not signed off: its IDD is out of reach, and `make grid-signoff` holds its sign-off
 to failing exactly its listed misses (GRID_MISSES in the Makefile, riosize:grid-cl5p_40mhz-idd).
 

@@ -4,7 +4,7 @@ We size, draw and sign off six specs beside the default buffer, to show that rio
 than the spec it was tuned on. Each is a two-stage Miller buffer on the same cell and benches, with
 its own load and GBW target:
 
-| design | CL | GBW target | gbw row | cc_over_cl | zero_over_p2 | result (run G) |
+| design | CL | GBW target | gbw row | cc_over_cl | zero_over_p2 | result (run G4) |
 |---|---|---|---|---|---|---|
 | cl1p_40mhz | 1 pF | 40 MHz | 30.8 MHz | 1.5 | 0.7 | SIGNOFF PASS |
 | cl2p_30mhz | 2 pF | 30 MHz | 23.1 MHz | 0.8 | 0.7 | SIGNOFF PASS |
@@ -13,8 +13,11 @@ its own load and GBW target:
 | cl25p_8mhz | 25 pF | 8 MHz | 6.2 MHz | 0.3 | 0.5 | SIGNOFF PASS |
 | cl5p_40mhz | 5 pF | 40 MHz | 30.8 MHz | 0.4 | 1.0 | SIGNOFF FAIL on IDD alone, out of reach |
 
-The worst figure of every row, the area, IDD and the figure of merit of each design are in the
-generated grid table (doc/grid-table.md), from run G.
+The worst figure of every row, the area, IDD and the figure of merit GBW x CL / IDD of each
+design are in "The grid's sign-off figures (run G4)", generated from run G4's reports by
+`python3 signoff/grid/table.py "run G4"`. The figure of merit takes the least GBW and the greatest
+IDD at 1.95 V over the eleven corners. It runs from 185 MHz pF / mA (cl1p_40mhz) to 778
+(cl25p_8mhz), against 306 for the default design.
 
 ## Files
 
@@ -68,7 +71,7 @@ three attempts:
 |---|---|---|
 | 1 | Cc 0.3 CL, zero at 0.5 p2, the first choices | PM -18.5 deg at ss_cold and 734 uA by the nodal model. No move met every need |
 | 2 | Cc 0.4 CL, zero on p2, the pair at L 1 and p2 at 0.6 times, sized with sigmas scaled from cl5p_10mhz | 416.8 uA at sf and 417.5 uA at ff_hot after extraction, every other row met (run G0) |
-| 3 | the same spec with the sigmas measured on attempt 2 | the nearest miss (the pair at L 1, p2 at 0.8 times) draws 578.5 uA, every other row met (run G) |
+| 3 | the same spec with the sigmas measured on attempt 2 | the nearest miss (the pair at L 1, p2 at 0.8 times) draws 578.5 uA at sf and 579.1 uA at ff_hot, every other row met (run G4) |
 
 The committed design is attempt 3, written by `riosize size --write-unmet`. It is not signed off.
 The lock's pending list takes no rows of the grid's own configurations, so its two IDD rows stand
@@ -78,7 +81,12 @@ spec:idd_crossings are exactly the items that failed. The mismatch sigmas of thi
 settle: each of four rounds of `make sigma` and `make size` gave another nearest miss
 (riosize:grid-sigma-cycle).
 
+The stretch rows that the grid misses are the ones a designer expects to move with the spec. The
+slew of the slow designs falls with their tail current (4.3 V/us at 25 pF and 8 MHz), the two
+large-load designs exceed 20,000 um2 with 3 and 5 Cc units, and psrr misses 60 dB on every design
+at its worst corner, as on the default design.
+
 ## Time in CI
 
-Run G is the whole of .ci/run on a clean clone on two cores, with the default design and the six
-grid designs signed off in turn (the performance notes, part 16).
+Run G4 is the whole of .ci/run on a clean clone on two cores, with the default design and the six
+grid designs signed off in turn. It took 25 min 34 s (the performance notes, part 16).

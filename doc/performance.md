@@ -656,6 +656,51 @@ The prediction against the sign-off's own sigma:
 The mirror gives most of the sigma wherever its pole keeps it short. The need holds the prediction
 under the 2 mV limit over 1.25, because ten samples read a sigma within about 24 %.
 
+## 16. The grid in CI (runs G, G4)
+
+`make test` signs off the default design and then the six grid designs, each with
+`signoff run signoff/grid/NAME.toml` on what it has just built. Both runs are .ci/run on a clean
+clone with ../shared beside it and an empty HOME, pinned to two cores (`taskset -c 6,7`) under
+`/usr/bin/time -v`, on 2026-12-25.
+
+| run | commit | machine | wall time | CPU |
+|---|---|---|---|---|
+| G | 2e4f829 | two cores, while our sizing sweeps and tests ran on the other six | 40 min 18 s | 189 % |
+| G4 | 69c938a | two cores, the other six idle | 25 min 34 s | 184 % |
+
+Between G and G4 the step bench went from 0.2 to 0.5 ns steps (part 12's figures are of 0.2 ns),
+the swing bench from ten halvings to eight, and the buffer's input range left the swing deck for a
+bench of its own that signoff does not run, so each swing run solves one cell instead of two.
+
+Time by step (seconds of wall time):
+
+| step | G | G4 |
+|---|---|---|
+| the tests (pytest) | 189 | 182 |
+| buffer_2stage spec check | 553 | 429 |
+| buffer_2stage faults | 19 | 22 |
+| cl1p_40mhz spec check | 164 | 89 |
+| cl2p_30mhz spec check | 205 | 105 |
+| cl5p_10mhz spec check | 124 | 73 |
+| cl10p_13mhz spec check | 334 | 160 |
+| cl25p_8mhz spec check | 312 | 156 |
+| cl5p_40mhz spec check | 402 | 200 |
+| faults of each grid design | 7 to 12 | 7 to 12 |
+| the whole of .ci/run | 2418 | 1534 |
+
+The large-load designs cost the most a run. In run G a step run of cl25p_8mhz took 17.6 s and a
+swing run 22.1 s, against 11.0 and 14.6 s for cl2p_30mhz, and its extracted netlist holds 330
+devices against 220. We did not measure how much of the difference each cause takes.
+
+The grid of run G0 (sign-offs in the working tree on 2026-12-25, before the offset need) is
+named where the grid notes use it: cl2p_30mhz with the pair at L 1 x 20 and the mirror at L 0.5 x 4
+read an offset sigma of 2.06 mV on 10 samples at tt, and cl5p_40mhz's attempt 2 drew 416.8 uA at
+sf and 417.5 uA at ff_hot, every other row met.
+
+Run G4 is the measurement for the CI budget of 30 minutes on two cores: 25 min 34 s, with the
+lookup tables, the install and the builds of every layout in the time that the table leaves out.
+The grid's figures are in "The grid's sign-off figures (run G4)", made from run G4's reports.
+
 ## 17. Key points
 
 - The sign-off in CI fits 60 minutes on two cores by a factor of about 11 (5.2 minutes at eleven
@@ -672,4 +717,6 @@ under the 2 mV limit over 1.25, because ten samples read a sigma within about 24
 - 500 mismatch samples of the extracted netlist pass at sf_cold and 1.5 V and at ss_cold and
   1.95 V, a lower bound of 99.40 % each (runs M4 and M5). On the schematic, ss_cold at 1.95 V lost
   one sample of 40 to a PM of 54.85 deg (run M3).
+- CI with the six grid designs took 25 min 34 s on two cores (run G4), inside its 30 minutes. The
+  offset need's Pelgrom coefficients are 5.0 and 8.1 mV um (run P1).
 - Not measured yet: parasitics "rc" (wire resistance).
