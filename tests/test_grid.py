@@ -2,15 +2,13 @@ import concurrent.futures
 import difflib
 import json
 import importlib.util
-import os
 import re
 import shutil
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
 import pytest
+from freshsize import fresh_size
 
 from riosize import design, size
 
@@ -117,24 +115,12 @@ def test_a_spec_without_its_numbers_is_refused(tmp_path, edit, key):
 
 # THE DESIGNS
 def size_fresh(name: str, work: Path) -> tuple:
-    """A fresh hand and size of spec/grid/NAME.toml in WORK, as `make size NAME=grid/NAME` runs them."""
-    (work / "build").mkdir(parents=True)
-    (work / "build" / "lut").symlink_to(ROOT / "build" / "lut")
-    for rel in ("spec", "signoff", "design"):
-        (work / rel).symlink_to(ROOT / rel)
-    env = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
-    hand_json = f"build/grid/{name}/hand.json"
+    """A fresh hand and size of spec/grid/NAME.toml, as `make size NAME=grid/NAME` runs them."""
     unmet = f"grid/{name}" in re.search(r"^UNMET +:= (.*)$", (ROOT / "Makefile").read_text(), re.M).group(1).split()
-    runs = (["hand", f"spec/grid/{name}.toml", "--out", hand_json],
-            ["size", f"spec/grid/{name}.toml", "--vdd", "1.5", "--hand", hand_json,
-             "--mismatch", f"design/grid/{name}.mismatch.toml", "--limits", f"signoff/grid/{name}.limits.toml",
-             "--out", str(work / "sized.toml"), "--no-cells"] + (["--write-unmet"] if unmet else []))
-    codes = []
-    for args in runs:
-        p = subprocess.run([sys.executable, "-m", "riosize.cli", *args], cwd=work, env=env,
-                           capture_output=True, text=True)
-        codes.append(p.returncode)
-    return (work / "sized.toml").read_text() if (work / "sized.toml").exists() else "", codes, p.stderr, unmet
+    extra = ["--mismatch", f"design/grid/{name}.mismatch.toml", "--limits", f"signoff/grid/{name}.limits.toml"]
+    text, codes, err = fresh_size(work, f"spec/grid/{name}.toml", f"build/grid/{name}/hand.json",
+                                  extra + (["--write-unmet"] if unmet else []))
+    return text, codes, err, unmet
 
 
 @pytest.fixture(scope="module")

@@ -11,6 +11,7 @@ import tomllib
 from pathlib import Path
 
 import pytest
+from freshsize import fresh_size
 
 from riosize import cli, hand, lut, size
 from riosize import spec as spec_mod
@@ -98,20 +99,9 @@ def with_sigma(mismatch, key, corner, value):
 # THE COMMITTED FILE
 def test_fresh_run_equals_committed_design(tmp_path):
     # The design file's first lines record the command and the paths as given, so the run is made
-    # in a tmp folder with spec/, the mismatch file and build/lut linked to the project's.
-    (tmp_path / "spec").symlink_to(ROOT / "spec")
-    (tmp_path / "design").mkdir()
-    (tmp_path / "design" / MISMATCH.name).symlink_to(MISMATCH)
-    (tmp_path / "build").mkdir()
-    (tmp_path / "build" / "lut").symlink_to(ROOT / "build" / "lut")
-    env = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
-    hand_json = "build/buffer_2stage/hand.json"
-    for args in (["hand", "spec/buffer_2stage.toml", "--out", hand_json],
-                 ["size", "spec/buffer_2stage.toml", "--vdd", "1.5", "--hand", hand_json,
-                  "--out", "sized.toml", "--no-cells"]):
-        p = subprocess.run([sys.executable, "-m", "riosize.cli", *args], cwd=tmp_path, env=env,
-                           capture_output=True, text=True)
-        assert p.returncode == 0, p.stderr
+    # in a tmp folder with spec/, design/ and build/lut linked to the project's.
+    _, codes, err = fresh_size(tmp_path, "spec/buffer_2stage.toml", "build/buffer_2stage/hand.json", [])
+    assert codes == [0, 0], err
     fresh = (tmp_path / "sized.toml").read_bytes()
     committed = DESIGN.read_bytes()
     if fresh != committed:
@@ -883,3 +873,12 @@ def test_of_two_misses_of_one_kind_the_nearer_falls_shorter(near, far):
     b = {"unmet_kinds": ["pm"], "unmet_short": {"pm": far}}
     assert size._rank(a) < size._rank(b) and not size._rank(b) < size._rank(a)
     assert size._rank({"unmet_kinds": ["c1"], "stopped": True}) > size._rank(b)
+
+
+def test_every_l_choice_is_one_the_layout_draws():
+    # The layout draws no gate under MIN_L_DRAWN, so a choice below it would size a design that
+    # `riosize layout` refuses (M6 at 0.25 um did, before it left the choices)
+    from riosize.layout import plan
+    for role, choices in size.L_CHOICES.items():
+        assert min(choices) * 1000 >= plan.MIN_L_DRAWN, role
+    assert all(l * 1000 >= plan.MIN_L_DRAWN for l, _ in size.PAIR_CHOICES + size.SHORT_PAIR + size.LOW_GM_ID)

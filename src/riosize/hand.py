@@ -350,7 +350,8 @@ def report(r: dict, spec: dict) -> str:
          'The five steps of "Two-stage op-amp and folded cascode: pole positions before and after',
          'compensation", section 4.2, part 2.',
          f"  GBW = {eng(g, 'Hz')}, CL = {eng(cl, 'F')}, C1 = {eng(c1, 'F')}"
-         f"{' (0.3 Cc; the sizer counts it from M6)' if r.get('c1_counted') else ''}, Cc = {eng(cc, 'F')} "
+         f"{f' ({C1_GUESS_OVER_CC:g} Cc; the sizer counts it from M6)' if r.get('c1_counted') else ''}, "
+         f"Cc = {eng(cc, 'F')} "
          f"({ccgiven}), p2_over_gbw = {r['p2_over_gbw']:g}, rz_rule = {r['rz_rule']}",
          "  Cc by corner (cc_f x cap_scale): "
          + ", ".join(f"{c} {eng(ccs[c], 'F')}" for c in CORNERS),

@@ -13,6 +13,7 @@ from . import corners as corners_mod
 from . import design as design_mod
 from . import hand as hand_mod
 from . import lut, ngspice, smallsignal, tomlfile
+from .layout import plan as layout_plan
 from . import spec as spec_mod
 from .errors import InputError, NeedError
 from .render import render_cell, write_atomic
@@ -47,12 +48,13 @@ K_SIGMA = 2.7             # mismatch sigmas between the nominal gain or PM and i
 PM_ALLOW_DEG = 2.0        # extraction's cost in PM, 1 to 2 deg in the first sign-off
 GAIN_ALLOW_DB = 1.0       # the tables' gain against the simulated one
 GBW_ALLOW = 0.15          # the model's crossing reads 13 to 33% above the extracted one
-RZ_MIN_L = 0.55           # shortest Rz body of the layout (src/riosize/layout/generate.py)
+# The drawing's and the design file's own bounds, taken from them
+RZ_MIN_L = layout_plan.RZ_MIN_L / 1000          # shortest Rz body the layout draws, um
+RZ_MAX_SEGMENTS = design_mod.LIMITS["RZ.segments"][1]
+CC_MIN_SIDE, CC_MAX_SIDE = design_mod.LIMITS["CC.w"]    # cap_mim_m3_2's sides, um
+CC_MAX_UNITS = design_mod.LIMITS["CC.units"][1]
+FINGERS_MAX = design_mod.LIMITS["mos.fingers"][1]
 RZ_MAX_L = 25.0           # longest Rz body; a longer Rz is split into series bodies
-RZ_MAX_SEGMENTS = 20      # the design file's limit
-CC_MAX_SIDE = 30.0        # cap_mim_m3_2's largest side; a larger Cc is split into units
-CC_MIN_SIDE = 2.0
-CC_MAX_UNITS = 40         # the design file's limit
 C1_WIRE_F = 30e-15        # X1's wiring beyond the devices, where C1 is counted
 C1_PASSES = 30            # passes of the counted C1, and its tolerance
 C1_TOL_F = 0.1e-15
@@ -60,7 +62,6 @@ C1_OVER_CC_MAX = 0.5      # a counted C1 above this share of Cc takes the next, 
 ITER = 8                  # fixed-point passes for the op point's node voltages
 GRID = 0.01               # the layout's MOS grid, um
 MAX_EXTRA = 200           # steps of the least-finger searches of the tail and M7
-FINGERS_MAX = 200         # the design file's limit
 # Pelgrom coefficients of the difference between two equal diodes at equal current under the
 # kit's mismatch at tt, mV um, from 60 seeds each at L 0.5 to 2 um (the performance notes, part 15)
 AVT_MV_UM = {NFET: 5.0, PFET: 8.1}
@@ -683,8 +684,8 @@ def _rz(hand, gm2: float, rc: dict, c1: float) -> tuple:
         for segments in range(3, RZ_MAX_SEGMENTS + 1, 2):
             if (rz / segments - r0) / r1 <= RZ_MAX_L:
                 return rz, (_grid((rz / segments - r0) / r1), segments, "series")
-        raise NeedError(f"Rz = {rz:.0f} Ohm needs more than {RZ_MAX_SEGMENTS - 1 + RZ_MAX_SEGMENTS % 2} "
-                        f"series res_high_po_0p35 bodies of {RZ_MAX_L:g} um")
+        raise NeedError(f"Rz = {rz:.0f} Ohm needs more than {segments} series res_high_po_0p35 bodies "
+                        f"of {RZ_MAX_L:g} um")
     segments = 1
     while (segments * rz - r0) / r1 < RZ_MIN_L:
         segments += 1
@@ -716,7 +717,7 @@ def offset_sigma_mv(devices: dict, gm1: float, gm3: float) -> float:
 
 def _check(op, r, limits, names) -> None:
     """Every need at every corner. One NeedError names each that fails, and its kinds attribute
-    holds their kinds (gm1, gm2, gain, gbw, pm, idd, fingers)."""
+    holds their kinds (gm1, gm2, gain, gbw, pm, idd, offset, fingers)."""
     failed, kinds = [], []
     for c in names:
         o = op[c]
@@ -795,9 +796,9 @@ def _drawn(bias, f8, first, second, mirror) -> dict:
 # THE SIZING
 def size(spec: dict, hand: dict, tables: dict, vdd: float, rc: dict, mismatch: dict, limits: dict,
          corners: dict, write_unmet: bool = False) -> dict:
-    """The sizing at the first choices. A design that falls short only in gain, GBW, phase
-    margin, IDD or M7's fingers goes on through the moves of _moves, and the first that meets
-    every need is taken. Failing those, it is refused with the first sizing's needs and the
+    """The sizing at the first choices. A design that falls short only in needs of KINDS (gain,
+    GBW, phase margin, IDD, fingers, or a counted C1 too large) goes on through the moves of
+    _moves, and the first that meets every need is taken. Failing those, it is refused with the first sizing's needs and the
     nearest miss. With WRITE_UNMET the nearest miss is returned instead, its "unmet" key set."""
     firsts: dict = {}
 
