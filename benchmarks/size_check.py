@@ -26,7 +26,7 @@ with tempfile.TemporaryDirectory() as tmp:
     h = json.loads(hand.to_json(hand.flow(s)))
     lock = size.locked()
     mismatch = size.sigma(ROOT / "design" / "buffer_2stage.mismatch.toml", lock["corners"])
-    pred = size.size(s, h, size._tables(ROOT, lock["corners"]), m.VDD, size.measure_rc(tmp / "rc"),
+    pred = size.size(s, h, size._tables(ROOT, lock["corners"]), m.VDD, size.measure_rc(tmp / "rc", lock["corners"]),
                      mismatch, lock["limits"], lock["corners"])
     cell = render_cell(m.DESIGN, tmp / "opamp_2stage.spice")
     print("| corner | figure | predicted | ngspice | error | bound |")

@@ -13,12 +13,12 @@ def head(corner) -> str:
     return f"{text}.include {res}\n.temp {corners.corner(corner)['temp']}\n"
 
 
-def bench(folder: Path, cell: Path, name: str, corner: str, vdd: float, want, iref=10e-6) -> dict:
+def bench(folder: Path, cell: Path, name: str, corner: str, vdd: float, want, iref=10e-6, cload=5e-12) -> dict:
     # wrapped as signoff wraps it, with .param vdd, cload, iref and the yield limits
     folder.mkdir(parents=True, exist_ok=True)
     body = render_bench(name, folder / f"{name}.body.sp", cell="opamp_2stage").read_text()
     title, rest = body.split("\n", 1)
     deck = folder / f"{name}.sp"
-    deck.write_text(f"{title}\n.param vdd={vdd} cload=5e-12 iref={iref} yield_gain_min_db=60 "
+    deck.write_text(f"{title}\n.param vdd={vdd} cload={cload} iref={iref} yield_gain_min_db=60 "
                     f"yield_gbw_min_hz=20e6 yield_pm_min_deg=55\n{head(corner)}.include {cell}\n{rest}")
     return ngspice.run(deck, want, folder=folder)

@@ -38,6 +38,13 @@ FUNCS = {
     "cgg_w": lambda l, vsb, vgs, vds: 1e-15 * l * np.exp(0.1 * vgs),
     "cgd_w": lambda l, vsb, vgs, vds: 1e-16 * np.exp(-0.3 * vds) + 0 * l,
     "cdg_w": lambda l, vsb, vgs, vds: -3e-16 * l * np.exp(0.2 * vgs),
+    "gmb_gm": lambda l, vsb, vgs, vds: 0.2 * np.exp(-0.4 * vsb) + 0 * l,
+    "cgs_w": lambda l, vsb, vgs, vds: 7e-16 * l * np.exp(0.1 * vgs),
+    "cdd_w": lambda l, vsb, vgs, vds: 2e-16 * np.exp(-0.2 * vds) + 0 * l,
+    "cds_w": lambda l, vsb, vgs, vds: 4e-16 * l * np.exp(0.1 * vgs),
+    "csg_w": lambda l, vsb, vgs, vds: -5e-16 * l * np.exp(0.1 * vgs),
+    "csd_w": lambda l, vsb, vgs, vds: 1e-18 * np.exp(0.1 * vds) + 0 * l,
+    "css_w": lambda l, vsb, vgs, vds: 6e-16 * l * np.exp(0.1 * vgs),
 }
 NOISE_FUNCS = {
     "noise_th_w": lambda l, vgs: 1e-24 * np.exp(vgs) / l,
@@ -52,8 +59,10 @@ def header(**over):
         "grid": GRID, "finger_w_um": {str(l): 1.0 for l in L}, "refused": [],
         "model_hash": "a" * 64, "model_files": ["synthetic/model.spice"],
         "ngspice_version": "synthetic ngspice line",
-        "quantities": {"id_w": "A/um", "gm_id": "1/V", "gm_gds": "1", "ft_hz": "Hz", "vdsat": "V",
-                       "vth": "V", "cgg_w": "F/um", "cgd_w": "F/um", "cdg_w": "F/um", "noise_th_w": "A^2/Hz/um",
+        "quantities": {"id_w": "A/um", "gm_id": "1/V", "gm_gds": "1", "gmb_gm": "1", "ft_hz": "Hz",
+                       "vdsat": "V", "vth": "V", "cgg_w": "F/um", "cgd_w": "F/um", "cgs_w": "F/um",
+                       "cdg_w": "F/um", "cdd_w": "F/um", "cds_w": "F/um", "csg_w": "F/um",
+                       "csd_w": "F/um", "css_w": "F/um", "noise_th_w": "A^2/Hz/um",
                        "noise_fl_w": "A^2/Hz/um"},
         "noise": {"vds": 0.75, "vsb": 0, "thermal_hz": 1e8, "flicker_hz": 1e3},
     }

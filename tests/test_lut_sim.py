@@ -111,3 +111,68 @@ def test_direct_run_without_its_figure_fails(tmp_path):
     # the AC sweep stops at 1 kHz, far below fT, so the crossing's meas fails
     with pytest.raises(RuntimeError, match="ngspice run in"):
         direct("nfet_01v8", "tt", POINTS["nfet_01v8", "strong"], tmp_path, fstop=1e3)
+
+
+# BODY AND CHARGE ENTRIES
+# The entries the nodal model takes beyond Cgg, Cgd and Cdg, held at the strong point at tt to a
+# direct AC run of one finger: an AC volt on the gate, the drain, the source and then the body, in
+# turn, with the others held. The current into terminal x per volt on y gives dQx/dVy from its
+# imaginary part at 100 kHz, and the body's volt gives gmbs from the drain's real part. Both
+# devices are driven with signed sources here, so every entry has the sign of the node voltages.
+CHARGE_BOUND = {"gmb": 0.02, "cgs": 0.05, "cdd": 0.05, "cds": 0.05, "csg": 0.05, "csd": 0.05,
+                "css": 0.05}
+ENTRIES = {"cgs": ("cgs_w", -1, "g", "s"), "cdd": ("cdd_w", 1, "d", "d"), "cds": ("cds_w", 1, "d", "s"),
+           "csg": ("csg_w", 1, "s", "g"), "css": ("css_w", 1, "s", "s")}
+
+
+def direct_ac(device, point, folder: Path) -> dict:
+    pol, w = lutbuild.DEVICES[device]
+    l_um, vgs, vds, vsb = point
+    sign = 1 if pol == "n" else -1
+    head, _ = corners.header("tt")
+    runs = []
+    for y in "gdsb":
+        runs += [f"alter @v{t}[acmag]={1 if t == y else 0}" for t in "gdsb"]
+        runs += ["ac lin 1 1e5 1e5"]
+        if y == "b":
+            runs += ["let gmb_s = real(-i(vd))", "print gmb_s"]
+        else:
+            runs += [f"let c{x}{y} = imag(-i(v{x})) / (2 * pi * 1e5)\nprint c{x}{y}" for x in "gds"]
+    deck = folder / f"direct_ac_{device}.sp"
+    deck.write_text(f"""* direct AC runs of {device} at tt, 27 C: the second simulation of the body and charge entries
+{head}.temp 27
+VG g 0 dc {sign * vgs} ac 0
+VD d 0 dc {sign * vds} ac 0
+VS s 0 dc 0 ac 0
+VB b 0 dc {-sign * vsb} ac 0
+XM1 d g s b sky130_fd_pr__{device} W={w:g} L={l_um:g} nf=1
+.control
+op
+let gm_s = @m.xm1.msky130_fd_pr__{device}[gm]
+print gm_s
+{chr(10).join(runs)}
+.endc
+.end
+""")
+    want = ["gm_s", "gmb_s"] + [f"c{x}{y}" for x in "gds" for y in "gds"]
+    return ngspice.run(deck, want, folder=folder)
+
+
+@pytest.mark.parametrize("device", DEVICE_LIST)
+def test_body_and_charge_entries_agree_with_a_direct_run(tables, tmp_path, device):
+    l_um, vgs, vds, vsb = POINTS[device, "strong"]
+    w = lutbuild.DEVICES[device][1]
+    t = lut.load(tables / device / "tt_27.npz", expect={"device": device, "corner": "tt", "temp_c": 27})
+    f = direct_ac(device, POINTS[device, "strong"], tmp_path)
+    errors = {"gmb": off(f["gm_s"] * t.lookup("gmb_gm", l_um, vgs, vds, vsb), f["gmb_s"])}
+    for key, (name, sign, x, y) in ENTRIES.items():
+        errors[key] = off(sign * w * t.lookup(name, l_um, vgs, vds, vsb), f[f"c{x}{y}"])
+    # dQs/dVd is a few aF against hundreds in the row, so it is held to the row's scale instead
+    errors["csd"] = (w * t.lookup("csd_w", l_um, vgs, vds, vsb) - f["csd"]) / f["css"]
+    assert not misses(errors, CHARGE_BOUND), (device, errors)
+
+
+def test_charge_bounds_each_its_own_both_orders():
+    assert misses({"gmb": 0.021, "cgs": 0.0}, CHARGE_BOUND) == ["gmb"]
+    assert misses({"gmb": 0.0, "cgs": -0.051}, CHARGE_BOUND) == ["cgs"]
+    assert misses({"css": math.nan}, CHARGE_BOUND) == ["css"]

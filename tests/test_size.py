@@ -52,8 +52,8 @@ def tables(lock):
 
 
 @pytest.fixture(scope="module")
-def rc(tmp_path_factory):
-    return size.measure_rc(tmp_path_factory.mktemp("rc"))
+def rc(tmp_path_factory, lock):
+    return size.measure_rc(tmp_path_factory.mktemp("rc"), lock["corners"])
 
 
 @pytest.fixture(scope="module")

@@ -34,7 +34,7 @@ def predicted(tmp_path_factory):
     s = spec_mod.load(SPEC)
     h = json.loads(hand.to_json(hand.flow(s)))
     lock = size.locked()
-    rc = size.measure_rc(tmp_path_factory.mktemp("rc"))
+    rc = size.measure_rc(tmp_path_factory.mktemp("rc"), lock["corners"])
     mismatch = size.sigma(ROOT / "design" / "buffer_2stage.mismatch.toml", lock["corners"])
     return size.size(s, h, size._tables(ROOT, lock["corners"]), VDD, rc, mismatch, lock["limits"],
                      lock["corners"])

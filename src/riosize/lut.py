@@ -32,12 +32,21 @@ from .errors import InputError
 #   id_w    A/um   drain current per um of width
 #   gm_id   1/V    gm / ID
 #   gm_gds  1      gm / gds
+#   gmb_gm  1      gmbs / gm, the body's transconductance over the gate's
 #   ft_hz   Hz     gm / (2 pi Cgg)
 #   vdsat   V
 #   vth     V
 #   cgg_w   F/um   Cgg per um
 #   cgd_w   F/um   Cgd per um, the gate's charge against the drain (-dQg/dVd), overlap included
+#   cgs_w   F/um   Cgs per um, -dQg/dVs, overlap included
 #   cdg_w   F/um   dQd/dVg per um, overlap included, the drain's transcapacitance (negative)
+#   cdd_w   F/um   dQd/dVd per um, the drain overlap and junction included
+#   cds_w   F/um   dQd/dVs per um
+#   csg_w   F/um   dQs/dVg per um, overlap included
+#   csd_w   F/um   dQs/dVd per um
+#   css_w   F/um   dQs/dVs per um, the source overlap and junction included
+# The charge derivatives are taken with the body held, and the junctions are those of the model's
+# default areas (no AD or AS), as in the schematic.
 # NaN marks a point with no value, never zero. Such a point was not simulated (an L whose finger
 # widths the models all refuse) or is not defined (gm_id and gm_gds where ID = 0, the VDS = 0 row).
 # Grids are stored as float32 and read rounded to 1e-6, so a request of L = 0.15 meets the stored
@@ -93,7 +102,8 @@ from .errors import InputError
 DEVICES = ("nfet_01v8", "pfet_01v8")
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 AXES = ("l_um", "vsb", "vgs", "vds")  # axis order of every quantity array
-QUANTITIES = ("id_w", "gm_id", "gm_gds", "ft_hz", "vdsat", "vth", "cgg_w", "cgd_w", "cdg_w")
+QUANTITIES = ("id_w", "gm_id", "gm_gds", "gmb_gm", "ft_hz", "vdsat", "vth", "cgg_w", "cgd_w", "cgs_w",
+              "cdg_w", "cdd_w", "cds_w", "csg_w", "csd_w", "css_w")
 NOISE = ("noise_th_w", "noise_fl_w")  # axes (l_um, vgs) at the header's noise vds and vsb
 HEADER_KEYS = ("generated_by", "device", "model", "corner", "process", "res", "cap", "temp_c",
                "grid", "finger_w_um", "refused", "model_hash", "model_files", "ngspice_version",

@@ -32,10 +32,12 @@ DEVICES = {"nfet_01v8": ("n", 4.0), "pfet_01v8": ("p", 5.0)}
 FALLBACK_W = (5.0, 4.0, 3.0, 2.0, 1.0)
 NOISE_VDS = 0.75                          # VDD/2 at the 1.5 V sizing supply
 NOISE_HZ = 1.0
-QUANTITIES = {"id_w": "A/um", "gm_id": "1/V", "gm_gds": "1", "ft_hz": "Hz", "vdsat": "V",
-              "vth": "V", "cgg_w": "F/um", "cgd_w": "F/um", "cdg_w": "F/um"}
+QUANTITIES = {"id_w": "A/um", "gm_id": "1/V", "gm_gds": "1", "gmb_gm": "1", "ft_hz": "Hz", "vdsat": "V",
+              "vth": "V", "cgg_w": "F/um", "cgd_w": "F/um", "cgs_w": "F/um", "cdg_w": "F/um",
+              "cdd_w": "F/um", "cds_w": "F/um", "csg_w": "F/um", "csd_w": "F/um", "css_w": "F/um"}
 NOISE_Q = {"noise_th_w": "A^2/Hz/um", "noise_fl_w": "A^2/Hz/um"}
-OP = ("id", "gm", "gds", "vdsat", "vth", "cgg", "cgd", "cdg", "cgso", "cgdo", "cgbo")
+OP = ("id", "gm", "gds", "gmbs", "vdsat", "vth", "cgg", "cgd", "cgs", "cdg", "cdd", "cds", "csg", "csd",
+      "css", "cgso", "cgdo", "cgbo", "capbd", "capbs")
 REFUSAL = re.compile(r"^\s*Fatal:.*|.*could not find a valid modelname.*", re.I | re.M)
 # header keys a reused table must match (the format is given in riosize.lut)
 MATCH = ("device", "corner", "process", "res", "cap", "temp_c", "grid", "finger_w_asked",
@@ -99,7 +101,7 @@ def sweep_deck(device: str, corner: str, temp: int, widths: dict[int, float], he
     sign = 1 if pol == "n" else -1
     model = f"sky130_fd_pr__{device}"
     L = [(i, L_UM[i]) for i in sorted(widths)]
-    out = [f"* riosize lut: {device} at corner {corner}, {temp} C: ID, gm, gds, VDSsat, VTH, Cgg, Cgd",
+    out = [f"* riosize lut: {device} at corner {corner}, {temp} C: ID, gm, gds, gmbs, VDSsat, VTH and the charge derivatives",
            f"* over VGS and VDS 0..1.95 V by 25 mV, VSB {', '.join(map(str, VSB))} V, "
            f"L {', '.join(f'{l:g}' for _, l in L)} um; drain noise at VDS = {NOISE_VDS} V, VSB = 0",
            head.rstrip("\n"),
@@ -326,11 +328,13 @@ def _arrays(req: Request, folder: Path, widths: dict[int, float]) -> dict[str, n
         raise RuntimeError(f"{raw}: the dc sweep is not the {NV} x {NV} grid")
 
     # OPERATING POINT
-    # BSIM4's cgg in ngspice is the intrinsic part only, so the overlap caps are added. Its cgd
-    # is dQg/dVd, so the intrinsic Cgd is its negative. Cdg is the drain charge's whole dQd/dVg,
-    # negative, in saturation far larger than -Cgd, and the source of a right-half-plane zero near
-    # fT in a slow input pair. gm and gds are BSIM4's own, taken at the internal nodes behind the
-    # small source and drain series resistance (about 16 Ohm for a 4 um finger).
+    # BSIM4's charge derivatives in ngspice (cXY = dQx/dVy) are the intrinsic part only, so the
+    # overlap caps and the junctions (capbd, capbs, from the model's default junction areas as in
+    # the schematic) are added to the entries they touch. cgd_w and cgs_w are stored with the sign
+    # turned, as the customary positive Cgd and Cgs, and cdg_w is the drain charge's whole
+    # dQd/dVg, negative, in saturation far larger than -Cgd, and the source of a right-half-plane
+    # zero near fT in a slow input pair. gm, gds and gmbs are BSIM4's own, taken at the internal
+    # nodes behind the small source and drain series resistance (about 16 Ohm for a 4 um finger).
     shape = (len(L_UM), len(VSB), NV, NV)
     a = {k: np.full(shape, np.nan) for k in QUANTITIES}
     for i, w in widths.items():
@@ -343,12 +347,19 @@ def _arrays(req: Request, folder: Path, widths: dict[int, float]) -> dict[str, n
                 a["id_w"][i, j] = idd / w
                 a["gm_id"][i, j] = np.where(idd > 0, q["gm"] / np.where(idd > 0, idd, 1), np.nan)
                 a["gm_gds"][i, j] = q["gm"] / q["gds"]
+                a["gmb_gm"][i, j] = np.where(q["gm"] > 0, q["gmbs"] / np.where(q["gm"] > 0, q["gm"], 1), np.nan)
                 a["ft_hz"][i, j] = q["gm"] / (2 * math.pi * cgg)
             a["vdsat"][i, j] = np.abs(q["vdsat"])
             a["vth"][i, j] = np.abs(q["vth"])
             a["cgg_w"][i, j] = cgg / w
             a["cgd_w"][i, j] = (q["cgdo"] - q["cgd"]) / w
+            a["cgs_w"][i, j] = (q["cgso"] - q["cgs"]) / w
             a["cdg_w"][i, j] = (q["cdg"] - q["cgdo"]) / w
+            a["cdd_w"][i, j] = (q["cdd"] + q["cgdo"] + q["capbd"]) / w
+            a["cds_w"][i, j] = q["cds"] / w
+            a["csg_w"][i, j] = (q["csg"] - q["cgso"]) / w
+            a["csd_w"][i, j] = q["csd"] / w
+            a["css_w"][i, j] = (q["css"] + q["cgso"] + q["capbs"]) / w
     out = {k: v.astype(np.float32) for k, v in a.items()}
 
     # NOISE

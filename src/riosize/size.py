@@ -45,9 +45,14 @@ TAIL_MARGIN_V = 0.030     # M5's VDS over its VDSsat, V
 PAIR_MARGIN_V = 0.030     # M2's VDS over its VDSsat, V
 MIRROR_OVER_GBW = 3.0     # mirror pole gm3 / C_N1 over gm1 / Cc, every corner
 K_SIGMA = 2.7             # mismatch sigmas between the nominal gain or PM and its limit
-PM_ALLOW_DEG = 2.0        # extraction's cost in PM, 1 to 2 deg in the first sign-off
+# The extraction's cost beyond X1's wiring, which the model holds: on c396d57's layout the
+# extracted loop read up to 1.7 deg and 12.1 % below the model at the eleven corners, most of it
+# the wiring on OUT and the MIM's fringe beside Cc.
+PM_ALLOW_DEG = 2.0
 GAIN_ALLOW_DB = 1.0       # the tables' gain against the simulated one
-GBW_ALLOW = 0.15          # the model's crossing reads 13 to 33% above the extracted one
+GBW_ALLOW = 0.14
+# The nodal model against the schematic's loop bench: beyond these the simulated figure decides
+MODEL_BOUND = {"gain_db": 1.0, "ugf_hz": 0.10, "pm_deg": 3.0}   # dB, share, deg
 # The drawing's and the design file's own bounds, taken from them
 RZ_MIN_L = layout_plan.RZ_MIN_L / 1000          # shortest Rz body the layout draws, um
 RZ_MAX_SEGMENTS = design_mod.LIMITS["RZ.segments"][1]
@@ -55,7 +60,8 @@ CC_MIN_SIDE, CC_MAX_SIDE = design_mod.LIMITS["CC.w"]    # cap_mim_m3_2's sides, 
 CC_MAX_UNITS = design_mod.LIMITS["CC.units"][1]
 FINGERS_MAX = design_mod.LIMITS["mos.fingers"][1]
 RZ_MAX_L = 25.0           # longest Rz body; a longer Rz is split into series bodies
-C1_WIRE_F = 30e-15        # X1's wiring beyond the devices, where C1 is counted
+# X1's metal in the layout, 98.6 fF in the extraction of c396d57, counted in C1 and in the loop model
+C1_WIRE_F = 100e-15
 C1_PASSES = 30            # passes of the counted C1, and its tolerance
 C1_TOL_F = 0.1e-15
 C1_OVER_CC_MAX = 0.5      # a counted C1 above this share of Cc takes the next, shorter M6
@@ -66,7 +72,6 @@ MAX_EXTRA = 200           # steps of the least-finger searches of the tail and M
 # kit's mismatch at tt, mV um, from 60 seeds each at L 0.5 to 2 um (the performance notes, part 15)
 AVT_MV_UM = {NFET: 5.0, PFET: 8.1}
 OFFSET_MARGIN = 1.25      # the predicted offset sigma times this must stay under the limit
-LEVELS = ("nom", "low", "high")
 FAULTS = ("cc_halved", "m7_third", "rz_short")
 BASE_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
@@ -229,12 +234,17 @@ class Dev:
             v = self.t[c].vgs_for_gm_id(gm_id, self.l, v, 0.0)
         return v
 
-    def caps(self, c, w, vgs, vds, vsb=0.0):
-        """(Cgs, Cgd, Cm) of W um. Cgs is Cgg less Cgd, and Cm is the drain's transcapacitance
-        beyond Cgd (dQd/dVg + Cgd)."""
-        cgg = w * self.q(c, "cgg_w", vgs, vds, vsb)
-        cgd = w * self.q(c, "cgd_w", vgs, vds, vsb)
-        return cgg - cgd, cgd, w * self.q(c, "cdg_w", vgs, vds, vsb) + cgd
+    def small_signal(self, c, w, i_d, vgs, vds, vsb=0.0) -> dict:
+        """gm, gds and gmb of W um carrying I_D, and its charge derivatives cXY = dQx/dVy over
+        the gate, drain and source (riosize.smallsignal)."""
+        gm = i_d * self.q(c, "gm_id", vgs, vds, vsb)
+        out = {"gm": gm, "gds": gm / self.q(c, "gm_gds", vgs, vds, vsb),
+               "gmb": gm * self.q(c, "gmb_gm", vgs, vds, vsb)}
+        for key, name, sign in (("cgg", "cgg_w", 1), ("cgd", "cgd_w", -1), ("cgs", "cgs_w", -1),
+                                ("cdg", "cdg_w", 1), ("cdd", "cdd_w", 1), ("cds", "cds_w", 1),
+                                ("csg", "csg_w", 1), ("csd", "csd_w", 1), ("css", "css_w", 1)):
+            out[key] = sign * w * self.q(c, name, vgs, vds, vsb)
+        return out
 
 
 def _least(start: int, met) -> int:
@@ -267,19 +277,27 @@ def worst(values: dict, sense: str = "min"):
 
 
 # R(L) AND C(S) FROM NGSPICE
-def measure_rc(folder: Path) -> dict:
-    """R(L) = r0 + r1 L of res_high_po_0p35 and C(s) = ca (s + dw)^2 of cap_mim_m3_2 at the res
-    and cap levels nom, low and high, from two op points and two AC runs a level."""
+def measure_rc(folder: Path, corners: dict) -> dict:
+    """R(L) = r0 + r1 L of res_high_po_0p35 and C(s) = ca (s + dw)^2 of cap_mim_m3_2, from two op
+    points and two AC runs: "nom" at tt, res and cap nom and 27 C, the drawing's values, and one
+    entry for each corner of CORNERS (locked() form) at its process, res, cap and temperature."""
     res_models = corners_mod.pdk_root() / "sky130A/libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice"
     if not res_models.is_file():
         raise InputError(f"{res_models}: model file missing")
+    # The poly body's width takes the process's poly CD from the fet parameter file, and its sheet
+    # resistance a temperature coefficient, so Rz is measured at each corner's own process and
+    # temperature (at -40 C on ss, 5 % below the tt value at 27 C).
+    wanted = {"nom": {"process": "tt", "res": "nom", "cap": "nom", "temp_c": 27}}
+    wanted.update(corners)
     out = {}
     folder.mkdir(parents=True, exist_ok=True)
-    for level in LEVELS:
-        head, _ = corners_mod.header_for("tt", level, level, models=("fet", "resistors", "capacitors"))
-        deck = folder / f"rc_{level}.sp"
-        deck.write_text(f"""* rc: res_high_po_0p35 at L = 1 and 4 um, cap_mim_m3_2 at 20 and 30 um squares, res and cap {level}
+    for name, c in wanted.items():
+        head, _ = corners_mod.header_for(c["process"], c["res"], c["cap"],
+                                         models=("fet", "resistors", "capacitors"))
+        deck = folder / f"rc_{name}.sp"
+        deck.write_text(f"""* rc: res_high_po_0p35 at L = 1 and 4 um, cap_mim_m3_2 at 20 and 30 um squares, {name}
 {head}.include {res_models}
+.temp {c["temp_c"]}
 XR1 a 0 0 sky130_fd_pr__res_high_po_0p35 L=1 mult=1
 XR4 b 0 0 sky130_fd_pr__res_high_po_0p35 L=4 mult=1
 XC20 c 0 sky130_fd_pr__cap_mim_m3_2 W=20 L=20 mult=1
@@ -302,21 +320,22 @@ print c30_f
 .endc
 .end
 """)
-        f = ngspice.run(deck, want=["r1l_ohm", "r4l_ohm", "c20_f", "c30_f"], folder=folder / level)
+        f = ngspice.run(deck, want=["r1l_ohm", "r4l_ohm", "c20_f", "c30_f"], folder=folder / name)
         r1 = (f["r4l_ohm"] - f["r1l_ohm"]) / 3.0
         a = (math.sqrt(f["c30_f"]) - math.sqrt(f["c20_f"])) / 10.0       # sqrt(ca), per um
-        out[level] = {"r0_ohm": f["r1l_ohm"] - r1, "r1_ohm_um": r1, "ca_f_um2": a * a,
-                      "dw_um": math.sqrt(f["c20_f"]) / a - 20.0}
+        out[name] = {"r0_ohm": f["r1l_ohm"] - r1, "r1_ohm_um": r1, "ca_f_um2": a * a,
+                     "dw_um": math.sqrt(f["c20_f"]) / a - 20.0}
     return out
 
 
-def rz_of(rc: dict, level: str, l_um: float, segments: int, connect: str = "parallel") -> float:
-    body = rc[level]["r0_ohm"] + rc[level]["r1_ohm_um"] * l_um
+def rz_of(rc: dict, where: str, l_um: float, segments: int, connect: str = "parallel") -> float:
+    """Rz as drawn at WHERE, a corner of measure_rc or "nom"."""
+    body = rc[where]["r0_ohm"] + rc[where]["r1_ohm_um"] * l_um
     return body * segments if connect == "series" else body / segments
 
 
-def cc_of(rc: dict, level: str, side_um: float, units: int = 1) -> float:
-    return units * rc[level]["ca_f_um2"] * (side_um + rc[level]["dw_um"]) ** 2
+def cc_of(rc: dict, where: str, side_um: float, units: int = 1) -> float:
+    return units * rc[where]["ca_f_um2"] * (side_um + rc[where]["dw_um"]) ** 2
 
 
 # OP POINT BY STAGE
@@ -375,43 +394,45 @@ def _mirror_op(m3, w3, st1, corners) -> dict:
 
 
 def _small_signal(c, d, st1, st2, mir, cc, rz, c1, cl) -> dict:
-    """The nodal model's parameters (riosize.smallsignal) at corner c."""
+    """The nodal model's parameters (riosize.smallsignal) at corner c: every device at its own
+    op point, and the bias line IBIAS as a node of its own, since the diode M8 holds the gates of
+    M5 and M7 only through 1/gm8 (about 5 kOhm, with a pole near 10 MHz)."""
     pair, tail, m6, m3 = d["pair"], d["tail"], d["m6"], d["mirror"]
-    w1, w3, w5, w6 = d["w1"], d["w3"], d["w5"], d["w6"]
-    vdd, vout = d["vdd"], d["vout"]
-    vt, v1 = st1["vtail_v"], st1["vgs1_v"]
-    vds1, vds2 = mir["n1_v"] - vt, st2["x1_v"] - vt
+    w1, w3, w5, w6, w7, w8 = d["w1"], d["w3"], d["w5"], d["w6"], d["w7"], d["w8"]
+    vdd, vout, vgb = d["vdd"], d["vout"], d["vgb"][c]
+    vt, v1, id1 = st1["vtail_v"], st1["vgs1_v"], st1["id1_a"]
+    vsg3, vsg6 = mir["vsg3_v"], st2["vsg6_v"]
+    devices = {
+        "M1": pair.small_signal(c, w1, id1, v1, max(mir["n1_v"] - vt, 0.0), vt),
+        "M2": pair.small_signal(c, w1, id1, v1, max(st2["x1_v"] - vt, 0.0), vt),
+        "M3": m3.small_signal(c, w3, id1, vsg3, vsg3),
+        "M4": m3.small_signal(c, w3, id1, vsg3, vsg6),
+        "M5": tail.small_signal(c, w5, st1["i5_a"], vgb, vt),
+        "M6": m6.small_signal(c, w6, st2["i6_a"], vsg6, vdd - vout),
+        "M7": tail.small_signal(c, w7, st2["i6_a"], vgb, vout),
+        "M8": tail.small_signal(c, w8, d["ibias"], vgb, vgb),
+    }
 
-    # input pair
-    gm1 = st1["gm1_s"]
-    gds1 = gm1 / pair.q(c, "gm_gds", v1, max(vds1, 0.0), vt)
-    gds2 = gm1 / pair.q(c, "gm_gds", v1, max(vds2, 0.0), vt)
-    cgs1, cgd1, cm1 = pair.caps(c, w1, v1, max(vds1, 0.0), vt)
-    cgs2, cgd2, cm2 = pair.caps(c, w1, v1, max(vds2, 0.0), vt)
+    # X1's own capacitance is the diagonal entry of its node, and the spec's C1 beyond it is wiring
+    c_x1_devices = devices["M2"]["cdd"] + devices["M4"]["cdd"] + devices["M6"]["cgg"]
+    return {"devices": devices, "cc": cc, "rz": rz, "cl": cl,
+            "c_x1": max(c1 - c_x1_devices, d["x1_wire_f"]), "c_x1_devices": c_x1_devices}
 
-    # mirror and second stage
-    vsg3 = mir["vsg3_v"]
-    gm3 = mir["gm3_s"]
-    gds3 = gm3 / m3.q(c, "gm_gds", vsg3, vsg3)
-    gds4 = gm3 / m3.q(c, "gm_gds", vsg3, st2["vsg6_v"])
-    cgs3, _, cm3 = m3.caps(c, w3, vsg3, vsg3)
-    cgs4, cgd4, cm4 = m3.caps(c, w3, vsg3, st2["vsg6_v"])
-    cgs6, cgd6, cm6 = m6.caps(c, w6, st2["vsg6_v"], vdd - vout)
 
-    # tail
-    i5 = st1["i5_a"]
-    vgb = d["vgb"][c]
-    gds5 = i5 * tail.q(c, "gm_id", vgb, vt) / tail.q(c, "gm_gds", vgb, vt)
-    _, cgd5, _ = tail.caps(c, w5, vgb, vt)
-
-    c_x1_devices = cgs6 + cgd2 + cgd4
-    return {"gm1": gm1, "gds1": gds1, "gm2": gm1, "gds2": gds2, "gm3": gm3, "gds3": gds3,
-            "gm4": gm3, "gds4": gds4, "gm6": st2["gm6_s"], "gds6": st2["gds6_s"], "gds5": gds5,
-            "gds7": st2["gds7_s"], "cgs1": cgs1, "cgd1": cgd1, "cgs2": cgs2, "cgd2": cgd2,
-            "cgs3": cgs3, "cgs4": cgs4, "cgd4": cgd4, "cgs6": cgs6, "cgd6": cgd6, "c_tail": cgd5,
-            "cm1": cm1, "cm2": cm2, "cm3": cm3, "cm4": cm4, "cm6": cm6,
-            "cc": cc, "rz": rz, "cl": cl, "c_x1": max(c1 - c_x1_devices, 0.0),
-            "c_x1_devices": c_x1_devices}
+def model_misses(model: dict, simulated: dict) -> list[str]:
+    """The figures of MODEL_BOUND on which the model's loop and a simulated one part by more than
+    the bound: gain and PM by their difference, the crossing by its share of the simulated one. A
+    figure missing, not a finite number or not positive where a share is taken misses too."""
+    out = []
+    for key, bound in MODEL_BOUND.items():
+        a, b = model.get(key), simulated.get(key)
+        numbers = all(isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+                      for x in (a, b))
+        if not numbers or (key == "ugf_hz" and (a <= 0 or b <= 0)):
+            out.append(key)
+        elif abs(a / b - 1 if key == "ugf_hz" else a - b) > bound:
+            out.append(key)
+    return out
 
 
 def _loop(p: dict, where: str) -> dict:
@@ -444,7 +465,8 @@ def analyse(devices: dict, rz_drawn: tuple, cc_drawn: tuple, ctx: dict) -> dict:
     op2 = _second_stage(m6, bias, f6, f7, vgb, vdd, vout, names)
     opm = _mirror_op(m3, w3, op1, names)
     d = {"pair": pair, "tail": bias, "m6": m6, "mirror": m3, "w1": w1, "w3": w3, "w5": f5 * bias.w,
-         "w6": f6 * m6.w, "vdd": vdd, "vout": vout, "vgb": vgb, "f5": f5, "f7": f7}
+         "w6": f6 * m6.w, "w7": f7 * bias.w, "w8": f8 * bias.w, "vdd": vdd, "vout": vout, "vgb": vgb,
+         "f5": f5, "f7": f7, "ibias": ctx["ibias"], "x1_wire_f": ctx.get("x1_wire_f", C1_WIRE_F)}
     op, ss = {}, {}
     for c in names:
         op[c], ss[c] = _corner(c, d, op1[c], op2[c], opm[c], rz_drawn, cc_drawn, ctx)
@@ -453,21 +475,22 @@ def analyse(devices: dict, rz_drawn: tuple, cc_drawn: tuple, ctx: dict) -> dict:
 
 def _corner(c, d, st1, st2, mir, rz_drawn, cc_drawn, ctx) -> tuple[dict, dict]:
     """One corner's op point and loop figures, and its nodal model's parameters."""
-    rc, level = ctx["rc"], ctx["corners"][c]
+    rc = ctx["rc"]
     pair, bias, vdd, vgb = d["pair"], d["tail"], d["vdd"], d["vgb"][c]
-    cc = cc_of(rc, level["cap"], *cc_drawn)
-    rz = rz_of(rc, level["res"], *rz_drawn)
+    cc = cc_of(rc, c, *cc_drawn)
+    rz = rz_of(rc, c, *rz_drawn)
     mir["n1_v"] = vdd - mir["vsg3_v"]
     vds2 = st2["x1_v"] - st1["vtail_v"]
     st2.update(vds2_v=vds2, vdsat2_v=pair.q(c, "vdsat", st1["vgs1_v"], max(vds2, 0.0), st1["vtail_v"]))
     op = dict(st1, **st2, **mir)
     ss = _small_signal(c, d, st1, st2, mir, cc, rz, ctx["c1"], ctx["cl"])
 
-    a1 = ss["gm1"] / (ss["gds2"] + ss["gds4"])
-    a2 = ss["gm6"] / (ss["gds6"] + ss["gds7"])
+    dev = ss["devices"]
+    a1 = dev["M2"]["gm"] / (dev["M2"]["gds"] + dev["M4"]["gds"])
+    a2 = dev["M6"]["gm"] / (dev["M6"]["gds"] + dev["M7"]["gds"])
     v2 = ctx["idd_vdd"]
     vtail2 = max(v2 / 2 - op["vgs1_v"], 0.0)
-    op.update(_loop(ss, f"at {c}"), a1=a1, a2=a2, gds2_s=ss["gds2"], gds4_s=ss["gds4"], rz_ohm=rz,
+    op.update(_loop(ss, f"at {c}"), a1=a1, a2=a2, gds2_s=dev["M2"]["gds"], gds4_s=dev["M4"]["gds"], rz_ohm=rz,
               cc_f=cc, c_x1_devices_f=ss["c_x1_devices"],
               tail_headroom_v=st1["vcm_less_vgs1_v"] - st1["vdsat5_v"],
               pair_saturation_v=vds2 - st2["vdsat2_v"],
@@ -477,6 +500,13 @@ def _corner(c, d, st1, st2, mir, rz_drawn, cc_drawn, ctx) -> tuple[dict, dict]:
               idd_a=ctx["ibias"] + d["f5"] * bias.w * bias.q(c, "id_w", vgb, vtail2)
               + d["f7"] * bias.w * bias.q(c, "id_w", vgb, v2 / 2))
     return op, ss
+
+
+def drawn_of(design: dict) -> tuple:
+    """(devices, Rz, Cc) of a loaded design file, in the form analyse() takes."""
+    devices = {k: (design[k]["w"], design[k]["l"], design[k]["fingers"]) for k in ROLES}
+    rz = (design["RZ"]["l"], design["RZ"]["segments"], design["RZ"]["connect"])
+    return devices, rz, (design["CC"]["w"], design["CC"]["units"])
 
 
 # SIZING STEPS
@@ -939,7 +969,7 @@ def _size_step(spec, hand, tables, vdd, rc, mismatch, limits, corners, pairs, bi
 
     # Cc and gm1
     cc_drawn = _cc_drawn(hand["cc_f"], rc)
-    ccs = {c: cc_of(rc, corners[c]["cap"], *cc_drawn) for c in names}
+    ccs = {c: cc_of(rc, c, *cc_drawn) for c in names}
     gm1_need = {c: 2 * math.pi * hand["gbw_hz"] * ccs[c] for c in names}
 
     # bias, first stage, second stage, mirror; the moves that keep the first stage share it
@@ -1149,7 +1179,7 @@ def main(args) -> int:
     lut_root = Path(args.lut_root)
     tables = _tables(lut_root, lock["corners"])
     with tempfile.TemporaryDirectory(prefix="riosize-size-") as run:
-        rc = measure_rc(Path(run))
+        rc = measure_rc(Path(run), lock["corners"])
     r = size(spec, hand, tables, vdd, rc, mismatch, lock["limits"], lock["corners"],
              write_unmet=getattr(args, "write_unmet", False))
     r["lut_dir"] = os.path.normpath(lut_root / "build" / "lut")

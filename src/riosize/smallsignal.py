@@ -6,92 +6,109 @@ from numbers import Real
 
 import numpy as np
 
-PARAMS = ("gm1", "gds1", "gm2", "gds2", "gm3", "gds3", "gm4", "gds4", "gm6", "gds6", "gds5",
-          "gds7", "cgs1", "cgd1", "cgs2", "cgd2", "cgs3", "cgs4", "cgd4", "cgs6", "cgd6",
-          "c_tail", "cc", "rz", "cl")
-OPTIONAL = ("c_n1", "c_x1", "c_out", "cm1", "cm2", "cm3", "cm4", "cm6")  # 0 when absent
-# cmN is the drain transcapacitance of MN beyond its Cgd (dQd/dVg + Cgd, negative), so that
-# i_d gains jw cm v_gs
-SIGNED = ("cm1", "cm2", "cm3", "cm4", "cm6")
-GM_KEYS = ("gm1", "gm2", "gm3", "gm4", "gm6")
+# Each device as (drain, gate, source) of the two-stage cell. Every body sits on a supply, an AC
+# ground, so the body's own row and column drop out of the matrices.
+DEVICES = {"M1": ("n1", "inn", "tail"), "M2": ("x1", "0", "tail"),
+           "M3": ("n1", "n1", "0"), "M4": ("x1", "n1", "0"),
+           "M5": ("tail", "ibias", "0"), "M6": ("out", "x1", "0"),
+           "M7": ("out", "ibias", "0"), "M8": ("ibias", "ibias", "0")}
+# gm, gds and gmb (S), with the drain current gm vgs + gds vds + gmb vbs, and the charge
+# derivatives cXY = dQx/dVy (F) over the gate, drain and source, overlaps and junctions included
+CHARGES = ("cgg", "cgd", "cgs", "cdg", "cdd", "cds", "csg", "csd", "css")
+DEVICE_KEYS = ("gm", "gds", "gmb") + CHARGES
+DIAGONAL = ("cgg", "cdd", "css")
+PASSIVES = ("cc", "rz", "cl")     # rz = 0 is a shorted Rz
+WIRING = ("c_n1", "c_x1", "c_out")  # to ground beyond the devices, 0 when absent
+NODES = ("tail", "n1", "x1", "nz", "out", "inn", "ibias")
 BISECTIONS = 48  # halvings of one grid step in log f
 
 
-def _checked(p) -> dict[str, float]:
+def _number(key, value) -> float:
+    if isinstance(value, bool) or not isinstance(value, Real):
+        raise ValueError(f"{key}: {value!r} is not a number")
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"{key}: {value} is not a finite number")
+    return value
+
+
+def _checked(p) -> dict:
     if not isinstance(p, Mapping):
         raise ValueError(f"small-signal parameters: expected a mapping, got {type(p).__name__}")
-    values = {}
-    for key in PARAMS + OPTIONAL:
+    devices = p.get("devices")
+    if not isinstance(devices, Mapping):
+        raise ValueError("devices: missing from the small-signal parameters")
+    out = {"devices": {}}
+    for name in DEVICES:
+        d = devices.get(name)
+        if not isinstance(d, Mapping):
+            raise ValueError(f"devices.{name}: missing from the small-signal parameters")
+        values = {}
+        for key in DEVICE_KEYS:
+            if key not in d:
+                raise ValueError(f"devices.{name}.{key}: missing from the small-signal parameters")
+            values[key] = _number(f"devices.{name}.{key}", d[key])
+        if values["gm"] <= 0:
+            raise ValueError(f"devices.{name}.gm: must be above 0, got {values['gm']:g}")
+        for key in ("gds", "gmb") + DIAGONAL:
+            if values[key] < 0:
+                raise ValueError(f"devices.{name}.{key}: must not be negative, got {values[key]:g}")
+        out["devices"][name] = values
+    for key in PASSIVES + WIRING:
         if key not in p:
-            if key in OPTIONAL:
-                values[key] = 0.0
+            if key in WIRING:
+                out[key] = 0.0
                 continue
             raise ValueError(f"{key}: missing from the small-signal parameters")
-        value = p[key]
-        if isinstance(value, bool) or not isinstance(value, Real):
-            raise ValueError(f"{key}: {value!r} is not a number")
-        value = float(value)
-        if not math.isfinite(value):
-            raise ValueError(f"{key}: {value} is not a finite number")
-        if key in GM_KEYS and value <= 0:
-            raise ValueError(f"{key}: must be above 0, got {value:g}")
-        if value < 0 and key not in SIGNED:
-            raise ValueError(f"{key}: must not be negative, got {value:g}")
-        values[key] = value
-    return values
+        out[key] = _number(key, p[key])
+        if out[key] < 0:
+            raise ValueError(f"{key}: must not be negative, got {out[key]:g}")
+    return out
 
 
-def _stamps(v: dict[str, float]) -> tuple[np.ndarray, np.ndarray, dict]:
-    """Conductance and capacitance matrices over the nodes, INN and the branch current of the
+def _stamps(v: dict) -> tuple[np.ndarray, np.ndarray, dict]:
+    """Conductance and capacitance matrices over the nodes, and the branch current of the
     injection source VT (INN minus OUT), the last row and column."""
-    node = {"tail": 0, "n1": 1, "x1": 2, "nz": 3, "out": 4, "inn": 5, "0": None}
+    names = list(NODES)
 
     # A shorted Rz has no admittance to stamp, so NZ is folded into X1 instead.
     if v["rz"] == 0:
-        node = {"tail": 0, "n1": 1, "x1": 2, "nz": 2, "out": 3, "inn": 4, "0": None}
-    size = node["inn"] + 2
+        names.remove("nz")
+    node = {n: i for i, n in enumerate(names)}
+    node["0"] = None
+    if v["rz"] == 0:
+        node["nz"] = node["x1"]
+    size = len(names) + 1
     g = np.zeros((size, size))
     c = np.zeros_like(g)
 
-    def vccs(m, drain, source, plus, minus, value):
-        for row, sign in ((node[drain], 1.0), (node[source], -1.0)):
-            for col, side in ((node[plus], 1.0), (node[minus], -1.0)):
-                if row is not None and col is not None:
-                    m[row, col] += sign * side * value
+    def put(m, row, col, value):
+        if node[row] is not None and node[col] is not None:
+            m[node[row], node[col]] += value
 
     def branch(m, a, b, value):
-        vccs(m, a, b, a, b, value)
-
-    def mos(gate, drain, source, gm, gds):
-        vccs(g, drain, source, gate, source, gm)
-        branch(g, drain, source, gds)
+        put(m, a, a, value)
+        put(m, b, b, value)
+        put(m, a, b, -value)
+        put(m, b, a, -value)
 
     # DEVICES
-    mos("inn", "n1", "tail", v["gm1"], v["gds1"])
-    mos("0", "x1", "tail", v["gm2"], v["gds2"])
-    mos("n1", "n1", "0", v["gm3"], v["gds3"])
-    mos("n1", "x1", "0", v["gm4"], v["gds4"])
-    mos("x1", "out", "0", v["gm6"], v["gds6"])
-    branch(g, "tail", "0", v["gds5"])
-    branch(g, "out", "0", v["gds7"])
+    for name, (drain, gate, source) in DEVICES.items():
+        d = v["devices"][name]
+        for col, value in ((gate, d["gm"]), (drain, d["gds"]), (source, -(d["gm"] + d["gds"] + d["gmb"]))):
+            put(g, drain, col, value)
+            put(g, source, col, -value)
+        terminals = {"g": gate, "d": drain, "s": source}
+        for key in CHARGES:
+            put(c, terminals[key[1]], terminals[key[2]], d[key])
+
+    # PASSIVES AND WIRING
     if v["rz"] > 0:
         branch(g, "x1", "nz", 1.0 / v["rz"])
-
-    # CAPACITANCES
-    for a, b, key in (("inn", "tail", "cgs1"), ("inn", "n1", "cgd1"),
-                      ("tail", "0", "cgs2"), ("x1", "0", "cgd2"),
-                      ("n1", "0", "cgs3"), ("n1", "0", "cgs4"), ("n1", "x1", "cgd4"),
-                      ("x1", "0", "cgs6"), ("x1", "out", "cgd6"),
-                      ("tail", "0", "c_tail"), ("nz", "out", "cc"), ("out", "0", "cl"),
-                      ("n1", "0", "c_n1"), ("x1", "0", "c_x1"), ("out", "0", "c_out")):
-        branch(c, a, b, v[key])
-
-    # DRAIN TRANSCAPACITANCES
-    vccs(c, "n1", "tail", "inn", "tail", v["cm1"])
-    vccs(c, "x1", "tail", "0", "tail", v["cm2"])
-    vccs(c, "n1", "0", "n1", "0", v["cm3"])
-    vccs(c, "x1", "0", "n1", "0", v["cm4"])
-    vccs(c, "out", "0", "x1", "0", v["cm6"])
+    branch(c, "nz", "out", v["cc"])
+    branch(c, "out", "0", v["cl"])
+    for key in WIRING:
+        branch(c, key[2:], "0", v[key])
 
     # VT between INN (+) and OUT (-), as the loop bench places it
     j = size - 1
@@ -102,7 +119,7 @@ def _stamps(v: dict[str, float]) -> tuple[np.ndarray, np.ndarray, dict]:
     return g, c, node
 
 
-def _solve(v: dict[str, float], freqs: np.ndarray) -> np.ndarray:
+def _solve(v: dict, freqs: np.ndarray) -> np.ndarray:
     """The return ratio at the OUT to INN wire by two injections, as the loop bench forms it:
     VT alone gives Tv = -v(OUT)/v(INN), IT into INN alone gives iL = -i(VT), and
     T = -(Tv iL + iL + 1) / (Tv (iL + 1) + iL + 2)."""
