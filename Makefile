@@ -15,7 +15,7 @@ UNMET   := grid/cl5p_40mhz
 # An editable install would otherwise run the original tree's code.
 RIOSIZE := PYTHONPATH=src $(PYTHON) -m riosize.cli
 
-.PHONY: all install cells benches layout lut size sigma signoff test pytest mc-long lock clean \
+.PHONY: all install cells benches layout lut size cycle sigma signoff test pytest mc-long lock clean \
 	grid grid-signoff grid-size grid-configs
 
 all: install cells benches layout lut signoff
@@ -34,12 +34,18 @@ layout:
 	$(RIOSIZE) layout $(DESIGN) --out $(BUILD)/layout
 
 # Rewrites the committed design file. CI never runs it, and a test holds a fresh run equal to it.
+# The mismatch and limits files are the spec's own (design/NAME.mismatch.toml, LIMITS), and
+# without a mismatch file the sigmas are estimated.
 size: lut
-	$(RIOSIZE) hand $(SPEC) --out $(BUILD)/hand.json
-	$(RIOSIZE) size $(SPEC) --vdd 1.5 --hand $(BUILD)/hand.json --mismatch $(MISMATCH) --limits $(LIMITS) \
-		--out $(DESIGN) --no-cells $(if $(filter $(NAME),$(UNMET)),--write-unmet > $(BUILD)/size.out; \
-		status=$$?; cat $(BUILD)/size.out; [ $$status -eq 0 ] || \
+	mkdir -p $(BUILD)
+	$(RIOSIZE) size $(SPEC) --vdd 1.5 --out $(DESIGN) --no-cells $(if $(filter $(NAME),$(UNMET)),--write-unmet \
+		> $(BUILD)/size.out; status=$$?; cat $(BUILD)/size.out; [ $$status -eq 0 ] || \
 		{ [ $$status -eq 1 ] && grep -q "^size: wrote $(DESIGN)$$" $(BUILD)/size.out; })
+
+# Size, measure the sigmas on the design, size again, until the design repeats or for four
+# rounds (riosize cycle). CI never runs it.
+cycle: lut
+	$(RIOSIZE) cycle $(SPEC) --vdd 1.5
 
 # 2 devices x 5 corners x 3 temperatures, one ngspice run each. A table whose header matches is kept.
 lut:

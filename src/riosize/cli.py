@@ -100,6 +100,11 @@ def _size(args) -> int:
     return size.main(args)
 
 
+def _cycle(args) -> int:
+    from . import cycle
+    return cycle.main(args)
+
+
 def _sigma(args) -> int:
     from . import sigma
     return sigma.main(args)
@@ -157,22 +162,40 @@ def parser() -> argparse.ArgumentParser:
     lay.add_argument("--script-only", action="store_true", help="write the Tcl script only")
     lay.set_defaults(func=_layout)
 
-    sz = sub.add_parser("size", help="size the cell from hand.json and the tables at every locked "
-                        "corner, and write design/NAME.sized.toml and the cell netlist")
+    sz = sub.add_parser("size", help="size the cell from the hand flow and the tables at every "
+                        "locked corner, and write design/NAME.sized.toml and the cell netlist",
+                        description="Sizes the cell at every locked corner. For spec/REL.toml the "
+                        "defaults are design/REL.sized.toml, design/REL.mismatch.toml and "
+                        "signoff/REL.limits.toml. Without a mismatch file the sigmas are estimated "
+                        "by Pelgrom's rule from the committed designs, and without a limits file the "
+                        "lock's rows are taken with the gbw rows at the spec's target over 1.3.")
     sz.add_argument("spec", help="spec/NAME.toml")
     sz.add_argument("--vdd", type=float, default=None,
                     help="supply the needs are taken at, V (default the spec's first, the sagging one)")
-    sz.add_argument("--hand", default=None, help="hand.json (default build/NAME/hand.json)")
+    sz.add_argument("--hand", default=None, help="hand.json to size from (default: the hand flow "
+                    "worked on the spec here)")
     sz.add_argument("--lut-root", default=".", help="folder holding build/lut (default .)")
-    sz.add_argument("--out", default=None, help="design file (default design/NAME.sized.toml)")
+    sz.add_argument("--out", default=None, help="design file (default design/REL.sized.toml)")
     sz.add_argument("--no-cells", action="store_true", help="do not render the cell netlist")
     sz.add_argument("--write-unmet", action="store_true", help="where no sizing meets every need, "
                     "write the nearest miss with its misses in its header, and still exit 1")
     sz.add_argument("--mismatch", default=None, help="mismatch sigmas by corner, from `riosize "
-                    "sigma` (default design/NAME.mismatch.toml)")
-    sz.add_argument("--limits", default=str(LIMITS), help="locked limits file with the corners "
-                    "and limits")
+                    "sigma` (default design/REL.mismatch.toml where it exists)")
+    sz.add_argument("--limits", default=None, help="limits file with the corners and limits "
+                    "(default signoff/REL.limits.toml where it exists)")
     sz.set_defaults(func=_size)
+
+    cy = sub.add_parser("cycle", help="size, measure the mismatch sigmas on the design and size "
+                        "again, until the design repeats or for --rounds rounds",
+                        description="Runs riosize size and the sigma measurement (signoff sim of the "
+                        "loop bench, 30 samples at every corner) in turn for spec/REL.toml, through "
+                        "signoff/REL.toml. It stops when a design repeats an earlier one or after "
+                        "--rounds rounds, and a refusal after a design that met every need puts that "
+                        "design and its sigmas back.")
+    cy.add_argument("spec", help="spec/REL.toml")
+    cy.add_argument("--vdd", type=float, default=None, help="supply the needs are taken at, V")
+    cy.add_argument("--rounds", type=int, default=4, help="rounds at most (default 4)")
+    cy.set_defaults(func=_cycle)
 
     sg = sub.add_parser("sigma", help="take the gain and PM sigmas by corner from the printout of "
                         "`signoff sim CONFIG loop --schematic` and write design/NAME.mismatch.toml")

@@ -12,7 +12,8 @@ from pathlib import Path
 from . import corners as corners_mod
 from . import design as design_mod
 from . import hand as hand_mod
-from . import lut, ngspice, smallsignal, tomlfile
+from . import confirm as confirm_mod
+from . import estimate, lut, ngspice, smallsignal, tomlfile
 from .layout import plan as layout_plan
 from . import spec as spec_mod
 from .errors import InputError, NeedError
@@ -72,13 +73,15 @@ MAX_EXTRA = 200           # steps of the least-finger searches of the tail and M
 # kit's mismatch at tt, mV um, from 60 seeds each at L 0.5 to 2 um (the performance notes, part 15)
 AVT_MV_UM = {NFET: 5.0, PFET: 8.1}
 OFFSET_MARGIN = 1.25      # the predicted offset sigma times this must stay under the limit
+OFFSET_SYS_MARGIN = 2.0   # and the systematic offset times this, as its prediction is held within 40 %
 FAULTS = ("cc_halved", "m7_third", "rz_short")
 BASE_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
 
 # INPUTS
-def locked(path: Path = corners_mod.LIMITS) -> dict:
-    """The corners and the limits the sizer holds, from the locked limits file."""
+def locked(path: Path = corners_mod.LIMITS, gbw_min_hz: float | None = None) -> dict:
+    """The corners and the limits the sizer holds, from the locked limits file. GBW_MIN_HZ, when
+    given, takes the place of the file's gbw rows (a spec that has no limits file of its own)."""
     rows = corners_mod.table(path)
     out = {}
     for name in rows:
@@ -95,22 +98,34 @@ def locked(path: Path = corners_mod.LIMITS) -> dict:
     if not isinstance(spec_list, list):
         raise InputError(f"{path}: key spec: expected a list of [[spec]] rows")
     spec_rows = {r.get("name"): r for r in spec_list if isinstance(r, dict)}
-    limits = {}
-    for key, row, bound, scale in (("gain_db", "dc_gain", "min", 1.0), ("gbw_hz", "gbw", "min", 1.0),
-                                   ("pm_deg", "phase_margin", "min", 1.0), ("idd_a", "idd", "max", 1e-6)):
-        value = spec_rows.get(row, {}).get(bound)
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise InputError(f"{path}: key spec.{row}.{bound}: missing or not a number")
-        limits[key] = value * scale
-    value = spec_rows.get("offset_sigma", {}).get("max")
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise InputError(f"{path}: key spec.offset_sigma.max: missing or not a number")
-    limits["offset_sigma_mv"] = float(value)
-    at = spec_rows["idd"].get("at", {})
-    vdd = at.get("vdd") if isinstance(at, dict) else None
-    if isinstance(vdd, bool) or not isinstance(vdd, (int, float)):
-        raise InputError(f"{path}: key spec.idd.at.vdd: missing or not a number")
-    limits["idd_vdd"] = float(vdd)
+
+    def number(row, *keys):
+        value = spec_rows.get(row, {})
+        for key in keys:
+            value = value.get(key) if isinstance(value, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise InputError(f"{path}: key spec.{row}.{'.'.join(keys)}: missing or not a number")
+        return float(value)
+
+    limits = {"gain_db": number("dc_gain", "min"), "gbw_hz": number("gbw", "min"),
+              "pm_deg": number("phase_margin", "min"), "idd_a": 1e-6 * number("idd", "max"),
+              "offset_sigma_mv": number("offset_sigma", "max"),
+              "offset_sys_mv": number("offset_systematic", "max"), "idd_vdd": number("idd", "at", "vdd")}
+    if gbw_min_hz is not None:
+        limits["gbw_hz"] = float(gbw_min_hz)
+
+    # The stretch row idd_bias steps the bias reference about the corners' own iref, which the
+    # benches feed into IBIAS. A file without the row leaves the preference out.
+    if "idd_bias" in spec_rows:
+        iref = spec_rows["idd_bias"].get("at", {}).get("iref") if isinstance(spec_rows["idd_bias"].get("at"), dict) else None
+        if not isinstance(iref, list) or not iref or not all(
+                isinstance(x, (int, float)) and not isinstance(x, bool) and x > 0 for x in iref):
+            raise InputError(f"{path}: key spec.idd_bias.at.iref: expected a list of currents")
+        nominal = corners_mod.corner(NOMINAL, path).get("params", {}).get("iref")
+        if isinstance(nominal, bool) or not isinstance(nominal, (int, float)) or nominal <= 0:
+            raise InputError(f"{path}: key corner.{NOMINAL}.params.iref: missing or not a current")
+        limits.update(idd_bias_a=1e-6 * number("idd_bias", "max"), idd_bias_vdd=number("idd_bias", "at", "vdd"),
+                      idd_bias_ratios=sorted(x / nominal for x in iref))
     return {"corners": out, "limits": limits, "path": str(path)}
 
 
@@ -466,7 +481,7 @@ def analyse(devices: dict, rz_drawn: tuple, cc_drawn: tuple, ctx: dict) -> dict:
     opm = _mirror_op(m3, w3, op1, names)
     d = {"pair": pair, "tail": bias, "m6": m6, "mirror": m3, "w1": w1, "w3": w3, "w5": f5 * bias.w,
          "w6": f6 * m6.w, "w7": f7 * bias.w, "w8": f8 * bias.w, "vdd": vdd, "vout": vout, "vgb": vgb,
-         "f5": f5, "f7": f7, "ibias": ctx["ibias"], "x1_wire_f": ctx.get("x1_wire_f", C1_WIRE_F)}
+         "f5": f5, "f7": f7, "f8": f8, "ibias": ctx["ibias"], "x1_wire_f": ctx.get("x1_wire_f", C1_WIRE_F)}
     op, ss = {}, {}
     for c in names:
         op[c], ss[c] = _corner(c, d, op1[c], op2[c], opm[c], rz_drawn, cc_drawn, ctx)
@@ -496,10 +511,20 @@ def _corner(c, d, st1, st2, mir, rz_drawn, cc_drawn, ctx) -> tuple[dict, dict]:
               pair_saturation_v=vds2 - st2["vdsat2_v"],
               # v(out) - v(inp), because M4 sees VSD = VSG6 where M3 sees VSG3
               offset_sys_mv=1e3 * (mir["vsg3_v"] - st2["vsg6_v"]) / a1,
-              # IDD at the idd row's supply is the reference, the tail and the sink there
-              idd_a=ctx["ibias"] + d["f5"] * bias.w * bias.q(c, "id_w", vgb, vtail2)
-              + d["f7"] * bias.w * bias.q(c, "id_w", vgb, v2 / 2))
+              idd_a=_idd(c, d, ctx["ibias"], vgb, v2, op["vgs1_v"]))
+    if ctx.get("idd_bias"):
+        ratios, v3 = ctx["idd_bias"]
+        rho8 = ctx["ibias"] / (d["f8"] * bias.w)
+        op["idd_bias_a"] = max(_idd(c, d, k * ctx["ibias"], bias.diode_vgs(c, k * rho8), v3, op["vgs1_v"])
+                               for k in ratios)
     return op, ss
+
+
+def _idd(c, d, ibias, vgb, vdd, vgs1) -> float:
+    """IDD at VDD: the reference, the tail and the sink, with the bias line at VGB."""
+    bias = d["tail"]
+    vtail = max(vdd / 2 - vgs1, 0.0)
+    return ibias + d["f5"] * bias.w * bias.q(c, "id_w", vgb, vtail) + d["f7"] * bias.w * bias.q(c, "id_w", vgb, vdd / 2)
 
 
 def drawn_of(design: dict) -> tuple:
@@ -683,12 +708,14 @@ def _counted_c1(tables, bias, vgb, first, hand, ccs, l6, vdd, names, m6_gm_id) -
     return trial
 
 
-def _mirror(tables, vsg6_tt, op1, ccs, names) -> dict:
-    """The longest mirror whose pole clears MIRROR_OVER_GBW, with VSG3 = VSG6 at tt."""
+def _mirror(tables, vsg6_tt, op1, ccs, names, scale: float = 1.0) -> dict:
+    """The longest mirror whose pole clears MIRROR_OVER_GBW, with VSG3 = VSG6 at tt. SCALE widens
+    it for its offset, at the cost of a lower VSG3 and so a systematic offset, which is a need
+    of its own."""
     for l3 in L_CHOICES["mirror"]:
         m3 = Dev(tables, PFET, l3, names)
         rho3 = m3.q(NOMINAL, "id_w", vsg6_tt, vsg6_tt)
-        f3 = _fingers(op1[NOMINAL]["id1_a"] / rho3, m3.w, multiple=2)
+        f3 = _fingers(scale * op1[NOMINAL]["id1_a"] / rho3, m3.w, multiple=2)
         opm = _mirror_op(m3, f3 * m3.w, op1, names)
         ratio = {c: opm[c]["mirror_pole_hz"] / (op1[c]["gm1_s"] / (2 * math.pi * ccs[c])) for c in names}
         if min(ratio.values()) >= MIRROR_OVER_GBW:
@@ -747,7 +774,7 @@ def offset_sigma_mv(devices: dict, gm1: float, gm3: float) -> float:
 
 def _check(op, r, limits, names) -> None:
     """Every need at every corner. One NeedError names each that fails, and its kinds attribute
-    holds their kinds (gm1, gm2, gain, gbw, pm, idd, offset, fingers)."""
+    holds their kinds (gm1, gm2, gain, gbw, pm, idd, offset, offset_sys, fingers)."""
     failed, kinds = [], []
     for c in names:
         o = op[c]
@@ -781,6 +808,13 @@ def _check(op, r, limits, names) -> None:
                       f"{limits['offset_sigma_mv'] / OFFSET_MARGIN:.2f} mV need (the {limits['offset_sigma_mv']:g} mV "
                       f"limit over {OFFSET_MARGIN:g})")
         kinds.append("offset")
+    if "offset_sys_mv" in limits:
+        cs, sys_max = worst({c: abs(op[c]["offset_sys_mv"]) for c in names}, "max")
+        if sys_max * OFFSET_SYS_MARGIN > limits["offset_sys_mv"]:
+            failed.append(f"systematic offset at {cs}: {op[cs]['offset_sys_mv']:+.2f} mV predicted, beyond the "
+                          f"{limits['offset_sys_mv'] / OFFSET_SYS_MARGIN:.2f} mV need (the {limits['offset_sys_mv']:g} mV "
+                          f"limit over {OFFSET_SYS_MARGIN:g})")
+            kinds.append("offset_sys")
     for name, (_, _, fingers) in r.get("devices", {}).items():
         if fingers > FINGERS_MAX:
             failed.append(f"{name}: {fingers} fingers, above the design file's {FINGERS_MAX}")
@@ -825,23 +859,26 @@ def _drawn(bias, f8, first, second, mirror) -> dict:
 
 # THE SIZING
 def size(spec: dict, hand: dict, tables: dict, vdd: float, rc: dict, mismatch: dict, limits: dict,
-         corners: dict, write_unmet: bool = False) -> dict:
-    """The sizing at the first choices. A design that falls short only in needs of KINDS (gain,
-    GBW, phase margin, IDD, fingers, or a counted C1 too large) goes on through the moves of
-    _moves, and the first that meets every need is taken. Failing those, it is refused with the first sizing's needs and the
-    nearest miss. With WRITE_UNMET the nearest miss is returned instead, its "unmet" key set."""
+         corners: dict, write_unmet: bool = False, sim_folder: Path | None = None,
+         limits_path: Path = corners_mod.LIMITS) -> dict:
+    """The sizing at the first choices and at each move of _moves: those of the first choices'
+    shortfall, then those of an IDD shortfall. Of the sizings that meet every need, the one that
+    draws the least IDD is taken, one that meets the stretch row idd_bias before one that does
+    not. With SIM_FOLDER that one is also run on the schematic's loop bench at its least-PM and
+    least-GBW corners; where the two part by more than MODEL_BOUND the simulated figure decides,
+    and a sizing that then misses a need gives way to the next. When none meets every need the
+    spec is refused with the first sizing's needs and the nearest miss, or with WRITE_UNMET the
+    nearest miss is returned, its "refusal" key set."""
     firsts: dict = {}
-
-    def step(pairs=PAIR_CHOICES, bias_l=L_CHOICES["bias"][0], p2_scale=1.0, m6_gm_id=GM_ID["m6"], gbw_scale=1.0):
-        return _size_step(spec, dict(hand, p2_over_gbw=hand["p2_over_gbw"] * p2_scale,
-                                     gbw_hz=hand["gbw_hz"] * gbw_scale), tables, vdd, rc,
-                          mismatch, limits, corners, pairs, bias_l, m6_gm_id, firsts)
+    zeros = _zero_steps(hand)
 
     def attempt(choices, first_choices=False):
         """A sizing, or None where a need stops it. A counted C1 too large for Cc also stops the
         sizing early, and a lower p2 can still mend it, so that stop is kept as a miss."""
         try:
-            return step(**choices)
+            return _size_step(spec, _moved(hand, choices), tables, vdd, rc, mismatch, limits, corners,
+                              choices.get("pairs", PAIR_CHOICES), choices.get("bias_l", L_CHOICES["bias"][0]),
+                              choices.get("m6_gm_id", GM_ID["m6"]), firsts, choices.get("mirror_scale", 1.0))
         except NeedError as e:
             if getattr(e, "kinds", None) == ["c1"]:
                 return {"unmet": str(e), "unmet_kinds": e.kinds, "stopped": True}
@@ -849,30 +886,102 @@ def size(spec: dict, hand: dict, tables: dict, vdd: float, rc: dict, mismatch: d
                 raise
             return None
 
+    # MOVES
     first = attempt({}, first_choices=True)
-    if not first.get("unmet"):
-        return _finish(first)
-    moves = _moves(set(first["unmet_kinds"]))
+    moves = _moves(set(first["unmet_kinds"]), zeros) if first.get("unmet") else []
+    searched = moves + [m for m in _moves({"idd"}, zeros) if m[0] not in dict(moves)]
+    met = [] if first.get("unmet") else [(None, first)]
     nearest = ("the first choices", first)
-    for words, choices in moves:
+    for words, choices in searched:
         r = attempt(choices)
         if r is None:
             continue
         if not r.get("unmet"):
-            r["move"] = (first["unmet"], words)
-            return _finish(r)
-        if _rank(r) < _rank(nearest[1]):
+            met.append((words, r))
+        elif not met and _rank(r) < _rank(nearest[1]):
             nearest = (words, r)
-    tried = f"; no move met every need ({len(moves)} tried: {_tried(moves)})" if moves else ""
+
+    # THE LEAST IDD, CONFIRMED
+    # sorted() keeps the search's order among equal currents, so the first choices win a tie.
+    missed = first.get("unmet")
+    for n, (words, r) in enumerate(sorted(met, key=lambda m: (not _prefers(m[1], limits), _idd_max(m[1])))):
+        if sim_folder is not None:
+            _confirm(r, sim_folder / f"run{n + 1}", spec, limits, limits_path)
+            if r.get("unmet"):
+                missed = missed or r["unmet"]
+                continue
+        if words is not None:
+            r["move"] = (missed or "nothing; the move draws less current", words)
+        return _finish(r)
+
+    tried = [m for m in moves]
+    note = f"; no move met every need ({len(tried)} tried: {_tried(tried)})" if tried else ""
     words, r = nearest
-    message = f"{first['unmet']}{tried}"
-    if moves:
+    message = f"{first['unmet'] if first.get('unmet') else missed}{note}"
+    if tried:
         message += f", and the nearest ({words}) missed: {r['unmet']}"
-    if write_unmet and "fingers" not in r["unmet_kinds"] and not r.get("stopped"):
-        r["move"] = (first["unmet"], words) if r is not first else None
+    if write_unmet and "fingers" not in r.get("unmet_kinds", []) and not r.get("stopped"):
+        r["move"] = (first.get("unmet") or missed, words) if r is not first else None
         r["refusal"] = message
         return _finish(r)
     raise NeedError(message)
+
+
+def _idd_max(r: dict) -> float:
+    return max(o["idd_a"] for o in r["op"].values())
+
+
+def _moved(hand: dict, choices: dict) -> dict:
+    moved = dict(hand, p2_over_gbw=hand["p2_over_gbw"] * choices.get("p2_scale", 1.0),
+                 gbw_hz=hand["gbw_hz"] * choices.get("gbw_scale", 1.0))
+    if "zero" in choices:
+        moved["zero_over_p2"] = choices["zero"]
+    return moved
+
+
+def _zero_steps(hand: dict) -> tuple:
+    """The zero's places other than the spec's, nearest first, where the rule places it on p2."""
+    if hand["rz_rule"] != "on_p2":
+        return ()
+    own = hand["zero_over_p2"]
+    return tuple(sorted((z for z in ZERO_STEPS if abs(z - own) > 1e-9), key=lambda z: (abs(z - own), z)))
+
+
+def _prefers(r: dict, limits: dict) -> bool:
+    """Whether R meets the stretch row idd_bias, or the limits hold no such row."""
+    return "idd_bias_a" not in limits or max(o["idd_bias_a"] for o in r["op"].values()) <= limits["idd_bias_a"]
+
+
+def _idd_bias_text(r: dict, limits: dict) -> str:
+    c, i_max = worst({c: o["idd_bias_a"] for c, o in r["op"].items()}, "max")
+    return (f"idd_bias at {c}, {limits['idd_bias_vdd']:g} V: {1e6 * i_max:.1f} uA above the "
+            f"{1e6 * limits['idd_bias_a']:.0f} uA of the stretch row")
+
+
+def _confirm(r: dict, folder: Path, spec: dict, limits: dict, limits_path: Path) -> None:
+    """The schematic's loop bench at R's least-PM and least-GBW corners, with X1's wiring
+    allowance on the cell. A figure that parts from the model's by more than MODEL_BOUND is
+    judged on the simulation, and R's needs are checked again."""
+    op, names = r["op"], r["corners"]
+    cp, _ = worst({c: op[c]["pm_deg"] - r["pm_need_deg"][c] for c in names})
+    cb, _ = worst({c: op[c]["ugf_hz"] / r["gbw_need_hz"][c] - 1 for c in names})
+    judged = {c: dict(o) for c, o in op.items()}
+    out = {}
+    for c in dict.fromkeys((cp, cb)):
+        cell = confirm_mod.cell_text(r["devices"], r["RZ"], r["CC"], r["small_signal"][c]["c_x1"])
+        sim = confirm_mod.loop(folder / c, cell, c, limits_path, r["vdd_v"], spec["cload_f"], spec["ibias_a"])
+        model = {k: op[c][k] for k in MODEL_BOUND}
+        decided = model_misses(model, sim)
+        judged[c].update({k: sim[k] for k in decided})
+        out[c] = {"model": model, "sim": sim, "decided": decided}
+    r["confirmed"] = out
+    try:
+        _check(judged, r, limits, names)
+    except NeedError as e:
+        if not getattr(e, "kinds", None):
+            raise
+        r.update(unmet=f"{e} (by the schematic's loop bench)", unmet_kinds=e.kinds,
+                 unmet_short=getattr(e, "shortfall", {}))
 
 
 def _finish(r: dict) -> dict:
@@ -883,7 +992,7 @@ def _finish(r: dict) -> dict:
 
 # The nearest miss fails the mildest kinds of need, and the fewest of them: IDD before gain, GBW
 # and phase margin, so that a design written with --write-unmet is stable before it is frugal.
-SEVERITY = {"idd": 1, "gain": 2, "gbw": 3, "pm": 4, "fingers": 5}
+SEVERITY = {"idd": 1, "gain": 2, "offset": 2.5, "gbw": 3, "pm": 4, "fingers": 5}
 
 
 def _rank(r: dict) -> tuple:
@@ -895,27 +1004,36 @@ def _rank(r: dict) -> tuple:
     return (severity, r.get("unmet_short", {}).get(kind, 0.0), len(kinds))
 
 
-def _moves(kinds: set) -> list:
-    """The moves that a shortfall of KINDS takes, in order, as (words, choices of step): first
-    those that turn one choice, then those that turn two."""
+def _moves(kinds: set, zeros: tuple = ()) -> list:
+    """The moves that a shortfall of KINDS takes, in order, as (words, choices of a sizing):
+    first those that turn one choice, then those that turn two. ZEROS are the zero's places to
+    try, nearest the spec's first."""
     if not kinds <= KINDS:
         return []
     idd = bool(kinds & {"idd", "fingers", "c1"})
     one, two = [], []
     if "gbw" in kinds:
         one += [(f"gm1 for {g:g} times the GBW target", {"gbw_scale": g}) for g in GBW_STEPS]
+    if kinds & {"gbw", "pm"}:
+        one += [(f"the zero at {z:g} of p2", {"zero": z}) for z in zeros]
     if "pm" in kinds:
         one += [(f"p2 at {k:g} times", {"p2_scale": k}) for k in P2_STEPS]
     if idd:
         one += [(f"p2 at {k:g} times", {"p2_scale": k}) for k in P2_DOWN]
         two += [(f"the pair at L 1 or 0.5, p2 at {k:g} times", {"pairs": SHORT_PAIR, "p2_scale": k})
                 for k in P2_DOWN]
+        two += [(f"p2 at {k:g} times, the zero at {z:g} of p2", {"p2_scale": k, "zero": z})
+                for k in P2_DOWN[:3] for z in zeros]
     if kinds == {"gain"}:
         one += [(words, {"pairs": pairs, "bias_l": bias_l}) for pairs, bias_l, words in GAIN_STEPS]
+    if "offset" in kinds:
+        one += [(words, choices) for words, choices in OFFSET_STEPS]
     if kinds & {"pm", "gbw"}:
         two += [(f"the pair at L 1 or 0.5, p2 at {k:g} times, gm1 for {g:g} times the GBW target",
                  {"pairs": SHORT_PAIR, "p2_scale": k, "gbw_scale": g})
                 for k in (1.0, 1.2, 1.4) for g in (1.0,) + GBW_STEPS[:2]]
+        two += [(f"gm1 for {g:g} times the GBW target, the zero at {z:g} of p2", {"gbw_scale": g, "zero": z})
+                for g in GBW_STEPS[:2] for z in zeros]
     if "gbw" in kinds:
         ks = (P2_DOWN if idd else ()) + (P2_STEPS if "pm" in kinds else ())
         two += [(f"gm1 for {g:g} times the GBW target, p2 at {k:g} times", {"gbw_scale": g, "p2_scale": k})
@@ -934,11 +1052,14 @@ def _tried(moves: list) -> str:
 # A shortfall in phase margin alone raises p2 over each corner's GBW by these factors, at the
 # cost of I6. One in IDD or M7's fingers first lowers p2 while the phase margin holds, and then
 # takes M6 to a higher gm/ID, which cuts I6 for the same gm6 and adds gate to C1, at p2 from
-# the lowest factor up.
-KINDS = {"gain", "gbw", "pm", "idd", "fingers", "c1"}     # needs that a move can turn
+# the lowest factor up. The zero's place (zero_over_p2, on p2 at 1) moves for a shortfall in
+# phase margin or GBW, and with p2 lowered for one in IDD: a lower zero leads the phase earlier
+# and lifts the crossing.
+KINDS = {"gain", "gbw", "pm", "idd", "fingers", "c1", "offset"}     # needs that a move can turn
 P2_STEPS = (1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.8, 2.0)
 P2_DOWN = (0.9, 0.8, 0.7, 0.6, 0.5)
 GBW_STEPS = (1.05, 1.1, 1.2, 1.3)
+ZERO_STEPS = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0)
 
 # A shorter pair has less gate on OUT, which the unity-gain buffer's INN puts in parallel with CL,
 # and less Cgd2 in C1. It is tried where the phase margin or GBW falls short, at some cost in
@@ -958,14 +1079,25 @@ GAIN_STEPS = [
     (LOW_GM_ID, 2.0, "the pair at gm/ID 18 and 16 with M7 at L 2"),
 ]
 
+# A shortfall in offset sigma takes more area: the pair at L 4 (four times the gate area at the
+# same gm/ID), and the mirror wider, whose lower VSG3 the systematic offset need then bounds.
+OFFSET_STEPS = [
+    ("the pair at L 4", {"pairs": LONG_PAIR}),
+    ("the mirror 1.5 times as wide", {"mirror_scale": 1.5}),
+    ("the mirror twice as wide", {"mirror_scale": 2.0}),
+    ("the pair at L 4 with the mirror 1.5 times as wide", {"pairs": LONG_PAIR, "mirror_scale": 1.5}),
+    ("the pair at L 4 with the mirror twice as wide", {"pairs": LONG_PAIR, "mirror_scale": 2.0}),
+]
+
 
 def _size_step(spec, hand, tables, vdd, rc, mismatch, limits, corners, pairs, bias_l, m6_gm_id,
-               firsts: dict | None = None) -> dict:
+               firsts: dict | None = None, mirror_scale: float = 1.0) -> dict:
     names = list(corners)
     vcm = vdd / 2
     counted = spec.get("c1_f") is None
     r: dict = {"vdd_v": vdd, "vcm_v": vcm, "corners": names, "c1_counted": counted,
-               "p2_over_gbw": hand["p2_over_gbw"], "m6_gm_id": m6_gm_id}
+               "p2_over_gbw": hand["p2_over_gbw"], "m6_gm_id": m6_gm_id, "zero_over_p2": hand["zero_over_p2"],
+               "rz_rule": hand["rz_rule"], "mirror_scale": mirror_scale}
 
     # Cc and gm1
     cc_drawn = _cc_drawn(hand["cc_f"], rc)
@@ -985,7 +1117,7 @@ def _size_step(spec, hand, tables, vdd, rc, mismatch, limits, corners, pairs, bi
     c1 = second["c1"]
     r.update(gm1_need_s=gm1_need, gm2_need_s=second["gm2_need"], cc_by_corner_f=ccs, c1_f=c1)
     r.update(pair_saturation_v=second["sat"], m6_gate_f=second["gate"])
-    mirror = _mirror(tables, second["op"][NOMINAL]["vsg6_v"], first["op"], ccs, names)
+    mirror = _mirror(tables, second["op"][NOMINAL]["vsg6_v"], first["op"], ccs, names, mirror_scale)
     r["mirror_pole_over_gbw"] = mirror["ratio"]
 
     # Rz at the sized gm6 at tt
@@ -995,11 +1127,15 @@ def _size_step(spec, hand, tables, vdd, rc, mismatch, limits, corners, pairs, bi
     devices = _drawn(bias, f8, first, second, mirror)
     ctx = {"tables": tables, "rc": rc, "vdd": vdd, "corners": corners, "c1": c1,
            "cl": hand["cload_f"], "ibias": spec["ibias_a"], "idd_vdd": limits["idd_vdd"]}
+    if "idd_bias_a" in limits:
+        ctx["idd_bias"] = (limits["idd_bias_ratios"], limits["idd_bias_vdd"])
     a = analyse(devices, rz_drawn, cc_drawn, ctx)
     op, ss = a["op"], a["small_signal"]
-    r.update(_needs(mismatch, limits, names))
     r["devices"] = devices
     r["offset_sigma_mv"] = offset_sigma_mv(devices, op[NOMINAL]["gm1_s"], op[NOMINAL]["gm3_s"])
+    if mismatch.get("ratios"):
+        mismatch = dict(mismatch, **estimate.sigmas(mismatch["ratios"], r["offset_sigma_mv"], spec["gbw_hz"]))
+    r.update(_needs(mismatch, limits, names))
     try:
         _check(op, r, limits, names)
     except NeedError as e:
@@ -1040,16 +1176,18 @@ def devices_sha256(devices: dict, rz: tuple, cc: tuple) -> str:
 
 
 # DESIGN FILE
-def render(r: dict, cmd: str, spec_path: str, hand_path: str) -> str:
-    """The design file's text. Its first line names the command that generated it."""
+def render(r: dict, cmd: str, read: list[str]) -> str:
+    """The design file's text. Its first line names the command that generated it, and the next
+    the files it read."""
     dev = r["devices"]
+    mirror = "" if r["mirror_scale"] == 1 else f", {r['mirror_scale']:g} times as wide as that copy needs"
     lines = [f"# generated by `{cmd}` and rewritten by `make size`, do not edit.",
-             f"# Read from {spec_path}, {hand_path}, {r['mismatch']['path']} and the tables in {r['lut_dir']}.",
+             *_wrapped(f"Read from {', '.join(read)} and the tables in {r['lut_dir']}."),
              "# The cells, layout and faults start from this committed file and never re-size it.",
              "#",
              f"# The pair is at gm/ID {r['pair_gm_id']:g} (tt) and L {dev['M1'][1]:g}. M6 is at gm/ID "
              f"{r['m6_gm_id']:g} (tt) and L {dev['M6'][1]:g} with a {1e15 * r['m6_gate_f']:.0f} fF gate.",
-             f"# The mirror copies VSG6 at L {dev['M3'][1]:g}, and the bias is at gm/ID {GM_ID['bias']:g} "
+             f"# The mirror copies VSG6 at L {dev['M3'][1]:g}{mirror}, and the bias is at gm/ID {GM_ID['bias']:g} "
              f"and L {dev['M8'][1]:g}.",
              "#"]
     if r.get("refusal"):
@@ -1059,7 +1197,7 @@ def render(r: dict, cmd: str, spec_path: str, hand_path: str) -> str:
     elif r.get("move"):
         missed, words = r["move"]
         lines += [f"# The first choices missed: {missed}.", f"# The move taken: {words}.", "#"]
-    lines += _expected(r) + ["#"] + _needs_text(r) + ["#"] + _predictions(r)
+    lines += _expected(r) + ["#"] + _confirmed_text(r) + _needs_text(r) + ["#"] + _predictions(r)
     lines += ['cell = "opamp_2stage"', ""]
     for name, (w, l, f) in dev.items():
         lines += [f"[{name}]", f'role = "{ROLES[name]}"', f"w = {w:g}", f"l = {l:g}", f"fingers = {f}", ""]
@@ -1097,25 +1235,63 @@ def _expected(r: dict) -> list[str]:
     return lines
 
 
+def _confirmed_text(r: dict) -> list[str]:
+    if not r.get("confirmed"):
+        return []
+    lines = ["# CONFIRMED BY SIMULATION",
+             "# The schematic's loop bench with X1's wiring allowance, at the corners of least PM and",
+             f"# GBW margin. Where it parts from the model by more than {MODEL_BOUND['gain_db']:g} dB, "
+             f"{100 * MODEL_BOUND['ugf_hz']:g}% or {MODEL_BOUND['pm_deg']:g} deg, the",
+             "# simulated figure decides.",
+             "#   corner     model dB  bench dB  model MHz  bench MHz  model deg  bench deg  decided on"]
+    for c, v in r["confirmed"].items():
+        m, b = v["model"], v["sim"]
+        lines.append(f"#   {c:9s}  {m['gain_db']:8.1f}  {b['gain_db']:8.1f}  {m['ugf_hz'] / 1e6:9.2f}  "
+                     f"{b['ugf_hz'] / 1e6:9.2f}  {m['pm_deg']:9.1f}  {b['pm_deg']:9.1f}  "
+                     f"{', '.join(v['decided']) + ' by the bench' if v['decided'] else 'the model'}")
+    return lines + ["#"]
+
+
 def _needs_text(r: dict) -> list[str]:
     mm, limits = r["mismatch"], r["limits"]
+    if mm.get("ratios"):
+        source = (f"estimated by Pelgrom's rule from the ratios of the committed designs {', '.join(mm['references'])}"
+                  ", an estimate, not measured")
+    else:
+        source = f"{mm['samples']} samples, {mm['path']}"
+    zero = {"on_p2": f"the zero at {r['zero_over_p2']:g} of p2", "lhp": "Rz by the spec's rz_gm2",
+            "infinite": "the zero at infinity"}[r["rz_rule"]]
     lines = ["# NEEDS AT EACH CORNER",
              f"# The tail and pair margins are {1e3 * TAIL_MARGIN_V:.0f} and {1e3 * PAIR_MARGIN_V:.0f} mV. "
              f"Gain, GBW and PM must clear their limits",
              f"# ({limits['gain_db']:g} dB, {limits['gbw_hz'] / 1e6:g} MHz, {limits['pm_deg']:g} deg) by "
-             f"{K_SIGMA:g} mismatch sigmas ({mm['samples']} samples, {mm['path']})",
-             f"# and then by {GAIN_ALLOW_DB:g} dB, {100 * GBW_ALLOW:g}% and {PM_ALLOW_DEG:g} deg more for the "
-             f"model and extraction. IDD must stay under {1e6 * limits['idd_a']:.0f} uA.",
+             f"{K_SIGMA:g} mismatch sigmas",
+             *_wrapped(f"({source}) and then by {GAIN_ALLOW_DB:g} dB, {100 * GBW_ALLOW:g}% and {PM_ALLOW_DEG:g} deg "
+                       f"more for the model and extraction. IDD must stay under {1e6 * limits['idd_a']:.0f} uA."),
              f"# The offset sigma predicted at tt must stay under {limits['offset_sigma_mv'] / OFFSET_MARGIN:.2g} mV, "
-             f"the {limits['offset_sigma_mv']:g} mV limit over {OFFSET_MARGIN:g}.",
-             f"# The mirror's pole must be over {MIRROR_OVER_GBW:g} GBW, and p2 is placed at "
-             f"{r['p2_over_gbw']:.4g} times each corner's GBW.",
+             f"the {limits['offset_sigma_mv']:g} mV limit over {OFFSET_MARGIN:g},",
+             f"# and the systematic offset within {limits['offset_sys_mv'] / OFFSET_SYS_MARGIN:.2g} mV, the "
+             f"{limits['offset_sys_mv']:g} mV limit over {OFFSET_SYS_MARGIN:g}.",
+             f"# The mirror's pole must be over {MIRROR_OVER_GBW:g} GBW, p2 is placed at "
+             f"{r['p2_over_gbw']:.4g} times each corner's GBW, with {zero}.",
+             *_idd_bias_lines(r),
              "#   corner     sigma gain dB  need dB  sigma GBW MHz  need MHz  sigma PM deg  need deg"]
     for c in r["corners"]:
         lines.append(f"#   {c:9s}  {mm['gain_db'][c]:13.3f}  {r['gain_need_db'][c]:7.2f}  "
                      f"{mm['gbw_hz'][c] / 1e6:13.3f}  {r['gbw_need_hz'][c] / 1e6:8.2f}  "
                      f"{mm['pm_deg'][c]:12.3f}  {r['pm_need_deg'][c]:8.2f}")
     return lines
+
+
+def _idd_bias_lines(r: dict) -> list[str]:
+    limits = r["limits"]
+    if "idd_bias_a" not in limits:
+        return []
+    c, i_max = worst({c: o["idd_bias_a"] for c, o in r["op"].items()}, "max")
+    state = "met" if i_max <= limits["idd_bias_a"] else "not met by any design that meets every need"
+    return _wrapped(f"The stretch row idd_bias, at most {1e6 * limits['idd_bias_a']:.0f} uA at "
+                    f"{limits['idd_bias_vdd']:g} V with the reference {', '.join(f'{k:g}' for k in limits['idd_bias_ratios'])} "
+                    f"times its own, is preferred and never refused on: {1e6 * i_max:.1f} uA at {c}, {state}.")
 
 
 def _predictions(r: dict) -> list[str]:
@@ -1153,45 +1329,119 @@ def _c1_text(r: dict) -> list[str]:
 
 
 # COMMAND
+GBW_MARGIN = 1.3          # a spec without limits of its own has its gbw rows at its target over this
+
+
+def relative_name(spec_path: Path) -> str:
+    """REL of spec/REL.toml, the name that design/ and signoff/ give the spec's files; a spec
+    outside spec/ takes its file's stem."""
+    parts = Path(os.path.normpath(spec_path)).with_suffix("").parts
+    if "spec" in parts:
+        return "/".join(parts[len(parts) - 1 - parts[::-1].index("spec") + 1:])
+    return Path(spec_path).stem
+
+
 def main(args) -> int:
     spec_path = Path(args.spec)
     spec = spec_mod.load(spec_path)
     vdd = args.vdd if args.vdd is not None else spec["vdd_v"][0]
     if not 1.0 <= vdd <= 1.95:
         raise InputError(f"--vdd {vdd:g}: outside 1.0..1.95 V")
-    hand_path = Path(args.hand) if args.hand else Path("build") / spec["name"] / "hand.json"
-    mismatch_path = Path(args.mismatch) if args.mismatch else Path("design") / f"{spec['name']}.mismatch.toml"
-    out = Path(args.out) if args.out else Path("design") / f"{spec['name']}.sized.toml"
+    rel = relative_name(spec_path)
+    out = Path(args.out) if args.out else Path("design") / f"{rel}.sized.toml"
     cell = None if args.no_cells else Path("build") / spec["name"] / "cells" / "opamp_2stage.spice"
 
+    # LIMITS, MISMATCH AND HAND FLOW
+    own_limits = Path("signoff") / f"{rel}.limits.toml"
+    if args.limits:
+        limits_path, gbw_min = Path(args.limits), None
+    elif own_limits.is_file():
+        limits_path, gbw_min = own_limits, None
+    else:
+        limits_path, gbw_min = corners_mod.LIMITS, spec["gbw_hz"] / GBW_MARGIN
+    own_mismatch = Path("design") / f"{rel}.mismatch.toml"
+    mismatch_path = Path(args.mismatch) if args.mismatch else (own_mismatch if own_mismatch.is_file() else None)
+    hand_path = Path(args.hand) if args.hand else None
+
     # outputs checked before any work
-    inputs = [("the spec file", spec_path), ("hand.json", hand_path), ("the mismatch file", mismatch_path),
-              ("the locked limits file", Path(args.limits))]
+    inputs = [("the spec file", spec_path), ("the limits file", limits_path)]
+    inputs += [("hand.json", hand_path)] if hand_path else []
+    inputs += [("the mismatch file", mismatch_path)] if mismatch_path else []
     _refuse_overwrite(out, "--out", inputs)
     _writable(out, "the design file (--out)")
     if cell is not None:
         _refuse_overwrite(cell, "the cell netlist", inputs + [("the design file (--out)", out)])
         _writable(cell, "the cell netlist")
 
-    hand = _hand(hand_path, spec)
-    lock = locked(Path(args.limits))
-    mismatch = sigma(mismatch_path, lock["corners"])
+    lock = locked(limits_path, gbw_min)
+    read = [str(spec_path)]
+    if hand_path:
+        hand = _hand(hand_path, spec)
+        read.append(str(hand_path))
+    else:
+        result = hand_mod.flow(spec)
+        hand_mod.check(result)
+        hand = json.loads(hand_mod.to_json(result))
+    read.append(str(limits_path) if gbw_min is None else
+                f"{limits_path} (its gbw rows taken at {gbw_min / 1e6:.4g} MHz, the spec's target over {GBW_MARGIN:g})")
     lut_root = Path(args.lut_root)
     tables = _tables(lut_root, lock["corners"])
+    if mismatch_path:
+        mismatch = sigma(mismatch_path, lock["corners"])
+        read.append(str(mismatch_path))
+    else:
+        mismatch = _estimated(lut_root, tables, lock)
+        read += [str(x) for ref in mismatch["refs"] for x in (ref["spec_path"], ref["design_path"], ref["mismatch_path"])]
+    for path in read:
+        print(f"size: read {path}")
     with tempfile.TemporaryDirectory(prefix="riosize-size-") as run:
-        rc = measure_rc(Path(run), lock["corners"])
-    r = size(spec, hand, tables, vdd, rc, mismatch, lock["limits"], lock["corners"],
-             write_unmet=getattr(args, "write_unmet", False))
+        rc = measure_rc(Path(run) / "rc", lock["corners"])
+        r = size(spec, hand, tables, vdd, rc, mismatch, lock["limits"], lock["corners"],
+                 write_unmet=getattr(args, "write_unmet", False), sim_folder=Path(run) / "confirm",
+                 limits_path=limits_path)
     r["lut_dir"] = os.path.normpath(lut_root / "build" / "lut")
     flags = " --write-unmet" if getattr(args, "write_unmet", False) else ""
-    text = render(r, f"riosize size {args.spec} --vdd {vdd:g}{flags}", str(args.spec), str(hand_path))
+    text = render(r, f"riosize size {args.spec} --vdd {vdd:g}{flags}", read)
     _publish(out, text, cell)
     print(f"size: wrote {out}")
     if cell is not None:
         print(f"size: wrote {cell}")
+    if "idd_bias_a" in lock["limits"] and not _prefers(r, lock["limits"]):
+        print(f"size: stretch row not met: {_idd_bias_text(r, lock['limits'])}")
     if r.get("refusal"):
         raise NeedError(f"{r['refusal']} (the nearest miss written to {out} by --write-unmet)")
     return 0
+
+
+def _estimated(lut_root: Path, tables: dict, lock: dict) -> dict:
+    """The sigma ratios of the committed designs, for a spec with no mismatch file yet."""
+    refs = estimate.references(lut_root if (lut_root / "design").is_dir() else Path("."))
+    offsets, sigmas = {}, {}
+    for ref in refs:
+        s = ref["spec"]
+        ctx = {"tables": tables, "rc": None, "vdd": s["vdd_v"][0], "corners": {NOMINAL: lock["corners"][NOMINAL]},
+               "c1": 0.0, "cl": s["cload_f"], "ibias": s["ibias_a"], "idd_vdd": lock["limits"]["idd_vdd"]}
+        op = _op_only(ref["devices"], ctx)
+        offsets[ref["name"]] = offset_sigma_mv(ref["devices"], op["gm1_s"], op["gm3_s"])
+        sigmas[ref["name"]] = sigma(ref["mismatch_path"], lock["corners"])
+    return {"ratios": estimate.ratios(refs, sigmas, offsets, lock["corners"]), "refs": refs,
+            "references": [ref["name"] for ref in refs], "samples": None,
+            "path": "an estimate by Pelgrom's rule"}
+
+
+def _op_only(devices: dict, ctx: dict) -> dict:
+    """gm1 and gm3 of DEVICES at tt from the tables, without the loop."""
+    tables, vdd = ctx["tables"], ctx["vdd"]
+    names = list(ctx["corners"])
+    pair = Dev(tables, NFET, devices["M1"][1], names)
+    bias = Dev(tables, NFET, devices["M8"][1], names)
+    m3 = Dev(tables, PFET, devices["M3"][1], names)
+    rho8 = ctx["ibias"] / (devices["M8"][2] * bias.w)
+    vgb = {c: bias.diode_vgs(c, rho8) for c in names}
+    op1 = _first_stage(pair, bias, devices["M5"][2], devices["M1"][2] * pair.w, vgb, PAIR_VDS_GUESS_V,
+                       TAIL_GUESS_V, vdd / 2, names)
+    opm = _mirror_op(m3, devices["M3"][2] * m3.w, op1, names)
+    return {"gm1_s": op1[NOMINAL]["gm1_s"], "gm3_s": opm[NOMINAL]["gm3_s"]}
 
 
 def _refuse_overwrite(path: Path, what: str, inputs) -> None:
