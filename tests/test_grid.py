@@ -115,12 +115,10 @@ def test_a_spec_without_its_numbers_is_refused(tmp_path, edit, key):
 
 # THE DESIGNS
 def size_fresh(name: str, work: Path) -> tuple:
-    """A fresh hand and size of spec/grid/NAME.toml, as `make size NAME=grid/NAME` runs them."""
+    """A fresh size of spec/grid/NAME.toml, as `make size NAME=grid/NAME` runs it."""
     unmet = f"grid/{name}" in re.search(r"^UNMET +:= (.*)$", (ROOT / "Makefile").read_text(), re.M).group(1).split()
-    extra = ["--mismatch", f"design/grid/{name}.mismatch.toml", "--limits", f"signoff/grid/{name}.limits.toml"]
-    text, codes, err = fresh_size(work, f"spec/grid/{name}.toml", f"build/grid/{name}/hand.json",
-                                  extra + (["--write-unmet"] if unmet else []))
-    return text, codes, err, unmet
+    text, code, err = fresh_size(work, f"spec/grid/{name}.toml", ["--write-unmet"] if unmet else [])
+    return text, code, err, unmet
 
 
 @pytest.fixture(scope="module")
@@ -134,8 +132,8 @@ def fresh(tmp_path_factory):
 
 @pytest.mark.parametrize("name", GRID)
 def test_fresh_size_equals_the_committed_grid_design(fresh, name):
-    text, codes, err, unmet = fresh[name]
-    assert codes == [0, 1 if unmet else 0], err
+    text, code, err, unmet = fresh[name]
+    assert code == (1 if unmet else 0), err
     committed = (ROOT / "design" / "grid" / f"{name}.sized.toml").read_text()
     if text != committed:
         diff = difflib.unified_diff(committed.splitlines(), text.splitlines(), f"design/grid/{name}.sized.toml",

@@ -61,17 +61,44 @@ def mismatch(lock):
     return size.sigma(MISMATCH, lock["corners"])
 
 
+def all_moves(zeros) -> dict:
+    """Every move of the sizer by its words."""
+    return {**dict(size._moves(size.KINDS - {"gain"}, zeros)), **dict(size._moves({"gain"}, zeros))}
+
+
 @pytest.fixture(scope="module")
-def run(spec, hand0, tables, rc, mismatch, lock):
-    def sized(hand_json=None, sigmas=None, limits=None):
-        return size.size(spec, hand_json or hand0, tables, VDD, rc, sigmas or mismatch,
-                         limits or lock["limits"], lock["corners"])
+def base(hand0):
+    """The committed design's own choices, the move its header names, as (hand, pair choices):
+    the tests size from them as the first choices, so that each need just past shows on the
+    design the project keeps."""
+    m = re.search(r"^# The move taken: (.*)\.$", DESIGN.read_text(), re.M)
+    if m is None:
+        return hand0, size.PAIR_CHOICES
+    choices = all_moves(size._zero_steps(hand0))[m.group(1)]
+    assert set(choices) <= {"pairs", "p2_scale", "gbw_scale", "zero"}, choices
+    return size._moved(hand0, choices), choices.get("pairs", size.PAIR_CHOICES)
+
+
+@pytest.fixture(scope="module")
+def run(spec, base, tables, rc, mismatch, lock):
+    """A sizing from the committed design's choices, without moves unless MOVES. A test that
+    sets PAIR_CHOICES itself keeps its own."""
+    pairs = size.PAIR_CHOICES
+
+    def sized(hand_json=None, sigmas=None, limits=None, moves=False):
+        with pytest.MonkeyPatch.context() as m:
+            if not moves:
+                m.setattr(size, "_moves", lambda kinds, zeros=(): [])
+            if size.PAIR_CHOICES is pairs:
+                m.setattr(size, "PAIR_CHOICES", base[1])
+            return size.size(spec, hand_json or base[0], tables, VDD, rc, sigmas or mismatch,
+                             limits or lock["limits"], lock["corners"])
     return sized
 
 
 @pytest.fixture(scope="module")
 def first(run):
-    """The sizing of the committed spec, whose figures the limits below are set by."""
+    """The sizing of the committed design's choices, whose figures the limits below are set by."""
     return run()
 
 
@@ -81,13 +108,7 @@ def loose(monkeypatch, lock):
     for name in ("GAIN_ALLOW_DB", "PM_ALLOW_DEG"):
         monkeypatch.setattr(size, name, -1e3)
     monkeypatch.setattr(size, "GBW_ALLOW", -0.99)
-    return dict(lock["limits"], idd_a=1.0, offset_sigma_mv=1e3)
-
-
-@pytest.fixture
-def first_only(monkeypatch):
-    """The first choices alone, so that a need just past shows as the first sizing's refusal."""
-    monkeypatch.setattr(size, "_moves", lambda kinds: [])
+    return dict(lock["limits"], idd_a=1.0, offset_sigma_mv=1e3, offset_sys_mv=1e3)
 
 
 def with_sigma(mismatch, key, corner, value):
@@ -100,8 +121,8 @@ def with_sigma(mismatch, key, corner, value):
 def test_fresh_run_equals_committed_design(tmp_path):
     # The design file's first lines record the command and the paths as given, so the run is made
     # in a tmp folder with spec/, design/ and build/lut linked to the project's.
-    _, codes, err = fresh_size(tmp_path, "spec/buffer_2stage.toml", "build/buffer_2stage/hand.json", [])
-    assert codes == [0, 0], err
+    _, code, err = fresh_size(tmp_path, "spec/buffer_2stage.toml", [])
+    assert code == 0, err
     fresh = (tmp_path / "sized.toml").read_bytes()
     committed = DESIGN.read_bytes()
     if fresh != committed:
@@ -134,10 +155,10 @@ def test_tail_headroom_just_past(monkeypatch, run, first):
     assert size.worst(run()["tail_headroom_v"]) == (c, fig)
 
 
-def test_tail_headroom_just_past_takes_the_next_pair_choice(monkeypatch, run, first, loose):
+def test_tail_headroom_just_past_takes_the_next_pair_choice(monkeypatch, run, first, base, loose):
     _, fig = size.worst(first["tail_headroom_v"])
     chosen = (first["devices"]["M1"][1], first["pair_gm_id"])
-    after = size.PAIR_CHOICES[size.PAIR_CHOICES.index(chosen) + 1]
+    after = base[1][base[1].index(chosen) + 1]
     monkeypatch.setattr(size, "TAIL_MARGIN_V", fig + STEP)
     r = run(limits=loose)
     assert (r["devices"]["M1"][1], r["pair_gm_id"]) == after
@@ -156,14 +177,27 @@ def test_pair_saturation_just_past(monkeypatch, run, first):
     assert size.worst(run()["pair_saturation_v"]) == (c, fig)
 
 
-def test_m6_gate_against_c1(monkeypatch, run, first, hand0, loose):
-    # The longer M6 is passed over because its gate exceeds C1. C1 also sets the gm2 need, and
-    # so M6's width, so the gate moves with it: a C1 of 0.9 gate stops the sizing at the chosen L.
+def test_m6_gate_against_c1(monkeypatch, run, first, base, loose):
+    # C1 also sets the gm2 need, and so M6's width, so the gate moves with it. The C1 at which
+    # the gate just fits is found by halving; just under it the sizing stops at the chosen L.
+    hand0 = base[0]
     gate, l6 = first["m6_gate_f"], first["devices"]["M6"][1]
     assert size.L_CHOICES["m6"].index(l6) > 0 and gate <= hand0["c1_f"]
     monkeypatch.setitem(size.L_CHOICES, "m6", [l6])
-    with pytest.raises(NeedError, match=f"M6's gate at L = {l6:g} um is .* fF, above the spec's C1"):
-        run(dict(hand0, c1_f=0.9 * gate), limits=loose)
+
+    def fits(c1):
+        try:
+            run(dict(hand0, c1_f=c1), limits=loose)
+            return True
+        except NeedError as e:
+            assert re.search(f"M6's gate at L = {l6:g} um is .* fF, above the spec's C1", str(e)), e
+            return False
+    low, high = 0.2 * gate, hand0["c1_f"]
+    assert not fits(low) and fits(high)
+    for _ in range(30):
+        mid = 0.5 * (low + high)
+        low, high = (low, mid) if fits(mid) else (mid, high)
+    assert not fits(high * (1 - 1e-3)) and fits(high * (1 + 1e-3))
 
 
 def test_mirror_pole_just_past(monkeypatch, run, first):
@@ -179,7 +213,7 @@ def test_mirror_pole_just_past(monkeypatch, run, first):
 @pytest.mark.parametrize("figure,allow,key,word", [
     ("gain_db", "GAIN_ALLOW_DB", "gain_need_db", "gain"),
     ("pm_deg", "PM_ALLOW_DEG", "pm_need_deg", "phase margin")])
-def test_gain_and_pm_needs_just_past(monkeypatch, run, first, first_only, figure, allow, key, word):
+def test_gain_and_pm_needs_just_past(monkeypatch, run, first, figure, allow, key, word):
     slack = {c: first["op"][c][figure] - first[key][c] for c in first["corners"]}
     c, s = size.worst(slack)
     base = getattr(size, allow)
@@ -190,7 +224,7 @@ def test_gain_and_pm_needs_just_past(monkeypatch, run, first, first_only, figure
     run()
 
 
-def test_gbw_need_just_past(monkeypatch, run, first, first_only):
+def test_gbw_need_just_past(monkeypatch, run, first):
     ratio = {c: first["op"][c]["ugf_hz"] / first["gbw_need_hz"][c] for c in first["corners"]}
     c, k = size.worst(ratio)
     base = 1 + size.GBW_ALLOW
@@ -201,26 +235,35 @@ def test_gbw_need_just_past(monkeypatch, run, first, first_only):
     run()
 
 
-def test_idd_just_past(run, first, lock, first_only):
+def test_idd_just_past(run, first, lock):
     c, i_max = size.worst({x: first["op"][x]["idd_a"] for x in first["corners"]}, "max")
     with pytest.raises(NeedError, match=f"IDD at {c}, 1.95 V: {1e6 * i_max:.1f} uA above"):
         run(limits=dict(lock["limits"], idd_a=i_max * (1 - STEP)))
     run(limits=dict(lock["limits"], idd_a=i_max * (1 + STEP)))
 
 
-def test_gm1_need_just_past(run, first, hand0, loose):
+def test_gm1_need_just_past(run, first, base, loose):
     # Every gm1 need scaled by the least ratio gm1 / need: just under it the tail keeps its
-    # fingers, just past it the tail takes one more and gm1 meets every need again.
-    ratio = {c: first["op"][c]["gm1_s"] / first["gm1_need_s"][c] for c in first["corners"]}
-    _, k = size.worst(ratio)
-    f5 = first["devices"]["M5"][2]
-    assert run(dict(hand0, gbw_hz=hand0["gbw_hz"] * k * (1 - STEP)), limits=loose)["devices"]["M5"][2] == f5
-    r = run(dict(hand0, gbw_hz=hand0["gbw_hz"] * k * (1 + STEP)), limits=loose)
-    assert r["devices"]["M5"][2] == f5 + 1
-    assert all(r["op"][c]["gm1_s"] >= r["gm1_need_s"][c] for c in r["corners"])
+    # fingers, just past it the tail takes one more and gm1 meets every need again. The pair's
+    # own fingers follow the need in steps of four, so the scale is taken again from a sizing
+    # whose pair holds still across the step.
+    hand0, r, scale = base[0], first, 1.0
+    for _ in range(4):
+        ratio = {c: r["op"][c]["gm1_s"] / r["gm1_need_s"][c] for c in r["corners"]}
+        _, k = size.worst(ratio)
+        under = run(dict(hand0, gbw_hz=hand0["gbw_hz"] * scale * k * (1 - STEP)), limits=loose)
+        past = run(dict(hand0, gbw_hz=hand0["gbw_hz"] * scale * k * (1 + STEP)), limits=loose)
+        if under["devices"]["M1"] == past["devices"]["M1"] == r["devices"]["M1"]:
+            break
+        r, scale = past, scale * k * (1 + STEP)
+    assert under["devices"]["M1"] == past["devices"]["M1"] == r["devices"]["M1"]
+    assert under["devices"]["M5"][2] == r["devices"]["M5"][2]
+    assert past["devices"]["M5"][2] == r["devices"]["M5"][2] + 1
+    assert all(past["op"][c]["gm1_s"] >= past["gm1_need_s"][c] for c in past["corners"])
 
 
-def test_gm2_need_just_past(run, first, hand0, loose):
+def test_gm2_need_just_past(run, first, base, loose):
+    hand0 = base[0]
     ratio = {c: first["op"][c]["gm6_s"] / first["gm2_need_s"][c] for c in first["corners"]}
     _, k = size.worst(ratio)
     f7 = first["devices"]["M7"][2]
@@ -244,7 +287,7 @@ def test_worst(values, sense, want):
 
 @pytest.mark.parametrize("key,word", [("gain_db", "gain"), ("pm_deg", "phase margin")])
 @pytest.mark.parametrize("big,small", [("ss_cold", "ff_hot"), ("ff_hot", "ss_cold")])
-def test_the_corner_of_the_larger_sigma_is_named(run, first, mismatch, first_only, key, word, big, small):
+def test_the_corner_of_the_larger_sigma_is_named(run, first, mismatch, key, word, big, small):
     # Sigmas that leave both corners short, the larger at BIG: the need fails at BIG, whichever
     # of the two comes first in the table.
     figure = first["op"]
@@ -314,8 +357,10 @@ def nothing_written(work, cells=True):
 def test_good_run_writes_design_and_cell(work, capsys):
     code, err, out = size_cli(work, capsys, hand_json=work / "hand.json")
     assert code == 0, err
-    body = out.read_bytes().split(b"\n", 2)[2]
-    assert body == DESIGN.read_bytes().split(b"\n", 2)[2]       # all but the command and Read lines
+    # all but the command and the files read, whose paths differ here
+    def body(text):
+        return text[text.index(b"# The cells, layout and faults"):]
+    assert body(out.read_bytes()) == body(DESIGN.read_bytes())
     assert (work / "build" / "buffer_2stage" / "cells" / "opamp_2stage.spice").is_file()
     assert leftovers(work) == []
 
@@ -487,16 +532,14 @@ def test_out_equal_to_the_spec_refused_before_writing(work, capsys, spelling):
     assert sorted(p.name for p in spec.parent.iterdir()) == [SPEC.name]
 
 
-def test_out_equal_to_the_default_hand_refused(work, capsys, hand0):
-    # --hand not given: the default build/NAME/hand.json is still an input
-    default = work / "build" / "buffer_2stage" / "hand.json"
-    default.parent.mkdir(parents=True)
-    default.write_text(json.dumps(hand0))
+def test_out_equal_to_the_default_mismatch_refused(work, capsys):
+    # --mismatch not given: the spec's own design/NAME.mismatch.toml is still an input
+    before = (work / "design" / MISMATCH.name).read_bytes()
     code = cli.main(["size", str(SPEC), "--vdd", "1.5", "--lut-root", str(ROOT), "--out",
-                     "build/buffer_2stage/hand.json", "--mismatch", "design/" + MISMATCH.name])
+                     "design/" + MISMATCH.name])
     err = capsys.readouterr().err.strip().splitlines()
-    assert code == 2 and len(err) == 1 and "build/buffer_2stage/hand.json" in err[0], err
-    assert json.loads(default.read_text()) == hand0
+    assert code == 2 and len(err) == 1 and "design/" + MISMATCH.name in err[0], err
+    assert (work / "design" / MISMATCH.name).read_bytes() == before
 
 
 @pytest.mark.parametrize("blocker", ["file", "folder", "refuses"])
@@ -599,7 +642,9 @@ def test_unseen_specs_end_in_a_design_or_one_error(tmp_path, tables, rc, mismatc
 
 # STEPS OF THE SIZER
 def test_loop_without_a_crossing_is_a_need(first):
-    starved = dict(first["small_signal"]["tt"], gm1=1e-12, gm2=1e-12)
+    starved = copy.deepcopy(first["small_signal"]["tt"])
+    for name in ("M1", "M2"):
+        starved["devices"][name]["gm"] = 1e-12
     with pytest.raises(NeedError, match="^loop at tt: no phase margin"):
         size._loop(starved, "at tt")
 
@@ -675,17 +720,24 @@ def test_trial_40mhz_stops_on_its_needs(tables, rc, mismatch, lock):
 
 
 # MOVES AFTER A NEED MISSED
+def only_moves_of(monkeypatch, kinds):
+    """The moves of a shortfall of KINDS alone, without those of IDD that are searched after."""
+    moves = size._moves
+    monkeypatch.setattr(size, "_moves", lambda k, zeros=(): moves(k, zeros) if k == kinds else [])
+
+
 def test_pm_just_past_takes_a_pm_move(monkeypatch, run, first):
     slack = {c: first["op"][c]["pm_deg"] - first["pm_need_deg"][c] for c in first["corners"]}
     _, least = size.worst(slack)
     monkeypatch.setattr(size, "PM_ALLOW_DEG", size.PM_ALLOW_DEG + least - STEP)
     assert run().get("move") is None
     monkeypatch.setattr(size, "PM_ALLOW_DEG", size.PM_ALLOW_DEG + 2 * STEP)
-    r = run()
+    with pytest.raises(NeedError, match="^phase margin at "):
+        run()
+    only_moves_of(monkeypatch, {"pm"})
+    r = run(moves=True)
     assert r["move"][0].startswith("phase margin at ")
-    # With the zero at half of p2, a higher p2 takes its zero's lead along, so the committed
-    # design takes a shorter pair rather than a higher p2
-    assert r["move"][1] in [words for words, _ in size._moves({"pm"})]
+    assert r["move"][1] in dict(size._moves({"pm"}, size._zero_steps(first)))
     assert all(r["op"][c]["pm_deg"] >= r["pm_need_deg"][c] for c in r["corners"])
 
 
@@ -700,6 +752,7 @@ def test_gain_just_past_takes_a_gain_step(monkeypatch, first):
 
     def sized():
         return size.size(s, h, tables, VDD, first["rc"], m, grid["limits"], grid["corners"])
+    only_moves_of(monkeypatch, {"gain"})
     base = sized()
     assert base.get("move") is None
     slack = {c: base["op"][c]["gain_db"] - base["gain_need_db"][c] for c in base["corners"]}
@@ -715,19 +768,40 @@ def test_gain_just_past_takes_a_gain_step(monkeypatch, first):
     assert all(r["op"][c]["gain_db"] >= r["gain_need_db"][c] for c in r["corners"])
 
 
-def test_idd_just_past_lowers_p2(run, first, lock):
+def test_idd_just_past_lowers_the_current(run, first, lock):
     c, i_max = size.worst({x: first["op"][x]["idd_a"] for x in first["corners"]}, "max")
     assert run(limits=dict(lock["limits"], idd_a=i_max * (1 + STEP))).get("move") is None
-    r = run(limits=dict(lock["limits"], idd_a=i_max * (1 - STEP)))
+    r = run(limits=dict(lock["limits"], idd_a=i_max * (1 - STEP)), moves=True)
     assert r["move"][0].startswith(f"IDD at {c}, 1.95 V: ")
-    assert r["move"][1] in [words for words, _ in size._moves({"idd"})]
+    assert r["move"][1] in dict(size._moves({"idd"}, size._zero_steps(first)))
     assert max(r["op"][x]["idd_a"] for x in r["corners"]) <= i_max * (1 - STEP)
+
+
+def test_the_least_current_of_the_designs_that_meet_every_need_is_taken(run, first, lock):
+    # Without a shortfall the IDD moves are still searched, and none that meets every need draws
+    # less than the design taken
+    r = run(moves=True)
+    i_taken = max(o["idd_a"] for o in r["op"].values())
+    assert i_taken <= max(o["idd_a"] for o in first["op"].values())
+    with pytest.raises(NeedError):
+        run(limits=dict(lock["limits"], idd_a=i_taken * (1 - STEP)), moves=True)
+
+
+def test_idd_bias_is_preferred_and_never_refused(run, first, lock):
+    # Just past the stretch row the same design is still written, and the header says so
+    i_bias = max(o["idd_bias_a"] for o in first["op"].values())
+    r = run(limits=dict(lock["limits"], idd_bias_a=i_bias * (1 - STEP)))
+    assert r["devices"] == first["devices"]
+    text = size.render(dict(r, lut_dir="build/lut"), "x", ["x"])
+    assert "not met by any design that meets every need" in text
+    r = run(limits=dict(lock["limits"], idd_bias_a=i_bias * (1 + STEP)))
+    assert "met." in size.render(dict(r, lut_dir="build/lut"), "x", ["x"])
 
 
 def test_no_move_is_refused_with_the_nearest_miss(run, lock):
     with pytest.raises(NeedError, match=r"^IDD at .*; no move met every need \(\d+ tried: .*\), and the "
                                         r"nearest \(.*\) missed: "):
-        run(limits=dict(lock["limits"], idd_a=100e-6))
+        run(limits=dict(lock["limits"], idd_a=100e-6), moves=True)
 
 
 def test_write_unmet_returns_the_nearest_miss(spec, hand0, tables, rc, mismatch, lock):
@@ -736,7 +810,7 @@ def test_write_unmet_returns_the_nearest_miss(spec, hand0, tables, rc, mismatch,
     assert "no move met every need" in r["refusal"]
     assert r["unmet_kinds"] == ["idd"]
     assert "faults" in r and "fault_args" not in r
-    text = size.render(dict(r, lut_dir="build/lut"), "riosize size x --write-unmet", "x", "y")
+    text = size.render(dict(r, lut_dir="build/lut"), "riosize size x --write-unmet", ["x", "y"])
     assert "# UNMET NEEDS" in text and "# The move taken" not in text
 
 
@@ -747,7 +821,8 @@ def test_the_nearest_miss_fails_the_mildest_needs(near, far):
     assert not size._rank({"unmet_kinds": far}) < size._rank({"unmet_kinds": near})
 
 
-@pytest.mark.parametrize("kinds,want", [({"gm1"}, 0), ({"pm", "gm2"}, 0), ({"pm"}, None), ({"gain"}, None)])
+@pytest.mark.parametrize("kinds,want", [({"gm1"}, 0), ({"pm", "gm2"}, 0), ({"pm"}, None), ({"gain"}, None),
+                                        ({"offset"}, None), ({"offset_sys"}, 0)])
 def test_only_the_needs_a_move_turns_take_moves(kinds, want):
     moves = size._moves(kinds)
     assert (len(moves) == 0) == (want == 0)
@@ -756,7 +831,7 @@ def test_only_the_needs_a_move_turns_take_moves(kinds, want):
 def test_fingers_above_the_design_limit_are_a_need(run, first, monkeypatch):
     f7 = first["devices"]["M7"][2]
     monkeypatch.setattr(size, "FINGERS_MAX", f7 - 1)
-    monkeypatch.setattr(size, "_moves", lambda kinds: [])
+    monkeypatch.setattr(size, "_moves", lambda kinds, zeros=(): [])
     with pytest.raises(NeedError, match=f"M7: {f7} fingers, above the design file's {f7 - 1}"):
         run()
     monkeypatch.setattr(size, "FINGERS_MAX", f7)
@@ -842,14 +917,14 @@ def test_c1_counted_from_m6_gate(counted):
     assert h["c1_counted"] and h["c1_f"] == pytest.approx(hand.C1_GUESS_OVER_CC * h["cc_f"])
     cgd2 = r["c1_f"] - r["m6_gate_f"] - size.C1_WIRE_F
     assert 0 < cgd2 < 0.2 * r["m6_gate_f"]
-    text = size.render(dict(r, lut_dir="build/lut"), "x", "x", "y")
+    text = size.render(dict(r, lut_dir="build/lut"), "x", ["x", "y"])
     assert f"# C1 is {1e15 * r['c1_f']:.0f} fF, counted from M6's gate" in text
 
 
 def test_counted_c1_just_past_its_share_of_cc_takes_a_shorter_m6(monkeypatch, counted, tables, rc, mismatch, lock,
                                                                  loose):
     s, h, _ = counted
-    monkeypatch.setattr(size, "_moves", lambda kinds: [])
+    monkeypatch.setattr(size, "_moves", lambda kinds, zeros=(): [])
 
     def sized():
         return size.size(s, h, tables, VDD, rc, mismatch, loose, lock["corners"])

@@ -52,11 +52,11 @@ def measure_sigma(config: Path, design: Path, mismatch: Path, limits: Path, buil
 def main(args) -> int:
     spec_path = Path(args.spec)
     spec = spec_mod.load(spec_path)
-    rel = size_mod.relative_name(spec_path)
-    design = Path("design") / f"{rel}.sized.toml"
-    mismatch = Path("design") / f"{rel}.mismatch.toml"
-    limits = Path("signoff") / f"{rel}.limits.toml"
-    config = Path("signoff") / f"{rel}.toml"
+    root, rel = size_mod.relative_name(spec_path)
+    design = root / "design" / f"{rel}.sized.toml"
+    mismatch = root / "design" / f"{rel}.mismatch.toml"
+    limits = root / "signoff" / f"{rel}.limits.toml"
+    config = root / "signoff" / f"{rel}.toml"
     for path, what in ((limits, "limits file"), (config, "sign-off configuration")):
         if not path.is_file():
             raise InputError(f"{path}: no {what}, which the sigmas are measured through; "

@@ -227,6 +227,10 @@ class Table:
 
     def __init__(self, path: Path, header: dict, grid: dict, data: dict):
         self.path, self.header, self.grid, self.data = path, header, grid, data
+        # The sizer asks the same points again and again over its moves, so lookups and lines
+        # are kept. A table is read-only once loaded.
+        self._looked: dict = {}
+        self._lines: dict = {}
 
     def _axis(self, axis: str, x) -> list:
         """[(index, weight)] of the grid points that carry x, one on a grid point and two elsewhere."""
@@ -234,10 +238,11 @@ class Table:
         x = float(x)
         if not g[0] - TOL <= x <= g[-1] + TOL:  # NaN fails here too
             raise InputError(f"{self.path}: {axis} = {x:g} is outside the grid {g[0]:g}..{g[-1]:g}")
-        on = np.flatnonzero(np.abs(g - x) <= TOL)  # at most one, as grid steps are at least 1e-6
-        if on.size:
-            return [(int(on[0]), 1.0)]
-        i = int(np.searchsorted(g, x)) - 1  # g[i] < x < g[i+1]
+        k = int(np.searchsorted(g, x))  # g[k - 1] < x <= g[k]
+        for on in (k - 1, k):  # at most one, as grid steps are at least 1e-6
+            if 0 <= on < len(g) and abs(g[on] - x) <= TOL:
+                return [(on, 1.0)]
+        i = k - 1  # g[i] < x < g[i+1]
         lo, hi = g[i], g[i + 1]
         if axis == "l_um":  # linear in log L
             t = (math.log(x) - math.log(lo)) / (math.log(hi) - math.log(lo))
@@ -274,10 +279,13 @@ class Table:
 
     def lookup(self, name: str, l_um, vgs, vds, vsb) -> float:
         """One quantity at (L, VGS, VDS, VSB), multilinear in vsb, vgs, vds and log L."""
-        point = f"l_um={l_um:g} vgs={vgs:g} vds={vds:g} vsb={vsb:g}"
-        picks = [self._axis("l_um", l_um), self._axis("vsb", vsb),
-                 self._axis("vgs", vgs), self._axis("vds", vds)]
-        return float(self._sum(name, AXES, picks, point))
+        key = (name, l_um, vgs, vds, vsb)
+        if key not in self._looked:
+            point = f"l_um={l_um:g} vgs={vgs:g} vds={vds:g} vsb={vsb:g}"
+            picks = [self._axis("l_um", l_um), self._axis("vsb", vsb),
+                     self._axis("vgs", vgs), self._axis("vds", vds)]
+            self._looked[key] = float(self._sum(name, AXES, picks, point))
+        return self._looked[key]
 
     def noise(self, name: str, l_um, vgs) -> float:
         """noise_th_w or noise_fl_w at (L, VGS) on the noise line (header noise.vds, noise.vsb)."""
@@ -288,10 +296,13 @@ class Table:
 
     def _line(self, name: str, l_um, vds, vsb) -> np.ndarray:
         """The quantity at every grid VGS for (L, VDS, VSB)."""
-        point = f"l_um={l_um:g} vds={vds:g} vsb={vsb:g} (all vgs)"
-        picks = [self._axis("l_um", l_um), self._axis("vsb", vsb),
-                 [(slice(None), 1.0)], self._axis("vds", vds)]
-        return self._sum(name, AXES, picks, point)
+        key = (name, l_um, vds, vsb)
+        if key not in self._lines:
+            point = f"l_um={l_um:g} vds={vds:g} vsb={vsb:g} (all vgs)"
+            picks = [self._axis("l_um", l_um), self._axis("vsb", vsb),
+                     [(slice(None), 1.0)], self._axis("vds", vds)]
+            self._lines[key] = self._sum(name, AXES, picks, point)
+        return self._lines[key]
 
     def _inverse(self, name: str, target, l_um, vds, vsb, falling: bool) -> float:
         """The VGS where NAME crosses TARGET. A falling quantity (gm/ID) takes its crossing of

@@ -1332,13 +1332,15 @@ def _c1_text(r: dict) -> list[str]:
 GBW_MARGIN = 1.3          # a spec without limits of its own has its gbw rows at its target over this
 
 
-def relative_name(spec_path: Path) -> str:
-    """REL of spec/REL.toml, the name that design/ and signoff/ give the spec's files; a spec
-    outside spec/ takes its file's stem."""
+def relative_name(spec_path: Path) -> tuple[Path, str]:
+    """The project folder of ROOT/spec/REL.toml and REL, the name that ROOT/design/ and
+    ROOT/signoff/ give the spec's files. A spec outside a spec/ folder takes the current folder
+    and its file's stem."""
     parts = Path(os.path.normpath(spec_path)).with_suffix("").parts
-    if "spec" in parts:
-        return "/".join(parts[len(parts) - 1 - parts[::-1].index("spec") + 1:])
-    return Path(spec_path).stem
+    if "spec" in parts[:-1]:
+        k = len(parts) - 1 - parts[::-1].index("spec")
+        return Path(*parts[:k]) if k else Path("."), "/".join(parts[k + 1:])
+    return Path("."), Path(spec_path).stem
 
 
 def main(args) -> int:
@@ -1347,19 +1349,19 @@ def main(args) -> int:
     vdd = args.vdd if args.vdd is not None else spec["vdd_v"][0]
     if not 1.0 <= vdd <= 1.95:
         raise InputError(f"--vdd {vdd:g}: outside 1.0..1.95 V")
-    rel = relative_name(spec_path)
-    out = Path(args.out) if args.out else Path("design") / f"{rel}.sized.toml"
+    root, rel = relative_name(spec_path)
+    out = Path(args.out) if args.out else root / "design" / f"{rel}.sized.toml"
     cell = None if args.no_cells else Path("build") / spec["name"] / "cells" / "opamp_2stage.spice"
 
     # LIMITS, MISMATCH AND HAND FLOW
-    own_limits = Path("signoff") / f"{rel}.limits.toml"
+    own_limits = root / "signoff" / f"{rel}.limits.toml"
     if args.limits:
         limits_path, gbw_min = Path(args.limits), None
     elif own_limits.is_file():
         limits_path, gbw_min = own_limits, None
     else:
         limits_path, gbw_min = corners_mod.LIMITS, spec["gbw_hz"] / GBW_MARGIN
-    own_mismatch = Path("design") / f"{rel}.mismatch.toml"
+    own_mismatch = root / "design" / f"{rel}.mismatch.toml"
     mismatch_path = Path(args.mismatch) if args.mismatch else (own_mismatch if own_mismatch.is_file() else None)
     hand_path = Path(args.hand) if args.hand else None
 

@@ -119,11 +119,11 @@ def _stamps(v: dict) -> tuple[np.ndarray, np.ndarray, dict]:
     return g, c, node
 
 
-def _solve(v: dict, freqs: np.ndarray) -> np.ndarray:
+def _solve(v: dict, freqs: np.ndarray, stamps=None) -> np.ndarray:
     """The return ratio at the OUT to INN wire by two injections, as the loop bench forms it:
     VT alone gives Tv = -v(OUT)/v(INN), IT into INN alone gives iL = -i(VT), and
-    T = -(Tv iL + iL + 1) / (Tv (iL + 1) + iL + 2)."""
-    g, c, node = _stamps(v)
+    T = -(Tv iL + iL + 1) / (Tv (iL + 1) + iL + 2). STAMPS are _stamps(v), where already made."""
+    g, c, node = stamps or _stamps(v)
     size = g.shape[0]
     y = g[None, :, :] + 2j * np.pi * freqs[:, None, None] * c[None, :, :]
     rhs = np.zeros((size, 2))
@@ -159,7 +159,8 @@ def figures(p: dict, f_lo: float = 1.0, f_hi: float = 10e9,
     lo, hi = math.log10(f_lo), math.log10(f_hi)
     points = math.ceil((hi - lo) * points_per_decade) + 1
     f = np.logspace(lo, hi, points)
-    t = _solve(v, f)
+    stamps = _stamps(v)
+    t = _solve(v, f, stamps)
     mag = np.abs(t)
     if not mag[0] > 1:
         raise ValueError(f"f_lo: |T| at {f_lo:g} Hz is {mag[0]:.4g}, not above 1, "
@@ -174,12 +175,12 @@ def figures(p: dict, f_lo: float = 1.0, f_hi: float = 10e9,
     a, b = math.log10(f[k - 1]), math.log10(f[k])
     for _ in range(BISECTIONS):
         mid = 0.5 * (a + b)
-        if abs(_solve(v, np.array([10.0 ** mid]))[0]) >= 1:
+        if abs(_solve(v, np.array([10.0 ** mid]), stamps)[0]) >= 1:
             a = mid
         else:
             b = mid
     fc = 10.0 ** (0.5 * (a + b))
-    tc = _solve(v, np.array([fc]))[0]
+    tc = _solve(v, np.array([fc]), stamps)[0]
 
     # The step from the last grid point is far below half a turn, so its wrapped angle
     # extends the unwrapped phase without a jump.
