@@ -220,7 +220,8 @@ def test_finger_removed_changes_only_its_rows_devices_and_first_metal(tmp_path):
     nf = {(words[1], words[words.index("nf") + 1]) for words in devices}
     pair, dummy = sorted({name for name, _ in nf})
     assert dummy.endswith("_dummyR")
-    assert nf == {(pair, "32"), (pair, "31"), (dummy, "1"), (dummy, "2")}
+    f1 = design.load(ROOT / "design" / "buffer_2stage.sized.toml")["M1"]["fingers"]
+    assert nf == {(pair, str(f1)), (pair, str(f1 - 1)), (dummy, "1"), (dummy, "2")}
 
     # the device comments list the runs and change with them
     shapes = [ln.split()[1] for ln in removed + added

@@ -52,7 +52,7 @@ def test_makefile_names_every_grid_spec():
 @pytest.mark.parametrize("name", GRID)
 def test_committed_configurations_equal_a_fresh_run(name, tmp_path):
     root = tmp_path / "root"
-    for rel in ("signoff/buffer_2stage.limits.toml", f"spec/grid/{name}.toml"):
+    for rel in ("signoff/buffer_2stage.limits.toml", f"spec/grid/{name}.toml", f"design/grid/{name}.sized.toml"):
         (root / rel).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / rel, root / rel)
     (root / "signoff" / "grid").mkdir()
@@ -285,3 +285,36 @@ def test_makefile_lists_the_misses_of_a_pending_row():
         name, item = miss.split(":", 1)
         row = re.search(rf"^riosize:grid-{name}-\S+ .*$", pending, re.M)
         assert row and item in row.group(0), miss
+
+
+# RZ SHORTED, PLANTED BY THE DESIGN'S OWN PREDICTION
+LINE = "# Least predicted PM of each fault over the five process corners: cc_halved 44.2 deg at ff, " \
+       "m7_third 53.2 deg at ff, rz_short {pm} deg at ff.\n"
+
+
+@pytest.mark.parametrize("pm,planted", [(51.99, True), (52.0, False), (52.01, False), (20.0, True)])
+def test_rz_short_planted_only_below_the_limit_by_the_margin(pm, planted):
+    g = generator()
+    faults = g.fault_pm(LINE.format(pm=pm), "design/grid/x.sized.toml")
+    assert faults["rz_short"] == (pm, "ff") and faults["cc_halved"] == (44.2, "ff")
+    text = g.config("x", faults, 55.0)
+    assert ('name = "rz_short_pm"' in text) == planted
+    assert ("# rz_short_pm is not planted" in text) == (not planted)
+    assert 'name = "rz_short_lvs"' in text and 'name = "finger_removed_lvs"' in text
+
+
+@pytest.mark.parametrize("text", ["# no predictions here\n", LINE.replace("rz_short", "rz_open").format(pm=40),
+                                  LINE.format(pm="forty")], ids=["no_line", "no_rz_short", "garbled"])
+def test_a_design_without_the_fault_prediction_is_refused(text):
+    with pytest.raises(SystemExit, match="design/grid/x.sized.toml: "):
+        generator().fault_pm(text, "design/grid/x.sized.toml")
+
+
+def test_a_missing_design_is_refused(tmp_path):
+    root = tmp_path / "root"
+    for rel in ("signoff/buffer_2stage.limits.toml", f"spec/grid/{GRID[0]}.toml"):
+        (root / rel).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / rel, root / rel)
+    (root / "signoff" / "grid").mkdir()
+    with pytest.raises(SystemExit, match=f"design/grid/{GRID[0]}.sized.toml: missing"):
+        generator().main(root)

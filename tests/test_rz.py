@@ -60,3 +60,48 @@ def test_sheet_resistance_alone_is_off_by_more_than_the_bound(tmp_path):
     # body only, no heads
     body_only = 319.8 / 0.35 * 0.5
     assert abs(sim_r(tmp_path, 0.5, "nom") / body_only - 1) > 0.03
+
+
+# RZ AS THE CELL NETLIST DRAWS IT
+# ngspice drops m on the kit's resistor subcircuit, so a netlist that wrote parallel bodies as
+# one instance with m=2 simulated twice the resistance the layout draws. Rz is read here from the
+# cell netlist itself: X1 held at 0.1 V, NZ at ground, every other port at ground.
+def cell_rz(tmp_path: Path, l_um: float, segments: int, connect: str) -> float:
+    from riosize.render import render_cell
+    base = (Path(__file__).resolve().parents[1] / "design/buffer_2stage.sized.toml").read_text()
+    text = base.replace("[RZ]\n", "[RZ]\n", 1)
+    rz = text[text.index("[RZ]"):text.index("[CC]")]
+    text = text.replace(rz, rz.split("l =")[0] + f"l = {l_um}\nsegments = {segments}\nconnect = \"{connect}\"\n\n")
+    path = tmp_path / f"rz_{segments}_{connect}.toml"
+    path.write_text(text)
+    cell = render_cell(path, tmp_path / f"cell_{segments}_{connect}.spice").read_text()
+    lines = [ln for ln in cell.splitlines() if ln.startswith("XRZ")]
+    assert len(lines) == segments, lines
+    body = "\n".join(ln.replace(" X1 ", " a ", 1).replace(" NZ ", " 0 ", 1).replace(" VSS ", " 0 ", 1) for ln in lines)
+    deck = tmp_path / f"cellrz_{segments}_{connect}.sp"
+    deck.write_text(f"""* rz: the cell netlist's Rz, {segments} bodies of L = {l_um} um in {connect}
+.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
+.include {CONT}/parameters_fet_tt.spice
+.include {CONT}/parameters_res_nom.spice
+.include {CONT}/parameters_cap_nom.spice
+.include {CONT}/models_global.spice
+.include {CONT}/models_resistors.spice
+.include {CONT}/models_capacitors.spice
+.include {RES_MODELS}
+{body}
+VA a 0 0.1
+.control
+op
+let rz_ohm = 0.1 / -i(va)
+print rz_ohm
+.endc
+.end
+""")
+    return ngspice.run(deck, want=["rz_ohm"], folder=tmp_path / f"cell_{segments}_{connect}")["rz_ohm"]
+
+
+@pytest.mark.parametrize("segments,connect,share", [(1, "parallel", 1.0), (2, "parallel", 0.5),
+                                                    (3, "parallel", 1 / 3), (3, "series", 3.0)])
+def test_cell_netlist_draws_rz_as_the_design_file_gives_it(tmp_path, segments, connect, share):
+    one = sim_r(tmp_path, 1.5, "nom")
+    assert cell_rz(tmp_path, 1.5, segments, connect) == pytest.approx(share * one, rel=1e-3)

@@ -822,7 +822,7 @@ def test_the_nearest_miss_fails_the_mildest_needs(near, far):
 
 
 @pytest.mark.parametrize("kinds,want", [({"gm1"}, 0), ({"pm", "gm2"}, 0), ({"pm"}, None), ({"gain"}, None),
-                                        ({"offset"}, None), ({"offset_sys"}, 0)])
+                                        ({"offset"}, None), ({"offset_sys"}, None), ({"offset_sys", "gm1"}, 0)])
 def test_only_the_needs_a_move_turns_take_moves(kinds, want):
     moves = size._moves(kinds)
     assert (len(moves) == 0) == (want == 0)

@@ -134,9 +134,12 @@ def test_rz_gm6_against_the_rule(predicted, cell, tmp_path):
     (tmp_path / "op").mkdir()
     gm6 = op_deck(tmp_path / "op", cell, "tt")["gm6_s"]
     d = design.load(DESIGN)
+    # ngspice drops m on the kit's resistor subcircuit, so each parallel body is its own instance
+    bodies = "\n".join(f"XRZ{i} a 0 0 sky130_fd_pr__res_high_po_0p35 L={d['RZ']['l']} mult=1 m=1"
+                        for i in range(d["RZ"]["segments"]))
     deck = tmp_path / "rz.sp"
     deck.write_text(f"""* rz: the drawn Rz alone at tt, {d['RZ']['segments']} segment(s) of L = {d['RZ']['l']} um
-{head('tt')}XRZ a 0 0 sky130_fd_pr__res_high_po_0p35 L={d['RZ']['l']} mult={d['RZ']['segments']} m={d['RZ']['segments']}
+{head('tt')}{bodies}
 VA a 0 0.1
 .control
 op

@@ -12,7 +12,7 @@ from . import size as size_mod
 from . import spec as spec_mod
 from . import tomlfile
 from .errors import InputError, NeedError
-from .render import render_bench
+from .render import render_bench, render_cell
 
 SAMPLES = 30       # the lock's mc_yield samples, the sigma's sample count
 
@@ -26,12 +26,27 @@ def _measured_on(mismatch: Path) -> str | None:
     return tomlfile.read(mismatch, "the mismatch file").get("devices_sha256") if mismatch.is_file() else None
 
 
+def _read_by(config: Path) -> tuple[Path, Path]:
+    """The schematic and the loop deck that the sign-off configuration names."""
+    doc = tomlfile.read(config, "the sign-off configuration")
+    schematic = doc.get("library", {}).get("schematic") if isinstance(doc.get("library"), dict) else None
+    loop = [b.get("deck") for b in doc.get("bench", []) if isinstance(b, dict) and b.get("name") == "loop"]
+    if not isinstance(schematic, str):
+        raise InputError(f"{config}: key library.schematic: missing or not a path")
+    if len(loop) != 1 or not isinstance(loop[0], str):
+        raise InputError(f"{config}: key bench: expected one [[bench]] named loop with its deck")
+    return Path(schematic.replace("{cell}", "opamp_2stage")), Path(loop[0])
+
+
 def measure_sigma(config: Path, design: Path, mismatch: Path, limits: Path, build: Path) -> None:
     """30 mismatch samples of the loop bench on the schematic at every corner of LIMITS, by
-    `signoff sim`, written to MISMATCH by `riosize sigma`."""
+    `signoff sim`, written to MISMATCH by `riosize sigma`. The cell and the loop deck are
+    rendered where CONFIG reads them."""
     if shutil.which("signoff") is None:
         raise InputError("signoff: not found on PATH (the mismatch sigmas are measured by `signoff sim`)")
-    render_bench("loop", build / "benches" / "loop.sp", cell="opamp_2stage")
+    schematic, deck = _read_by(config)
+    render_cell(design, schematic)
+    render_bench("loop", deck, cell="opamp_2stage")
     log = build / "sigma" / "loop.log"
     log.parent.mkdir(parents=True, exist_ok=True)
     out = []
@@ -72,7 +87,7 @@ def main(args) -> int:
         print(f"cycle: round {round_}, riosize size {spec_path}")
         try:
             size_mod.main(argparse.Namespace(spec=str(spec_path), vdd=args.vdd, hand=None, lut_root=".",
-                                             out=None, no_cells=False, write_unmet=False, mismatch=None,
+                                             out=None, no_cells=True, write_unmet=False, mismatch=None,
                                              limits=None))
         except NeedError as e:
             if kept is None:

@@ -73,7 +73,7 @@ MAX_EXTRA = 200           # steps of the least-finger searches of the tail and M
 # kit's mismatch at tt, mV um, from 60 seeds each at L 0.5 to 2 um (the performance notes, part 15)
 AVT_MV_UM = {NFET: 5.0, PFET: 8.1}
 OFFSET_MARGIN = 1.25      # the predicted offset sigma times this must stay under the limit
-OFFSET_SYS_MARGIN = 2.0   # and the systematic offset times this, as its prediction is held within 40 %
+OFFSET_SYS_MARGIN = 1.4   # and the systematic offset times this, as its prediction is held within 40 %
 FAULTS = ("cc_halved", "m7_third", "rz_short")
 BASE_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
@@ -1028,6 +1028,8 @@ def _moves(kinds: set, zeros: tuple = ()) -> list:
         one += [(words, {"pairs": pairs, "bias_l": bias_l}) for pairs, bias_l, words in GAIN_STEPS]
     if "offset" in kinds:
         one += [(words, choices) for words, choices in OFFSET_STEPS]
+    if "offset_sys" in kinds:
+        one += [(words, choices) for words, choices in OFFSET_SYS_STEPS if (words, choices) not in one]
     if kinds & {"pm", "gbw"}:
         two += [(f"the pair at L 1 or 0.5, p2 at {k:g} times, gm1 for {g:g} times the GBW target",
                  {"pairs": SHORT_PAIR, "p2_scale": k, "gbw_scale": g})
@@ -1055,7 +1057,7 @@ def _tried(moves: list) -> str:
 # the lowest factor up. The zero's place (zero_over_p2, on p2 at 1) moves for a shortfall in
 # phase margin or GBW, and with p2 lowered for one in IDD: a lower zero leads the phase earlier
 # and lifts the crossing.
-KINDS = {"gain", "gbw", "pm", "idd", "fingers", "c1", "offset"}     # needs that a move can turn
+KINDS = {"gain", "gbw", "pm", "idd", "fingers", "c1", "offset", "offset_sys"}     # needs that a move can turn
 P2_STEPS = (1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.8, 2.0)
 P2_DOWN = (0.9, 0.8, 0.7, 0.6, 0.5)
 GBW_STEPS = (1.05, 1.1, 1.2, 1.3)
@@ -1087,6 +1089,13 @@ OFFSET_STEPS = [
     ("the mirror twice as wide", {"mirror_scale": 2.0}),
     ("the pair at L 4 with the mirror 1.5 times as wide", {"pairs": LONG_PAIR, "mirror_scale": 1.5}),
     ("the pair at L 4 with the mirror twice as wide", {"pairs": LONG_PAIR, "mirror_scale": 2.0}),
+]
+
+# A systematic offset, (VSG3 - VSG6) / A1, shrinks with A1: the pair at L 4, or at a lower gm/ID
+# where M2 has more VDS when X1 is low.
+OFFSET_SYS_STEPS = [
+    ("the pair at L 4", {"pairs": LONG_PAIR}),
+    ("the pair at gm/ID 18 and 16", {"pairs": LOW_GM_ID}),
 ]
 
 
