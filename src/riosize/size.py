@@ -864,7 +864,7 @@ def size(spec: dict, hand: dict, tables: dict, vdd: float, rc: dict, mismatch: d
     """The sizing at the first choices and at each move of _moves: those of the first choices'
     shortfall, then those of an IDD shortfall. Of the sizings that meet every need, the one that
     draws the least IDD is taken, one that meets the stretch row idd_bias before one that does
-    not. With SIM_FOLDER that one is also run on the schematic's loop bench at its least-PM and
+    not, and the design the mismatch file was measured on before any other. With SIM_FOLDER that one is also run on the schematic's loop bench at its least-PM and
     least-GBW corners; where the two part by more than MODEL_BOUND the simulated figure decides,
     and a sizing that then misses a need gives way to the next. When none meets every need the
     spec is refused with the first sizing's needs and the nearest miss, or with WRITE_UNMET the
@@ -902,16 +902,23 @@ def size(spec: dict, hand: dict, tables: dict, vdd: float, rc: dict, mismatch: d
             nearest = (words, r)
 
     # THE LEAST IDD, CONFIRMED
-    # sorted() keeps the search's order among equal currents, so the first choices win a tie.
+    # The design that the mismatch file was measured on is kept while it meets every need, so
+    # that the sigma and size cycle settles rather than swapping between two designs whose
+    # sigmas each favour the other. sorted() keeps the search's order among equal currents.
     missed = first.get("unmet")
-    for n, (words, r) in enumerate(sorted(met, key=lambda m: (not _prefers(m[1], limits), _idd_max(m[1])))):
+    measured = mismatch.get("devices_sha256")
+
+    def order(m):
+        r = m[1]
+        return (not _prefers(r, limits), devices_sha256(r["devices"], r["RZ"], r["CC"]) != measured, _idd_max(r))
+    for n, (words, r) in enumerate(sorted(met, key=order)):
         if sim_folder is not None:
             _confirm(r, sim_folder / f"run{n + 1}", spec, limits, limits_path)
             if r.get("unmet"):
                 missed = missed or r["unmet"]
                 continue
         if words is not None:
-            r["move"] = (missed or "nothing; the move draws less current", words)
+            r["move"] = (missed, words)
         return _finish(r)
 
     tried = [m for m in moves]
@@ -1205,7 +1212,9 @@ def render(r: dict, cmd: str, read: list[str]) -> str:
                   *_wrapped(r["refusal"] + "."), "#"]
     elif r.get("move"):
         missed, words = r["move"]
-        lines += [f"# The first choices missed: {missed}.", f"# The move taken: {words}.", "#"]
+        first = (f"The first choices missed: {missed}." if missed else
+                 "The first choices met every need, and the move draws less current.")
+        lines += _wrapped(first) + [f"# The move taken: {words}.", "#"]
     lines += _expected(r) + ["#"] + _confirmed_text(r) + _needs_text(r) + ["#"] + _predictions(r)
     lines += ['cell = "opamp_2stage"', ""]
     for name, (w, l, f) in dev.items():
@@ -1297,7 +1306,10 @@ def _idd_bias_lines(r: dict) -> list[str]:
     if "idd_bias_a" not in limits:
         return []
     c, i_max = worst({c: o["idd_bias_a"] for c, o in r["op"].items()}, "max")
-    state = "met" if i_max <= limits["idd_bias_a"] else "not met by any design that meets every need"
+    if i_max <= limits["idd_bias_a"]:
+        state = "met"
+    else:
+        state = "not met" if r.get("refusal") else "not met by any design that meets every need"
     return _wrapped(f"The stretch row idd_bias, at most {1e6 * limits['idd_bias_a']:.0f} uA at "
                     f"{limits['idd_bias_vdd']:g} V with the reference {', '.join(f'{k:g}' for k in limits['idd_bias_ratios'])} "
                     f"times its own, is preferred and never refused on: {1e6 * i_max:.1f} uA at {c}, {state}.")
