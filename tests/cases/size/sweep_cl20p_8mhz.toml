@@ -1,0 +1,27 @@
+# test case sweep_cl20p_8mhz.toml: a buffer for 20 pF at 8 MHz, Cc fixed at 6 pF, the zero at 0.7 p2, C1 counted by the sizer
+# IDENTITY
+name = "cl20p_8mhz"
+topology = "two_stage_miller"
+cell = "opamp_2stage"
+
+# LOOP TARGETS (SI units: Hz, F, V, A)
+gbw_hz = 8e6
+cload_f = 20e-12
+cc_f = 6e-12
+p2_over_gbw = 2.5
+
+# COMPENSATION ZERO
+rz_rule = "on_p2"
+zero_over_p2 = 0.7
+
+# SUPPLY AND BIAS
+vdd_v = [1.5, 1.8, 1.95]
+ibias_a = 10e-6
+
+# CC AT EACH CORNER OVER ITS NOMINAL VALUE
+[cap_scale]
+tt = 1.0
+ss = 1.123
+ff = 0.884
+sf = 1.0
+fs = 1.0

@@ -1,0 +1,27 @@
+# test case sweep_cl3p_30mhz.toml: a buffer for 3 pF at 30 MHz, Cc fixed at 2 pF, the zero at 0.7 p2, C1 counted by the sizer
+# IDENTITY
+name = "cl3p_30mhz"
+topology = "two_stage_miller"
+cell = "opamp_2stage"
+
+# LOOP TARGETS (SI units: Hz, F, V, A)
+gbw_hz = 30e6
+cload_f = 3e-12
+cc_f = 2e-12
+p2_over_gbw = 2.5
+
+# COMPENSATION ZERO
+rz_rule = "on_p2"
+zero_over_p2 = 0.7
+
+# SUPPLY AND BIAS
+vdd_v = [1.5, 1.8, 1.95]
+ibias_a = 10e-6
+
+# CC AT EACH CORNER OVER ITS NOMINAL VALUE
+[cap_scale]
+tt = 1.0
+ss = 1.123
+ff = 0.884
+sf = 1.0
+fs = 1.0
