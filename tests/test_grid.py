@@ -141,11 +141,7 @@ def test_fresh_size_equals_the_committed_grid_design(fresh, name):
         pytest.fail("a fresh run differs from the committed design file:\n" + "\n".join(list(diff)[:12]))
 
 
-# The nearest miss of cl5p_40mhz and the sigmas measured on it do not settle (riosize:grid-sigma-cycle)
-CYCLE = pytest.mark.xfail(strict=True, reason="riosize:grid-sigma-cycle")
-
-
-@pytest.mark.parametrize("name", [pytest.param(n, marks=CYCLE) if n == "cl5p_40mhz" else n for n in GRID])
+@pytest.mark.parametrize("name", GRID)
 def test_committed_mismatch_file_was_measured_on_the_committed_design(name):
     d = design.load(ROOT / "design" / "grid" / f"{name}.sized.toml")
     devices = {k: (d[k]["w"], d[k]["l"], d[k]["fingers"]) for k in design.MOS}

@@ -957,3 +957,95 @@ def test_every_l_choice_is_one_the_layout_draws():
     for role, choices in size.L_CHOICES.items():
         assert min(choices) * 1000 >= plan.MIN_L_DRAWN, role
     assert all(l * 1000 >= plan.MIN_L_DRAWN for l, _ in size.PAIR_CHOICES + size.SHORT_PAIR + size.LOW_GM_ID)
+
+
+# CONFIRMED BY SIMULATION
+def bench_reading(monkeypatch, shift):
+    """The loop bench replaced by the model's own figures at the corner, moved by SHIFT."""
+    calls = []
+
+    def fake_loop(folder, cell, corner, limits, vdd, cload, iref):
+        calls.append(corner)
+        return {k: v + shift.get(k, 0.0) for k, v in fake_loop.model[corner].items()}
+    monkeypatch.setattr(size.confirm_mod, "loop", fake_loop)
+    return fake_loop, calls
+
+
+def test_the_model_decides_within_its_bound_and_the_bench_beyond(monkeypatch, run, first, lock, tmp_path):
+    # PM on the bench 2.99 deg below the model stays the model's; 3.01 deg below decides
+    fake, calls = bench_reading(monkeypatch, {"pm_deg": -2.99})
+    fake.model = {c: {k: first["op"][c][k] for k in size.MODEL_BOUND} for c in first["corners"]}
+    r = dict(first, op={c: dict(o) for c, o in first["op"].items()})
+    r.pop("unmet", None)
+    size._confirm(r, tmp_path / "a", {"cload_f": 5e-12, "ibias_a": 10e-6}, lock["limits"], LIMITS)
+    cp, _ = size.worst({c: o["pm_deg"] - first["pm_need_deg"][c] for c, o in first["op"].items()})
+    assert cp in calls and all(v["decided"] == [] for v in r["confirmed"].values())
+    monkeypatch.setattr(size, "_check", lambda op, r, limits, names: None)
+    fake, calls = bench_reading(monkeypatch, {"pm_deg": -3.01})
+    fake.model = {c: {k: first["op"][c][k] for k in size.MODEL_BOUND} for c in first["corners"]}
+    size._confirm(r, tmp_path / "b", {"cload_f": 5e-12, "ibias_a": 10e-6}, lock["limits"], LIMITS)
+    assert r["confirmed"][cp]["decided"] == ["pm_deg"]
+
+
+def test_a_design_the_bench_fails_gives_way_to_the_next(monkeypatch, spec, base, tables, rc, mismatch, lock,
+                                                         tmp_path):
+    # The bench reads every design 30 deg below its model: each decides on the bench, misses
+    # its PM need and gives way, so the spec is refused on the bench's figure.
+    def fake_loop(folder, cell, corner, limits, vdd, cload, iref):
+        fake_loop.runs += 1
+        return {"gain_db": 70.0, "ugf_hz": 40e6, "pm_deg": 30.0}
+    fake_loop.runs = 0
+    monkeypatch.setattr(size.confirm_mod, "loop", fake_loop)
+    monkeypatch.setattr(size, "PAIR_CHOICES", base[1])
+    with pytest.raises(NeedError, match=r"phase margin at \w+: 30.0 deg below .*\(by the schematic's loop bench\)"):
+        size.size(spec, base[0], tables, VDD, rc, mismatch, lock["limits"], lock["corners"], sim_folder=tmp_path)
+    assert fake_loop.runs >= 2
+
+
+def test_the_committed_design_records_its_confirmation():
+    text = DESIGN.read_text()
+    block = text[text.index("# CONFIRMED BY SIMULATION"):text.index("# NEEDS AT EACH CORNER")]
+    rows = [ln for ln in block.splitlines() if re.match(r"^#   \w+ +\d", ln)]
+    assert 1 <= len(rows) <= 2, block
+
+
+# A NEW SPEC WITH ONE COMMAND
+@pytest.fixture
+def newspec(tmp_path, monkeypatch):
+    """A project folder with a new spec and no files of its own yet: the lock's limits copy and
+    the committed designs for the sigma estimate, and the tables linked."""
+    root = tmp_path / "project"
+    (root / "build").mkdir(parents=True)
+    (root / "build" / "lut").symlink_to(ROOT / "build" / "lut")
+    for folder in ("spec", "design"):
+        for path in (ROOT / folder).rglob("*.toml"):
+            (root / path.relative_to(ROOT)).parent.mkdir(parents=True, exist_ok=True)
+            (root / path.relative_to(ROOT)).symlink_to(path)
+    text = SPEC.read_text().replace('name = "buffer_2stage"', 'name = "newone"').replace("gbw_hz = 22e6", "gbw_hz = 13e6")
+    (root / "spec" / "newone.toml").write_text(text)
+    monkeypatch.chdir(root)
+    return root
+
+
+def test_a_new_spec_sizes_with_one_command(newspec, capsys):
+    code = cli.main(["size", "spec/newone.toml", "--vdd", "1.5", "--no-cells"])
+    out, err = capsys.readouterr()
+    assert code == 0, err
+    read = [ln for ln in out.splitlines() if ln.startswith("size: read ")]
+    assert read[0] == "size: read spec/newone.toml"
+    assert any(f"{size.corners_mod.LIMITS} (its gbw rows taken at 10 MHz, the spec's target over 1.3)" in ln
+               for ln in read), read
+    assert any(ln.endswith("design/buffer_2stage.mismatch.toml") for ln in read), read
+    text = (newspec / "design" / "newone.sized.toml").read_text()
+    assert "an estimate, not measured" in text and "(60 dB, 10 MHz, 55 deg)" in text
+
+
+def test_a_new_spec_with_its_own_limits_takes_them(newspec, capsys):
+    (newspec / "signoff").mkdir()
+    limits = LIMITS.read_text().replace("min = 20e6", "min = 8e6")
+    assert limits != LIMITS.read_text()
+    (newspec / "signoff" / "newone.limits.toml").write_text(limits)
+    out_path = newspec / "out.toml"
+    assert cli.main(["size", "spec/newone.toml", "--vdd", "1.5", "--no-cells", "--out", str(out_path)]) == 0
+    assert "size: read signoff/newone.limits.toml\n" in capsys.readouterr().out
+    assert "(60 dB, 8 MHz, 55 deg)" in out_path.read_text()
