@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "buffer_2stage.sized.toml"
 VDD = 1.5
 K_BOLTZMANN = 1.380649e-23
-WHITE_HZ = 2e6      # flicker under a tenth of the white part, GBW over 30 MHz at tt
+WHITE_HZ = 5e6      # flicker under a tenth of the white part, the crossing over 30 MHz at tt
 
 
 @pytest.fixture(scope="module")
@@ -113,9 +113,9 @@ def test_noise_is_read_where_flicker_is_under_a_tenth(white):
     assert white["flicker_share"] < 0.1, white
 
 
-# The kit's channel noise of the pair at gm/ID 22 and L 2 um reads 13.1 nV/sqrt(Hz) for both
-# devices at 2 MHz, where 16kT/(3 gm1) gives 8.5. The input-referred white noise is then 39 %
-# above the hand formula (15.4 against 11.1 nV/sqrt(Hz), flicker taken out, ngspice at tt on the
+# The kit's channel noise of the pair at gm/ID 22 and L 1 um reads 12.8 nV/sqrt(Hz) for both
+# devices at 5 MHz, where 16kT/(3 gm1) gives 8.6. The input-referred white noise is then 39 %
+# above the hand formula (15.5 against 11.2 nV/sqrt(Hz), flicker taken out, ngspice at tt on the
 # schematic). This is the listed miss riosize:noise-hand.
 @pytest.mark.xfail(strict=True, reason="listed miss riosize:noise-hand: the kit's channel noise "
                    "of the pair is about 1.5 times the 2/3 factor of the hand formula")

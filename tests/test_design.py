@@ -130,11 +130,12 @@ def test_series_rz_is_one_instance_a_segment_from_x1_to_nz(tmp_path):
     assert lines[-1] == "XRZ19 RZ18 NZ VSS sky130_fd_pr__res_high_po_0p35 L=1.55 mult=1 m=1"
 
 
-def test_parallel_rz_is_one_instance_with_m(tmp_path):
+def test_parallel_rz_is_an_instance_a_body(tmp_path):
+    # ngspice drops m on the kit's resistor subcircuit, so m=20 would draw one body
     out = tmp_path / "opamp_2stage.spice"
     p = riosize_cells(CASES / "parallel_at_limit.toml", out)
     assert p.returncode == 0, p.stderr
-    assert rz_lines(out) == ["XRZ X1 NZ VSS sky130_fd_pr__res_high_po_0p35 L=1.55 mult=20 m=20"]
+    assert rz_lines(out) == [f"XRZ{i} X1 NZ VSS sky130_fd_pr__res_high_po_0p35 L=1.55 mult=1 m=1" for i in range(1, 21)]
 
 
 def test_one_segment_in_series_writes_the_parallel_netlist(tmp_path):

@@ -254,9 +254,24 @@ def test_committed_design_at_tt(tt):
             if by_step[step][key]:
                 assert abs(float(by_step[step][key]) - 1) <= pz.TOLERANCE
     assert by_step["0"]["pz_over_quadratic_other"] == ""
+    # Cff from the AC current against M6's drain transcapacitance in the tables (-dQd/dVg), where
+    # @m[cgd] reads about 1 fF
     cff = float(rows[0]["cff_f"])
-    assert 100e-15 < cff < 190e-15
+    assert abs(cff / tables_cff() - 1) <= 0.2, (cff, tables_cff())
     assert float(by_step["design"]["rz_gm2"]) > 1.1 * (1 + cff / float(rows[0]["cc_f"]))
+
+
+def tables_cff() -> float:
+    """-dQd/dVg of the committed design's M6 at tt, from the tables."""
+    import tempfile
+    from riosize import size
+    lock = size.locked()
+    corners = {"tt": lock["corners"]["tt"]}
+    with tempfile.TemporaryDirectory() as tmp:
+        ctx = {"tables": size._tables(ROOT, corners), "rc": size.measure_rc(Path(tmp), corners), "vdd": 1.5,
+               "corners": corners, "c1": 0.0, "cl": 5e-12, "ibias": 10e-6, "idd_vdd": 1.95}
+    a = size.analyse(*size.drawn_of(design.load(ROOT / "design" / "buffer_2stage.sized.toml")), ctx)
+    return -a["small_signal"]["tt"]["devices"]["M6"]["cdg"]
 
 
 @pytest.mark.parametrize("argv,message", [
@@ -300,7 +315,7 @@ def test_planted_greatest_pick_fails_at_tt(tmp_path):
                            "--out", str(tmp_path / "out")], cwd=copy, capture_output=True, text=True,
                           env=dict(os.environ, PYTHONPATH=str(copy / "src")))
     assert done.returncode == 1, done.stdout + done.stderr
-    assert re.match(r"^riosize pz: need not met: corner tt, Rz = 0.5/gm2 \(122.8 Ohm\): the compensation "
-                    r"zero \(-3.99\d+e\+10 rad/s\) lies in the left half plane, where the right half "
+    assert re.match(r"^riosize pz: need not met: corner tt, Rz = 0.5/gm2 \([\d.]+ Ohm\): the compensation "
+                    r"zero \(-[\d.]+e\+\d+ rad/s\) lies in the left half plane, where the right half "
                     r"plane is expected$", done.stderr), done.stderr
     assert not (tmp_path / "out" / "table.md").exists()

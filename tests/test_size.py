@@ -777,14 +777,26 @@ def test_idd_just_past_lowers_the_current(run, first, lock):
     assert max(r["op"][x]["idd_a"] for x in r["corners"]) <= i_max * (1 - STEP)
 
 
-def test_the_least_current_of_the_designs_that_meet_every_need_is_taken(run, first, lock):
+def test_the_least_current_of_the_designs_that_meet_every_need_is_taken(run, first, lock, mismatch):
     # Without a shortfall the IDD moves are still searched, and none that meets every need draws
     # less than the design taken
-    r = run(moves=True)
+    # less, with sigmas that were not measured on the committed design, which would be kept
+    sigmas = dict(mismatch, devices_sha256=None)
+    r = run(sigmas=sigmas, moves=True)
     i_taken = max(o["idd_a"] for o in r["op"].values())
     assert i_taken <= max(o["idd_a"] for o in first["op"].values())
     with pytest.raises(NeedError):
-        run(limits=dict(lock["limits"], idd_a=i_taken * (1 - STEP)), moves=True)
+        run(sigmas=sigmas, limits=dict(lock["limits"], idd_a=i_taken * (1 - STEP)), moves=True)
+
+
+def test_the_design_the_sigmas_were_measured_on_is_kept(run, first, mismatch):
+    # the committed design's sigmas name it, and a fresh sizing from its choices keeps it even
+    # where a move draws less
+    assert mismatch["devices_sha256"] == size.devices_sha256(first["devices"], first["RZ"], first["CC"])
+    kept = run(moves=True)
+    assert kept["devices"] == first["devices"]
+    other = run(sigmas=dict(mismatch, devices_sha256=None), moves=True)
+    assert max(o["idd_a"] for o in other["op"].values()) <= max(o["idd_a"] for o in kept["op"].values())
 
 
 def test_idd_bias_is_preferred_and_never_refused(run, first, lock):

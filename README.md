@@ -56,10 +56,11 @@ same figures with every check and its items.
 | cell netlist | `make cells` (`riosize cells DESIGN --out FILE`) | build/buffer_2stage/cells/opamp_2stage.spice from design/buffer_2stage.sized.toml through templates/cells/opamp_2stage.spice.j2 |
 | benches | `make benches` (`riosize benches loop dc step psrr swing --out DIR`) | build/buffer_2stage/benches/NAME.sp from templates/benches/ |
 | layout | `make layout` (`riosize layout DESIGN --out DIR`) | build/buffer_2stage/layout/opamp_2stage.tcl, .mag and .gds (Magic, the kit's device generators), moved into place only when Magic succeeds |
-| hand flow | `riosize hand SPEC` | build/NAME/hand.json: the five steps' figures, the predicted PM of the design and of each fault, and the hash of the spec it was made from |
+| hand flow | `riosize hand SPEC` | build/NAME/hand.json: the five steps' figures, the predicted PM of the design and of each fault, and the hash of the spec it was made from. `riosize size` works the same flow itself, or sizes from a hand.json given with `--hand` |
 | lookup tables | `make lut` (`riosize lut --devices nfet_01v8,pfet_01v8 [--corners ...] [--temps ...] [--jobs N]`) | build/lut/DEVICE/CORNER_T.npz: 30 tables (2 devices x 5 corners x -40, 27, 125 C), 240 MB. A table whose header matches the request is not rebuilt. The format is described in src/riosize/lut.py, and `riosize.lut` reads it |
-| sizing | `make size` (`riosize hand SPEC` then `riosize size SPEC --vdd 1.5`) | design/buffer_2stage.sized.toml, then the cell netlist |
+| sizing | `make size` (`riosize size SPEC --vdd 1.5`) | design/buffer_2stage.sized.toml, then the cell netlist |
 | mismatch sigmas | `make sigma` (`signoff sim ... loop --schematic`, then `riosize sigma LOG --design DESIGN --out FILE`) | design/buffer_2stage.mismatch.toml |
+| sizing and sigmas in turn | `make cycle` (`riosize cycle SPEC`) | the design file and the mismatch file, once the design repeats or after four rounds |
 | sign-off | `make signoff` | build/signoff/buffer_2stage/spec/table.md, report.json and the verdict line |
 | grid designs | `make grid` (cells, benches and layout of each), `make grid-signoff` (then `signoff run signoff/grid/NAME.toml` for each) | build/grid/NAME/ and build/signoff/NAME/ |
 | grid sizing | `make grid-size` (`make grid-configs`, then `make size NAME=grid/NAME` for each), `make sigma NAME=grid/NAME` | design/grid/NAME.sized.toml and .mismatch.toml, signoff/grid/NAME.toml and .limits.toml. CI never runs them |
@@ -75,38 +76,66 @@ same folder is refused while the first runs.
 design/buffer_2stage.sized.toml holds each device's finger width, length and finger count, Rz's
 body length and Cc's size, with the figures the sizer expects at each corner. `make size` writes
 it. It is committed, and every later step (cells, layout, faults) starts from it and never
-re-sizes. CI never runs the sizing, and a test holds a fresh run equal to the committed file.
-`riosize size` refuses a hand.json made from another spec. A need it cannot meet stops it (exit 1)
-and it writes nothing.
+re-sizes. CI never runs the sizing, and a test holds a fresh run equal to the committed file. A
+need that no design meets stops the sizer (exit 1) and it writes nothing.
 
 The sizer picks each device from the tables at every corner of the locked [[corner]] table
-(process, temperature, res and cap) and reads Rz and Cc from ngspice at each res and cap level. It
-holds these needs at every corner:
+(process, temperature, res and cap) and reads Rz and Cc from ngspice at each corner's own process,
+res and cap levels and temperature. It holds these needs at every corner:
 - the tail's and the pair's saturation margins (30 mV),
 - the gm1 and gm2 needs,
-- the gain, the loop's crossing and the phase margin of a nodal model of the unity-gain loop,
-  above the locked limits by 2.7 mismatch sigmas of design/buffer_2stage.mismatch.toml plus an
-  allowance for the model and extraction (1 dB, 15 % and 2 deg),
+- the gain, the loop's crossing and the phase margin of a nodal model of the unity-gain loop
+  (every device with its body transconductance and its charge derivatives, the bias line a node
+  of its own, 100 fF of wiring on X1), above the locked limits by 2.7 mismatch sigmas and then by
+  an allowance for the extraction (1 dB, 14 % and 2 deg),
 - IDD at 1.95 V under 400 uA,
 - the offset sigma at tt, predicted by Pelgrom's rule from the pair's and the mirror's area,
-  under the locked limit over 1.25,
+  under the locked limit over 1.25, and the systematic offset within the locked 1 mV over 1.4,
 - at most 200 fingers a device, the design file's limit.
 
 Cc larger than one 30 um MIM unit is drawn as several equal units, and an Rz body longer than 25 um
 is split into an odd count of series bodies (`connect = "series"`). A spec without `c1_f` has C1
-counted from M6's own gate, Cgd2 and 30 fF of wiring, with M6 at the longest L that keeps C1 under
-half of Cc. A sizing that misses only gain, GBW, phase margin, IDD, fingers or C1 goes on through
-a fixed list of moves (p2 up or down, gm1 up, a shorter or longer pair, M7 longer, M6 at a higher
-gm/ID) and takes the first that meets every need; the design file's header names the move. When
-none does, it is refused (exit 1) with the nearest miss named. With `--write-unmet` that nearest
-miss is written with its misses in its header, and the exit stays 1.
+counted from M6's own gate, Cgd2 and the wiring, with M6 at the longest L that keeps C1 under half
+of Cc.
+
+The sizer sizes the first choices and a fixed list of moves (p2 up or down, the zero's place, gm1
+up, a shorter or longer pair, M7 longer, M6 at a higher gm/ID, a wider mirror). Of the designs
+that meet every need it takes the one that draws the least IDD, one that meets the stretch row
+idd_bias before one that does not, and the design its mismatch file was measured on before any
+other while that one meets every need. The design taken is then run on the schematic's loop bench
+at its corners of least PM and least GBW margin, and where the bench parts from the model by more
+than 1 dB, 10 % or 3 deg the bench's figure decides. The design file's header names the move and
+records both figures. When no design meets every need the spec is refused (exit 1) with the
+nearest miss named, and with `--write-unmet` that nearest miss is written with its misses in its
+header, and the exit stays 1. The notes "The loop model against the schematic" and "Re-sizing with
+the mended loop model" give the model's error and the re-sizing's figures.
 
 design/buffer_2stage.mismatch.toml holds the sigma of gain, GBW and PM over 30 mismatch samples
-at each locked corner, measured on the committed design. After a re-sizing, run `make sigma` and
-`make size` again until the design file no longer changes, then
+at each locked corner, measured on the committed design. After a re-sizing, run `make cycle`,
+which sizes and measures the sigmas in turn until the design repeats (or for four rounds), then
 `python3 tests/faults/make_design_faults.py` to rewrite the two design-file faults. The note
 "First sizing of the buffer" keeps the hand-worked first sizing, and the crossing study the
 re-sizing for the eleven locked corners.
+
+### A new spec
+
+One command sizes a spec the project has never seen:
+
+    riosize size spec/NAME.toml --vdd 1.5
+
+For spec/REL.toml the sizer reads its own signoff/REL.limits.toml and design/REL.mismatch.toml
+where they exist. Without a limits file it takes the lock's rows with the gbw rows at the spec's
+GBW target over 1.3, as the grid's generator writes them. Without a mismatch file it estimates the
+sigmas by Pelgrom's rule from the committed designs whose sigmas were measured on them, and the
+design file says that they are an estimate. It prints every file it read, and writes
+design/REL.sized.toml. To measure the sigmas and sign the design off, put the spec under
+spec/grid/, add its name to GRID in the Makefile and then run:
+
+    make grid-configs                  # signoff/grid/NAME.toml and .limits.toml
+    make cycle NAME=grid/NAME          # sizes and measures the sigmas until the design repeats
+    make grid-configs                  # again, as the faults follow the design's predictions
+    make cells benches layout NAME=grid/NAME
+    signoff run signoff/grid/NAME.toml
 
 ### Benches and hand flow
 
@@ -222,8 +251,11 @@ specification not built yet (riosize:... rows). CI prints it. The planted faults
 applies to a copy of the project. The design review table (doc/design_review.rst) lists every
 finding of the reviews with its test or run, and the open ones with their pending rows.
 
-The grid designs plant the layout generator's faults (rz_short twice, finger_removed) through
-their own configurations. The notes "The grid of six specs" give each grid spec's choices and results.
+The grid designs plant the layout generator's faults through their own configurations: Rz shorted
+against LVS and one pair finger removed always, and Rz shorted against the phase margin where the
+design file predicts that fault's PM at least 3 deg below the limit (the loop model's bound against
+the schematic), with the reason written in the configuration where it does not. The notes "The
+grid of six specs" give each grid spec's choices and results.
 cl5p_40mhz is not signed off: its IDD is out of reach, and `make grid-signoff` holds its sign-off
 to failing exactly its listed misses (GRID_MISSES in the Makefile, riosize:grid-cl5p_40mhz-idd).
 
