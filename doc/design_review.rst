@@ -2,13 +2,18 @@ Design review of riosize
 ========================
 
 The two-stage Miller buffer (cell opamp_2stage, spec buffer_2stage) is signed off at the eleven
-locked corners after extraction. Run H is the whole ``taskset -c 0,1 signoff run
-signoff/buffer_2stage.toml`` at commit a07543f, which ended SIGNOFF PASS in 5.2 minutes (the
+locked corners after extraction. Run S2 is the whole ``signoff run signoff/buffer_2stage.toml`` of
+the re-sized design at commit c96a82b, which ended SIGNOFF PASS. The rows below that name run H
+were run on the earlier design at commit a07543f (SIGNOFF PASS in 5.2 minutes on two cores, the
 performance notes, part 10).
 
 Each finding of the "Design review of the plan" is a row below, with the second review's case 1,
-the findings R-1 to R-12 of its "Review of the first sign-off", and the cases of the random fault
-draw made at that review. Severity is high where a bad design could be signed off or a good one
+the findings R-1 to R-12 of its "Review of the first sign-off", the findings R-15 and R-20 of the
+review of the sign-off at the eleven corners, and the cases of the random fault draw made at the
+first review. R-14 is the stretch row idd_bias, met in run S2. R-13, R-16, R-18 and R-19 belong to the
+layout step, R-17 to the views and R-21 and R-22 to the folded cascode, all of them parts not built
+yet that stand in the pending list (riosize:layout-rules, riosize:shared-wiring,
+riosize:folded-cascode). Severity is high where a bad design could be signed off or a good one
 lost, medium where a run gives a wrong or misleading result that a later check catches, and low
 for a nuisance. An open row names its row in the pending list (signoff/pending).
 
@@ -211,6 +216,52 @@ Findings of the first sign-off's review
      - medium
      - The own layout rule check must cover every device block's tap ring.
      - Open: riosize:draw:m7-ring and riosize:layout-rules.
+
+Findings of the review of the sign-off at the eleven corners
+------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R-15
+     - Of five specs the sizer had never seen, two were refused wrongly: a small load at 25 MHz
+       on a PM of 26.6 deg predicted at ss_cold (72.8 deg after extraction), and an lhp spec
+       that flipped between a passing design and a refusal. A new spec could not start without
+       a mismatch file, a plain ``riosize size`` took the default design's limits, an offset
+       sigma miss tried no moves, and Rz shorted could not fail on an lhp design.
+     - high
+     - The loop model mended (R-20). ``riosize size spec/NAME.toml --vdd 1.5`` takes the spec's
+       own limits or the lock's with the gbw rows at the target over 1.3, estimates the sigmas
+       by Pelgrom's rule from the committed designs, and prints every file it read. An offset
+       sigma miss takes the pair at L 4 or a wider mirror. ``riosize cycle`` stops when a design
+       repeats or after four rounds, keeps a design that met every need over a later refusal,
+       and the sizer keeps the design its sigmas were measured on while it meets every need.
+       The grid plants Rz shorted against the phase margin only where the design file predicts
+       that fault's PM at least 3 deg below the limit.
+     - tests/test_size.py (a new spec with one command, with and without its own limits),
+       tests/test_estimate.py, tests/test_cycle.py, tests/test_grid.py (the fault rule just
+       past its margin). Twelve specs of the project's own sweep (doc/study/sweep.md,
+       tests/test_sweep.py). The grid re-sized and signed off in run S2.
+   * - R-20
+     - The loop model read 64.7 MHz and 64.7 deg at ss_cold against 40.2 MHz and 73.1 deg
+       extracted, and 4 deg high at ss_rclow and fs_hot, so the PM need at ss_cold bound M7 and
+       IDD at 11 uA had no solution.
+     - high
+     - The model stamps each device's body transconductance and charge derivatives from the
+       tables, holds the bias line as a node of its own, and reads Rz and Cc at each corner's
+       own process and temperature (doc/study/loop-model.md). The design taken is confirmed on
+       the schematic's loop bench at its least-PM and least-GBW corners, the zero's place is a
+       move, and idd_bias is preferred, never refused on.
+     - tests/test_model_sim.py: within 10 % and 3 deg of the loop bench at tt, ss_cold,
+       sf_cold, ss_rclow and fs_hot on three designs (2.1 % and 1.2 deg at most in run M2).
+       Run S2: the re-sized default draws 274.0 uA at 10 uA and 301.0 uA at 11 uA (375.7 and
+       412.7 uA in run B0), SIGNOFF PASS.
 
 Bad input and interrupted runs (R-7)
 ------------------------------------
