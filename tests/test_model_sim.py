@@ -92,3 +92,15 @@ def test_bound_is_the_same_in_both_orders_for_differences():
 def test_missing_or_garbled_figure_misses(model):
     assert size.model_misses(model, SIM) != []
     assert size.model_misses(SIM, model) != []
+
+
+# THE CANDIDATE'S CELL
+def test_candidate_cell_is_the_design_files_cell_with_the_wiring_allowance(tmp_path):
+    from riosize import confirm
+    path = ROOT / DESIGNS["buffer_2stage"][1]
+    devices, rz, cc = size.drawn_of(design.load(path))
+    text = confirm.cell_text(devices, rz, (cc[0], cc[0], cc[1]), 100e-15)
+    drawn = render_cell(path, tmp_path / "opamp_2stage.spice").read_text()
+    body = [ln for ln in text.splitlines()[1:] if not ln.startswith(("CX1WIRE", "* X1's wiring"))]
+    assert body == drawn.splitlines()[1:]
+    assert "CX1WIRE X1 VSS 1e-13" in text

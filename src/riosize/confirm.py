@@ -16,8 +16,7 @@ def cell_text(devices: dict, rz: tuple, cc: tuple, x1_wire_f: float) -> str:
          "RZ": {"l": rz[0], "segments": rz[1], "connect": rz[2]},
          "CC": {"w": cc[0], "l": cc[1], "units": cc[2]}}
     d.update({name: {"w": w, "l": l, "fingers": f} for name, (w, l, f) in devices.items()})
-    text = render.env().get_template("cells/opamp_2stage.spice.j2").render(
-        d=render._Obj(d), design_path="a candidate of riosize size")
+    text = render.cell_text(d, "a candidate of riosize size")
     wire = f"* X1's wiring allowance of the sizer's loop model\nCX1WIRE X1 VSS {x1_wire_f:.6g}\n"
     return text.replace(".ends opamp_2stage", wire + ".ends opamp_2stage")
 

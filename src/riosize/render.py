@@ -88,11 +88,14 @@ def check_bench(bench: str) -> None:
         raise InputError(f"bench {bench!r}: no such bench (there are {', '.join(known)})")
 
 
+def cell_text(d: dict, source: str) -> str:
+    """The cell netlist of a design as design.load gives it, its first line naming SOURCE."""
+    return env().get_template(f"cells/{d['cell']}.spice.j2").render(
+        d=_Obj(d), design_path=" ".join(source.splitlines()))
+
+
 def render_cell(design_path: Path, out: Path) -> Path:
-    d = design_mod.load(design_path)
-    text = env().get_template(f"cells/{d['cell']}.spice.j2").render(
-        d=_Obj(d), design_path=" ".join(str(design_path).splitlines()))
-    write_atomic(out, text)
+    write_atomic(out, cell_text(design_mod.load(design_path), str(design_path)))
     return out
 
 

@@ -864,9 +864,10 @@ def size(spec: dict, hand: dict, tables: dict, vdd: float, rc: dict, mismatch: d
     """The sizing at the first choices and at each move of _moves: those of the first choices'
     shortfall, then those of an IDD shortfall. Of the sizings that meet every need, the one that
     draws the least IDD is taken, one that meets the stretch row idd_bias before one that does
-    not, and the design the mismatch file was measured on before any other. With SIM_FOLDER that one is also run on the schematic's loop bench at its least-PM and
-    least-GBW corners; where the two part by more than MODEL_BOUND the simulated figure decides,
-    and a sizing that then misses a need gives way to the next. When none meets every need the
+    not, and the design the mismatch file was measured on before any other. With SIM_FOLDER that
+    one is also run on the schematic's loop bench at its least-PM and least-GBW corners; where the
+    two part by more than MODEL_BOUND the simulated figure decides, and a sizing that then misses
+    a need gives way to the next. When none meets every need the
     spec is refused with the first sizing's needs and the nearest miss, or with WRITE_UNMET the
     nearest miss is returned, its "refusal" key set."""
     firsts: dict = {}
@@ -921,11 +922,10 @@ def size(spec: dict, hand: dict, tables: dict, vdd: float, rc: dict, mismatch: d
             r["move"] = (missed, words)
         return _finish(r)
 
-    tried = [m for m in moves]
-    note = f"; no move met every need ({len(tried)} tried: {_tried(tried)})" if tried else ""
+    note = f"; no move met every need ({len(moves)} tried: {_tried(moves)})" if moves else ""
     words, r = nearest
-    message = f"{first['unmet'] if first.get('unmet') else missed}{note}"
-    if tried:
+    message = f"{missed}{note}"
+    if moves:
         message += f", and the nearest ({words}) missed: {r['unmet']}"
     if write_unmet and "fingers" not in r.get("unmet_kinds", []) and not r.get("stopped"):
         r["move"] = (first.get("unmet") or missed, words) if r is not first else None
