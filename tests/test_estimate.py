@@ -17,25 +17,65 @@ def sigmas(gain, gbw, pm):
 
 
 # RATIOS: THE GREATEST OVER THE REFERENCES, IN BOTH ORDERS
+def loop(ugf, slope, phase):
+    return {"ugf_hz": ugf, "slope_db_dec": slope, "phase_deg_np": phase}
+
+
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
 def test_ratio_is_the_greatest_of_the_references(order):
-    # a: offset 1 mV, target 10 MHz; b: offset 2 mV, target 20 MHz
-    refs = {"a": {"name": "a", "spec": {"gbw_hz": 10e6}}, "b": {"name": "b", "spec": {"gbw_hz": 20e6}}}
-    table = {"a": sigmas((0.1, 0.3), (1e6, 3e6), (1.0, 4.0)), "b": sigmas((0.4, 0.2), (1e6, 8e6), (1.0, 2.0))}
-    offsets = {"a": 1.0, "b": 2.0}
-    r = estimate.ratios([refs[n] for n in order], table, offsets, CORNERS)
-    assert r["gain_db"] == {"tt": pytest.approx(0.2), "ss_cold": pytest.approx(0.3)}
-    assert r["gbw_hz"] == {"tt": pytest.approx(0.1), "ss_cold": pytest.approx(0.3)}
-    assert r["pm_deg"] == {"tt": pytest.approx(1.0), "ss_cold": pytest.approx(4.0)}
+    # a: crossing 40 MHz at -20 dB a decade; b: 50 MHz at -10 dB a decade
+    refs = {"a": {"name": "a"}, "b": {"name": "b"}}
+    table = {"a": sigmas((0.1, 0.3), (2e6, 4e6), (1.0, 4.0)), "b": sigmas((0.4, 0.2), (2.5e6, 1e6), (1.0, 2.0))}
+    loops = {"a": dict(zip(CORNERS, (loop(40e6, -20.0, -30.0), loop(40e6, -20.0, -60.0)))),
+             "b": dict(zip(CORNERS, (loop(50e6, -10.0, -10.0), loop(50e6, -10.0, -10.0))))}
+    r = estimate.ratios([refs[n] for n in order], table, loops, CORNERS)
+    # spread: a 0.05 x 20/20 = 0.05 and 0.1; b 0.05 x 10/20 = 0.025 and 0.01
+    assert r["gain_db"] == {"tt": pytest.approx(0.4), "ss_cold": pytest.approx(0.3)}
+    assert r["spread"] == {"tt": pytest.approx(0.05), "ss_cold": pytest.approx(0.1)}
+    # floors: a 1 - 30 x 0.05 < 0 and 4 - 60 x 0.1 < 0; b 1 - 10 x 0.05 = 0.5 and 2 - 10 x 0.02 = 1.8
+    assert r["pm_floor_deg"] == {"tt": pytest.approx(0.5), "ss_cold": pytest.approx(1.8)}
 
 
-def test_sigmas_scale_with_the_offset_and_the_target():
-    # by hand: 0.3 dB/mV x 1.5 mV = 0.45 dB, 0.3 /mV x 1.5 mV x 25 MHz = 11.25 MHz
-    ratio = {"gain_db": {"tt": 0.3}, "gbw_hz": {"tt": 0.3}, "pm_deg": {"tt": 4.0}}
-    s = estimate.sigmas(ratio, 1.5, 25e6)
-    assert s["gain_db"]["tt"] == pytest.approx(0.45)
-    assert s["gbw_hz"]["tt"] == pytest.approx(11.25e6)
-    assert s["pm_deg"]["tt"] == pytest.approx(6.0)
+def test_sigmas_follow_the_slope_by_hand():
+    # spread 0.05 at -10 dB a decade: the crossing moves 0.05 x 20 / 10 = 10 %, 3 MHz of 30 MHz,
+    # and the phase by 40 deg a neper x 0.1 = 4 deg, plus the floor of 0.5 deg
+    ratio = {"gain_db": {"tt": 0.03}, "spread": {"tt": 0.05}, "pm_floor_deg": {"tt": 0.5}}
+    s = estimate.sigmas(ratio, {"tt": loop(30e6, -10.0, -40.0)})
+    assert s["gain_db"]["tt"] == pytest.approx(0.03)
+    assert s["gbw_hz"]["tt"] == pytest.approx(3e6)
+    assert s["pm_deg"]["tt"] == pytest.approx(4.5)
+    # twice the slope halves the crossing's spread
+    assert estimate.sigmas(ratio, {"tt": loop(30e6, -20.0, -40.0)})["gbw_hz"]["tt"] == pytest.approx(1.5e6)
+
+
+def two_poles():
+    # gm1 100 uS into Cc 2 pF, p2 = gm6/(2 pi CL) = 95.5 MHz, the zero at infinity: the case of
+    # tests/test_smallsignal.py
+    from riosize.smallsignal import CHARGES, DEVICES
+    zero = {k: 0.0 for k in CHARGES}
+    devices = {name: dict(zero, gm=1e-3, gds=0.0, gmb=0.0) for name in DEVICES}
+    devices["M1"].update(gm=100e-6, gds=0.5e-6)
+    devices["M2"].update(gm=100e-6, gds=0.5e-6)
+    devices["M3"].update(gm=400e-6, gds=0.5e-6)
+    devices["M4"].update(gm=400e-6, gds=0.5e-6)
+    devices["M5"].update(gm=1e-12, gds=0.2e-6)
+    devices["M6"].update(gm=3e-3, gds=10e-6)
+    devices["M7"].update(gm=1e-12, gds=5e-6)
+    return {"devices": devices, "cc": 2e-12, "cl": 5e-12, "rz": 1 / 3e-3}
+
+
+def test_sensitivity_of_two_poles_by_hand():
+    # at f = 7.96 MHz below p2 = 95.5 MHz: |T| falls 20 dB a decade and 20 (f/p2)^2/(1 + (f/p2)^2)
+    # more, 20.14 in all, and the phase -(f/p2)/(1 + (f/p2)^2) rad a neper, -4.76 deg
+    p = two_poles()
+    s = estimate.sensitivity(p, 7.96e6)
+    assert s["slope_db_dec"] == pytest.approx(-20.14, abs=0.05)
+    assert s["phase_deg_np"] == pytest.approx(-4.76, abs=0.1)
+
+
+def test_a_flat_loop_is_taken_at_the_flattest_slope():
+    # at 1 Hz the loop gain is flat, so the slope is taken at -1 dB a decade
+    assert estimate.sensitivity(two_poles(), 1.0)["slope_db_dec"] == -estimate.FLATTEST
 
 
 def test_no_reference_is_refused():
@@ -77,21 +117,23 @@ def test_a_garbled_reference_mismatch_file_fails(tmp_path):
 
 
 # AGAINST A MEASURED SIGMA
-def test_the_estimate_covers_the_measured_sigmas_of_its_own_references():
+def test_the_estimate_covers_the_measured_sigmas_of_its_own_references(tmp_path):
     # Each reference's own estimate is at least its measured sigma, since the greatest ratio is
     # taken, and equals it for the reference that sets the ratio.
     lock = size.locked()
     tables = size._tables(ROOT, lock["corners"])
-    est = size._estimated(ROOT, tables, lock)
+    rc = size.measure_rc(tmp_path, lock["corners"])
+    est = size._estimated(ROOT, tables, lock, rc)
+    assert est["references"]
     for ref in est["refs"]:
         measured = size.sigma(ref["mismatch_path"], lock["corners"])
         s = ref["spec"]
-        ctx = {"tables": tables, "vdd": s["vdd_v"][0], "corners": {"tt": lock["corners"]["tt"]},
-               "ibias": s["ibias_a"]}
-        op = size._op_only(ref["devices"], ctx)
-        own = estimate.sigmas(est["ratios"], size.offset_sigma_mv(ref["devices"], op["gm1_s"], op["gm3_s"]),
-                              s["gbw_hz"])
+        ctx = {"tables": tables, "rc": rc, "vdd": s["vdd_v"][0], "corners": lock["corners"], "c1": 0.0,
+               "x1_wire_f": 0.0, "cl": s["cload_f"], "ibias": s["ibias_a"], "idd_vdd": 1.95}
+        a = size.analyse(ref["devices"], ref["rz"], ref["cc"], ctx)
+        loops = {c: estimate.sensitivity(a["small_signal"][c], a["op"][c]["ugf_hz"]) for c in lock["corners"]}
+        own = estimate.sigmas(est["ratios"], loops)
         for key in estimate.FIGURES:
             for c in lock["corners"]:
                 assert own[key][c] >= measured[key][c] * (1 - 1e-9), (ref["name"], key, c)
-    assert math.isfinite(est["ratios"]["pm_deg"]["tt"])
+    assert math.isfinite(est["ratios"]["pm_floor_deg"]["tt"])

@@ -75,7 +75,7 @@ def base(hand0):
     if m is None:
         return hand0, size.PAIR_CHOICES
     choices = all_moves(size._zero_steps(hand0))[m.group(1)]
-    assert set(choices) <= {"pairs", "p2_scale", "gbw_scale", "zero"}, choices
+    assert set(choices) <= {"pairs", "p2_scale", "gbw_scale", "zero", "rz_scale"}, choices
     return size._moved(hand0, choices), choices.get("pairs", size.PAIR_CHOICES)
 
 

@@ -708,11 +708,11 @@ def _counted_c1(tables, bias, vgb, first, hand, ccs, l6, vdd, names, m6_gm_id) -
     return trial
 
 
-def _mirror(tables, vsg6_tt, op1, ccs, names, scale: float = 1.0) -> dict:
-    """The longest mirror whose pole clears MIRROR_OVER_GBW, with VSG3 = VSG6 at tt. SCALE widens
-    it for its offset, at the cost of a lower VSG3 and so a systematic offset, which is a need
-    of its own."""
-    for l3 in L_CHOICES["mirror"]:
+def _mirror(tables, vsg6_tt, op1, ccs, names, scale: float = 1.0, longest: float | None = None) -> dict:
+    """The longest mirror whose pole clears MIRROR_OVER_GBW, with VSG3 = VSG6 at tt, from LONGEST
+    down where given. SCALE widens it for its offset, at the cost of a lower VSG3 and so a
+    systematic offset, which is a need of its own."""
+    for l3 in ([longest] if longest else []) + L_CHOICES["mirror"]:
         m3 = Dev(tables, PFET, l3, names)
         rho3 = m3.q(NOMINAL, "id_w", vsg6_tt, vsg6_tt)
         f3 = _fingers(scale * op1[NOMINAL]["id1_a"] / rho3, m3.w, multiple=2)
@@ -879,7 +879,8 @@ def size(spec: dict, hand: dict, tables: dict, vdd: float, rc: dict, mismatch: d
         try:
             return _size_step(spec, _moved(hand, choices), tables, vdd, rc, mismatch, limits, corners,
                               choices.get("pairs", PAIR_CHOICES), choices.get("bias_l", L_CHOICES["bias"][0]),
-                              choices.get("m6_gm_id", GM_ID["m6"]), firsts, choices.get("mirror_scale", 1.0))
+                              choices.get("m6_gm_id", GM_ID["m6"]), firsts, choices.get("mirror_scale", 1.0),
+                              choices.get("mirror_l"))
         except NeedError as e:
             if getattr(e, "kinds", None) == ["c1"]:
                 return {"unmet": str(e), "unmet_kinds": e.kinds, "stopped": True}
@@ -943,15 +944,24 @@ def _moved(hand: dict, choices: dict) -> dict:
                  gbw_hz=hand["gbw_hz"] * choices.get("gbw_scale", 1.0))
     if "zero" in choices:
         moved["zero_over_p2"] = choices["zero"]
+    if "rz_scale" in choices:
+        moved["rz_lhp_ohm"] = hand["rz_lhp_ohm"] * choices["rz_scale"]
+    if "cc_scale" in choices:
+        moved["cc_f"] = hand["cc_f"] * choices["cc_scale"]
     return moved
 
 
 def _zero_steps(hand: dict) -> tuple:
-    """The zero's places other than the spec's, nearest first, where the rule places it on p2."""
-    if hand["rz_rule"] != "on_p2":
-        return ()
-    own = hand["zero_over_p2"]
-    return tuple(sorted((z for z in ZERO_STEPS if abs(z - own) > 1e-9), key=lambda z: (abs(z - own), z)))
+    """The moves of the zero's place as (words, choices), nearest the spec's first: the zero at
+    another share of p2 where the rule places it on p2, Rz at a multiple of the spec's where the
+    rule is lhp, and none where the zero is at infinity."""
+    if hand["rz_rule"] == "on_p2":
+        own = hand["zero_over_p2"]
+        places = sorted((z for z in ZERO_STEPS if abs(z - own) > 1e-9), key=lambda z: (abs(z - own), z))
+        return tuple((f"the zero at {z:g} of p2", {"zero": z}) for z in places)
+    if hand["rz_rule"] == "lhp":
+        return tuple((f"Rz at {k:g} times the spec's rz_gm2", {"rz_scale": k}) for k in RZ_SCALE_STEPS)
+    return ()
 
 
 def _prefers(r: dict, limits: dict) -> bool:
@@ -1013,8 +1023,8 @@ def _rank(r: dict) -> tuple:
 
 def _moves(kinds: set, zeros: tuple = ()) -> list:
     """The moves that a shortfall of KINDS takes, in order, as (words, choices of a sizing):
-    first those that turn one choice, then those that turn two. ZEROS are the zero's places to
-    try, nearest the spec's first."""
+    first those that turn one choice, then those that turn two. ZEROS are the moves of the zero's
+    place (_zero_steps)."""
     if not kinds <= KINDS:
         return []
     idd = bool(kinds & {"idd", "fingers", "c1"})
@@ -1022,27 +1032,31 @@ def _moves(kinds: set, zeros: tuple = ()) -> list:
     if "gbw" in kinds:
         one += [(f"gm1 for {g:g} times the GBW target", {"gbw_scale": g}) for g in GBW_STEPS]
     if kinds & {"gbw", "pm"}:
-        one += [(f"the zero at {z:g} of p2", {"zero": z}) for z in zeros]
+        one += list(zeros)
     if "pm" in kinds:
         one += [(f"p2 at {k:g} times", {"p2_scale": k}) for k in P2_STEPS]
     if idd:
         one += [(f"p2 at {k:g} times", {"p2_scale": k}) for k in P2_DOWN]
         two += [(f"the pair at L 1 or 0.5, p2 at {k:g} times", {"pairs": SHORT_PAIR, "p2_scale": k})
                 for k in P2_DOWN]
-        two += [(f"p2 at {k:g} times, the zero at {z:g} of p2", {"p2_scale": k, "zero": z})
-                for k in P2_DOWN[:3] for z in zeros]
+        two += [(f"p2 at {k:g} times, {words}", dict(choices, p2_scale=k))
+                for k in P2_DOWN[:3] for words, choices in zeros]
+        two += [(f"the pair at L 1 or 0.5, p2 at {k:g} times, {words}", dict(choices, pairs=SHORT_PAIR, p2_scale=k))
+                for k in P2_DOWN[:3] for words, choices in zeros]
     if kinds == {"gain"}:
         one += [(words, {"pairs": pairs, "bias_l": bias_l}) for pairs, bias_l, words in GAIN_STEPS]
     if "offset" in kinds:
         one += [(words, choices) for words, choices in OFFSET_STEPS]
+        one += [(f"Cc at {k:g} times the spec's", {"cc_scale": k}) for k in OFFSET_CC_STEPS]
     if "offset_sys" in kinds:
         one += [(words, choices) for words, choices in OFFSET_SYS_STEPS if (words, choices) not in one]
     if kinds & {"pm", "gbw"}:
         two += [(f"the pair at L 1 or 0.5, p2 at {k:g} times, gm1 for {g:g} times the GBW target",
                  {"pairs": SHORT_PAIR, "p2_scale": k, "gbw_scale": g})
                 for k in (1.0, 1.2, 1.4) for g in (1.0,) + GBW_STEPS[:2]]
-        two += [(f"gm1 for {g:g} times the GBW target, the zero at {z:g} of p2", {"gbw_scale": g, "zero": z})
-                for g in GBW_STEPS[:2] for z in zeros]
+        two += [(f"gm1 for {g:g} times the GBW target, {words}", dict(choices, gbw_scale=g))
+                for g in GBW_STEPS[:2] for words, choices in zeros]
+        two += [(f"the pair at L 1 or 0.5, {words}", dict(choices, pairs=SHORT_PAIR)) for words, choices in zeros]
     if "gbw" in kinds:
         ks = (P2_DOWN if idd else ()) + (P2_STEPS if "pm" in kinds else ())
         two += [(f"gm1 for {g:g} times the GBW target, p2 at {k:g} times", {"gbw_scale": g, "p2_scale": k})
@@ -1061,14 +1075,15 @@ def _tried(moves: list) -> str:
 # A shortfall in phase margin alone raises p2 over each corner's GBW by these factors, at the
 # cost of I6. One in IDD or M7's fingers first lowers p2 while the phase margin holds, and then
 # takes M6 to a higher gm/ID, which cuts I6 for the same gm6 and adds gate to C1, at p2 from
-# the lowest factor up. The zero's place (zero_over_p2, on p2 at 1) moves for a shortfall in
-# phase margin or GBW, and with p2 lowered for one in IDD: a lower zero leads the phase earlier
-# and lifts the crossing.
+# the lowest factor up. The zero's place (zero_over_p2, on p2 at 1, or the lhp rule's Rz) moves
+# for a shortfall in phase margin or GBW, and with p2 lowered for one in IDD: a lower zero leads
+# the phase earlier and lifts the crossing.
 KINDS = {"gain", "gbw", "pm", "idd", "fingers", "c1", "offset", "offset_sys"}     # needs that a move can turn
 P2_STEPS = (1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.8, 2.0)
 P2_DOWN = (0.9, 0.8, 0.7, 0.6, 0.5)
 GBW_STEPS = (1.05, 1.1, 1.2, 1.3)
 ZERO_STEPS = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0)
+RZ_SCALE_STEPS = (1.25, 1.5, 2.0, 3.0, 0.8)    # the lhp rule's Rz gm2 times these
 
 # A shorter pair has less gate on OUT, which the unity-gain buffer's INN puts in parallel with CL,
 # and less Cgd2 in C1. It is tried where the phase margin or GBW falls short, at some cost in
@@ -1089,14 +1104,24 @@ GAIN_STEPS = [
 ]
 
 # A shortfall in offset sigma takes more area: the pair at L 4 (four times the gate area at the
-# same gm/ID), and the mirror wider, whose lower VSG3 the systematic offset need then bounds.
+# same gm/ID), the mirror at L 2 where its pole allows (four times the area at the same VSG3,
+# since a small first-stage current leaves the mirror's term the larger), and the mirror wider,
+# whose lower VSG3 the systematic offset need then bounds.
 OFFSET_STEPS = [
     ("the pair at L 4", {"pairs": LONG_PAIR}),
+    ("the mirror at L 2", {"mirror_l": 2.0}),
+    ("the pair at L 4 with the mirror at L 2", {"pairs": LONG_PAIR, "mirror_l": 2.0}),
     ("the mirror 1.5 times as wide", {"mirror_scale": 1.5}),
     ("the mirror twice as wide", {"mirror_scale": 2.0}),
     ("the pair at L 4 with the mirror 1.5 times as wide", {"pairs": LONG_PAIR, "mirror_scale": 1.5}),
     ("the pair at L 4 with the mirror twice as wide", {"pairs": LONG_PAIR, "mirror_scale": 2.0}),
 ]
+
+# A larger Cc takes more first-stage current for the same GBW, so the pair and the mirror are drawn
+# larger at the same densities while the mirror's pole need stays where it was, and the offset
+# sigma falls as one over the root of the current. More gm1 alone raises the GBW and shortens the
+# mirror, which raised the offset of a 2 pF, 8 MHz spec.
+OFFSET_CC_STEPS = (1.5, 2.0, 3.0)
 
 # A systematic offset, (VSG3 - VSG6) / A1, shrinks with A1: the pair at L 4, or at a lower gm/ID
 # where M2 has more VDS when X1 is low.
@@ -1107,13 +1132,14 @@ OFFSET_SYS_STEPS = [
 
 
 def _size_step(spec, hand, tables, vdd, rc, mismatch, limits, corners, pairs, bias_l, m6_gm_id,
-               firsts: dict | None = None, mirror_scale: float = 1.0) -> dict:
+               firsts: dict | None = None, mirror_scale: float = 1.0, mirror_l: float | None = None) -> dict:
     names = list(corners)
     vcm = vdd / 2
     counted = spec.get("c1_f") is None
     r: dict = {"vdd_v": vdd, "vcm_v": vcm, "corners": names, "c1_counted": counted,
                "p2_over_gbw": hand["p2_over_gbw"], "m6_gm_id": m6_gm_id, "zero_over_p2": hand["zero_over_p2"],
-               "rz_rule": hand["rz_rule"], "mirror_scale": mirror_scale}
+               "rz_rule": hand["rz_rule"], "mirror_scale": mirror_scale,
+               "rz_gm2": hand["rz_lhp_ohm"] * hand["gm2_s"] if hand["rz_rule"] == "lhp" else None}
 
     # Cc and gm1
     cc_drawn = _cc_drawn(hand["cc_f"], rc)
@@ -1121,7 +1147,7 @@ def _size_step(spec, hand, tables, vdd, rc, mismatch, limits, corners, pairs, bi
     gm1_need = {c: 2 * math.pi * hand["gbw_hz"] * ccs[c] for c in names}
 
     # bias, first stage, second stage, mirror; the moves that keep the first stage share it
-    key = (tuple(pairs), bias_l, hand["gbw_hz"])
+    key = (tuple(pairs), bias_l, hand["gbw_hz"], hand["cc_f"])
     if firsts is None or key not in firsts:
         bias, f8, vgb = _bias(tables, spec["ibias_a"], names, bias_l)
         found = (bias, f8, vgb, _first_stage_choice(tables, bias, vgb, gm1_need, vdd, names, pairs))
@@ -1133,7 +1159,7 @@ def _size_step(spec, hand, tables, vdd, rc, mismatch, limits, corners, pairs, bi
     c1 = second["c1"]
     r.update(gm1_need_s=gm1_need, gm2_need_s=second["gm2_need"], cc_by_corner_f=ccs, c1_f=c1)
     r.update(pair_saturation_v=second["sat"], m6_gate_f=second["gate"])
-    mirror = _mirror(tables, second["op"][NOMINAL]["vsg6_v"], first["op"], ccs, names, mirror_scale)
+    mirror = _mirror(tables, second["op"][NOMINAL]["vsg6_v"], first["op"], ccs, names, mirror_scale, mirror_l)
     r["mirror_pole_over_gbw"] = mirror["ratio"]
 
     # Rz at the sized gm6 at tt
@@ -1150,7 +1176,8 @@ def _size_step(spec, hand, tables, vdd, rc, mismatch, limits, corners, pairs, bi
     r["devices"] = devices
     r["offset_sigma_mv"] = offset_sigma_mv(devices, op[NOMINAL]["gm1_s"], op[NOMINAL]["gm3_s"])
     if mismatch.get("ratios"):
-        mismatch = dict(mismatch, **estimate.sigmas(mismatch["ratios"], r["offset_sigma_mv"], spec["gbw_hz"]))
+        loops = {c: estimate.sensitivity(ss[c], op[c]["ugf_hz"]) for c in names}
+        mismatch = dict(mismatch, **estimate.sigmas(mismatch["ratios"], loops))
     r.update(_needs(mismatch, limits, names))
     try:
         _check(op, r, limits, names)
@@ -1273,12 +1300,16 @@ def _confirmed_text(r: dict) -> list[str]:
 def _needs_text(r: dict) -> list[str]:
     mm, limits = r["mismatch"], r["limits"]
     if mm.get("ratios"):
-        source = (f"estimated by Pelgrom's rule from the ratios of the committed designs {', '.join(mm['references'])}"
-                  ", an estimate, not measured")
+        source = (f"estimated from the committed designs {', '.join(mm['references'])} by the spread of "
+                  "their loop gain at its crossing, an estimate, not measured")
     else:
         source = f"{mm['samples']} samples, {mm['path']}"
-    zero = {"on_p2": f"the zero at {r['zero_over_p2']:g} of p2", "lhp": "Rz by the spec's rz_gm2",
-            "infinite": "the zero at infinity"}[r["rz_rule"]]
+    if r["rz_rule"] == "on_p2":
+        zero = f"the zero at {r['zero_over_p2']:g} of p2"
+    elif r["rz_rule"] == "lhp":
+        zero = f"Rz at {r['rz_gm2']:.4g}/gm2"
+    else:
+        zero = "the zero at infinity"
     lines = ["# NEEDS AT EACH CORNER",
              f"# The tail and pair margins are {1e3 * TAIL_MARGIN_V:.0f} and {1e3 * PAIR_MARGIN_V:.0f} mV. "
              f"Gain, GBW and PM must clear their limits",
@@ -1409,16 +1440,17 @@ def main(args) -> int:
                 f"{limits_path} (its gbw rows taken at {gbw_min / 1e6:.4g} MHz, the spec's target over {GBW_MARGIN:g})")
     lut_root = Path(args.lut_root)
     tables = _tables(lut_root, lock["corners"])
-    if mismatch_path:
-        mismatch = sigma(mismatch_path, lock["corners"])
-        read.append(str(mismatch_path))
-    else:
-        mismatch = _estimated(lut_root, tables, lock)
-        read += [str(x) for ref in mismatch["refs"] for x in (ref["spec_path"], ref["design_path"], ref["mismatch_path"])]
-    for path in read:
-        print(f"size: read {path}")
     with tempfile.TemporaryDirectory(prefix="riosize-size-") as run:
         rc = measure_rc(Path(run) / "rc", lock["corners"])
+        if mismatch_path:
+            mismatch = sigma(mismatch_path, lock["corners"])
+            read.append(str(mismatch_path))
+        else:
+            mismatch = _estimated(root, tables, lock, rc)
+            read += [str(x) for ref in mismatch["refs"]
+                     for x in (ref["spec_path"], ref["design_path"], ref["mismatch_path"])]
+        for path in read:
+            print(f"size: read {path}")
         r = size(spec, hand, tables, vdd, rc, mismatch, lock["limits"], lock["corners"],
                  write_unmet=getattr(args, "write_unmet", False), sim_folder=Path(run) / "confirm",
                  limits_path=limits_path)
@@ -1436,35 +1468,23 @@ def main(args) -> int:
     return 0
 
 
-def _estimated(lut_root: Path, tables: dict, lock: dict) -> dict:
-    """The sigma ratios of the committed designs, for a spec with no mismatch file yet."""
-    refs = estimate.references(lut_root if (lut_root / "design").is_dir() else Path("."))
-    offsets, sigmas = {}, {}
+def _estimated(root: Path, tables: dict, lock: dict, rc: dict) -> dict:
+    """The sigma ratios of the committed designs under ROOT, for a spec with no mismatch file
+    yet. Each reference's loop is taken as its sigmas were measured, on the schematic without
+    X1's wiring allowance."""
+    refs = estimate.references(root)
+    loops, sigmas = {}, {}
     for ref in refs:
         s = ref["spec"]
-        ctx = {"tables": tables, "rc": None, "vdd": s["vdd_v"][0], "corners": {NOMINAL: lock["corners"][NOMINAL]},
-               "c1": 0.0, "cl": s["cload_f"], "ibias": s["ibias_a"], "idd_vdd": lock["limits"]["idd_vdd"]}
-        op = _op_only(ref["devices"], ctx)
-        offsets[ref["name"]] = offset_sigma_mv(ref["devices"], op["gm1_s"], op["gm3_s"])
+        ctx = {"tables": tables, "rc": rc, "vdd": s["vdd_v"][0], "corners": lock["corners"], "c1": 0.0,
+               "x1_wire_f": 0.0, "cl": s["cload_f"], "ibias": s["ibias_a"], "idd_vdd": lock["limits"]["idd_vdd"]}
+        a = analyse(ref["devices"], ref["rz"], ref["cc"], ctx)
+        loops[ref["name"]] = {c: estimate.sensitivity(a["small_signal"][c], a["op"][c]["ugf_hz"])
+                              for c in lock["corners"]}
         sigmas[ref["name"]] = sigma(ref["mismatch_path"], lock["corners"])
-    return {"ratios": estimate.ratios(refs, sigmas, offsets, lock["corners"]), "refs": refs,
+    return {"ratios": estimate.ratios(refs, sigmas, loops, lock["corners"]), "refs": refs,
             "references": [ref["name"] for ref in refs], "samples": None,
-            "path": "an estimate by Pelgrom's rule"}
-
-
-def _op_only(devices: dict, ctx: dict) -> dict:
-    """gm1 and gm3 of DEVICES at tt from the tables, without the loop."""
-    tables, vdd = ctx["tables"], ctx["vdd"]
-    names = list(ctx["corners"])
-    pair = Dev(tables, NFET, devices["M1"][1], names)
-    bias = Dev(tables, NFET, devices["M8"][1], names)
-    m3 = Dev(tables, PFET, devices["M3"][1], names)
-    rho8 = ctx["ibias"] / (devices["M8"][2] * bias.w)
-    vgb = {c: bias.diode_vgs(c, rho8) for c in names}
-    op1 = _first_stage(pair, bias, devices["M5"][2], devices["M1"][2] * pair.w, vgb, PAIR_VDS_GUESS_V,
-                       TAIL_GUESS_V, vdd / 2, names)
-    opm = _mirror_op(m3, devices["M3"][2] * m3.w, op1, names)
-    return {"gm1_s": op1[NOMINAL]["gm1_s"], "gm3_s": opm[NOMINAL]["gm3_s"]}
+            "path": "an estimate from the committed designs"}
 
 
 def _refuse_overwrite(path: Path, what: str, inputs) -> None:
