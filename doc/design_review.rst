@@ -238,8 +238,9 @@ Findings of the review of the sign-off at the eleven corners
      - high
      - The loop model mended (R-20). ``riosize size spec/NAME.toml --vdd 1.5`` takes the spec's
        own limits or the lock's with the gbw rows at the target over 1.3, estimates the sigmas
-       by Pelgrom's rule from the committed designs, and prints every file it read. An offset
-       sigma miss takes the pair at L 4 or a wider mirror. ``riosize cycle`` stops when a design
+       from the spread of the committed designs' loop gain at its crossing, and prints every
+       file it read. An offset sigma miss takes the pair at L 4, the mirror at L 2 or wider, or
+       a larger Cc, and the lhp rule's Rz is a move as zero_over_p2 is. ``riosize cycle`` stops when a design
        repeats or after four rounds, keeps a design that met every need over a later refusal,
        and the sizer keeps the design its sigmas were measured on while it meets every need.
        The grid plants Rz shorted against the phase margin only where the design file predicts

@@ -98,8 +98,9 @@ is split into an odd count of series bodies (`connect = "series"`). A spec witho
 counted from M6's own gate, Cgd2 and the wiring, with M6 at the longest L that keeps C1 under half
 of Cc.
 
-The sizer sizes the first choices and a fixed list of moves (p2 up or down, the zero's place, gm1
-up, a shorter or longer pair, M7 longer, M6 at a higher gm/ID, a wider mirror). Of the designs
+The sizer sizes the first choices and a fixed list of moves (p2 up or down, the zero's place or
+the lhp rule's Rz, gm1 up, a shorter or longer pair, M7 longer, M6 at a higher gm/ID, a longer or
+wider mirror, a larger Cc for the offset). Of the designs
 that meet every need it takes the one that draws the least IDD, one that meets the stretch row
 idd_bias before one that does not, and the design its mismatch file was measured on before any
 other while that one meets every need. The design taken is then run on the schematic's loop bench
@@ -126,8 +127,8 @@ One command sizes a spec the project has never seen:
 For spec/REL.toml the sizer reads its own signoff/REL.limits.toml and design/REL.mismatch.toml
 where they exist. Without a limits file it takes the lock's rows with the gbw rows at the spec's
 GBW target over 1.3, as the grid's generator writes them. Without a mismatch file it estimates the
-sigmas by Pelgrom's rule from the committed designs whose sigmas were measured on them, and the
-design file says that they are an estimate. It prints every file it read, and writes
+sigmas of gain, GBW and PM from the committed designs whose sigmas were measured on them, by the
+spread of their loop gain at its crossing, and the design file says that they are an estimate. It prints every file it read, and writes
 design/REL.sized.toml. To measure the sigmas and sign the design off, put the spec under
 spec/grid/, add its name to GRID in the Makefile and then run:
 

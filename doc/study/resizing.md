@@ -16,16 +16,29 @@ gives what changed in the sizer's choices and what the re-sizing gave after extr
   at its corners of least PM and least GBW margin. Where the bench and the model part by more than
   1 dB, 10 % or 3 deg, the bench's figure decides, and a design that then misses a need gives way
   to the next. The design file records both figures under "CONFIRMED BY SIMULATION".
-- The zero's place (zero_over_p2 from 0.3 to 1) is a move for a shortfall in phase margin or GBW,
-  and with p2 lowered for one in IDD. An offset sigma shortfall takes the pair at L 4 or a mirror
-  1.5 or 2 times as wide. The systematic offset is a need of its own, held within the 1 mV limit
-  over 1.4, since tests/test_size_sim.py holds its prediction within 40 % of the dc bench.
+- The zero's place is a move for a shortfall in phase margin or GBW, and with p2 lowered for one in
+  IDD: zero_over_p2 from 0.3 to 1 under the on_p2 rule, and Rz at 0.8 to 3 times the spec's
+  rz_gm2 under the lhp rule. An offset sigma shortfall takes the pair at L 4, the mirror at L 2
+  where its pole allows, a wider mirror, or Cc at 1.5 to 3 times the spec's. A larger Cc takes
+  more first-stage current for the same GBW, so the pair and the mirror are drawn larger while the
+  mirror's pole need stays. More gm1 alone raises the GBW and shortens the mirror, and on a 2 pF,
+  8 MHz spec it raised the offset. The systematic offset is a need of its own, held within the
+  1 mV limit over 1.4, since tests/test_size_sim.py holds its prediction within 40 % of the dc
+  bench.
 - A spec with no files of its own is sized with one command, `riosize size spec/NAME.toml --vdd
-  1.5`. Its limits are the lock's with the gbw rows at the target over 1.3, and its sigmas are
-  estimated: for every committed design whose mismatch file was measured on it, the ratio of each
-  sigma to its offset sigma by Pelgrom's rule (the crossing's as a share of its GBW target) is
-  taken at each corner, and the greatest ratio times the new design's own offset sigma is the
-  estimate. The design file says it is an estimate, and the command prints every file it read.
+  1.5`. Its limits are the lock's with the gbw rows at the target over 1.3. Its offset sigma is
+  predicted by Pelgrom's rule as for every spec, and the sigmas of gain, GBW and PM are estimated
+  from the committed designs whose mismatch file was measured on them. Mismatch moves the loop
+  gain near its crossing by some share, and the crossing then moves by that share times 20 over
+  the slope of |T| in dB a decade, so a loop that falls slowly through 0 dB spreads its crossing
+  widely. For each committed design and corner the sizer takes that share (the crossing's sigma
+  as a share of the crossing, times the slope over 20) and the phase margin's sigma beyond what
+  the share gives through the phase's slope, and for the new design the greatest of each over the
+  committed designs, applied to its own slopes. The design file says the sigmas are an estimate,
+  and the command prints every file it read. A first estimate that scaled each sigma with the
+  offset sigma by Pelgrom's rule refused ten of the twelve specs of our sweep (run W1), since the
+  committed designs' sigmas do not follow their offset: at ss_cold their ratios of crossing sigma
+  to offset sigma span a factor of 8, and the share times the slope a factor of 2.
 - `riosize cycle` (`make cycle NAME=...`) sizes, measures the sigmas on the design with `signoff
   sim` and sizes again. It stops when a design repeats or after four rounds, and a refusal after a
   design that met every need puts that design and its sigmas back.
