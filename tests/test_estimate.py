@@ -3,6 +3,7 @@ import shutil
 from pathlib import Path
 
 import pytest
+from test_smallsignal import two_poles
 
 from riosize import estimate, size
 from riosize.errors import InputError
@@ -46,22 +47,6 @@ def test_sigmas_follow_the_slope_by_hand():
     assert s["pm_deg"]["tt"] == pytest.approx(4.5)
     # twice the slope halves the crossing's spread
     assert estimate.sigmas(ratio, {"tt": loop(30e6, -20.0, -40.0)})["gbw_hz"]["tt"] == pytest.approx(1.5e6)
-
-
-def two_poles():
-    # gm1 100 uS into Cc 2 pF, p2 = gm6/(2 pi CL) = 95.5 MHz, the zero at infinity: the case of
-    # tests/test_smallsignal.py
-    from riosize.smallsignal import CHARGES, DEVICES
-    zero = {k: 0.0 for k in CHARGES}
-    devices = {name: dict(zero, gm=1e-3, gds=0.0, gmb=0.0) for name in DEVICES}
-    devices["M1"].update(gm=100e-6, gds=0.5e-6)
-    devices["M2"].update(gm=100e-6, gds=0.5e-6)
-    devices["M3"].update(gm=400e-6, gds=0.5e-6)
-    devices["M4"].update(gm=400e-6, gds=0.5e-6)
-    devices["M5"].update(gm=1e-12, gds=0.2e-6)
-    devices["M6"].update(gm=3e-3, gds=10e-6)
-    devices["M7"].update(gm=1e-12, gds=5e-6)
-    return {"devices": devices, "cc": 2e-12, "cl": 5e-12, "rz": 1 / 3e-3}
 
 
 def test_sensitivity_of_two_poles_by_hand():

@@ -18,10 +18,8 @@ def hand_r(l_um: float) -> float:
     return 963.0 + 995.0 * l_um
 
 
-def sim_r(tmp_path: Path, l_um: float, res: str) -> float:
-    deck = tmp_path / f"rz_{res}.sp"
-    deck.write_text(f"""* rz: one res_high_po_0p35 of body length {l_um} um, res corner {res}
-.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
+def models(res: str) -> str:
+    return f""".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
 .include {CONT}/parameters_fet_tt.spice
 .include {CONT}/parameters_res_{res}.spice
 .include {CONT}/parameters_cap_nom.spice
@@ -29,7 +27,13 @@ def sim_r(tmp_path: Path, l_um: float, res: str) -> float:
 .include {CONT}/models_resistors.spice
 .include {CONT}/models_capacitors.spice
 .include {RES_MODELS}
-XRZ a 0 0 sky130_fd_pr__res_high_po_0p35 L={l_um} mult=1
+"""
+
+
+def sim_r(tmp_path: Path, l_um: float, res: str) -> float:
+    deck = tmp_path / f"rz_{res}.sp"
+    deck.write_text(f"""* rz: one res_high_po_0p35 of body length {l_um} um, res corner {res}
+{models(res)}XRZ a 0 0 sky130_fd_pr__res_high_po_0p35 L={l_um} mult=1
 VA a 0 0.1
 .control
 op
@@ -68,8 +72,7 @@ def test_sheet_resistance_alone_is_off_by_more_than_the_bound(tmp_path):
 # cell netlist itself: X1 held at 0.1 V, NZ at ground, every other port at ground.
 def cell_rz(tmp_path: Path, l_um: float, segments: int, connect: str) -> float:
     from riosize.render import render_cell
-    base = (Path(__file__).resolve().parents[1] / "design/buffer_2stage.sized.toml").read_text()
-    text = base.replace("[RZ]\n", "[RZ]\n", 1)
+    text = (Path(__file__).resolve().parents[1] / "design/buffer_2stage.sized.toml").read_text()
     rz = text[text.index("[RZ]"):text.index("[CC]")]
     text = text.replace(rz, rz.split("l =")[0] + f"l = {l_um}\nsegments = {segments}\nconnect = \"{connect}\"\n\n")
     path = tmp_path / f"rz_{segments}_{connect}.toml"
@@ -80,15 +83,7 @@ def cell_rz(tmp_path: Path, l_um: float, segments: int, connect: str) -> float:
     body = "\n".join(ln.replace(" X1 ", " a ", 1).replace(" NZ ", " 0 ", 1).replace(" VSS ", " 0 ", 1) for ln in lines)
     deck = tmp_path / f"cellrz_{segments}_{connect}.sp"
     deck.write_text(f"""* rz: the cell netlist's Rz, {segments} bodies of L = {l_um} um in {connect}
-.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
-.include {CONT}/parameters_fet_tt.spice
-.include {CONT}/parameters_res_nom.spice
-.include {CONT}/parameters_cap_nom.spice
-.include {CONT}/models_global.spice
-.include {CONT}/models_resistors.spice
-.include {CONT}/models_capacitors.spice
-.include {RES_MODELS}
-{body}
+{models("nom")}{body}
 VA a 0 0.1
 .control
 op

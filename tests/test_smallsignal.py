@@ -116,12 +116,10 @@ def test_pair_body_effect_moves_the_loop():
 
 
 # HAND CALCULATIONS
-def test_two_pole_hand_figures():
-    # Only Cc and CL are kept and Rz = 1/gm6 puts the zero at infinity, so two poles remain.
-    # A0 = gm1/(gds2+gds4) x gm6/(gds6+gds7) = 100u/1u x 3m/15u = 100 x 200 = 20000 (86.02 dB).
-    # GBW = gm1/(2 pi Cc) = 100u/(2 pi 2p) = 7.96 MHz, p2 = gm6/(2 pi CL) = 95.5 MHz (12 x GBW).
-    # M8's diode holds the bias line, and gm3 is raised to 400 uS to keep the mirror's share
-    # of the DC gain below 0.1%.
+def two_poles() -> dict:
+    """Only Cc and CL, and Rz = 1/gm6 putting the zero at infinity, so two poles remain. M8's
+    diode holds the bias line, and gm3 is raised to 400 uS to keep the mirror's share of the DC
+    gain below 0.1%."""
     zero = {k: 0.0 for k in CHARGES}
     devices = {name: dict(zero, gm=1e-3, gds=0.0, gmb=0.0) for name in DEVICES}
     devices["M1"].update(gm=100e-6, gds=0.5e-6)
@@ -131,7 +129,13 @@ def test_two_pole_hand_figures():
     devices["M5"].update(gm=1e-12, gds=0.2e-6)
     devices["M6"].update(gm=3e-3, gds=10e-6)
     devices["M7"].update(gm=1e-12, gds=5e-6)
-    fig = figures({"devices": devices, "cc": 2e-12, "cl": 5e-12, "rz": 1 / 3e-3})
+    return {"devices": devices, "cc": 2e-12, "cl": 5e-12, "rz": 1 / 3e-3}
+
+
+def test_two_pole_hand_figures():
+    # A0 = gm1/(gds2+gds4) x gm6/(gds6+gds7) = 100u/1u x 3m/15u = 100 x 200 = 20000 (86.02 dB).
+    # GBW = gm1/(2 pi Cc) = 100u/(2 pi 2p) = 7.96 MHz, p2 = gm6/(2 pi CL) = 95.5 MHz (12 x GBW).
+    fig = figures(two_poles())
     assert 10 ** (fig["dc_gain_db"] / 20) == pytest.approx(20000, rel=0.001)
     assert fig["ugf_hz"] == pytest.approx(100e-6 / (2 * math.pi * 2e-12), rel=0.02)
 
