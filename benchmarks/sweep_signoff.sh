@@ -10,9 +10,10 @@ if [ $# -ne 2 ]; then
   echo "usage: benchmarks/sweep_signoff.sh [--nearest] ROOT SCRATCH (the project, and an empty folder for the copy)" >&2
   exit 2
 fi
+[ -e "$1/.git" ] || { echo "sweep: $1 is not a project clone (no .git)" >&2; exit 2; }
 ROOT=$(cd "$1" && pwd)
 SCRATCH=$2
-SHARED=${SHARED:-/work/shared}
+SHARED=${SHARED:-$(dirname "$ROOT")/shared}
 JOBS=2                    # sizings and sign-offs at once
 CORES=2                   # signoff -j, as on CI
 MACHINE_CORES=$(nproc)
@@ -66,15 +67,16 @@ each size size_one
 
 # A refused spec leaves no design file, and generate.py stops on the first spec without one, so
 # its spec leaves the copy's spec/grid before the configurations are written. With --nearest the
-# sizer writes its nearest miss instead (--write-unmet), which is then signed off as well.
+# sizer writes its nearest miss instead (--write-unmet), which is then signed off as well. Exit 2
+# is bad input, not a refusal.
 sized=()
 refused=()
 for name in "${names[@]}"; do
-  if [ "$(cat "sweep/$name.size.rc")" = 0 ]; then
-    sized+=("$name")
-  else
-    refused+=("$name")
-  fi
+  case $(cat "sweep/$name.size.rc") in
+    0) sized+=("$name") ;;
+    1) refused+=("$name") ;;
+    *) rm "spec/grid/$name.toml" ;;
+  esac
 done
 nearest_one() {
   PYTHONPATH=src python3 -m riosize.cli size "spec/grid/$1.toml" --vdd 1.5 --write-unmet
@@ -112,14 +114,21 @@ if [ ${#names[@]} -gt 0 ]; then
 fi
 
 # VERDICTS
+status=0
 for case in tests/cases/size/sweep_*.toml; do
   stem=$(basename "$case" .toml)
   name=${stem#sweep_}
-  if [ "$(cat "sweep/$name.size.rc")" = 0 ]; then
+  code=$(cat "sweep/$name.size.rc")
+  if [ "$code" = 0 ]; then
     echo "$name: $(tail -n 1 "sweep/$name.signoff.log")"
     continue
   fi
-  echo "$name: refused: $(grep -m1 '^riosize size: ' "sweep/$name.size.log" || echo "exit $(cat "sweep/$name.size.rc")")"
+  if [ "$code" != 1 ]; then
+    echo "$name: error: $(grep -m1 '^riosize size: ' "sweep/$name.size.log" || echo "exit $code")"
+    status=1
+    continue
+  fi
+  echo "$name: refused: $(grep -m1 '^riosize size: ' "sweep/$name.size.log")"
   if [ -f "sweep/$name.signoff.log" ]; then
     echo "$name: nearest miss: $(tail -n 1 "sweep/$name.signoff.log")"
   fi
@@ -156,3 +165,4 @@ for name in sorted(sys.argv[1:]):
           f"{f.get('spec.idd_bias', float('nan')):.1f} | {fom:.0f} |")
 PYTHON
 echo "logs in $SCRATCH/main/sweep, reports in $SCRATCH/main/build/signoff/NAME/report.json"
+exit $status

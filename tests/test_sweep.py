@@ -1,6 +1,7 @@
 import concurrent.futures
 import re
 import shutil
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -13,48 +14,38 @@ SWEEP = sorted(p.stem.removeprefix("sweep_") for p in CASES.glob("sweep_*.toml")
 DEFAULT = ROOT / "spec" / "buffer_2stage.toml"
 OWN_KEYS = {"name", "gbw_hz", "cload_f", "cc_f", "cc_over_cl", "rz_rule", "zero_over_p2", "rz_gm2"}
 REFUSAL = "riosize size: need not met: "
+SCRIPT = ROOT / "benchmarks" / "sweep_signoff.sh"
 SIZED = "sized"
 
 # EXPECTED OUTCOMES
 # Sized, or refused on the need that the refusal must name. A refusal is expected where the
 # nearest miss (--write-unmet) failed its sign-off in the copy (run W1, doc/study/sweep.md).
 EXPECTED = {
-    "cl2p_8mhz": "offset sigma at tt",
+    "cl2p_8mhz": SIZED,
     "cl2p_20mhz": SIZED,
     "cl3p_30mhz": SIZED,
-    "cl4p_12mhz": "offset sigma at tt",
+    "cl4p_12mhz": SIZED,
     "cl5p_20mhz": SIZED,
-    "cl6p_25mhz": "IDD at",
+    "cl6p_25mhz": SIZED,
     "cl8p_10mhz": SIZED,
     "cl10p_8mhz": SIZED,
     "cl12p_16mhz": "IDD at",
-    "cl15p_10mhz": "IDD at",
+    "cl15p_10mhz": SIZED,
     "cl20p_8mhz": SIZED,
     "cl20p_12mhz": "IDD at",
 }
 
 # LISTED MISSES
-# Rows riosize:sweep-NAME of signoff/pending, with the figures of run W1
-MISSES = {
-    "cl2p_20mhz": "refused on GBW at fs_hot and PM at ss_cold, needs raised by the estimated sigmas, while its "
-                  "nearest miss signed off PASS (GBW 18.53 MHz against 15.38, PM 62.7 deg)",
-    "cl3p_30mhz": "refused on GBW at fs_hot, a need raised by the estimated sigmas, while its nearest miss "
-                  "signed off PASS (GBW 31.63 MHz against 23.08, PM 62.8 deg)",
-    "cl4p_12mhz": "refused on GBW at fs_hot and PM at ss_cold, which its nearest miss meets after extraction "
-                  "(12.54 MHz against 9.23, 67.7 deg), while it fails offset_3sigma (-6.18 mV over 10 samples) "
-                  "with the offset sigma predicted at 1.59 mV, under the 1.6 mV need",
-    "cl5p_20mhz": "refused on GBW at fs_hot, a need raised by the estimated sigmas, while its nearest miss "
-                  "signed off PASS (GBW 21.16 MHz against 15.38, PM 62.7 deg)",
-    "cl8p_10mhz": "refused on GBW at fs_hot, a need raised by the estimated sigmas, while its nearest miss "
-                  "signed off PASS (GBW 9.96 MHz against 7.69, PM 62.0 deg)",
-}
+# Rows riosize:sweep-NAME of signoff/pending with their figures, kept as strict expected
+# failures. Run W1 left none.
+MISSES = {}
 
 
 def case(name: str) -> Path:
     return CASES / f"sweep_{name}.toml"
 
 
-def outcome(name: str) -> pytest.param:
+def outcome(name: str):
     marks = [pytest.mark.xfail(strict=True, reason=f"listed miss riosize:sweep-{name}: {MISSES[name]}")] \
         if name in MISSES else []
     return pytest.param(name, marks=marks, id=name)
@@ -148,3 +139,32 @@ def test_a_garbled_spec_exits_2_naming_it(tmp_path):
     assert (code, text) == (2, "")
     lines = err.splitlines()
     assert len(lines) == 1 and "spec.toml" in lines[0] and lines[0].startswith("riosize size: error: "), err
+
+
+# THE SIGN-OFF SCRIPT
+def script(*args) -> subprocess.CompletedProcess:
+    return subprocess.run(["bash", str(SCRIPT), *map(str, args)], capture_output=True, text=True)
+
+
+def test_script_refuses_a_wrong_call():
+    p = script(ROOT)
+    assert p.returncode == 2 and p.stderr.startswith("usage: benchmarks/sweep_signoff.sh")
+
+
+def test_script_refuses_a_missing_project(tmp_path):
+    p = script(tmp_path / "none", tmp_path / "scratch")
+    assert p.returncode == 2 and "is not a project clone" in p.stderr
+    assert not (tmp_path / "scratch").exists()
+
+
+def test_script_refuses_a_scratch_in_use(tmp_path):
+    (tmp_path / "scratch" / "main").mkdir(parents=True)
+    p = script(ROOT, tmp_path / "scratch")
+    assert p.returncode == 2 and "already holds main or shared" in p.stderr
+    assert list((tmp_path / "scratch").iterdir()) == [tmp_path / "scratch" / "main"]
+
+
+def test_script_refuses_a_project_without_tables(tmp_path):
+    (tmp_path / "project" / ".git").mkdir(parents=True)
+    p = script(tmp_path / "project", tmp_path / "scratch")
+    assert p.returncode == 2 and "build/lut missing" in p.stderr
