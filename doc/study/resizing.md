@@ -36,7 +36,7 @@ gives what changed in the sizer's choices and what the re-sizing gave after extr
   the share gives through the phase's slope, and for the new design the greatest of each over the
   committed designs, applied to its own slopes. The design file says the sigmas are an estimate,
   and the command prints every file it read. A first estimate that scaled each sigma with the
-  offset sigma by Pelgrom's rule refused ten of the twelve specs of our sweep (run W1), since the
+  offset sigma by Pelgrom's rule refused ten of the twelve specs of our sweep (run W0), since the
   committed designs' sigmas do not follow their offset: at ss_cold their ratios of crossing sigma
   to offset sigma span a factor of 8, and the share times the slope a factor of 2.
 - `riosize cycle` (`make cycle NAME=...`) sizes, measures the sigmas on the design with `signoff
