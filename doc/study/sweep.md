@@ -40,7 +40,9 @@ beside it, copies each case to spec/grid/NAME.toml and runs `riosize size spec/g
 estimates the sigmas from the committed designs and takes the lock's rows with the gbw rows at
 the target over 1.3. `python3 signoff/grid/generate.py`, `make cells benches layout
 NAME=grid/NAME` and `signoff run signoff/grid/NAME.toml` follow, as for the grid. Every
-configuration planted the three layout faults, and every sign-off caught them.
+configuration planted the three layout faults, and every sign-off caught them. Run W2, the
+script as committed in 1a35cae run from commit 9d2969a on Sat Dec 26 02:42:24 UTC 2026, gave
+the same verdicts and figures in 11 min 34 s.
 
 ## Reading the results
 
