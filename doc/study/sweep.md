@@ -46,11 +46,11 @@ the same verdicts and figures in 11 min 34 s.
 
 ## Reading the results
 
-- The two refusals are the two specs that ask the most GBW times CL (192 and 240 MHz pF). Their nearest misses meet every other binding row and miss 400 uA by 31.5 and
-  101.4 uA. The nearest miss of cl12p_16mhz crosses at 20.22 MHz where its row asks 12.31 MHz,
-  because the sizer sets gm1 / (2 pi Cc) to the 16 MHz target at every corner. Note that
-  cl25p_8mhz asks 200 MHz pF and signed off at 290.9 uA (run S2). We did not look for a design
-  of cl12p_16mhz with less GBW.
+- The two refusals are the two specs that ask the most GBW times CL (192 and 240 MHz pF). Their
+  nearest misses meet every other binding row and miss 400 uA by 31.5 and 101.4 uA. The nearest
+  miss of cl12p_16mhz crosses at 20.22 MHz where its row asks 12.31 MHz, because the sizer sets
+  gm1 / (2 pi Cc) to the 16 MHz target at every corner. Note that cl25p_8mhz asks 200 MHz pF and
+  signed off at 290.9 uA (run S2). We did not look for a design of cl12p_16mhz with less GBW.
 - The sizer moves the spec's own compensation where a need asks for it, and the design file's
   header names the move. cl2p_8mhz took Cc at 3 times the spec's (1.8 pF for 0.6 pF) for its
   offset, and the four lhp designs took Rz at 1.5 to 3 times the spec's rz_gm2 (cl2p_20mhz 1.5,
@@ -63,13 +63,13 @@ the same verdicts and figures in 11 min 34 s.
 
 ## An earlier run
 
-Run W0 was the same script from commit 26753ee, started on Sat Dec 26 02:00:45 UTC 2026,
-before the sigma estimate changed in 58c3c93. It sized two specs (cl10p_8mhz and cl20p_8mhz,
-both PASS) and refused ten. The old estimate took, at each corner, the greatest ratio over the
-committed designs of the GBW sigma (as a share of the target) to the offset sigma by Pelgrom's
-rule, and scaled it by the new design's offset sigma. That put cl5p_20mhz's GBW need at fs_hot at 27.72 MHz
-for a 15.38 MHz row, a sigma near 17 % of its target, where the committed designs measured 2 to
-12 % at fs_hot. The nearest misses of cl2p_20mhz, cl3p_30mhz, cl5p_20mhz and cl8p_10mhz signed
+Run W0 was the script as committed in 26753ee, run from that commit on Sat Dec 26 02:00:45 UTC
+2026, before the sigma estimate changed in 58c3c93. It sized two specs (cl10p_8mhz and
+cl20p_8mhz, both PASS) and refused ten. The old estimate took, at each corner, the greatest
+ratio over the committed designs of the GBW sigma (as a share of the target) to the offset sigma
+by Pelgrom's rule, and scaled it by the new design's offset sigma. That put cl5p_20mhz's GBW need
+at fs_hot at 27.72 MHz for a 15.38 MHz row, a sigma near 17 % of its target, where the committed
+designs measured 2 to 12 % at fs_hot. The nearest misses of cl2p_20mhz, cl3p_30mhz, cl5p_20mhz and cl8p_10mhz signed
 off PASS in run W0. cl4p_12mhz was refused on GBW and PM, and its nearest miss met both and
 failed only offset_3sigma (-6.18 mV over 10 samples, with the offset sigma predicted at 1.59 mV).
 Run W1 sized all five.
