@@ -1045,8 +1045,8 @@ def test_a_new_spec_sizes_with_one_command(newspec, capsys):
     assert code == 0, err
     read = [ln for ln in out.splitlines() if ln.startswith("size: read ")]
     assert read[0] == "size: read spec/newone.toml"
-    assert any(f"{size.corners_mod.LIMITS} (its gbw rows taken at 10 MHz, the spec's target over 1.3)" in ln
-               for ln in read), read
+    lock = os.path.relpath(size.corners_mod.LIMITS)
+    assert f"size: read {lock} (its gbw rows taken at 10 MHz, the spec's target over 1.3)" in read, read
     assert any(ln.endswith("design/buffer_2stage.mismatch.toml") for ln in read), read
     text = (newspec / "design" / "newone.sized.toml").read_text()
     assert "an estimate, not measured" in text and "(60 dB, 10 MHz, 55 deg)" in text

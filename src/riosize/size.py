@@ -1403,7 +1403,7 @@ def main(args) -> int:
         raise InputError(f"--vdd {vdd:g}: outside 1.0..1.95 V")
     root, rel = relative_name(spec_path)
     out = Path(args.out) if args.out else root / "design" / f"{rel}.sized.toml"
-    cell = None if args.no_cells else Path("build") / spec["name"] / "cells" / "opamp_2stage.spice"
+    cell = None if args.no_cells else Path("build") / rel / "cells" / "opamp_2stage.spice"
 
     # LIMITS, MISMATCH AND HAND FLOW
     own_limits = root / "signoff" / f"{rel}.limits.toml"
@@ -1436,8 +1436,9 @@ def main(args) -> int:
         result = hand_mod.flow(spec)
         hand_mod.check(result)
         hand = json.loads(hand_mod.to_json(result))
-    read.append(str(limits_path) if gbw_min is None else
-                f"{limits_path} (its gbw rows taken at {gbw_min / 1e6:.4g} MHz, the spec's target over {GBW_MARGIN:g})")
+    shown = os.path.relpath(limits_path) if limits_path.is_absolute() else str(limits_path)
+    read.append(shown if gbw_min is None else
+                f"{shown} (its gbw rows taken at {gbw_min / 1e6:.4g} MHz, the spec's target over {GBW_MARGIN:g})")
     lut_root = Path(args.lut_root)
     tables = _tables(lut_root, lock["corners"])
     with tempfile.TemporaryDirectory(prefix="riosize-size-") as run:

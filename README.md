@@ -132,11 +132,15 @@ spread of their loop gain at its crossing, and the design file says that they ar
 design/REL.sized.toml. To measure the sigmas and sign the design off, put the spec under
 spec/grid/, add its name to GRID in the Makefile and then run:
 
-    make grid-configs                  # signoff/grid/NAME.toml and .limits.toml
+    riosize size spec/grid/NAME.toml --vdd 1.5   # the design on estimated sigmas
+    make grid-configs                  # signoff/grid/NAME.toml and .limits.toml, from the design
     make cycle NAME=grid/NAME          # sizes and measures the sigmas until the design repeats
     make grid-configs                  # again, as the faults follow the design's predictions
     make cells benches layout NAME=grid/NAME
     signoff run signoff/grid/NAME.toml
+
+The grid's generator needs a design file for every spec under spec/grid/, so a spec that is
+refused stays out of spec/grid/ until it is sized.
 
 ### Benches and hand flow
 
@@ -197,13 +201,13 @@ file and the key (exit 2), and nothing earlier is overwritten.
 | `cell` | | the cell that realises it (`"opamp_2stage"`) |
 | `gbw_hz` | Hz | the GBW target: gm1 / (2 pi Cc) at every corner (1 kHz to 1 GHz) |
 | `cload_f` | F | the load CL (1 fF to 1 nF) |
-| `cc_f` | F | the Miller capacitor Cc, given (or `cc_over_cl`) |
+| `cc_f` | F | the Miller capacitor Cc, given (or `cc_over_cl`). A shortfall in offset sigma may take Cc at 1.5 to 3 times this, and the design file names the move |
 | `cc_over_cl` | ratio | Cc as a share of CL (0.01 to 10). Exactly one of `cc_f` and `cc_over_cl` is given |
 | `p2_over_gbw` | ratio | where the second pole goes, as a multiple of GBW (0.5 to 20), below 2.5 only with `rz_rule = "on_p2"`. `riosize size` holds it at each corner's own GBW |
 | `c1_f` | F | the first-stage output node (gate of M6), counted in p2 and in the Rz on p2, below `cload_f`. `riosize size` takes the longest M6 whose gate fits in it, and counts it in the loop model where the devices give less. Without it, `riosize hand` takes 0.3 Cc and `riosize size` counts C1 from the devices |
 | `rz_rule` | | `"infinite"` (Rz = 1/gm2), `"lhp"` (Rz = rz_gm2/gm2) or `"on_p2"` (the left-half-plane zero on p2, the default) |
-| `rz_gm2` | ratio | Rz times gm2, above 1 (up to 100), with `rz_rule = "lhp"` and only then |
-| `zero_over_p2` | ratio | with `rz_rule = "on_p2"` only, the zero at this share of p2 (0.3 to 1, default 1). Rz = 1/gm2 + (Rz on p2 - 1/gm2) / zero_over_p2 |
+| `rz_gm2` | ratio | Rz times gm2, above 1 (up to 100), with `rz_rule = "lhp"` and only then. A shortfall in phase margin, GBW or IDD may take Rz at 0.8 to 3 times this, and the design file names the move |
+| `zero_over_p2` | ratio | with `rz_rule = "on_p2"` only, the zero at this share of p2 (0.3 to 1, default 1). Rz = 1/gm2 + (Rz on p2 - 1/gm2) / zero_over_p2. The sizer may move it within 0.3 to 1, and the design file names the move |
 | `vdd_v` | V | the supplies, a list, the sizing supply first (1.0 to 1.95 V each) |
 | `ibias_a` | A | the reference current into IBIAS (0.1 uA to 1 mA) |
 | `[cap_scale]` `tt ss ff sf fs` | ratio | Cc at each corner over its nominal value (0.5 to 2), every corner given |
