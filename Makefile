@@ -49,7 +49,7 @@ cycle: lut
 
 # 2 devices x 5 corners x 3 temperatures, one ngspice run each. A table whose header matches is kept.
 lut:
-	@echo "make: the 30 lookup tables next (build/lut; under a minute on two cores, seconds when up to date)"
+	@echo "make: the 30 lookup tables next (build/lut; about a minute on two cores, seconds when up to date)"
 	$(RIOSIZE) lut --devices nfet_01v8,pfet_01v8 --out build/lut
 
 # Mismatch sigmas for `make size`, from 30 samples of the loop bench on the schematic at every
@@ -63,7 +63,7 @@ sigma: cells benches
 	done > $(BUILD)/sigma/loop.log || true
 	$(RIOSIZE) sigma $(BUILD)/sigma/loop.log --design $(DESIGN) --out $(MISMATCH) --limits $(LIMITS) --samples 30
 
-SIGNOFF_RUN = @echo "make: signoff run signoff/$(NAME).toml next (about 8 minutes on two cores; silent for minutes)"; \
+SIGNOFF_RUN = @echo "make: signoff run signoff/$(NAME).toml next (about 5 minutes on two cores; silent for minutes)"; \
 	signoff run signoff/$(NAME).toml; status=$$?; \
 	echo "make: figures in build/signoff/$(NAME)/spec/table.md and build/signoff/$(NAME)/report.json"; \
 	exit $$status

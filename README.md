@@ -14,13 +14,10 @@ specification is signoff/buffer_2stage.limits.toml, an equal copy of the project
 `make` installs the package, renders the cell netlist and the benches, draws the layout with
 Magic, builds the 30 lookup tables, and runs `signoff run signoff/buffer_2stage.toml`. `make test`
 does the same with the test extra and runs the tests before sign-off, and then builds and signs
-off the six grid designs (`make grid-signoff`, below). The whole of .ci/run took 25.6 minutes on
-two cores (run G4, the performance notes, part 16). On a clean clone, `make`
-took 8.4 minutes on two cores (47 s of tables, the rest sign-off) while other jobs shared the
-machine (run K, the performance notes, part 11). The step, psrr and swing benches came after run
-K, and with them one whole sign-off took 11.5 minutes on two cores (run N, part 12). Sign-off
-prints nothing for minutes while it simulates, so `make` says what runs next and how long it
-takes.
+off the six grid designs (`make grid-signoff`, below). The whole of .ci/run took 20.6 minutes on
+two cores (run C1, the performance notes, part 17), of which the tables took about a minute, the
+tests 6 minutes and the default design's sign-off 4.5 minutes. Sign-off prints nothing for minutes
+while it simulates, so `make` says what runs next and how long it takes.
 
 Both commands need these tools on the PATH. The machine has them and no registry does.
 - `signoff`, the project's sign-off command (`signoff help`). It judges, and riosize builds. Its
@@ -57,7 +54,7 @@ same figures with every check and its items.
 | benches | `make benches` (`riosize benches loop dc step psrr swing --out DIR`) | build/buffer_2stage/benches/NAME.sp from templates/benches/ |
 | layout | `make layout` (`riosize layout DESIGN --out DIR`) | build/buffer_2stage/layout/opamp_2stage.tcl, .mag and .gds (Magic, the kit's device generators), moved into place only when Magic succeeds |
 | hand flow | `riosize hand SPEC` | build/NAME/hand.json: the five steps' figures, the predicted PM of the design and of each fault, and the hash of the spec it was made from. `riosize size` works the same flow itself, or sizes from a hand.json given with `--hand` |
-| lookup tables | `make lut` (`riosize lut --devices nfet_01v8,pfet_01v8 [--corners ...] [--temps ...] [--jobs N]`) | build/lut/DEVICE/CORNER_T.npz: 30 tables (2 devices x 5 corners x -40, 27, 125 C), 240 MB. A table whose header matches the request is not rebuilt. The format is described in src/riosize/lut.py, and `riosize.lut` reads it |
+| lookup tables | `make lut` (`riosize lut --devices nfet_01v8,pfet_01v8 [--corners ...] [--temps ...] [--jobs N]`) | build/lut/DEVICE/CORNER_T.npz: 30 tables (2 devices x 5 corners x -40, 27, 125 C), 460 MB. A table whose header matches the request is not rebuilt. The format is described in src/riosize/lut.py, and `riosize.lut` reads it |
 | sizing | `make size` (`riosize size SPEC --vdd 1.5`) | design/buffer_2stage.sized.toml, then the cell netlist |
 | mismatch sigmas | `make sigma` (`signoff sim ... loop --schematic`, then `riosize sigma LOG --design DESIGN --out FILE`) | design/buffer_2stage.mismatch.toml |
 | sizing and sigmas in turn | `make cycle` (`riosize cycle SPEC`) | the design file and the mismatch file, once the design repeats or after four rounds |

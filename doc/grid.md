@@ -101,5 +101,6 @@ at its worst corner, as on the default design.
 
 ## Time in CI
 
-Run G4 is the whole of .ci/run on a clean clone on two cores, with the default design and the six
-grid designs signed off in turn. It took 25 min 34 s (the performance notes, part 16).
+Run C1 is the whole of .ci/run on a clean clone on two cores, with the default design and the six
+re-sized grid designs signed off in turn. It took 20 min 37 s (the performance notes, part 17), and
+run G4, on the designs before the re-sizing, 25 min 34 s (part 16).

@@ -1,11 +1,13 @@
 # Performance and sign-off figures of riosize
 
-The committed design, re-sized by `riosize size` for the eleven locked corners, signs off after
-extraction. One whole `signoff run signoff/buffer_2stage.toml` takes 5.2 minutes on two cores and
-ends SIGNOFF PASS, with every binding row and its crossing twin met (part 10, run H). The run holds
-759 simulations of the specification's rows, and the planted faults add their own copies on top.
+The committed design, re-sized on the mended loop model, signs off after extraction at the
+eleven locked corners. In CI its spec check took 251 s and its faults 13 s on two cores, and the
+whole of .ci/run 20 min 37 s (part 17, run C1). Parts 1 to 16 were run on the earlier designs at
+the commits they name. One whole `signoff run` of the design of a07543f took 5.2 minutes on two
+cores (part 10, run H), and held 759 simulations of the specification's rows, with the planted
+faults' own copies on top.
 
-The two earlier designs signed off the same way, and the lookup tables are timed alone:
+The earlier designs signed off the same way, and the lookup tables are timed alone:
 
 | design or step | commit | corners | runs | wall time on two cores | part |
 |---|---|---|---|---|---|
@@ -13,6 +15,8 @@ The two earlier designs signed off the same way, and the lookup tables are timed
 | first design of `riosize size` | 2fed7f1 | 5 | E, F | 164 s (2.7 minutes) | 8 |
 | re-sized for the eleven locked corners | a07543f | 11 | G, H | 312 s (5.2 minutes) | 10 |
 | the 30 lookup tables | working tree on 1fe49ed | | L1 to L5 | 52 s | 6 |
+| the 30 lookup tables with the charge derivatives | d6fc7d0 | | L6 | 57.7 s | 17 |
+| re-sized on the mended loop model, spec check and faults in CI | d6fc7d0 | 11 | C1 | 264 s | 17 |
 
 The CI budget of 60 minutes on two cores therefore holds with a wide margin. Every figure below
 names the run that made it.
@@ -710,7 +714,44 @@ Run G4 is the measurement for the CI budget of 30 minutes on two cores: 25 min 3
 lookup tables, the install and the builds of every layout in the time that the table leaves out.
 The grid's figures are in "The grid's sign-off figures (run G4)", made from run G4's reports.
 
-## 17. Key points
+## 17. The mended loop model and the re-sized designs (runs L6, C1)
+
+The tables now hold the body transconductance and the charge derivatives over gate, drain and
+source that the mended loop model takes (the note "The loop model against the schematic"): 16
+quantities a point where there were 9. Run L6 is `taskset -c 6,7 riosize lut --devices
+nfet_01v8,pfet_01v8` into an empty folder at d6fc7d0 on 2026-12-26, on the idle 8-core machine:
+the 30 tables took 57.7 s on two cores, against 52 s in run L2, and they take 460 MB on disk,
+16 MB a table.
+
+One `riosize size` of the default spec searches about 120 sizings and runs the schematic's loop
+bench twice on the one it takes. With the tables' lookups kept in memory it took 10 s on the
+8-core machine (a timing of d6fc7d0's parent, not repeated on two cores).
+
+Run C1 is the whole of .ci/run on a clean clone of d6fc7d0 with ../shared beside it and an empty
+HOME, `CI=true`, pinned to two cores (`taskset -c 6,7`) under `/usr/bin/time -v`, on 2026-12-26
+with the other six cores idle. It was green in 20 min 37 s, at 173 % CPU, with a peak resident
+memory of 0.82 GB.
+
+| step | C1 (s) | G4 (s) |
+|---|---|---|
+| the tests (pytest, 1054 passed, 20 expected failures) | 362 | 182 |
+| buffer_2stage spec check | 251 | 429 |
+| buffer_2stage faults | 13 | 22 |
+| cl1p_40mhz spec check | 85 | 89 |
+| cl2p_30mhz spec check | 62 | 105 |
+| cl5p_10mhz spec check | 42 | 73 |
+| cl10p_13mhz spec check | 92 | 160 |
+| cl25p_8mhz spec check | 100 | 156 |
+| cl5p_40mhz spec check | 134 | 200 |
+| faults of each grid design | 5 to 9 | 7 to 12 |
+| the whole of .ci/run | 1237 | 1534 |
+
+The tests doubled, most of it the sizer's own runs: tests/test_sweep.py sizes the twelve specs
+of the sweep (about 100 s) and tests/test_size.py sizes the default spec on many cases. The
+re-sized designs simulate faster, since the pair at L 1 has a quarter of the gate of the pair at
+L 2 and the second stage draws less.
+
+## 18. Key points
 
 - The sign-off in CI fits 60 minutes on two cores by a factor of about 11 (5.2 minutes at eleven
   corners, run H). The 30 tables add under a minute on two cores (run L2).
@@ -728,4 +769,6 @@ The grid's figures are in "The grid's sign-off figures (run G4)", made from run 
   one sample of 40 to a PM of 54.85 deg (run M3).
 - CI with the six grid designs took 25 min 34 s on two cores (run G4), inside its 30 minutes. The
   offset need's Pelgrom coefficients are 5.0 and 8.1 mV um (run P1).
+- With the mended model and the re-sized designs, CI took 20 min 37 s on two cores (run C1), inside
+  45 minutes. The 30 tables take 57.7 s on two cores (run L6).
 - Not measured yet: parasitics "rc" (wire resistance).
