@@ -30,10 +30,10 @@ def models(res: str) -> str:
 """
 
 
-def sim_r(tmp_path: Path, l_um: float, res: str) -> float:
-    deck = tmp_path / f"rz_{res}.sp"
-    deck.write_text(f"""* rz: one res_high_po_0p35 of body length {l_um} um, res corner {res}
-{models(res)}XRZ a 0 0 sky130_fd_pr__res_high_po_0p35 L={l_um} mult=1
+def rz_run(deck: Path, title: str, res: str, bodies: str) -> float:
+    """R between node a, held at 0.1 V, and ground, of the resistor lines BODIES."""
+    deck.write_text(f"""* rz: {title}
+{models(res)}{bodies}
 VA a 0 0.1
 .control
 op
@@ -42,7 +42,12 @@ print rz_ohm
 .endc
 .end
 """)
-    return ngspice.run(deck, want=["rz_ohm"], folder=tmp_path / res)["rz_ohm"]
+    return ngspice.run(deck, want=["rz_ohm"], folder=deck.with_suffix(""))["rz_ohm"]
+
+
+def sim_r(tmp_path: Path, l_um: float, res: str) -> float:
+    return rz_run(tmp_path / f"rz_{res}.sp", f"one res_high_po_0p35 of body length {l_um} um, res corner {res}",
+                  res, f"XRZ a 0 0 sky130_fd_pr__res_high_po_0p35 L={l_um} mult=1")
 
 
 # The res corners take the kit's parameter files, as signoff builds its corners.
@@ -81,18 +86,8 @@ def cell_rz(tmp_path: Path, l_um: float, segments: int, connect: str) -> float:
     lines = [ln for ln in cell.splitlines() if ln.startswith("XRZ")]
     assert len(lines) == segments, lines
     body = "\n".join(ln.replace(" X1 ", " a ", 1).replace(" NZ ", " 0 ", 1).replace(" VSS ", " 0 ", 1) for ln in lines)
-    deck = tmp_path / f"cellrz_{segments}_{connect}.sp"
-    deck.write_text(f"""* rz: the cell netlist's Rz, {segments} bodies of L = {l_um} um in {connect}
-{models("nom")}{body}
-VA a 0 0.1
-.control
-op
-let rz_ohm = 0.1 / -i(va)
-print rz_ohm
-.endc
-.end
-""")
-    return ngspice.run(deck, want=["rz_ohm"], folder=tmp_path / f"cell_{segments}_{connect}")["rz_ohm"]
+    return rz_run(tmp_path / f"cellrz_{segments}_{connect}.sp",
+                  f"the cell netlist's Rz, {segments} bodies of L = {l_um} um in {connect}", "nom", body)
 
 
 @pytest.mark.parametrize("segments,connect,share", [(1, "parallel", 1.0), (2, "parallel", 0.5),
