@@ -24,7 +24,8 @@ OP = {"gm2_s": (f"@m.xdut.xm2.{N}[gm]", "gm1_s"),
       "i5_a": (f"abs(@m.xdut.xm5.{N}[id])", "i5_a"),
       "i6_a": (f"abs(@m.xdut.xm6.{P}[id])", "i6_a")}
 LOOP = {"gbw_hz": "ugf_hz", "pm_deg": "pm_deg"}
-# The crossing is held to the sizer's own GBW_ALLOW, because the nodal model reads it high.
+# The crossing is held to the sizer's own GBW_ALLOW, because the prediction carries X1's wiring
+# allowance, which the bench's schematic lacks.
 BOUND = dict({k: 0.05 for k in OP}, gbw_hz=size.GBW_ALLOW, pm_deg=0.10, idd_ua=0.03)
 
 

@@ -51,7 +51,7 @@ K_SIGMA = 2.7             # mismatch sigmas between the nominal gain or PM and i
 # the wiring on OUT and the MIM's fringe beside Cc.
 PM_ALLOW_DEG = 2.0
 GAIN_ALLOW_DB = 1.0       # the tables' gain against the simulated one
-GBW_ALLOW = 0.14
+GBW_ALLOW = 0.15
 # The nodal model against the schematic's loop bench: beyond these the simulated figure decides
 MODEL_BOUND = {"gain_db": 1.0, "ugf_hz": 0.10, "pm_deg": 3.0}   # dB, share, deg
 # The drawing's and the design file's own bounds, taken from them

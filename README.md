@@ -84,7 +84,7 @@ res and cap levels and temperature. It holds these needs at every corner:
 - the gain, the loop's crossing and the phase margin of a nodal model of the unity-gain loop
   (every device with its body transconductance and its charge derivatives, the bias line a node
   of its own, 100 fF of wiring on X1), above the locked limits by 2.7 mismatch sigmas and then by
-  an allowance for the extraction (1 dB, 14 % and 2 deg),
+  an allowance for the extraction (1 dB, 15 % and 2 deg),
 - IDD at 1.95 V under 400 uA,
 - the offset sigma at tt, predicted by Pelgrom's rule from the pair's and the mirror's area,
   under the locked limit over 1.25, and the systematic offset within the locked 1 mV over 1.4,

@@ -93,6 +93,6 @@ three in series.
 The sizer's model carries 100 fF on X1 for its wiring (98.6 fF extracted on c396d57). Beyond it,
 the extraction cost the default design of c396d57 up to 12.1 % of crossing (at ss_cold) and 1.7 deg
 of phase margin (at fs_hot), most of it the wiring on OUT and the MIM's fringe beside Cc. The sizer
-holds 14 % and 2 deg for this, above the 2.7 sigmas of mismatch. On the re-sized default the model
+holds 15 % and 2 deg for this, above the 2.7 sigmas of mismatch. On the re-sized default the model
 read the extracted crossing 6.4 to 12.4 % high and the extracted phase margin up to 0.3 deg low
 (run S2).
