@@ -19,7 +19,7 @@ SIZED = "sized"
 
 # EXPECTED OUTCOMES
 # Sized, or refused on the need that the refusal must name. A refusal is expected where the
-# nearest miss (--write-unmet) failed its sign-off in the copy (run W1, doc/study/sweep.md).
+# nearest miss (--write-unmet) failed its sign-off in the copy (runs W1 to W3, doc/study/sweep.md).
 EXPECTED = {
     "cl2p_8mhz": SIZED,
     "cl2p_20mhz": SIZED,
@@ -37,7 +37,7 @@ EXPECTED = {
 
 # LISTED MISSES
 # Rows riosize:sweep-NAME of signoff/pending with their figures, kept as strict expected
-# failures. Run W1 left none.
+# failures. Runs W1 to W3 left none.
 MISSES = {}
 
 

@@ -9,7 +9,7 @@ place the zero by `rz_rule = "on_p2"` and five by `rz_rule = "lhp"`.
 Ten of the twelve were sized and signed off. The other two were refused on IDD, and the nearest
 miss of each failed exactly the two IDD rows in its sign-off, so the refusals stand.
 
-## Results (run W1)
+## Results (run W3)
 
 The gbw row is the spec's target over 1.3. Every figure is the worst over the eleven locked
 corners after extraction. IDD is taken at 1.95 V, and idd_bias is the stretch row of IDD at
@@ -23,7 +23,7 @@ those of its nearest miss (`riosize size --write-unmet`).
 | cl2p_20mhz | 2 | 20 | 1.2 pF | lhp, rz_gm2 2 | sized | PASS | 15.38 | 19.67 | 62.1 | 68.2 | 123.3 | 135.5 | 319 |
 | cl3p_30mhz | 3 | 30 | 2.0 pF | on p2, 0.7 | sized | PASS | 23.08 | 31.63 | 62.8 | 68.2 | 223.1 | 245.1 | 425 |
 | cl4p_12mhz | 4 | 12 | 0.3 CL | lhp, rz_gm2 3 | sized | PASS | 9.23 | 11.97 | 68.8 | 68.0 | 123.9 | 136.2 | 386 |
-| cl5p_20mhz | 5 | 20 | 2.5 pF | on p2, 1.0 | sized | PASS | 15.38 | 19.76 | 63.9 | 68.2 | 192.3 | 211.2 | 514 |
+| cl5p_20mhz | 5 | 20 | 2.5 pF | on p2, 1.0 | sized | PASS | 15.38 | 20.17 | 69.8 | 68.0 | 260.0 | 285.7 | 388 |
 | cl6p_25mhz | 6 | 25 | 0.3 CL | on p2, 0.5 | sized | PASS | 19.23 | 28.45 | 76.4 | 65.3 | 354.2 | 389.1 | 482 |
 | cl8p_10mhz | 8 | 10 | 3.0 pF | lhp, rz_gm2 1.5 | sized | PASS | 7.69 | 10.24 | 72.3 | 68.1 | 185.5 | 203.8 | 441 |
 | cl10p_8mhz | 10 | 8 | 0.3 CL | on p2, 0.6 | sized | PASS | 6.15 | 11.34 | 82.3 | 68.6 | 133.7 | 146.9 | 848 |
@@ -42,7 +42,10 @@ the target over 1.3. `python3 signoff/grid/generate.py`, `make cells benches lay
 NAME=grid/NAME` and `signoff run signoff/grid/NAME.toml` follow, as for the grid. Every
 configuration planted the three layout faults, and every sign-off caught them. Run W2, the
 script as committed in 1a35cae run from commit 9d2969a on Sat Dec 26 02:42:24 UTC 2026, gave
-the same verdicts and figures in 11 min 34 s.
+the same verdicts and figures in 11 min 34 s. Run W3 is the same script from commit 1cc6a41,
+started at 03:28 UTC on 2026-12-26, after the sizer's GBW allowance went back from 14 to 15 %.
+It gave the same verdicts, and the figures above are its own. Only cl5p_20mhz was sized
+differently, to 260.0 uA where runs W1 and W2 had 192.3 uA.
 
 ## Reading the results
 
@@ -57,7 +60,7 @@ the same verdicts and figures in 11 min 34 s.
   cl4p_12mhz 2, cl8p_10mhz and cl15p_10mhz 3). A signed-off design therefore need not have the Cc
   or Rz that its spec states.
 - The stretch rows move with the spec as on the grid. psrr misses 60 dB on every design (45.5 to
-  58.1 dB). The slew of the slower designs is 4.4 to 6.7 V/us, below 10 V/us on eight of the
+  58.1 dB). The slew of the slower designs is 4.4 to 9.3 V/us, below 10 V/us on nine of the
   twelve, and cl20p_8mhz draws 27,914 um2 against 20,000. idd_bias exceeds 400 uA on the two
   nearest misses only.
 
@@ -72,7 +75,7 @@ at fs_hot at 27.72 MHz for a 15.38 MHz row, a sigma near 17 % of its target, whe
 designs measured 2 to 12 % at fs_hot. The nearest misses of cl2p_20mhz, cl3p_30mhz, cl5p_20mhz and cl8p_10mhz signed
 off PASS in run W0. cl4p_12mhz was refused on GBW and PM, and its nearest miss met both and
 failed only offset_3sigma (-6.18 mV over 10 samples, with the offset sigma predicted at 1.59 mV).
-Run W1 sized all five.
+Runs W1 to W3 sized all five.
 
 ## What was not run
 
@@ -84,4 +87,4 @@ Run W1 sized all five.
 - A refusal is judged on its nearest miss alone. No other design of a refused spec was tried.
 - The design files and configurations of the sweep stay in the copy and are not committed. CI
   does not sign off the sweep. tests/test_sweep.py checks each sizing outcome on the schematic
-  and against the outcomes of run W1.
+  and against the outcomes of runs W1 to W3.
