@@ -78,7 +78,7 @@ def main(args) -> int:
                              f"`riosize size {spec_path}` alone sizes the spec on estimated sigmas")
     if not 1 <= args.rounds <= 10:
         raise InputError(f"--rounds {args.rounds}: expected 1 to 10")
-    build = Path("build") / spec["name"]
+    build = Path("build") / rel
     keep = build / "cycle"
     seen: dict[str, int] = {}
     kept = None
