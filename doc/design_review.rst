@@ -175,6 +175,11 @@ Findings of the first sign-off's review
      - The swing bench reads the buffer's own range at every corner.
      - Run N: 0.451 to 0.859 V at sf_cold after extraction (the performance notes, part 12).
        The datasheet that must state it is open: riosize:datasheet.
+   * - R-5.1
+     - At 1.5 V the binding rows are missed a little way from VDD/2, and no document said so.
+     - medium
+     - The README states that every row is specified at VDD/2 only.
+     - None, a change to documents.
    * - R-6
      - The tail M5 has 75 mV of VDS against 63 mV of VDSsat at fs and -40 C.
      - high

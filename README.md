@@ -146,7 +146,7 @@ The benches are plain ngspice decks that signoff runs at each corner. Each print
 
 | bench | figures | method |
 |---|---|---|
-| loop | dc_gain_db, gbw_hz, pm_deg, pass | loop gain of the unity-gain buffer by two injections at one break point |
+| loop | dc_gain_db, gbw_hz, pm_deg, pass | loop gain of the unity-gain buffer at VDD/2, by two injections at one break point |
 | dc | idd_ua, offset_mv | op point of the unity-gain buffer at VDD/2 |
 | openloop | a0_db, f3db_hz, ugf_hz, pm_ol_deg | open-loop AC, held at its op point by an LC servo that opens above 0.2 mHz |
 | step | overshoot_pct, settle_ns, slew_rise_vus, slew_fall_vus, slew_vus | a 10 mV step at VDD/2 (overshoot, settling to 1 %), then VDD/2 -+ 0.2 V (20 to 80 % slope, the lesser edge) |
@@ -155,11 +155,14 @@ The benches are plain ngspice decks that signoff runs at each corner. Each print
 | swing | swing_vpp, out_low_v, out_high_v, and the openloop figures | output range within 6 dB of the open-loop gain at VDD/2, each edge found by bisection |
 | inrange | in_low_v, in_high_v | the unity-gain buffer's input range, where it follows its input within 2 mV, each edge found by bisection |
 
-The rows slew, psrr and swing are stretch rows. Signoff prints them at every corner and they gate
-nothing. Signoff runs only the benches that a row reads, so the psrr deck also prints the noise
-figures and the swing deck the open-loop ones, from the same template parts as the noise and
-openloop decks. No row reads the input range, so signoff never runs inrange, and `riosize sim`
-runs it with the rest. Those figures are in each corner's run log
+Every row is specified and measured with the buffer's input at VDD/2, and is not met far from it at
+1.5 V. As the input falls from VDD/2 the tail leaves saturation and the GBW falls, and as it rises
+the input pair does and the gain falls. The inrange figures give where the buffer follows its input,
+not where the rows hold. The rows slew, psrr and swing are stretch rows. Signoff prints them at
+every corner and they gate nothing. Signoff runs only the benches that a row reads, so the psrr deck
+also prints the noise figures and the swing deck the open-loop ones, from the same template parts as
+the noise and openloop decks. No row reads the input range, so signoff never runs inrange, and
+`riosize sim` runs it with the rest. Those figures are in each corner's run log
 (build/signoff/buffer_2stage/spec/BENCH/CORNER/run.log).
 `signoff sim signoff/buffer_2stage.toml loop --corner ss --schematic` runs one bench while
 designing.
